@@ -1,0 +1,73 @@
+"""Process kit paths"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitError(Exception):
+    """A kit file or setting that can't be used."""
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+    name: str
+
+    @property
+    def base(self) -> Path:
+        return self.root / self.name
+
+    @property
+    def io_spice(self) -> Path:
+        return self.base / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+
+    @property
+    def io_cdl(self) -> Path:
+        return self.base / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
+
+    @property
+    def io_lib_dir(self) -> Path:
+        return self.base / "libs.ref/sg13g2_io/lib"
+
+    @property
+    def ngspice_dir(self) -> Path:
+        return self.base / "libs.tech/ngspice"
+
+    @property
+    def models_dir(self) -> Path:
+        return self.ngspice_dir / "models"
+
+    @property
+    def osdi_dir(self) -> Path:
+        return self.ngspice_dir / "osdi"
+
+    @property
+    def spiceinit(self) -> Path:
+        return self.ngspice_dir / ".spiceinit"
+
+    def io_liberty(self, stem: str) -> Path:
+        return self.io_lib_dir / f"{stem}.lib"
+
+    def model_files(self) -> list[Path]:
+        return sorted(self.models_dir.glob("*.lib"))
+
+    def osdi_files(self) -> list[Path]:
+        return sorted(self.osdi_dir.glob("*.osdi"))
+
+
+def find_kit(root: str | os.PathLike | None = None, name: str | None = None) -> Kit:
+    """Locate the kit from arguments or PDK_ROOT and PDK, and check its files."""
+    root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    name = name or os.environ.get("PDK") or KIT_NAME
+    if name != KIT_NAME:
+        raise KitError(f"PDK={name}: knage models only the {KIT_NAME} I/O pads; set PDK={KIT_NAME}")
+    kit = Kit(root, name)
+    required = [kit.io_spice, kit.io_cdl, kit.spiceinit, kit.models_dir / "cornerMOShv.lib",
+                kit.models_dir / "cornerMOSlv.lib", kit.models_dir / "diodes.lib"]
+    missing = [str(path) for path in required if not path.is_file()]
+    if missing:
+        raise KitError(f"kit {name} under {root} lacks: {', '.join(missing)}")
+    return kit
