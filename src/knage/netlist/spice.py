@@ -63,10 +63,10 @@ def read_subckts(path: Path, cdl: bool = False) -> dict[str, Subckt]:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside {current.name}")
             if len(words) < 2:
                 raise NetlistError(f"{path}:{number}: .subckt without a name")
+            if current is not None:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside {current.name}")
             ports = [word.lower() for word in words[2:] if "=" not in word]
             current = Subckt(words[1].lower(), ports)
             continue

@@ -1,0 +1,99 @@
+"""c2p to pad arcs of the output pads"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from ..corners import PadCorner
+from ..spice.engine import Engine, Job, make_job
+
+DECK = Path(__file__).resolve().parents[3] / "decks" / "c2p_pad.sp"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+THRESHOLD_KEYS = ("input_rise", "input_fall", "output_rise", "output_fall", "slew_lower_rise",
+                  "slew_upper_rise", "slew_lower_fall", "slew_upper_fall")
+EDGE_START = 1e-9
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+
+def drive_milliamps(cell: str) -> float:
+    match = re.search(r"(\d+)mA$", cell)
+    if not match:
+        raise ValueError(f"{cell}: no drive strength in the cell name")
+    return float(match.group(1))
+
+
+def window(cell: str, ramp: float, load: float) -> tuple[float, float]:
+    """Half period and stop time for one point, in seconds.
+
+    The output must settle before the input turns round; the settle check in
+    the measurement catches a window that is too short.
+    """
+    settle_per_farad = 10e-9 / drive_milliamps(cell) / 1e-12
+    half = 4e-9 + 3 * ramp + settle_per_farad * load
+    stop = EDGE_START + 2 * half + ramp
+    # Stop on a whole nanosecond past the last edge: an odd stop time can leave a
+    # last step below ngspice's minimum and abort with "timestep too small".
+    return half, (math.ceil(stop / 1e-9) + 1) * 1e-9
+
+
+def ramp_time(slew: float, thresholds: dict) -> float:
+    """Full 0 to 100 % ramp whose slew thresholds span the given transition."""
+    span = (thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"]) / 100.0
+    return slew / span
+
+
+def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: PadCorner, thresholds: dict,
+           point: Point, step: float, time_unit: float, cap_unit: float) -> str:
+    ramp = ramp_time(point.slew * time_unit, thresholds)
+    half, stop = window(cell, ramp, point.load * cap_unit)
+    volts = {}
+    for key in THRESHOLD_KEYS:
+        supply = corner.iovdd if key.startswith(("output", "slew")) else corner.vdd
+        volts[f"{key}_v"] = f"{supply * thresholds[key] / 100.0:.6g}"
+    return Template(template.read_text()).substitute(
+        cell=cell, corner=corner.name, mos=corner.mos, res=corner.res, dio=corner.dio,
+        netlist=netlist.resolve(), temperature=f"{corner.temperature:g}", vdd=f"{corner.vdd:g}",
+        iovdd=f"{corner.iovdd:g}", ports=" ".join(ports), tramp=f"{ramp:.6g}",
+        cext=f"{point.load * cap_unit:.6g}", thalf=f"{half:.6g}", tedge=f"{EDGE_START:.6g}",
+        tstep=f"{step:.6g}", tstop=f"{stop:.6g}", tmax=f"{step:.6g}", **volts)
+
+
+def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: Point, step: float,
+              time_unit: float, cap_unit: float) -> Job:
+    ramp = ramp_time(point.slew * time_unit, thresholds)
+    half, stop = window(cell, ramp, point.load * cap_unit)
+    return make_job(
+        deck, f"c2p_pad {cell} {corner.name}",
+        {"tramp": ramp, "cext": point.load * cap_unit, "thalf": half, "tedge": EDGE_START},
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ("time", "v(c2p)", "v(pad)", "vc2p#branch"),
+        "knage.extract.measure:edges", input_node="v(c2p)", output_node="v(pad)", input_supply=corner.vdd,
+        output_supply=corner.iovdd, thresholds=tuple(sorted(thresholds.items())), first_edge=EDGE_START,
+        second_edge=EDGE_START + half, end=stop, input_source="vc2p#branch")
+
+
+def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, thresholds: dict,
+                   points: list[Point], step: float, time_unit: float, cap_unit: float) -> list[dict]:
+    """Delay, slew and input capacitance at each point, in library units."""
+    jobs = [point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit) for point in points]
+    results = engine.run(jobs)
+    converted = []
+    for result in results:
+        row = {name: result[name] / time_unit for name in TABLES}
+        row["rise_capacitance"] = result["rise_capacitance"] / cap_unit
+        row["fall_capacitance"] = result["fall_capacitance"] / cap_unit
+        converted.append(row)
+    return converted
+
+
+def grid_tables(rows: list[dict], index_1: list[float], index_2: list[float]) -> dict[str, np.ndarray]:
+    shape = (len(index_1), len(index_2))
+    return {name: np.array([row[name] for row in rows]).reshape(shape) for name in TABLES}

@@ -1,0 +1,75 @@
+"""Delay and slew from saved waveforms"""
+
+import numpy as np
+
+SETTLED_FRACTION = 0.01
+
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float, before: float) -> float:
+    """First time in (after, before) where wave crosses level in the given sense, linearly interpolated."""
+    if len(time) != len(wave) or len(time) < 2:
+        raise ValueError("waveform has fewer than two points or mismatched lengths")
+    window = (time[1:] > after) & (time[:-1] < before)
+    if rising:
+        hits = np.nonzero(window & (wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        hits = np.nonzero(window & (wave[:-1] > level) & (wave[1:] <= level))[0]
+    if len(hits) == 0:
+        sense = "rising" if rising else "falling"
+        raise ValueError(f"no {sense} crossing of {level:.4g} V between {after:.4g} s and {before:.4g} s")
+    index = hits[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def value_at(time: np.ndarray, wave: np.ndarray, when: float) -> float:
+    return float(np.interp(when, time, wave))
+
+
+def edges(vectors: dict, input_node: str, output_node: str, input_supply: float, output_supply: float,
+          thresholds: dict, first_edge: float, second_edge: float, end: float, negative: bool = False,
+          input_source: str | None = None) -> dict:
+    """Both edges of a pulse on the input: delay and slew of the output, in seconds.
+
+    The input rises at first_edge and falls at second_edge. thresholds holds the
+    Liberty percentages (input_rise, input_fall, output_rise, output_fall,
+    slew_lower_rise, slew_upper_rise, slew_lower_fall, slew_upper_fall).
+    """
+    thresholds = dict(thresholds)
+    time = vectors["time"]
+    vin = vectors[input_node]
+    vout = vectors[output_node]
+
+    def level(supply, key):
+        return supply * thresholds[key] / 100.0
+
+    # output settled before each input edge
+    out_first = not negative
+    settle = SETTLED_FRACTION * output_supply
+    for when, high in ((second_edge, out_first), (end, not out_first)):
+        final = value_at(time, vout, when)
+        target = output_supply if high else 0.0
+        if abs(final - target) > settle:
+            raise ValueError(f"{output_node} at {final:.4g} V, not settled to {target:.4g} V by {when:.4g} s")
+
+    results = {}
+    for start, stop, input_rising in ((first_edge, second_edge, True), (second_edge, end, False)):
+        output_rising = input_rising != negative
+        in_key = "input_rise" if input_rising else "input_fall"
+        t_in = crossing(time, vin, level(input_supply, in_key), input_rising, start - 1e-15, stop)
+        edge = "rise" if output_rising else "fall"
+        t_out = crossing(time, vout, level(output_supply, f"output_{edge}"), output_rising, start, stop)
+        low = crossing(time, vout, level(output_supply, f"slew_lower_{edge}"), output_rising, start, stop)
+        high = crossing(time, vout, level(output_supply, f"slew_upper_{edge}"), output_rising, start, stop)
+        results[f"cell_{edge}"] = t_out - t_in
+        results[f"{edge}_transition"] = abs(high - low)
+
+    # input charge over swing
+    if input_source:
+        current = vectors[input_source]
+        for start, stop, name in ((first_edge, second_edge, "rise_capacitance"),
+                                  (second_edge, end, "fall_capacitance")):
+            inside = (time >= start) & (time <= stop)
+            charge = np.trapezoid(current[inside], time[inside])
+            results[name] = abs(charge) / input_supply
+    return results

@@ -1,0 +1,273 @@
+"""Run engine: persistent ngspice workers and the result cache"""
+
+import hashlib
+import importlib
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import Executor, ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import Kit
+from .shared import NgSpice, SpiceError, failures
+
+CACHE_FORMAT = 1
+
+
+class RunError(SpiceError):
+    """A sweep point that failed; names the deck and the point."""
+
+
+@dataclass(frozen=True)
+class Job:
+    """One sweep point: a deck, its parameters, the analysis and how to measure it."""
+    deck: str
+    label: str
+    params: tuple[tuple[str, float], ...]
+    analysis: str
+    save: tuple[str, ...]
+    measure: str
+    measure_args: tuple[tuple[str, object], ...] = ()
+
+    def describe(self) -> str:
+        point = ", ".join(f"{name}={value:.6g}" for name, value in self.params)
+        return f"deck {self.label} at {point or 'its own values'}"
+
+
+def make_job(deck: str, label: str, params: dict, analysis: str, save, measure: str, **measure_args) -> Job:
+    return Job(deck, label, tuple(sorted((name, float(value)) for name, value in params.items())),
+               analysis, tuple(save), measure, tuple(sorted(measure_args.items())))
+
+
+def resolve(name: str):
+    module, function = name.split(":")
+    return getattr(importlib.import_module(module), function)
+
+
+# Worker process state
+_worker: dict = {}
+
+
+def _start_worker(run_root: str, ids, environment: dict):
+    os.environ.update(environment)
+    try:
+        ident = ids.get(timeout=10)
+    except Exception:
+        ident = f"pid{os.getpid()}"
+    folder = Path(run_root) / f"worker{ident}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(environment["KNAGE_SPICEINIT"]), folder / ".spiceinit")
+    os.chdir(folder)
+    _worker.update(folder=folder, spice=None, deck_hash=None)
+
+
+def _spice() -> NgSpice:
+    if _worker.get("spice") is None or _worker["spice"].exited:
+        if "folder" not in _worker:
+            raise SpiceError("worker has no run folder; start it through the engine")
+        _worker["spice"] = NgSpice()
+        _worker["deck_hash"] = None
+        lines = _worker["spice"].command("set num_threads=1")
+        if failures(lines):
+            raise SpiceError("; ".join(failures(lines)))
+    return _worker["spice"]
+
+
+def _load(spice: NgSpice, job: Job):
+    deck_hash = hashlib.sha256((job.deck + "\0".join(job.save)).encode()).hexdigest()
+    if _worker.get("deck_hash") == deck_hash:
+        return
+    if _worker.get("deck_hash") is not None:
+        spice.command("remcirc")
+    lines = job.deck.splitlines()
+    body = [line for line in lines[1:] if not re.match(r"\s*\.(meas|measure|end)\b", line, re.IGNORECASE)]
+    text = [lines[0], ".save " + " ".join(job.save)] + body + [".end"]
+    output = spice.load(text)
+    bad = failures(output)
+    if bad:
+        _worker["deck_hash"] = None
+        raise RunError(f"deck {job.label} failed to load: {' | '.join(bad[:5])}")
+    _worker["deck_hash"] = deck_hash
+
+
+def _simulate(job: Job) -> dict:
+    spice = _spice()
+    _load(spice, job)
+    output = []
+    for name, value in job.params:
+        output += spice.command(f"alterparam {name}={value:.12g}")
+    output += spice.command("reset")
+    started = time.perf_counter()
+    output += spice.command(job.analysis)
+    elapsed = time.perf_counter() - started
+    bad = failures(output)
+    if spice.exited:
+        bad.append("ngspice exited")
+    if bad:
+        spice.command("destroy all")
+        raise RunError(f"{job.describe()}: {' | '.join(bad[:5])}")
+    try:
+        vectors = {name: spice.vector(name) for name in job.save}
+    except SpiceError as error:
+        raise RunError(f"{job.describe()}: {error}") from None
+    finally:
+        spice.command("destroy all")
+    try:
+        result = resolve(job.measure)(vectors, **dict(job.measure_args))
+    except (ValueError, KeyError) as error:
+        raise RunError(f"{job.describe()}: {error}") from None
+    result = {name: float(value) for name, value in result.items()}
+    result["_seconds"] = elapsed
+    return result
+
+
+def run_batch(jobs: list[Job]) -> list[tuple[str, object]]:
+    """Run jobs in this worker; failures come back as values, so one bad point spoils no other."""
+    results = []
+    for job in jobs:
+        try:
+            results.append(("ok", _simulate(job)))
+        except SpiceError as error:
+            results.append(("error", str(error)))
+    return results
+
+
+def peak_memory_kib() -> int:
+    import resource
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+
+
+def ngspice_version() -> str:
+    try:
+        output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"can't run ngspice --version: {error}") from None
+    match = re.search(r"ngspice-(\S+)", output)
+    if not match:
+        raise SpiceError("ngspice --version printed no version")
+    return match.group(1)
+
+
+@dataclass
+class Stats:
+    simulated: int = 0
+    cached: int = 0
+    failed: int = 0
+    seconds: float = 0.0
+    rerun_corrupt: int = 0
+
+
+@dataclass
+class Engine:
+    kit: Kit
+    build: Path
+    workers: int = 2
+    executor: Executor | None = None
+    stats: Stats = field(default_factory=Stats)
+
+    def __post_init__(self):
+        self.build = Path(self.build)
+        self.cache_dir = self.build / "cache"
+        self.cache_dir.mkdir(parents=True, exist_ok=True)
+        self._own_executor = self.executor is None
+        self._environment = {"PDK_ROOT": str(self.kit.root), "PDK": self.kit.name, "OMP_NUM_THREADS": "1",
+                             "KNAGE_SPICEINIT": str(self.kit.spiceinit)}
+        self._kit_hash = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self._own_executor and self.executor is not None:
+            self.executor.shutdown()
+            self.executor = None
+
+    def _pool(self) -> Executor:
+        if self.executor is None:
+            context = multiprocessing.get_context("spawn")
+            ids = context.Queue()
+            for ident in range(self.workers):
+                ids.put(ident)
+            self.executor = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_worker,
+                                                initargs=(str(self.build / "runs"), ids, self._environment))
+        return self.executor
+
+    def kit_hash(self) -> str:
+        if self._kit_hash is None:
+            digest = hashlib.sha256()
+            files = self.kit.model_files() + self.kit.osdi_files() + [self.kit.spiceinit]
+            for path in files:
+                digest.update(path.name.encode())
+                digest.update(hashlib.sha256(path.read_bytes()).digest())
+            digest.update(ngspice_version().encode())
+            self._kit_hash = digest.hexdigest()
+        return self._kit_hash
+
+    def key(self, job: Job) -> str:
+        digest = hashlib.sha256()
+        digest.update(f"format{CACHE_FORMAT}".encode())
+        digest.update(self.kit_hash().encode())
+        digest.update(job.deck.encode())
+        for path in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", job.deck, re.IGNORECASE | re.MULTILINE):
+            try:
+                digest.update(Path(path).read_bytes())
+            except OSError:
+                raise RunError(f"deck {job.label}: can't read included file {path}") from None
+        digest.update(json.dumps([job.params, job.analysis, job.save, job.measure,
+                                  [list(item) for item in job.measure_args]], default=str).encode())
+        return digest.hexdigest()
+
+    def _cached(self, key: str):
+        path = self.cache_dir / f"{key}.npz"
+        if not path.exists():
+            return None
+        try:
+            with np.load(path) as data:
+                return {name: float(data[name]) for name in data.files}
+        except Exception:
+            # Truncated or garbled entry: drop it and simulate again
+            path.unlink(missing_ok=True)
+            self.stats.rerun_corrupt += 1
+            return None
+
+    def _store(self, key: str, result: dict):
+        path = self.cache_dir / f"{key}.npz"
+        partial = path.with_suffix(f".{os.getpid()}.tmp.npz")
+        np.savez(partial, **result)
+        os.replace(partial, path)
+
+    def run(self, jobs: list[Job], chunk: int = 4) -> list[dict]:
+        """Run every job, from the cache where it can; raise on the first failure after all ran."""
+        keys = [self.key(job) for job in jobs]
+        results: list = [self._cached(key) for key in keys]
+        todo = [index for index, result in enumerate(results) if result is None]
+        self.stats.cached += len(jobs) - len(todo)
+        errors = []
+        if todo:
+            pool = self._pool()
+            batches = [todo[start:start + chunk] for start in range(0, len(todo), chunk)]
+            futures = [(batch, pool.submit(run_batch, [jobs[index] for index in batch])) for batch in batches]
+            for batch, future in futures:
+                for index, (status, value) in zip(batch, future.result()):
+                    if status == "ok":
+                        self.stats.simulated += 1
+                        self.stats.seconds += value.pop("_seconds")
+                        results[index] = value
+                        self._store(keys[index], value)
+                    else:
+                        self.stats.failed += 1
+                        errors.append(value)
+        if errors:
+            more = f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""
+            raise RunError(errors[0] + more)
+        return results
