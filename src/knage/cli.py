@@ -66,12 +66,17 @@ def do_check(args, kit):
 
 
 def do_steps(args, kit):
-    from .checks import stepstudy
-    stepstudy.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
+    from .extract import steps
+    steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
+
+
+def do_antenna(args, kit):
+    from .extract import antenna
+    antenna.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 
 COMMANDS = {"netlist": do_netlist, "extract": do_extract, "liberty": do_liberty, "build": do_build,
-            "check": do_check, "steps": do_steps}
+            "check": do_check, "steps": do_steps, "antenna": do_antenna}
 
 
 def main(argv=None):

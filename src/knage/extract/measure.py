@@ -73,3 +73,22 @@ def edges(vectors: dict, input_node: str, output_node: str, input_supply: float,
             charge = np.trapezoid(current[inside], time[inside])
             results[name] = abs(charge) / input_supply
     return results
+
+
+def sweep_end(vectors: dict, names: tuple) -> dict:
+    """Last value of each named vector of a sweep."""
+    values = {}
+    for name in names:
+        wave = vectors[name]
+        if len(wave) == 0:
+            raise ValueError(f"vector {name} is empty")
+        values[name] = float(wave[-1])
+    return values
+
+
+def edges_with_forward_bias(vectors: dict, cathodes: tuple = (), **edge_args) -> dict:
+    """Both edges, plus the largest forward bias of diodes whose anode is at ground."""
+    results = edges(vectors, **edge_args)
+    for node in cathodes:
+        results[f"forward {node}"] = float(np.max(-vectors[node]))
+    return results

@@ -43,8 +43,13 @@ def antenna_copy(kit: Kit) -> list[str]:
     return lines
 
 
-def render(cell: str, ports: list[str], devices: list[Device], kit: Kit, transient: bool) -> str:
-    """Write the flat subcircuit with the substrate tie and, for transients, the antenna copy."""
+def render(cell: str, ports: list[str], devices: list[Device], kit: Kit, transient: bool,
+           kit_antennas: frozenset = frozenset()) -> str:
+    """Write the flat subcircuit with the substrate tie and, for transients, the antenna copy.
+
+    kit_antennas names dantenna instances that keep the kit's model in a transient
+    netlist; the antenna study uses it to measure the copy's effect.
+    """
     lines = [f"* {cell}, flattened by knage netlist from {kit.io_spice.name}",
              f"* sub! is tied to iovss inside the cell"]
     if transient:
@@ -53,21 +58,23 @@ def render(cell: str, ports: list[str], devices: list[Device], kit: Kit, transie
     lines.append(f".subckt {cell} {' '.join(ports)}")
     for device in devices:
         nodes = ["iovss" if node == SUBSTRATE else node for node in device.nodes]
-        model = ANTENNA_COPY if transient and device.model == ANTENNA else device.model
+        copied = transient and device.model == ANTENNA and device.name not in kit_antennas
+        model = ANTENNA_COPY if copied else device.model
         params = " ".join(f"{key}={value}" for key, value in device.params.items())
         lines.append(f"{device.name} {' '.join(nodes)} {model} {params}".rstrip())
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
 
-def write_flat(kit: Kit, cell: str, out_dir: Path, transient: bool = True) -> Path:
+def write_flat(kit: Kit, cell: str, out_dir: Path, transient: bool = True,
+               kit_antennas: frozenset = frozenset()) -> Path:
     ports, devices = pad_devices(kit, cell)
     if "iovss" not in ports:
         raise NetlistError(f"{cell}: no iovss port to tie {SUBSTRATE} to")
     out_dir.mkdir(parents=True, exist_ok=True)
     suffix = ".sp" if transient else ".dc.sp"
     path = out_dir / f"{cell}{suffix}"
-    text = render(cell, ports, devices, kit, transient)
+    text = render(cell, ports, devices, kit, transient, kit_antennas)
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path

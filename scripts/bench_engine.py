@@ -1,0 +1,208 @@
+"""Run engine benchmark"""
+
+import argparse
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from knage.corners import corner
+from knage.extract import c2p
+from knage.extract.measure import edges
+from knage.kit import find_kit
+from knage.liberty.header import read_header, read_timing
+from knage.spice.engine import Engine, peak_memory_kib
+from knage.netlist.flat import pad_devices, write_flat
+
+CELL = "sg13g2_IOPadOut4mA"
+STEP = 50e-12
+GRID = 10
+BATCH_POINTS = 10
+MEMORY_POINTS = 10
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
+
+
+def resident_kib() -> int:
+    for line in Path("/proc/self/status").read_text().splitlines():
+        if line.startswith("VmRSS:"):
+            return int(line.split()[1])
+    raise RuntimeError("/proc/self/status has no VmRSS line")
+
+
+def edges_with_memory(vectors: dict, **arguments) -> dict:
+    result = edges(vectors, **arguments)
+    result["worker_pid"] = os.getpid()
+    result["peak_kib"] = peak_memory_kib()
+    result["resident_kib"] = resident_kib()
+    return result
+
+
+def kit_thresholds(header) -> dict:
+    thresholds = {}
+    for key in c2p.THRESHOLD_KEYS:
+        prefix, edge = key.rsplit("_", 1)
+        thresholds[key] = getattr(header, f"{prefix}_threshold_pct_{edge}")
+    return thresholds
+
+
+def kit_grid(kit, typ) -> tuple[np.ndarray, np.ndarray]:
+    """Geometric grid over the index ranges of the kit's own c2p to pad table."""
+    arcs = read_timing(kit.io_liberty(typ.kit_liberty), CELL)
+    arc = arcs.get(("c2p", "pad", "combinational"))
+    if arc is None or "cell_rise" not in arc.tables:
+        raise SystemExit(f"{kit.io_liberty(typ.kit_liberty)}: {CELL} has no c2p to pad cell_rise table")
+    table = arc.tables["cell_rise"]
+    slews = np.geomspace(min(table.index_1), max(table.index_1), GRID)
+    loads = np.geomspace(min(table.index_2), max(table.index_2), GRID)
+    return slews, loads
+
+
+def watch(folder: Path, total: int, stop: threading.Event):
+    while not stop.wait(5.0):
+        done = sum(1 for path in folder.glob("*.npz") if ".tmp." not in path.name)
+        print(f"    {done}/{total} points done", flush=True)
+
+
+def sweep(kit, build: Path, jobs: list, workers: int) -> tuple[float, list[dict], float]:
+    """Wall time, results and summed tran time of one engine run on a fresh cache."""
+    stop = threading.Event()
+    with Engine(kit, build, workers=workers) as engine:
+        watcher = threading.Thread(target=watch, args=(engine.cache_dir, len(jobs), stop), daemon=True)
+        watcher.start()
+        started = time.perf_counter()
+        try:
+            results = engine.run(jobs)
+        finally:
+            stop.set()
+            watcher.join()
+        wall = time.perf_counter() - started
+        if engine.stats.simulated != len(jobs):
+            raise SystemExit(f"engine simulated {engine.stats.simulated} of {len(jobs)} points; the cache was not fresh")
+        return wall, results, engine.stats.seconds
+
+
+def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
+    """Wall time, ngspice's own analysis time and measured figures of one ngspice -b run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
+    started = time.perf_counter()
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=600)
+    wall = time.perf_counter() - started
+    output = done.stdout + done.stderr
+    analysis = ANALYSIS_TIME.search(output)
+    if done.returncode != 0 or not analysis:
+        raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b failed (status {done.returncode})\n{output[-2000:]}")
+    figures = {}
+    for name in c2p.TABLES:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
+        if not match:
+            raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b printed no {name}")
+        figures[name] = float(match.group(1))
+    return wall, float(analysis.group(1)), figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, help="folder for caches and runs (default: a new temporary folder)")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2), help="largest worker count to time")
+    arguments = parser.parse_args()
+
+    # Let spawned workers import this module for its measure function
+    here = Path(__file__).resolve().parent
+    paths = [str(here)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
+    os.environ["PYTHONPATH"] = os.pathsep.join(paths)
+    measure = f"{Path(__file__).stem}:edges_with_memory"
+
+    # Read the kit
+    kit = find_kit()
+    typ = corner("typ")
+    header = read_header(kit.io_liberty(typ.kit_liberty))
+    thresholds = kit_thresholds(header)
+    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
+    slews, loads = kit_grid(kit, typ)
+    print(f"kit {kit.name} under {kit.root}, {CELL} at {typ.name}, step {STEP * 1e12:g} ps")
+    print(f"grid {GRID} slews {slews[0]:g} to {slews[-1]:g} x {GRID} loads {loads[0]:g} to {loads[-1]:g} "
+          f"(time unit {header.time_unit}, load unit {header.capacitive_load_unit[0]:g}{header.capacitive_load_unit[1]})")
+
+    build = arguments.build or Path(tempfile.mkdtemp(prefix="knage-bench-"))
+    if build.exists() and any(build.iterdir()):
+        raise SystemExit(f"{build}: folder is not empty; the benchmark needs a fresh cache")
+    print(f"build folder {build}")
+
+    # Render one deck and a job per point
+    ports, _ = pad_devices(kit, CELL)
+    netlist = write_flat(kit, CELL, build / "netlist")
+    points = [c2p.Point(float(slew), float(load)) for slew in slews for load in loads]
+
+    def deck_at(point):
+        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, STEP, time_unit, cap_unit)
+
+    deck = deck_at(points[0])
+    jobs = [dataclasses.replace(c2p.point_job(deck, CELL, typ, thresholds, point, STEP, time_unit, cap_unit),
+                                measure=measure) for point in points]
+    rows = []
+
+    # Time the engine sweeps
+    sweeps = {}
+    for workers in range(1, arguments.workers + 1):
+        print(f"engine sweep of {len(jobs)} points with {workers} worker(s)", flush=True)
+        wall, results, tran = sweep(kit, build / f"workers{workers}", jobs, workers)
+        sweeps[workers] = results
+        print(f"  {wall:.1f} s, {len(jobs) / wall:.2f} points/s", flush=True)
+        rows.append((f"engine, {workers} worker(s)", len(jobs), wall, tran / len(jobs)))
+
+    # Time one ngspice -b per point on a diagonal of the grid
+    chosen = [index * (GRID + 1) for index in range(BATCH_POINTS)]
+    batch_wall = batch_analysis = 0.0
+    worst = 0.0
+    for count, index in enumerate(chosen, start=1):
+        wall, analysis, figures = batch_run(kit, deck_at(points[index]), build / "batch" / f"point{index}")
+        batch_wall += wall
+        batch_analysis += analysis
+        for name in c2p.TABLES:
+            engine_value = sweeps[1][index][name]
+            worst = max(worst, abs(engine_value - figures[name]) / abs(figures[name]))
+        print(f"  batch point {count}/{BATCH_POINTS} (slew {points[index].slew:.3g}, load {points[index].load:.3g}): "
+              f"{wall:.2f} s, analysis {analysis:.3f} s", flush=True)
+    rows.append(("ngspice -b per point", BATCH_POINTS, batch_wall, batch_analysis / BATCH_POINTS))
+
+    # Time the engine on the same points as the batch runs
+    print(f"engine sweep of the {BATCH_POINTS} batch points with 1 worker", flush=True)
+    wall, _, tran = sweep(kit, build / "same_points", [jobs[index] for index in chosen], 1)
+    rows.append(("engine, 1 worker, batch points", BATCH_POINTS, wall, tran / BATCH_POINTS))
+
+    # Report speed
+    print()
+    print(f"{'run':<32} {'points':>6} {'wall s':>8} {'points/s':>9} {'s/point':>8} {'sim s/point':>12}")
+    for name, count, wall, simulation in rows:
+        print(f"{name:<32} {count:>6} {wall:>8.1f} {count / wall:>9.2f} {wall / count:>8.3f} {simulation:>12.3f}")
+    print("sim s/point is the tran command timed in the worker for the engine, "
+          "and ngspice's Total analysis time for ngspice -b.")
+    print(f"largest engine and ngspice -b difference on the batch points: {worst * 100:.3g} %")
+
+    # Report worker memory over the 1-worker sweep
+    results = sweeps[1]
+    pids = {int(result["worker_pid"]) for result in results}
+    peak = np.array([result["peak_kib"] for result in results]) / 1024
+    resident = np.array([result["resident_kib"] for result in results]) / 1024
+    print()
+    print(f"{'worker memory, 1-worker sweep':<32} {'first 10':>9} {'last 10':>9}")
+    print(f"{'peak ru_maxrss MiB':<32} {peak[:MEMORY_POINTS].max():>9.1f} {peak[-MEMORY_POINTS:].max():>9.1f}")
+    print(f"{'mean VmRSS MiB':<32} {resident[:MEMORY_POINTS].mean():>9.1f} {resident[-MEMORY_POINTS:].mean():>9.1f}")
+    print(f"worker processes {len(pids)}, peak over the sweep {peak.max():.1f} MiB, "
+          f"growth from first to last {MEMORY_POINTS} points {peak[-MEMORY_POINTS:].max() - peak[:MEMORY_POINTS].max():.1f} MiB")
+    print(f"results and runs kept in {build}")
+
+
+if __name__ == "__main__":
+    main()

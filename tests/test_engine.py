@@ -1,0 +1,410 @@
+"""Run engine tests"""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+from string import Template
+
+import numpy as np
+import pytest
+
+from knage.corners import corner
+from knage.extract import c2p
+from knage.kit import KIT_NAME, find_kit
+from knage.liberty.header import read_header
+from knage.netlist.flat import pad_devices, write_flat
+from knage.spice.engine import Engine, RunError, make_job
+from knage.spice.shared import NgSpice, SpiceError, failures
+
+TESTS = Path(__file__).parent
+DECKS = TESTS / "cases" / "decks"
+CELL = "sg13g2_IOPadOut4mA"
+PAD_STEP = 50e-12
+DIVIDER_SUPPLY = 1.0
+DIVIDER_BOTTOM = 1e3
+DIVIDER_END = 9e-9
+INVERTER_SUPPLY = 1.2
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setenv("PDK", KIT_NAME)
+
+    # Let spawned workers import engine_measures
+    paths = [str(TESTS)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
+    monkeypatch.setenv("PYTHONPATH", os.pathsep.join(paths))
+    return find_kit()
+
+
+@pytest.fixture
+def thresholds(kit) -> dict:
+    header = read_header(kit.io_liberty(corner("typ").kit_liberty))
+    return {key: getattr(header, threshold_field(key)) for key in c2p.THRESHOLD_KEYS}
+
+
+@pytest.fixture
+def level(thresholds) -> float:
+    return DIVIDER_SUPPLY * thresholds["output_rise"] / 100.0
+
+
+def threshold_field(key: str) -> str:
+    prefix, edge = key.rsplit("_", 1)
+    return f"{prefix}_threshold_pct_{edge}"
+
+
+def engine(kit, build: Path, workers: int = 1) -> Engine:
+    return Engine(kit, build, workers=workers)
+
+
+def run_error(engine: Engine, jobs) -> str:
+    with pytest.raises(RunError) as caught:
+        engine.run(jobs)
+    print(f"  raised: {caught.value}")
+    return str(caught.value)
+
+
+def plain_run(kit, deck: str, folder: Path) -> tuple[int, list[str]]:
+    """Batch run of ngspice on a deck in a folder with the kit's .spiceinit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=300)
+    return done.returncode, (done.stdout + done.stderr).splitlines()
+
+
+# Small decks
+
+def divided(rtop: float) -> float:
+    return DIVIDER_SUPPLY * DIVIDER_BOTTOM / (rtop + DIVIDER_BOTTOM)
+
+
+def top_for(final: float) -> float:
+    return DIVIDER_BOTTOM * (DIVIDER_SUPPLY / final - 1.0)
+
+
+def divider_job(rtop: float, level: float, node: str = "v(out)"):
+    return make_job((DECKS / "divider.sp").read_text(), "divider",
+                    {"vhigh": DIVIDER_SUPPLY, "rtop": rtop, "rbottom": DIVIDER_BOTTOM}, "tran 10p 10n",
+                    ("time", "v(out)"), "engine_measures:rise", node=node, level=level, end=DIVIDER_END)
+
+
+def stall_job():
+    return make_job((DECKS / "comparator_loop.sp").read_text(), "comparator_loop", {"rload": 1e3},
+                    "tran 10p 20n uic", ("time", "v(x)"), "engine_measures:rise", node="v(x)", level=0.5,
+                    end=19e-9)
+
+
+def singular_job():
+    return make_job((DECKS / "floating_node.sp").read_text(), "floating_node", {"rin": 1e3}, "tran 10p 5n",
+                    ("time", "v(b)"), "engine_measures:rise", node="v(b)", level=0.5, end=4e-9)
+
+
+def inverter_deck(netlist: Path) -> str:
+    return Template((DECKS / "inverter_tb.sp").read_text()).substitute(netlist=netlist.resolve())
+
+
+def inverter_job(deck: str, thresholds: dict):
+    return make_job(deck, "inverter", {"supply": INVERTER_SUPPLY, "tramp": 1e-10, "cload": 5e-14}, "tran 10p 10n",
+                    ("time", "v(in)", "v(out)"), "knage.extract.measure:edges", input_node="v(in)",
+                    output_node="v(out)", input_supply=INVERTER_SUPPLY, output_supply=INVERTER_SUPPLY,
+                    thresholds=tuple(sorted(thresholds.items())), first_edge=1e-9, second_edge=5e-9, end=10e-9,
+                    negative=True)
+
+
+def copy_netlist(folder: Path) -> Path:
+    netlist = folder / "inverter.sp"
+    netlist.write_text((DECKS / "inverter.sp").read_text())
+    return netlist
+
+
+def widen_nmos(netlist: Path):
+    text = netlist.read_text()
+    assert text.count("sg13_lv_nmos w=1u ") == 1, f"{netlist}: nMOS width not found"
+    netlist.write_text(text.replace("sg13_lv_nmos w=1u ", "sg13_lv_nmos w=3u "))
+
+
+# Failing points
+
+def test_stalled_deck_names_point(kit, tmp_path):
+    job = stall_job()
+    print(f"case: {job.describe()} in a plain batch run")
+    _, lines = plain_run(kit, job.deck, tmp_path / "plain")
+    assert any("timestep too small" in line.lower() for line in lines), "deck does not stall in plain ngspice"
+
+    print(f"case: {job.describe()} through the engine")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, [job])
+        assert runner.stats.failed == 1 and runner.stats.simulated == 0
+    assert job.describe() in text
+    assert "timestep too small" in text.lower()
+
+
+def test_singular_deck(kit, tmp_path):
+    job = singular_job()
+    print(f"case: {job.describe()} in a plain batch run")
+    _, lines = plain_run(kit, job.deck, tmp_path / "plain")
+    assert any("singular matrix" in line for line in lines), "deck is not singular in plain ngspice"
+    assert any(re.match(r"vend\s*=\s*\S", line) for line in lines), "plain ngspice did not finish the deck"
+
+    print(f"case: {job.describe()} through the engine")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, [job])
+    assert job.describe() in text
+    assert "singular matrix" in text
+
+
+def test_crossing_just_above_level(kit, tmp_path, level):
+    job = divider_job(top_for(level + 0.01), level)
+    print(f"case: {job.describe()} settles 10 mV above {level:g} V")
+    with engine(kit, tmp_path / "build") as runner:
+        [result] = runner.run([job])
+    print(f"  crossing {result['crossing']:.4g} s, final {result['final']:.4g} V")
+    assert 0.0 < result["crossing"] < DIVIDER_END
+
+
+def test_missing_crossing_names_point(kit, tmp_path, level):
+    job = divider_job(top_for(level - 0.01), level)
+    print(f"case: {job.describe()} settles 10 mV below {level:g} V")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, [job])
+        assert runner.stats.failed == 1 and runner.stats.simulated == 0
+    assert job.describe() in text
+    assert "no rising crossing" in text
+    assert not list((tmp_path / "build" / "cache").glob("*.npz"))
+
+
+def test_unsaved_vector_names_point(kit, tmp_path, level):
+    job = divider_job(top_for(level + 0.01), level, node="v(in)")
+    print(f"case: {job.describe()} measured on a vector that was not saved")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, [job])
+    assert job.describe() in text
+    assert "v(in)" in text
+
+
+def test_bad_point_spoils_no_other(kit, tmp_path, level):
+    tops = [top_for(0.8), top_for(0.6)]
+    jobs = [divider_job(tops[0], level), stall_job(), divider_job(tops[1], level)]
+    print("case: a stalled point between two good ones in one worker")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, jobs)
+        assert runner.stats.simulated == 2 and runner.stats.failed == 1
+    assert jobs[1].describe() in text
+
+    print("case: the good points again, from the cache")
+    good = [jobs[0], jobs[2]]
+    with engine(kit, tmp_path / "build") as runner:
+        results = runner.run(good)
+        assert runner.stats.cached == 2 and runner.stats.simulated == 0
+    for top, result in zip(tops, results):
+        assert result["final"] == pytest.approx(divided(top), rel=1e-5)
+
+
+# Cache
+
+def truncate(path: Path, result: dict):
+    path.write_bytes(path.read_bytes()[:20])
+
+
+def garble(path: Path, result: dict):
+    data = bytearray(path.read_bytes())
+    stored = np.float64(result["final"]).tobytes()
+    assert data.count(stored) == 1, f"{path}: stored value not found"
+    data[data.index(stored) + 7] ^= 0xFF
+    path.write_bytes(bytes(data))
+
+
+@pytest.mark.parametrize("spoil", [truncate, garble], ids=["truncated", "garbled"])
+def test_corrupt_cache_entry_is_rerun(kit, tmp_path, level, spoil):
+    job = divider_job(top_for(0.7), level)
+    build = tmp_path / "build"
+    with engine(kit, build) as runner:
+        [first] = runner.run([job])
+        entry = runner.cache_dir / f"{runner.key(job)}.npz"
+    assert entry.is_file()
+
+    print(f"case: {spoil.__name__} cache entry {entry.name[:12]}")
+    spoil(entry, first)
+    with engine(kit, build) as runner:
+        [second] = runner.run([job])
+        stats = runner.stats
+    print(f"  {stats}")
+    assert stats.rerun_corrupt == 1 and stats.simulated == 1 and stats.cached == 0
+    assert second == pytest.approx(first, rel=1e-12)
+    with np.load(entry) as data:
+        assert float(data["final"]) == pytest.approx(first["final"], rel=1e-12)
+
+
+def test_unchanged_jobs_come_from_cache(kit, tmp_path, thresholds, level):
+    netlist = copy_netlist(tmp_path)
+    jobs = [inverter_job(inverter_deck(netlist), thresholds), divider_job(top_for(0.7), level)]
+    build = tmp_path / "build"
+    print("case: first run of an inverter and a divider")
+    with engine(kit, build) as runner:
+        first = runner.run(jobs)
+        assert runner.stats.simulated == 2
+
+    print("case: second run with nothing changed")
+    with engine(kit, build) as runner:
+        again = runner.run(jobs)
+        assert runner.stats.simulated == 0 and runner.stats.cached == len(jobs)
+    assert again == first
+
+    print("case: third run after widening the inverter nMOS")
+    widen_nmos(netlist)
+    with engine(kit, build) as runner:
+        changed = runner.run(jobs)
+        assert runner.stats.simulated == 1 and runner.stats.cached == 1
+    print(f"  cell_fall {first[0]['cell_fall']:.4g} s, then {changed[0]['cell_fall']:.4g} s")
+    assert changed[0]["cell_fall"] < first[0]["cell_fall"] * 0.9
+    assert changed[1] == first[1]
+
+
+@pytest.mark.xfail(strict=True, reason="a worker keeps the circuit of a deck whose included netlist changed, "
+                                       "because _load hashes only the deck text")
+def test_worker_reloads_changed_netlist(kit, tmp_path, thresholds):
+    netlist = copy_netlist(tmp_path)
+    job = inverter_job(inverter_deck(netlist), thresholds)
+    with engine(kit, tmp_path / "build") as runner:
+        print("case: inverter in a running worker")
+        [first] = runner.run([job])
+
+        print("case: same worker after widening the nMOS")
+        widen_nmos(netlist)
+        [changed] = runner.run([job])
+        assert runner.stats.simulated == 2
+
+    print("case: fresh engine on the widened netlist")
+    with engine(kit, tmp_path / "fresh") as runner:
+        [fresh] = runner.run([job])
+    print(f"  cell_fall {first['cell_fall']:.4g} s, then {changed['cell_fall']:.4g} s, fresh {fresh['cell_fall']:.4g} s")
+    assert changed == pytest.approx(fresh, rel=1e-9)
+
+
+# Pad figures
+
+def plain_figures(lines: list[str]) -> dict:
+    figures = {}
+    for name in c2p.TABLES:
+        found = [match for line in lines if (match := re.match(rf"\s*{name}\s*=\s*(\S+)", line))]
+        assert len(found) == 1, f"plain run printed {len(found)} {name} lines"
+        figures[name] = float(found[0].group(1))
+    return figures
+
+
+def test_pad_figures_match_plain_run(kit, tmp_path, thresholds):
+    typ = corner("typ")
+    header = read_header(kit.io_liberty(typ.kit_liberty))
+    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
+    point = c2p.Point(0.1e-9 / time_unit, 2e-12 / cap_unit)
+    other = c2p.Point(1e-9 / time_unit, 7e-12 / cap_unit)
+    ports, _ = pad_devices(kit, CELL)
+    netlist = write_flat(kit, CELL, tmp_path / "netlist")
+
+    def deck_at(where):
+        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, where, PAD_STEP, time_unit, cap_unit)
+
+    # Reach the point once from its own deck and once by alterparam from another point's deck
+    deck = deck_at(point)
+    jobs = [c2p.point_job(text, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit)
+            for text in (deck, deck_at(other))]
+    print(f"case: {jobs[0].describe()} through the engine")
+    with engine(kit, tmp_path / "build") as runner:
+        results = runner.run(jobs)
+
+    print("case: same deck in a plain batch run")
+    status, lines = plain_run(kit, deck, tmp_path / "plain")
+    assert status == 0, "\n".join(lines[-20:])
+    assert not failures(lines), failures(lines)
+    plain = plain_figures(lines)
+
+    for name in c2p.TABLES:
+        tolerance = max(0.01 * abs(plain[name]), 2e-12)
+        print(f"  {name}: plain {plain[name] * 1e12:.1f} ps, engine "
+              f"{', '.join(f'{result[name] * 1e12:.1f}' for result in results)} ps")
+        for result in results:
+            assert abs(result[name] - plain[name]) <= tolerance, name
+
+    # Rise and fall must differ clearly, or a swapped edge would pass
+    tolerance = max(0.01 * abs(plain["cell_rise"]), 2e-12)
+    assert abs(plain["cell_rise"] - plain["cell_fall"]) > tolerance
+
+
+# Parameters and order
+
+def test_alterparam_in_one_worker(kit, tmp_path, level):
+    tops = [top_for(0.8), top_for(0.6)]
+    jobs = [divider_job(top, level) for top in tops]
+    print(f"case: {jobs[0].describe()} then {jobs[1].describe()} in one worker")
+    with engine(kit, tmp_path / "build") as runner:
+        results = runner.run(jobs)
+    finals = [result["final"] for result in results]
+    print(f"  finals {finals[0]:.6g} V and {finals[1]:.6g} V")
+    assert finals[0] != pytest.approx(finals[1], rel=1e-3)
+    for top, final in zip(tops, finals):
+        assert final == pytest.approx(divided(top), rel=1e-5)
+
+
+def test_results_keep_job_order(kit, tmp_path, level):
+    tops = [top_for(final) for final in (0.9, 0.55, 0.8, 0.6, 0.7, 0.65)]
+    jobs = [divider_job(top, level) for top in tops]
+    print(f"case: {len(jobs)} divider points on 2 workers, one per batch")
+    with engine(kit, tmp_path / "build", workers=2) as runner:
+        results = runner.run(jobs, chunk=1)
+    assert sorted(path.name for path in (tmp_path / "build" / "runs").iterdir()) == ["worker0", "worker1"]
+    for top, result in zip(tops, results):
+        print(f"  rtop {top:.1f} ohm: final {result['final']:.6g} V")
+        assert result["final"] == pytest.approx(divided(top), rel=1e-5)
+
+
+# Library
+
+def test_missing_library(kit, tmp_path, monkeypatch, level):
+    missing = tmp_path / "libngspice.so"
+    monkeypatch.setenv("KNAGE_LIBNGSPICE", str(missing))
+    print(f"case: KNAGE_LIBNGSPICE={missing} in this process")
+    with pytest.raises(SpiceError) as caught:
+        NgSpice()
+    print(f"  raised: {caught.value}")
+    assert "libngspice" in str(caught.value) and "KNAGE_LIBNGSPICE" in str(caught.value)
+
+    print("case: the same in a worker")
+    with engine(kit, tmp_path / "build") as runner:
+        with pytest.raises(SpiceError) as caught:
+            runner.run([divider_job(top_for(0.7), level)])
+        assert runner.stats.simulated == 0
+    print(f"  raised: {caught.value}")
+    assert "libngspice" in str(caught.value) and "KNAGE_LIBNGSPICE" in str(caught.value)
+
+
+@pytest.mark.xfail(strict=True, reason="library_path() does not name the missing KNAGE_LIBNGSPICE file")
+def test_missing_library_names_file(tmp_path, monkeypatch):
+    missing = tmp_path / "libngspice.so"
+    monkeypatch.setenv("KNAGE_LIBNGSPICE", str(missing))
+    print(f"case: KNAGE_LIBNGSPICE={missing}")
+    with pytest.raises(SpiceError) as caught:
+        NgSpice()
+    print(f"  raised: {caught.value}")
+    assert str(missing) in str(caught.value)
+
+
+@pytest.mark.xfail(strict=True, reason="NgSpice lets the OSError of ctypes.CDLL through for a file that is "
+                                       "not a shared library, naming only its temporary copy")
+def test_garbled_library(tmp_path, monkeypatch):
+    garbled = tmp_path / "libngspice.so"
+    garbled.write_text("not a shared library\n")
+    monkeypatch.setenv("KNAGE_LIBNGSPICE", str(garbled))
+
+    # Keep the temporary copy of the library inside tmp_path, because NgSpice leaves it behind on this failure
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    print(f"case: KNAGE_LIBNGSPICE={garbled}, a text file")
+    with pytest.raises(SpiceError) as caught:
+        NgSpice()
+    print(f"  raised: {caught.value}")
+    assert str(garbled) in str(caught.value)

@@ -1,0 +1,60 @@
+"""Pending list rules"""
+
+import pytest
+
+from knage.checks.pending import PendingError, check_file, main
+
+PROJECT_LIST = "signoff/pending"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_project_list_holds_no_gate():
+    print("checking", PROJECT_LIST)
+    assert main([PROJECT_LIST]) == 0
+
+
+@pytest.mark.parametrize("row", [
+    "knage:arcs:sg13g2_IOPadOut4mA/typ/delay/c2p-pad/rise  slow",
+    "knage:reference  median too high",
+    "gate:unseen  worst 7 %",
+    "knage:gate:kit_median  31 %",
+])
+def test_gate_rows_fail(tmp_path, row):
+    print("row", row)
+    with pytest.raises(PendingError, match="accuracy gate"):
+        check_file(write(tmp_path, row + "\n"))
+
+
+def test_left_out_cell_needs_its_error(tmp_path):
+    good = "knage:liberty:sg13g2_IOPadOut30mA/typ/present  left out: unseen worst 6.2 % on cell_rise\n"
+    assert len(check_file(write(tmp_path, good))) == 1
+    with pytest.raises(PendingError, match="measured error"):
+        check_file(write(tmp_path, "knage:liberty:sg13g2_IOPadOut30mA/typ/present  left out\n"))
+
+
+def test_tool_rows_and_own_rows(tmp_path):
+    text = "part:ibis  not built yet\nknage:liberty  tool: reads X wrongly\n"
+    assert [row.key for row in check_file(write(tmp_path, text))] == ["part:ibis", "knage:liberty"]
+    with pytest.raises(PendingError, match="tool:"):
+        check_file(write(tmp_path, "knage:liberty  reads X wrongly\n"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("part:ibis\n", "no reason"),
+    ("ibis  not built\n", "NAME:CHECK"),
+    ("other:part  x\n", "unknown row kind"),
+    ("part:ibis  a\npart:ibis  b\n", "twice"),
+])
+def test_garbled_rows_fail(tmp_path, text, message):
+    with pytest.raises(PendingError, match=message):
+        check_file(write(tmp_path, text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="can't read"):
+        check_file(tmp_path / "absent")

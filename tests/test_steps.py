@@ -1,0 +1,77 @@
+"""Step study"""
+
+from pathlib import Path
+
+import pytest
+
+from knage import flow
+from knage.corners import corner
+from knage.extract import c2p
+from knage.extract.steps import Movement, allowed_movement, choose_step, movements
+from knage.kit import find_kit
+from knage.spice.engine import Engine
+
+LADDER = (40.0, 20.0, 10.0, 5.0)
+
+
+def results(moves: dict[float, float]):
+    """Figures at each step of the ladder; halving a step moves the figure by moves[step] ns."""
+    return {(step, "cell", "p"): {"cell_rise": 1.0 + sum(moves.get(coarse, 0.0) for coarse in LADDER if coarse <= step)}
+            for step in LADDER}
+
+
+def test_allowed_movement_is_a_tenth_of_the_bound():
+    assert allowed_movement(1.0) == pytest.approx(0.005)
+    assert allowed_movement(0.01) == pytest.approx(0.0002)
+
+
+def test_movement_just_past_the_limit():
+    row = Movement(20.0, "cell", "p", "cell_rise", 1.0, allowed_movement(1.0) * 1.001, allowed_movement(1.0))
+    assert not row.within
+    row.moved = allowed_movement(1.0) * 0.999
+    assert row.within
+
+
+def test_choose_largest_step_whose_finer_steps_also_hold():
+    rows = movements(results({40.0: 0.02, 20.0: 0.001, 10.0: 0.001}), LADDER)
+    assert choose_step(rows, LADDER) == 20.0
+
+
+def test_a_coarse_pass_over_a_fine_failure_is_not_chosen():
+    rows = movements(results({40.0: 0.0, 20.0: 0.02, 10.0: 0.0}), LADDER)
+    assert choose_step(rows, LADDER) == 10.0
+
+
+def test_no_step_holds():
+    rows = movements(results({40.0: 0.02, 20.0: 0.02, 10.0: 0.02}), LADDER)
+    with pytest.raises(ValueError, match="finer"):
+        choose_step(rows, LADDER)
+
+
+def test_missing_reference_fails():
+    table = results({})
+    del table[(5.0, "cell", "p")]
+    with pytest.raises(KeyError):
+        movements(table, LADDER)
+
+
+def test_chosen_step_still_holds(tmp_path):
+    """Guard on the committed step: halving it moves no figure by a tenth of the bound."""
+    kit = find_kit(name="ihp-sg13g2")
+    typ = corner("typ")
+    cell = "sg13g2_IOPadOut30mA"
+    header = flow.kit_header(kit, typ)
+    step = flow.step_seconds("c2p_pad")
+    netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
+    index_1, index_2 = flow.kit_grid(kit, typ, cell)
+    point = c2p.Point(index_1[0], index_2[0])
+    figures = {}
+    with Engine(kit, tmp_path, workers=2) as engine:
+        for each in (step, step / 2):
+            deck = flow.output_pad_deck(kit, typ, cell, netlist, header, each)
+            figures[each] = c2p.measure_points(engine, deck, cell, typ, flow.thresholds(header), [point], each,
+                                               header.time_unit_seconds, header.capacitance_unit_farads)[0]
+    for table in c2p.TABLES:
+        moved = abs(figures[step][table] - figures[step / 2][table])
+        print(f"{table}: moved {moved * 1000:.2f} ps, allowed {allowed_movement(figures[step / 2][table]) * 1000:.2f} ps")
+        assert moved < allowed_movement(figures[step / 2][table])
