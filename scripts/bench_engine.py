@@ -18,8 +18,9 @@ from knage.extract import c2p
 from knage.extract.measure import edges
 from knage.kit import find_kit
 from knage.liberty.header import read_header, read_timing
-from knage.spice.engine import Engine, peak_memory_kib
 from knage.netlist.flat import pad_devices, write_flat
+from knage.spice import engine as spice_engine
+from knage.spice.engine import Engine, peak_memory_kib
 
 CELL = "sg13g2_IOPadOut4mA"
 STEP = 50e-12
@@ -36,11 +37,23 @@ def resident_kib() -> int:
     raise RuntimeError("/proc/self/status has no VmRSS line")
 
 
+def analysis_seconds(lines: list[str]) -> float:
+    for line in lines:
+        match = ANALYSIS_TIME.search(line)
+        if match:
+            return float(match.group(1))
+    raise RuntimeError("ngspice printed no Total analysis time")
+
+
 def edges_with_memory(vectors: dict, **arguments) -> dict:
     result = edges(vectors, **arguments)
     result["worker_pid"] = os.getpid()
     result["peak_kib"] = peak_memory_kib()
     result["resident_kib"] = resident_kib()
+
+    # Ask ngspice for the statistics of the run just measured. This reaches into the engine's
+    # private worker state, so the function works only inside an engine worker.
+    result["analysis_seconds"] = analysis_seconds(spice_engine._worker["spice"].command("rusage all"))
     return result
 
 
@@ -73,25 +86,36 @@ def watch(folder: Path, total: int, stop: threading.Event):
 def sweep(kit, build: Path, jobs: list, workers: int) -> tuple[float, list[dict], float]:
     """Wall time, results and summed tran time of one engine run on a fresh cache."""
     stop = threading.Event()
-    with Engine(kit, build, workers=workers) as engine:
-        watcher = threading.Thread(target=watch, args=(engine.cache_dir, len(jobs), stop), daemon=True)
+    with Engine(kit, build, workers=workers) as runner:
+        watcher = threading.Thread(target=watch, args=(runner.cache_dir, len(jobs), stop), daemon=True)
         watcher.start()
         started = time.perf_counter()
         try:
-            results = engine.run(jobs)
+            results = runner.run(jobs)
         finally:
             stop.set()
             watcher.join()
         wall = time.perf_counter() - started
-        if engine.stats.simulated != len(jobs):
-            raise SystemExit(f"engine simulated {engine.stats.simulated} of {len(jobs)} points; the cache was not fresh")
-        return wall, results, engine.stats.seconds
+        if runner.stats.simulated != len(jobs):
+            raise SystemExit(f"engine simulated {runner.stats.simulated} of {len(jobs)} points; the cache was not fresh")
+        return wall, results, runner.stats.seconds
 
 
-def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
+def analysis_mean(results: list[dict]) -> float:
+    return sum(result["analysis_seconds"] for result in results) / len(results)
+
+
+def batch_run(kit, deck: str, folder: Path, threads: int | None) -> tuple[float, float, dict]:
     """Wall time, ngspice's own analysis time and measured figures of one ngspice -b run."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
+
+    # Set the thread count in .spiceinit, because ngspice -b starts its own threads whatever OMP_NUM_THREADS says
+    if threads is not None:
+        with open(folder / ".spiceinit", "a") as spiceinit:
+            spiceinit.write(f"\nset num_threads={threads}\n")
+
+    # Run the deck
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
     started = time.perf_counter()
@@ -102,6 +126,8 @@ def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
     analysis = ANALYSIS_TIME.search(output)
     if done.returncode != 0 or not analysis:
         raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b failed (status {done.returncode})\n{output[-2000:]}")
+
+    # Read the measured figures
     figures = {}
     for name in c2p.TABLES:
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
@@ -155,39 +181,44 @@ def main():
     # Time the engine sweeps
     sweeps = {}
     for workers in range(1, arguments.workers + 1):
-        print(f"engine sweep of {len(jobs)} points with {workers} worker(s)", flush=True)
+        label = f"engine, {workers} worker" + ("s" if workers > 1 else "")
+        print(f"{label}: sweep of {len(jobs)} points", flush=True)
         wall, results, tran = sweep(kit, build / f"workers{workers}", jobs, workers)
         sweeps[workers] = results
         print(f"  {wall:.1f} s, {len(jobs) / wall:.2f} points/s", flush=True)
-        rows.append((f"engine, {workers} worker(s)", len(jobs), wall, tran / len(jobs)))
+        rows.append((label, len(jobs), wall, tran / len(jobs), analysis_mean(results)))
 
     # Time one ngspice -b per point on a diagonal of the grid
     chosen = [index * (GRID + 1) for index in range(BATCH_POINTS)]
-    batch_wall = batch_analysis = 0.0
     worst = 0.0
-    for count, index in enumerate(chosen, start=1):
-        wall, analysis, figures = batch_run(kit, deck_at(points[index]), build / "batch" / f"point{index}")
-        batch_wall += wall
-        batch_analysis += analysis
-        for name in c2p.TABLES:
-            engine_value = sweeps[1][index][name]
-            worst = max(worst, abs(engine_value - figures[name]) / abs(figures[name]))
-        print(f"  batch point {count}/{BATCH_POINTS} (slew {points[index].slew:.3g}, load {points[index].load:.3g}): "
-              f"{wall:.2f} s, analysis {analysis:.3f} s", flush=True)
-    rows.append(("ngspice -b per point", BATCH_POINTS, batch_wall, batch_analysis / BATCH_POINTS))
+    for threads, name in ((None, "ngspice -b, default threads"), (1, "ngspice -b, num_threads=1")):
+        print(name, flush=True)
+        batch_wall = batch_analysis = 0.0
+        for count, index in enumerate(chosen, start=1):
+            folder = build / f"batch_threads{threads or 'default'}" / f"point{index}"
+            wall, analysis, figures = batch_run(kit, deck_at(points[index]), folder, threads)
+            batch_wall += wall
+            batch_analysis += analysis
+            for table in c2p.TABLES:
+                worst = max(worst, abs(sweeps[1][index][table] - figures[table]) / abs(figures[table]))
+            print(f"  point {count}/{BATCH_POINTS} (slew {points[index].slew:.3g}, load {points[index].load:.3g}): "
+                  f"{wall:.2f} s, analysis {analysis:.3f} s", flush=True)
+        rows.append((name, BATCH_POINTS, batch_wall, None, batch_analysis / BATCH_POINTS))
 
     # Time the engine on the same points as the batch runs
     print(f"engine sweep of the {BATCH_POINTS} batch points with 1 worker", flush=True)
-    wall, _, tran = sweep(kit, build / "same_points", [jobs[index] for index in chosen], 1)
-    rows.append(("engine, 1 worker, batch points", BATCH_POINTS, wall, tran / BATCH_POINTS))
+    wall, results, tran = sweep(kit, build / "same_points", [jobs[index] for index in chosen], 1)
+    rows.append(("engine, 1 worker, batch points", BATCH_POINTS, wall, tran / BATCH_POINTS, analysis_mean(results)))
 
     # Report speed
     print()
-    print(f"{'run':<32} {'points':>6} {'wall s':>8} {'points/s':>9} {'s/point':>8} {'sim s/point':>12}")
-    for name, count, wall, simulation in rows:
-        print(f"{name:<32} {count:>6} {wall:>8.1f} {count / wall:>9.2f} {wall / count:>8.3f} {simulation:>12.3f}")
-    print("sim s/point is the tran command timed in the worker for the engine, "
-          "and ngspice's Total analysis time for ngspice -b.")
+    print(f"{'run':<32} {'points':>6} {'wall s':>7} {'points/s':>9} {'wall s/point':>13} "
+          f"{'tran s/point':>13} {'analysis s/point':>17}")
+    for name, count, wall, tran, analysis in rows:
+        tran_text = "" if tran is None else f"{tran:.3f}"
+        print(f"{name:<32} {count:>6} {wall:>7.1f} {count / wall:>9.2f} {wall / count:>13.3f} "
+              f"{tran_text:>13} {analysis:>17.3f}")
+    print("tran is the tran command timed in the worker, analysis is the Total analysis time ngspice reports.")
     print(f"largest engine and ngspice -b difference on the batch points: {worst * 100:.3g} %")
 
     # Report worker memory over the 1-worker sweep
@@ -196,7 +227,8 @@ def main():
     peak = np.array([result["peak_kib"] for result in results]) / 1024
     resident = np.array([result["resident_kib"] for result in results]) / 1024
     print()
-    print(f"{'worker memory, 1-worker sweep':<32} {'first 10':>9} {'last 10':>9}")
+    first, last = f"first {MEMORY_POINTS}", f"last {MEMORY_POINTS}"
+    print(f"{'worker memory, 1-worker sweep':<32} {first:>9} {last:>9}")
     print(f"{'peak ru_maxrss MiB':<32} {peak[:MEMORY_POINTS].max():>9.1f} {peak[-MEMORY_POINTS:].max():>9.1f}")
     print(f"{'mean VmRSS MiB':<32} {resident[:MEMORY_POINTS].mean():>9.1f} {resident[-MEMORY_POINTS:].mean():>9.1f}")
     print(f"worker processes {len(pids)}, peak over the sweep {peak.max():.1f} MiB, "

@@ -11,6 +11,7 @@ from string import Template
 import numpy as np
 import pytest
 
+from knage import flow
 from knage.corners import corner
 from knage.extract import c2p
 from knage.kit import KIT_NAME, find_kit
@@ -266,8 +267,6 @@ def test_unchanged_jobs_come_from_cache(kit, tmp_path, thresholds, level):
     assert changed[1] == first[1]
 
 
-@pytest.mark.xfail(strict=True, reason="a worker keeps the circuit of a deck whose included netlist changed, "
-                                       "because _load hashes only the deck text")
 def test_worker_reloads_changed_netlist(kit, tmp_path, thresholds):
     netlist = copy_netlist(tmp_path)
     job = inverter_job(inverter_deck(netlist), thresholds)
@@ -383,7 +382,6 @@ def test_missing_library(kit, tmp_path, monkeypatch, level):
     assert "libngspice" in str(caught.value) and "KNAGE_LIBNGSPICE" in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="library_path() does not name the missing KNAGE_LIBNGSPICE file")
 def test_missing_library_names_file(tmp_path, monkeypatch):
     missing = tmp_path / "libngspice.so"
     monkeypatch.setenv("KNAGE_LIBNGSPICE", str(missing))
@@ -394,8 +392,6 @@ def test_missing_library_names_file(tmp_path, monkeypatch):
     assert str(missing) in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="NgSpice lets the OSError of ctypes.CDLL through for a file that is "
-                                       "not a shared library, naming only its temporary copy")
 def test_garbled_library(tmp_path, monkeypatch):
     garbled = tmp_path / "libngspice.so"
     garbled.write_text("not a shared library\n")
@@ -408,3 +404,24 @@ def test_garbled_library(tmp_path, monkeypatch):
         NgSpice()
     print(f"  raised: {caught.value}")
     assert str(garbled) in str(caught.value)
+
+
+def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
+    """Saving only measured nodes and destroying each plot keeps a worker's memory flat over a sweep."""
+    import dataclasses
+
+    typ = corner("typ")
+    cell = "sg13g2_IOPadOut4mA"
+    header = flow.kit_header(kit, typ)
+    step = flow.step_seconds("c2p_pad")
+    netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
+    deck = flow.output_pad_deck(kit, typ, cell, netlist, header, step)
+    points = [c2p.Point(0.02 + 0.01 * index, 1.0 + 0.05 * index) for index in range(24)]
+    jobs = [dataclasses.replace(c2p.point_job(deck, cell, typ, flow.thresholds(header), point, step,
+                                              header.time_unit_seconds, header.capacitance_unit_farads),
+                                measure="engine_measures:edges_and_memory") for point in points]
+    with Engine(kit, tmp_path / "build", workers=1) as engine:
+        results = engine.run(jobs, chunk=24)
+    first, last = results[7]["peak_kib"], results[-1]["peak_kib"]
+    print(f"worker peak memory after 8 points {first / 1024:.1f} MiB, after 24 points {last / 1024:.1f} MiB")
+    assert last - first < 5 * 1024

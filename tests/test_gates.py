@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knage.checks.gates import PointError, kit_median, unseen_points, worst
+from knage.checks.gates import PointError, capacitance_error, kit_median, unseen_points, worst
 from knage.liberty.model import Table
 
 INDEX_1 = [0.02, 0.1, 0.17, 0.33]
@@ -89,3 +89,17 @@ def test_unseen_points_lie_off_the_grid():
 def test_unseen_points_need_two_grid_points():
     with pytest.raises(ValueError):
         unseen_points([0.1], INDEX_2, 3, seed=2)
+
+
+def test_capacitance_error_picks_the_worst_in_both_orders():
+    for measured in ([0.040, 0.044], [0.044, 0.040]):
+        percent, value = capacitance_error(0.042, measured)
+        assert value == 0.040 and percent == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        capacitance_error(0.042, [])
+
+
+@pytest.mark.parametrize("liberty, passed", [(0.04199, True), (0.04201, False)])
+def test_capacitance_just_past_the_bound(liberty, passed):
+    percent, _ = capacitance_error(liberty, [0.040])
+    assert (percent <= 5.0) is passed

@@ -19,7 +19,7 @@ from .spice.shared import SpiceError
 def workers(requested: int | None) -> int:
     if requested:
         return requested
-    return int(os.environ.get("KNAGE_WORKERS", os.cpu_count() or 2))
+    return int(os.environ.get("KNAGE_WORKERS", len(os.sched_getaffinity(0))))
 
 
 def common(parser: argparse.ArgumentParser):

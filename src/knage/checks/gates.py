@@ -77,6 +77,14 @@ def judge_unseen(cell: str, tables: dict[str, Table], points, measured: list[dic
     return errors
 
 
+def capacitance_error(liberty: float, measured: list[float]) -> tuple[float, float]:
+    """Worst relative error in percent of the Liberty pin capacitance, and the measurement it came from."""
+    if not measured:
+        raise ValueError("no capacitance measured")
+    errors = [(100.0 * abs(liberty - value) / value, value) for value in measured]
+    return max(errors)
+
+
 @dataclass
 class MedianResult:
     cell: str
@@ -139,6 +147,15 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
             unseen_rows += [[item.cell, item.table, f"{item.slew:.6g}", f"{item.load:.6g}", f"{item.model:.6g}",
                              f"{item.reference:.6g}", f"{item.percent:.3f}", f"{abs(item.error) * 1000:.2f}",
                              "pass" if item.passed else "FAIL"] for item in errors]
+
+            liberty_cap = (data["c2p_rise_capacitance"] + data["c2p_fall_capacitance"]) / 2
+            percent, value = capacitance_error(
+                liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
+            status = "pass" if percent <= UNSEEN_PCT else "FAIL"
+            print(f"unseen   {cell} c2p capacitance: {liberty_cap * 1000:.2f} fF against {value * 1000:.2f} fF, "
+                  f"{percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}", flush=True)
+            if status != "pass":
+                failed.append(f"{cell}/c2p_capacitance/unseen")
 
             kit_arcs = read_timing(kit_arcs_path, cell)
             kit_tables = kit_arcs[("c2p", "pad", "combinational")].tables

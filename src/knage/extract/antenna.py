@@ -1,6 +1,7 @@
 """Antenna diode transform study"""
 
 import dataclasses
+import re
 from pathlib import Path
 
 from .. import flow
@@ -52,7 +53,8 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
                 try:
                     figures[name] = engine.run(jobs)
                 except RunError as error:
-                    stalls.append((cell, name, str(error).split(": ", 1)[-1][:160]))
+                    found = re.search(r"timestep too small[^|]*", str(error), re.IGNORECASE)
+                    stalls.append((cell, name, (found.group(0) if found else str(error)).strip()))
                     print(f"antenna  {cell} {name}: fails ({str(error)[:120]})", flush=True)
             if "copy" not in figures or "partial" not in figures:
                 raise RunError(f"antenna study of {cell}: the copy and the partial netlist must both converge")
@@ -86,6 +88,8 @@ def render_report(rows, stalls, corner) -> str:
         lines.append(f"| {cell} | {point.slew:g} | {point.load:g} | "
                      + " | ".join(f"{moved[table]:+.2f}" for table in c2p.TABLES) + f" | {forward:.3f} |")
     worst = max(abs(value) for _, _, moved, _ in rows for value in moved.values())
+    bias = max(forward for _, _, _, forward in rows)
     lines += ["", f"The largest movement is {worst:.2f} ps. Transit time adds charge only in forward conduction, "
-              "and the gate antenna's forward bias stays in the range shown above.", ""]
+              f"and the gate antenna is forward biased by {bias:.3f} V at most, where the diode carries no "
+              "significant current.", ""]
     return "\n".join(lines)

@@ -19,6 +19,7 @@ from ..kit import Kit
 from .shared import NgSpice, SpiceError, failures
 
 CACHE_FORMAT = 1
+INCLUDE_PATTERN = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
 
 
 class RunError(SpiceError):
@@ -80,8 +81,24 @@ def _spice() -> NgSpice:
     return _worker["spice"]
 
 
+def included_files(deck: str, label: str) -> list[bytes]:
+    """Text of every file that the deck includes by path; kit libraries named bare are hashed apart."""
+    texts = []
+    for path in INCLUDE_PATTERN.findall(deck):
+        if not os.path.isabs(path):
+            continue
+        try:
+            texts.append(Path(path).read_bytes())
+        except OSError:
+            raise RunError(f"deck {label}: can't read included file {path}") from None
+    return texts
+
+
 def _load(spice: NgSpice, job: Job):
-    deck_hash = hashlib.sha256((job.deck + "\0".join(job.save)).encode()).hexdigest()
+    digest = hashlib.sha256((job.deck + "\0".join(job.save)).encode())
+    for text in included_files(job.deck, job.label):
+        digest.update(text)
+    deck_hash = digest.hexdigest()
     if _worker.get("deck_hash") == deck_hash:
         return
     if _worker.get("deck_hash") is not None:
@@ -121,8 +138,8 @@ def _simulate(job: Job) -> dict:
         spice.command("destroy all")
     try:
         result = resolve(job.measure)(vectors, **dict(job.measure_args))
-    except (ValueError, KeyError) as error:
-        raise RunError(f"{job.describe()}: {error}") from None
+    except Exception as error:
+        raise RunError(f"{job.describe()}: measurement failed ({type(error).__name__}: {error})") from None
     result = {name: float(value) for name, value in result.items()}
     result["_seconds"] = elapsed
     return result
@@ -218,11 +235,8 @@ class Engine:
         digest.update(f"format{CACHE_FORMAT}".encode())
         digest.update(self.kit_hash().encode())
         digest.update(job.deck.encode())
-        for path in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", job.deck, re.IGNORECASE | re.MULTILINE):
-            try:
-                digest.update(Path(path).read_bytes())
-            except OSError:
-                raise RunError(f"deck {job.label}: can't read included file {path}") from None
+        for text in included_files(job.deck, job.label):
+            digest.update(text)
         digest.update(json.dumps([job.params, job.analysis, job.save, job.measure,
                                   [list(item) for item in job.measure_args]], default=str).encode())
         return digest.hexdigest()

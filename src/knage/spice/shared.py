@@ -45,7 +45,10 @@ LIBRARY_FOLDERS = ["/usr/local/lib", "/usr/lib/x86_64-linux-gnu", "/usr/lib64", 
 
 
 def library_path() -> str:
-    path = os.environ.get("KNAGE_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    configured = os.environ.get("KNAGE_LIBNGSPICE")
+    if configured and not os.path.isfile(configured):
+        raise SpiceError(f"KNAGE_LIBNGSPICE={configured}: no such file")
+    path = configured or ctypes.util.find_library("ngspice")
     if path and not os.path.isabs(path):
         folders = os.environ.get("LD_LIBRARY_PATH", "").split(":") + LIBRARY_FOLDERS
         found = [os.path.join(folder, path) for folder in folders
@@ -74,7 +77,12 @@ class NgSpice:
         self._folder = tempfile.mkdtemp(prefix="knage-ngspice-")
         copy = os.path.join(self._folder, f"libngspice{NgSpice._copies}.so")
         shutil.copy(os.path.realpath(path), copy)
-        self.lib = ctypes.CDLL(copy, mode=ctypes.RTLD_LOCAL)
+        try:
+            self.lib = ctypes.CDLL(copy, mode=ctypes.RTLD_LOCAL)
+            self.lib.ngSpice_Init
+        except (OSError, AttributeError) as error:
+            shutil.rmtree(self._folder, ignore_errors=True)
+            raise SpiceError(f"{path}: not a usable libngspice ({error})") from None
         self.lines: list[str] = []
         self.exited = False
         self._callbacks = (SEND_CHAR(self._on_char), SEND_STAT(self._on_stat),

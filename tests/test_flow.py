@@ -1,0 +1,68 @@
+"""Written pad Liberty"""
+
+from pathlib import Path
+
+import pytest
+
+from knage import flow
+from knage.corners import corner
+from knage.kit import KitError, find_kit
+from knage.liberty.header import read_cell, read_header
+
+SAMPLES = Path(__file__).resolve().parents[1] / "samples" / "lib" / "typ"
+CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return find_kit(name="ihp-sg13g2")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_output_pad_sample(kit, cell):
+    path = SAMPLES / f"{cell}.lib"
+    print("reading", path)
+    written = read_cell(path, cell)
+    pins = {pin.name: pin for pin in written.pins}
+    pad, c2p = pins["pad"], pins["c2p"]
+
+    # The load index is the total net capacitance, which equals the deck's capacitor only without a pad pin capacitance
+    assert pad.capacitance is None
+    assert pad.is_pad and pad.function == "c2p" and pad.direction == "output"
+    table = pad.timing[0].tables["cell_rise"]
+    assert pad.max_capacitance == table.index_2[-1]
+    assert c2p.max_transition == table.index_1[-1]
+    assert 0.02 < c2p.capacitance < 0.08
+    assert written.area == flow.pad_area(kit, cell)
+    assert pad.drive_current == float(cell.split("Out")[1].removesuffix("mA"))
+
+
+def test_sample_header_follows_the_kit(kit):
+    kit_header = flow.kit_header(kit, corner("typ"))
+    written = read_header(SAMPLES / f"{CELLS[0]}.lib")
+    for field in ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit", "input_threshold_pct_rise",
+                  "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+                  "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+                  "slew_upper_threshold_pct_fall", "slew_derate_from_library", "voltage_maps"):
+        print(field, getattr(written, field))
+        assert getattr(written, field) == getattr(kit_header, field)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sample_grid_starts_from_the_kit_grid(kit, cell):
+    index_1, index_2 = flow.kit_grid(kit, corner("typ"), cell)
+    table = next(pin for pin in read_cell(SAMPLES / f"{cell}.lib", cell).pins if pin.name == "pad").timing[0]
+    for name, written in table.tables.items():
+        assert set(index_1) <= set(written.index_1) and set(index_2) <= set(written.index_2), name
+
+
+def test_unknown_corner_and_cell(kit):
+    with pytest.raises(KeyError, match="slow"):
+        corner("slow")
+    with pytest.raises(KitError, match="MACRO"):
+        flow.pad_area(kit, "sg13g2_IOPadNothing")
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(KitError, match="knage extract"):
+        flow.load_tables(tmp_path, "typ", CELLS[0])

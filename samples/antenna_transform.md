@@ -6,8 +6,8 @@ The transient netlists replace the kit's `dantenna` by a copy without transit ti
 
 | netlist | cell | result of the run |
 | --- | --- | --- |
-| all kit models | sg13g2_IOPadOut4mA | stderr doAnalyses: TRAN:  Timestep too small; time = 2.46274e-09, timestep = 6.25e-23: trouble with node "d.xpad.xnclamp.xdgate.d1#internal" | stderr tran simul |
-| all kit models | sg13g2_IOPadOut30mA | stderr doAnalyses: TRAN:  Timestep too small; time = 3.15582e-09, timestep = 6.25e-23: trouble with node "d.xpad.xnclamp.xdgate.d1#internal" | stderr tran simul |
+| all kit models | sg13g2_IOPadOut4mA | Timestep too small; time = 2.46274e-09, timestep = 6.25e-23: trouble with node "d.xpad.xnclamp.xdgate.d1#internal" |
+| all kit models | sg13g2_IOPadOut30mA | Timestep too small; time = 3.15582e-09, timestep = 6.25e-23: trouble with node "d.xpad.xnclamp.xdgate.d1#internal" |
 
 Delay and slew of the copy minus those of the partial netlist, at the corners of the kit grid, with the largest forward bias of the n clamp gate antenna in the copy's run:
 
@@ -22,4 +22,4 @@ Delay and slew of the copy minus those of the partial netlist, at the corners of
 | sg13g2_IOPadOut30mA | 2.5 | 2 | -0.01 | -0.02 | -0.02 | -0.01 | 0.012 |
 | sg13g2_IOPadOut30mA | 2.5 | 30 | -0.01 | -0.01 | -0.02 | -0.02 | 0.012 |
 
-The largest movement is 0.18 ps. Transit time adds charge only in forward conduction, and the gate antenna's forward bias stays in the range shown above.
+The largest movement is 0.18 ps. Transit time adds charge only in forward conduction, and the gate antenna is forward biased by 0.022 V at most, where the diode carries no significant current.
