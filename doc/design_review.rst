@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases was
-found later by reading the plan and the statement of work. Each row below gives the failing case, its severity,
+The first table holds the findings of the design review made on the plan before design work. The second holds
+the cases found later by reading the plan and the statement of work. Each row below gives the failing case, its severity,
 the fix, and the test or run that covers it. A finding whose part is not built yet names its row in
 ``signoff/pending``, where the rule it sets is written down.
 

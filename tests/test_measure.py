@@ -1,0 +1,67 @@
+"""Delay and slew measurement"""
+
+import numpy as np
+import pytest
+
+from knage.extract.measure import crossing, edges
+
+THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50, "slew_lower_rise": 10,
+              "slew_upper_rise": 90, "slew_lower_fall": 10, "slew_upper_fall": 90}
+
+
+def pulse(points, times, values):
+    time = np.linspace(0, 20e-9, points)
+    return time, np.interp(time, times, values)
+
+
+def vectors(out_times, out_values):
+    time, vin = pulse(20001, [0, 1e-9, 1.1e-9, 11e-9, 11.1e-9, 20e-9], [0, 0, 1.2, 1.2, 0, 0])
+    _, vout = pulse(20001, out_times, out_values)
+    return {"time": time, "v(c2p)": vin, "v(pad)": vout}
+
+
+def measure(data, **changes):
+    args = dict(input_node="v(c2p)", output_node="v(pad)", input_supply=1.2, output_supply=3.3,
+                thresholds=THRESHOLDS, first_edge=1e-9, second_edge=11e-9, end=20e-9)
+    args.update(changes)
+    return edges(data, **args)
+
+
+def test_hand_calculation():
+    # output rises from 1.5 ns to 3.5 ns and falls from 12 ns to 13 ns
+    data = vectors([0, 1.5e-9, 3.5e-9, 12e-9, 13e-9, 20e-9], [0, 0, 3.3, 3.3, 0, 0])
+    result = measure(data)
+    print({name: f"{value * 1e9:.4f} ns" for name, value in result.items()})
+    assert result["cell_rise"] == pytest.approx(2.5e-9 - 1.05e-9, abs=1e-13)
+    assert result["rise_transition"] == pytest.approx(0.8 * 2e-9, abs=1e-13)
+    assert result["cell_fall"] == pytest.approx(12.5e-9 - 11.05e-9, abs=1e-13)
+    assert result["fall_transition"] == pytest.approx(0.8 * 1e-9, abs=1e-13)
+
+
+def test_inverting_sense():
+    data = vectors([0, 1.5e-9, 3.5e-9, 12e-9, 13e-9, 20e-9], [3.3, 3.3, 0, 0, 3.3, 3.3])
+    result = measure(data, negative=True)
+    assert result["cell_fall"] == pytest.approx(1.45e-9, abs=1e-13)
+    assert result["cell_rise"] == pytest.approx(1.45e-9, abs=1e-13)
+
+
+def test_unsettled_output_fails():
+    data = vectors([0, 1.5e-9, 30e-9], [0, 0, 3.3])
+    with pytest.raises(ValueError, match="not settled"):
+        measure(data)
+
+
+def test_missing_crossing_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        crossing(time, np.zeros(11), 0.5, True, 0, 1e-9)
+    with pytest.raises(ValueError, match="fewer than two"):
+        crossing(time[:1], np.zeros(1), 0.5, True, 0, 1e-9)
+
+
+def test_first_crossing_in_window_is_taken():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 1.0])
+    assert crossing(time, wave, 0.5, True, 0.0, 5.0) == pytest.approx(0.5)
+    assert crossing(time, wave, 0.5, True, 1.5, 5.0) == pytest.approx(2.5)
+    assert crossing(time, wave, 0.5, False, 0.0, 5.0) == pytest.approx(1.5)

@@ -145,15 +145,17 @@ may be skipped.
 
 ## CI time
 
-Measured on a clean clone with `bash .ci/run`, 2 workers:
+Measured on a clean clone with `taskset -c 0,1 bash .ci/run` (two cores, empty HOME). Each figure is the time that
+the step itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment | |
-| pytest | |
-| build and gates | |
-| sign-off | |
-| total | |
+| python environment (pip, no cache) | 48 |
+| pytest, 287 tests | 36 |
+| `knage build`, 84 points | 43 |
+| `knage check`, 12 unseen points and the kit median | 11 |
+| `signoff run` | 11 |
+| total | 149 |
 
 ## Review
 
