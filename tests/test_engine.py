@@ -425,3 +425,19 @@ def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
     first, last = results[7]["peak_kib"], results[-1]["peak_kib"]
     print(f"worker peak memory after 8 points {first / 1024:.1f} MiB, after 24 points {last / 1024:.1f} MiB")
     assert last - first < 5 * 1024
+
+
+def test_left_out_parameter_returns_to_the_deck_value(kit, tmp_path, level):
+    """A point without a parameter that the point before it altered sees the deck's own value."""
+    deck = (DECKS / "divider.sp").read_text()
+    altered = make_job(deck, "divider", {"rtop": 3000.0}, "tran 10p 5n", ("time", "v(out)"), "knage.extract.measure:sweep_end",
+                       names=("v(out)",))
+    plain = make_job(deck, "divider", {}, "tran 10p 5n", ("time", "v(out)"), "knage.extract.measure:sweep_end", names=("v(out)",))
+    with Engine(kit, tmp_path / "build", workers=1) as engine:
+        first, second = engine.run([altered, plain], chunk=2)
+    fresh = Engine(kit, tmp_path / "fresh", workers=1)
+    with fresh:
+        alone = fresh.run([plain])[0]
+    print(f"altered {first['v(out)']:.4f} V, then default {second['v(out)']:.4f} V, alone {alone['v(out)']:.4f} V")
+    assert second["v(out)"] == pytest.approx(alone["v(out)"], rel=1e-9)
+    assert first["v(out)"] != pytest.approx(second["v(out)"], rel=1e-3)

@@ -95,7 +95,10 @@ def included_files(deck: str, label: str) -> list[bytes]:
 
 
 def _load(spice: NgSpice, job: Job):
-    digest = hashlib.sha256((job.deck + "\0".join(job.save)).encode())
+    # A point that leaves out a parameter an earlier point altered gets a fresh
+    # load, so the parameter returns to the deck's own value.
+    names = ",".join(name for name, _ in job.params)
+    digest = hashlib.sha256((job.deck + "\0".join(job.save) + "\0" + names).encode())
     for text in included_files(job.deck, job.label):
         digest.update(text)
     deck_hash = digest.hexdigest()
