@@ -441,3 +441,19 @@ def test_left_out_parameter_returns_to_the_deck_value(kit, tmp_path, level):
     print(f"altered {first['v(out)']:.4f} V, then default {second['v(out)']:.4f} V, alone {alone['v(out)']:.4f} V")
     assert second["v(out)"] == pytest.approx(alone["v(out)"], rel=1e-9)
     assert first["v(out)"] != pytest.approx(second["v(out)"], rel=1e-3)
+
+
+def test_executor_passed_in(kit, tmp_path, level):
+    """An executor that the caller made, as a distributed client would give, runs the same points."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    deck = (DECKS / "divider.sp").read_text()
+    jobs = [make_job(deck, "divider", {"rtop": value}, "tran 10p 5n", ("time", "v(out)"),
+                     "knage.extract.measure:sweep_end", names=("v(out)",)) for value in (1000.0, 3000.0)]
+    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+        results = Engine(kit, tmp_path / "build", executor=pool).run(jobs, chunk=1)
+    print("divider outputs", [round(result["v(out)"], 4) for result in results])
+    assert results[0]["v(out)"] == pytest.approx(0.5, abs=0.005)
+    assert results[1]["v(out)"] == pytest.approx(0.25, abs=0.005)
+    assert list((tmp_path / "build" / "runs").glob("workerpid*/.spiceinit"))

@@ -62,6 +62,10 @@ def _start_worker(run_root: str, ids, environment: dict):
         ident = ids.get(timeout=10)
     except Exception:
         ident = f"pid{os.getpid()}"
+    _set_up(run_root, ident, environment)
+
+
+def _set_up(run_root: str, ident, environment: dict):
     folder = Path(run_root) / f"worker{ident}"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(environment["KNAGE_SPICEINIT"]), folder / ".spiceinit")
@@ -148,8 +152,12 @@ def _simulate(job: Job) -> dict:
     return result
 
 
-def run_batch(jobs: list[Job]) -> list[tuple[str, object]]:
+def run_batch(jobs: list[Job], run_root: str, environment: dict) -> list[tuple[str, object]]:
     """Run jobs in this worker; failures come back as values, so one bad point spoils no other."""
+    # Workers of an executor passed in by the caller never ran the initializer
+    if "folder" not in _worker:
+        os.environ.update(environment)
+        _set_up(run_root, f"pid{os.getpid()}", environment)
     results = []
     for job in jobs:
         try:
@@ -219,7 +227,8 @@ class Engine:
             for ident in range(self.workers):
                 ids.put(ident)
             self.executor = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_worker,
-                                                initargs=(str(self.build / "runs"), ids, self._environment))
+                                                initargs=(str((self.build / "runs").resolve()), ids,
+                                                          self._environment))
         return self.executor
 
     def kit_hash(self) -> str:
@@ -273,7 +282,9 @@ class Engine:
         if todo:
             pool = self._pool()
             batches = [todo[start:start + chunk] for start in range(0, len(todo), chunk)]
-            futures = [(batch, pool.submit(run_batch, [jobs[index] for index in batch])) for batch in batches]
+            run_root = str((self.build / "runs").resolve())
+            futures = [(batch, pool.submit(run_batch, [jobs[index] for index in batch], run_root, self._environment))
+                       for batch in batches]
             for batch, future in futures:
                 for index, (status, value) in zip(batch, future.result()):
                     if status == "ok":
