@@ -145,17 +145,17 @@ may be skipped.
 
 ## CI time
 
-Measured on a clean clone with `taskset -c 0,1 bash .ci/run` (two cores, empty HOME). Each figure is the time that
-the step itself printed, and sign-off is the remainder of `make test`.
+Measured on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores). Each figure is the
+time that the step itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 48 |
-| pytest, 287 tests | 36 |
-| `knage build`, 84 points | 43 |
+| python environment (pip, no cache) | 51 |
+| pytest, 294 tests | 39 |
+| `knage build`, 84 points | 41 |
 | `knage check`, 12 unseen points and the kit median | 11 |
-| `signoff run` | 11 |
-| total | 149 |
+| `signoff run` and the pending rules | 13 |
+| total | 155 |
 
 ## Review
 
