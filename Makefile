@@ -11,13 +11,18 @@ export PDK = ihp-sg13g2
 
 all: build
 
-build:
+$(KNAGE): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e ".[test]"
+	touch $(KNAGE)
+
+build: $(KNAGE)
 	$(KNAGE) build --corner $(CORNER) --cells $(CELLS)
 
 check: build
 	$(KNAGE) check --corner $(CORNER) --cells $(CELLS)
 
-pytest:
+pytest: $(KNAGE)
 	$(PYTHON) -m pytest -q
 
 signoff: build

@@ -21,10 +21,10 @@ You need the tools below on your PATH and the kit under `PDK_ROOT` (default `/op
 | `signoff` | the project's sign-off; a result is signed off only when its last line reads SIGNOFF PASS |
 | Python 3.11 | the `knage` package, with NumPy, SciPy and liberty-parser |
 
-Two commands set you up and run the work:
+Two commands set you up and run the work. The first one also makes the virtual environment `.venv` and installs
+the package into it.
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
 make            # characterise the Output pads at typ and write their Liberty
 make test       # tests, accuracy gates and sign-off
 ```
