@@ -5,7 +5,7 @@
 .lib cornerDIO.lib $dio
 .include $netlist
 .temp $temperature
-.param tramp=$tramp cext=$cext thalf=$thalf tedge=$tedge
+.param tramp_rise=$tramp_rise tramp_fall=$tramp_fall cext=$cext thalf=$thalf tedge=$tedge
 
 * supplies
 vvdd vdd 0 $vdd
@@ -14,7 +14,7 @@ viovdd iovdd 0 $iovdd
 viovss iovss 0 0
 
 * c2p pulse, a linear ramp whose slew thresholds span the input transition
-vc2p c2p 0 pwl(0 0 {tedge} 0 {tedge+tramp} $vdd {tedge+thalf} $vdd {tedge+thalf+tramp} 0)
+vc2p c2p 0 pwl(0 0 {tedge} 0 {tedge+tramp_rise} $vdd {tedge+thalf} $vdd {tedge+thalf+tramp_fall} 0)
 
 xpad $ports $cell
 cext pad 0 {cext}

@@ -45,16 +45,20 @@ def window(cell: str, ramp: float, load: float) -> tuple[float, float]:
     return half, (math.ceil(stop / 1e-9) + 1) * 1e-9
 
 
-def ramp_time(slew: float, thresholds: dict) -> float:
-    """Full 0 to 100 % ramp whose slew thresholds span the given transition."""
-    span = (thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"]) / 100.0
+def ramp_time(slew: float, thresholds: dict, edge: str) -> float:
+    """Full 0 to 100 % ramp whose slew thresholds of that edge span the given transition."""
+    span = (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / 100.0
     return slew / span
+
+
+def ramps(point: Point, thresholds: dict, time_unit: float) -> tuple[float, float]:
+    return tuple(ramp_time(point.slew * time_unit, thresholds, edge) for edge in ("rise", "fall"))
 
 
 def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: PadCorner, thresholds: dict,
            point: Point, step: float, time_unit: float, cap_unit: float) -> str:
-    ramp = ramp_time(point.slew * time_unit, thresholds)
-    half, stop = window(cell, ramp, point.load * cap_unit)
+    rise, fall = ramps(point, thresholds, time_unit)
+    half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     volts = {}
     for key in THRESHOLD_KEYS:
         supply = corner.iovdd if key.startswith(("output", "slew")) else corner.vdd
@@ -62,18 +66,19 @@ def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: P
     return Template(template.read_text()).substitute(
         cell=cell, corner=corner.name, mos=corner.mos, res=corner.res, dio=corner.dio,
         netlist=netlist.resolve(), temperature=f"{corner.temperature:g}", vdd=f"{corner.vdd:g}",
-        iovdd=f"{corner.iovdd:g}", ports=" ".join(ports), tramp=f"{ramp:.6g}",
+        iovdd=f"{corner.iovdd:g}", ports=" ".join(ports), tramp_rise=f"{rise:.6g}",
+        tramp_fall=f"{fall:.6g}",
         cext=f"{point.load * cap_unit:.6g}", thalf=f"{half:.6g}", tedge=f"{EDGE_START:.6g}",
         tstep=f"{step:.6g}", tstop=f"{stop:.6g}", tmax=f"{step:.6g}", **volts)
 
 
 def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: Point, step: float,
               time_unit: float, cap_unit: float) -> Job:
-    ramp = ramp_time(point.slew * time_unit, thresholds)
-    half, stop = window(cell, ramp, point.load * cap_unit)
+    rise, fall = ramps(point, thresholds, time_unit)
+    half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     return make_job(
         deck, f"c2p_pad {cell} {corner.name}",
-        {"tramp": ramp, "cext": point.load * cap_unit, "thalf": half, "tedge": EDGE_START},
+        {"tramp_rise": rise, "tramp_fall": fall, "cext": point.load * cap_unit, "thalf": half, "tedge": EDGE_START},
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ("time", "v(c2p)", "v(pad)", "vc2p#branch"),
         "knage.extract.measure:edges", input_node="v(c2p)", output_node="v(pad)", input_supply=corner.vdd,
         output_supply=corner.iovdd, thresholds=tuple(sorted(thresholds.items())), first_edge=EDGE_START,
