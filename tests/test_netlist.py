@@ -93,3 +93,11 @@ def test_missing_netlist_fails(tmp_path):
 @pytest.mark.parametrize("text, value", [("0.45um", 0.45e-6), ("300.0n", 300e-9), ("2", 2.0), ("1meg", 1e6)])
 def test_si_values(text, value):
     assert si_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("line", ["MP0 o vdd sg13_lv_pmos", "DD0 a dantenna"])
+def test_device_with_too_few_nodes_fails(tmp_path, line):
+    path = tmp_path / "short.cdl"
+    path.write_text(f".SUBCKT a o vdd\n{line}\n.ENDS\n")
+    with pytest.raises(NetlistError, match="can't read instance"):
+        read_subckts(path, cdl=True)

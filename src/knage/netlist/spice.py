@@ -100,8 +100,12 @@ def parse_instance(words: list[str], number: int, path: Path, cdl: bool) -> Inst
         rest.remove("/")
     kind = name[0]
     # CDL writes MOS as M d g s b model and diodes as D a c model
-    if len(rest) < 2 or kind not in "xmdr":
+    least_nodes = {"m": 4, "d": 2, "r": 2, "x": 1}
+    if kind not in least_nodes:
         raise NetlistError(f"{path}:{number}: can't read instance {words[0]}")
+    if len(rest) - 1 < least_nodes[kind]:
+        raise NetlistError(f"{path}:{number}: can't read instance {words[0]}, it has {max(len(rest) - 1, 0)} nodes "
+                           f"where {kind.upper()} needs {least_nodes[kind]}")
     return Instance(name, [node.lower() for node in rest[:-1]], rest[-1].lower(), params, number)
 
 
