@@ -150,12 +150,12 @@ time that the step itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 51 |
-| pytest, 294 tests | 39 |
-| `knage build`, 84 points | 41 |
-| `knage check`, 12 unseen points and the kit median | 11 |
-| `signoff run` and the pending rules | 13 |
-| total | 155 |
+| python environment (pip, no cache) | 47 |
+| pytest, 296 tests | 37 |
+| `knage build`, 84 points | 36 |
+| `knage check`, 12 unseen points and the kit median | 12 |
+| `signoff run` and the pending rules | 12 |
+| total | 144 |
 
 ## Review
 
