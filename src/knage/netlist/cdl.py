@@ -1,6 +1,5 @@
 """CDL cross-check of flat pad netlists"""
 
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,7 +25,6 @@ TOML_FIELDS = {"count": ("count", 1.0), "w_um": ("width", 1e-6), "l_um": ("lengt
                "area_um2": ("area", 1e-12)}
 
 NODE_COUNTS = {"m": 4, "d": 2}
-CDL_RESISTOR = re.compile(r"\$\[(\w+)\]")
 
 
 class CdlError(NetlistError):
@@ -122,29 +120,7 @@ def cdl_instance(instance: Instance, path: Path) -> Instance:
     where = f"{path}:{instance.line}: {instance.name}"
     kind = instance.name[0]
 
-    # rebuild CDL resistors
-    # read_subckts keeps the value and the $SUB node of a CDL R line as nodes and $[model] as the
-    # master, and they are moved to their places here. The CDL calls the rppd model res_rppd.
-    if kind == "r":
-        match = CDL_RESISTOR.fullmatch(instance.master)
-        if not match or len(instance.nodes) < 2:
-            raise CdlError(f"{where}: can't read the resistor line (no $[model] or too few nodes)")
-        nodes = list(instance.nodes[:2])
-        params = dict(instance.params)
-        for word in instance.nodes[2:]:
-            if word.startswith("$sub="):
-                nodes.append(word.removeprefix("$sub="))
-                continue
-            try:
-                si_value(word)
-            except NetlistError:
-                raise CdlError(f"{where}: can't read {word!r} on the resistor line") from None
-            if "r" in params:
-                raise CdlError(f"{where}: two resistance values on the resistor line")
-            params["r"] = word
-        return Instance(instance.name, nodes, match.group(1).removeprefix("res_"), params, instance.line)
-
-    # check node lists
+    # check node lists, which must be exact in a CDL
     for node in instance.nodes:
         if "=" in node or node.startswith("$"):
             raise CdlError(f"{where}: can't read {node!r} as a node")

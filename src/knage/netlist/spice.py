@@ -99,6 +99,8 @@ def parse_instance(words: list[str], number: int, path: Path, cdl: bool) -> Inst
     if cdl and "/" in rest:
         rest.remove("/")
     kind = name[0]
+    if cdl and kind == "r":
+        return cdl_resistor(name, rest, params, number, path)
     # CDL writes MOS as M d g s b model and diodes as D a c model
     least_nodes = {"m": 4, "d": 2, "r": 2, "x": 1}
     if kind not in least_nodes:
@@ -107,6 +109,28 @@ def parse_instance(words: list[str], number: int, path: Path, cdl: bool) -> Inst
         raise NetlistError(f"{path}:{number}: can't read instance {words[0]}, it has {max(len(rest) - 1, 0)} nodes "
                            f"where {kind.upper()} needs {least_nodes[kind]}")
     return Instance(name, [node.lower() for node in rest[:-1]], rest[-1].lower(), params, number)
+
+
+def cdl_resistor(name: str, words: list[str], params: dict, number: int, path: Path) -> Instance:
+    """A CDL resistor line: R a b value $SUB=node $[model], with the model named res_<model>."""
+    where = f"{path}:{number}: {name}"
+    model = re.fullmatch(r"\$\[(\w+)\]", words[-1]) if words else None
+    if not model or len(words) < 3:
+        raise NetlistError(f"{where}: can't read the resistor line (no $[model] or too few nodes)")
+    nodes = [word.lower() for word in words[:2]]
+    params = dict(params)
+    for word in words[2:-1]:
+        if word.lower().startswith("$sub="):
+            nodes.append(word.split("=", 1)[1].lower())
+            continue
+        try:
+            si_value(word)
+        except NetlistError:
+            raise NetlistError(f"{where}: can't read {word!r} on the resistor line") from None
+        if "r" in params:
+            raise NetlistError(f"{where}: two resistance values on the resistor line")
+        params["r"] = word
+    return Instance(name, nodes, model.group(1).lower().removeprefix("res_"), params, number)
 
 
 def flatten(subckts: dict[str, Subckt], top: str) -> list[Device]:
