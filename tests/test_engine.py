@@ -457,3 +457,16 @@ def test_executor_passed_in(kit, tmp_path, level):
     assert results[0]["v(out)"] == pytest.approx(0.5, abs=0.005)
     assert results[1]["v(out)"] == pytest.approx(0.25, abs=0.005)
     assert list((tmp_path / "build" / "runs").glob("workerpid*/.spiceinit"))
+
+
+def test_changed_measure_code_changes_the_key(kit, tmp_path, monkeypatch):
+    """Editing the module of a measure function must not let old cache entries stand."""
+    module = tmp_path / "probe_measures.py"
+    module.write_text("def figure(vectors):\n    return {'x': 1.0}\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), "probe_measures:figure")
+    engine = Engine(kit, tmp_path / "build", workers=1)
+    before = engine.key(job)
+    module.write_text("def figure(vectors):\n    return {'x': 2.0}\n")
+    print("key before and after the edit:", before[:12], engine.key(job)[:12])
+    assert engine.key(job) != before

@@ -123,10 +123,13 @@ def load_tables(build: Path, corner: str, cell: str) -> dict:
         raise KitError(f"{path}: can't read measured tables ({error}); run knage extract first") from None
 
 
+def measured_tables(data: dict) -> dict[str, Table]:
+    return {name: Table(data["index_1"], data["index_2"], np.array(values)) for name, values in data["tables"].items()}
+
+
 def output_pad_cell(kit: Kit, data: dict) -> PadCell:
     cell = data["cell"]
-    tables = {name: Table(data["index_1"], data["index_2"], np.array(values))
-              for name, values in data["tables"].items()}
+    tables = measured_tables(data)
     rise, fall = data["c2p_rise_capacitance"], data["c2p_fall_capacitance"]
     arc = TimingArc("c2p", "positive_unate", "combinational", tables)
     pins = [

@@ -126,8 +126,7 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
     with Engine(kit, build, workers) as engine:
         for cell in cells:
             data = flow.load_tables(build, corner.name, cell)
-            tables = {name: Table(data["index_1"], data["index_2"], np.array(values))
-                      for name, values in data["tables"].items()}
+            tables = flow.measured_tables(data)
             netlist = build / corner.name / f"{cell}.sp"
             deck = flow.output_pad_deck(kit, corner, cell, netlist, header, step)
             points = unseen_points(data["index_1"], data["index_2"], UNSEEN_POINTS, UNSEEN_SEED)

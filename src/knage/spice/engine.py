@@ -52,12 +52,20 @@ def resolve(name: str):
     return getattr(importlib.import_module(module), function)
 
 
+def measure_source(name: str) -> bytes:
+    """Source of the module holding a measure function, so that a changed measurement is run again."""
+    module = importlib.import_module(name.split(":")[0])
+    try:
+        return Path(module.__file__).read_bytes()
+    except (OSError, TypeError):
+        raise RunError(f"can't read the source of measure {name}") from None
+
+
 # Worker process state
 _worker: dict = {}
 
 
 def _start_worker(run_root: str, ids, environment: dict):
-    os.environ.update(environment)
     try:
         ident = ids.get(timeout=10)
     except Exception:
@@ -66,6 +74,7 @@ def _start_worker(run_root: str, ids, environment: dict):
 
 
 def _set_up(run_root: str, ident, environment: dict):
+    os.environ.update(environment)
     folder = Path(run_root) / f"worker{ident}"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(environment["KNAGE_SPICEINIT"]), folder / ".spiceinit")
@@ -156,7 +165,6 @@ def run_batch(jobs: list[Job], run_root: str, environment: dict) -> list[tuple[s
     """Run jobs in this worker; failures come back as values, so one bad point spoils no other."""
     # Workers of an executor passed in by the caller never ran the initializer
     if "folder" not in _worker:
-        os.environ.update(environment)
         _set_up(run_root, f"pid{os.getpid()}", environment)
     results = []
     for job in jobs:
@@ -249,6 +257,7 @@ class Engine:
         digest.update(job.deck.encode())
         for text in included_files(job.deck, job.label):
             digest.update(text)
+        digest.update(measure_source(job.measure))
         digest.update(json.dumps([job.params, job.analysis, job.save, job.measure,
                                   [list(item) for item in job.measure_args]], default=str).encode())
         return digest.hexdigest()
