@@ -10,7 +10,7 @@ from .. import flow
 from ..corners import PadCorner
 from ..extract import c2p
 from ..kit import Kit
-from ..liberty.header import read_timing
+from ..liberty.header import read_pin_capacitance, read_timing
 from ..liberty.model import Table
 from ..liberty.table import interpolate
 from ..spice.engine import Engine
@@ -118,18 +118,20 @@ def write_csv(path: Path, header: list[str], rows: list[list]):
 
 
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
-    """Run both gates on the written tables; return the names of failed tables."""
+    """Run both gates on the written Liberty; return the names of failed tables."""
     header = flow.kit_header(kit, corner)
     step = flow.step_seconds("c2p_pad")
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
     unseen_rows, median_rows, failed = [], [], []
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            data = flow.load_tables(build, corner.name, cell)
-            tables = flow.measured_tables(data)
+            # judge the written Liberty, not the tables it was written from
+            written = flow.liberty_path(build, corner.name, cell)
+            tables = read_timing(written, cell)[("c2p", "pad", "combinational")].tables
+            index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
             netlist = build / corner.name / f"{cell}.sp"
             deck = flow.output_pad_deck(kit, corner, cell, netlist, header, step)
-            points = unseen_points(data["index_1"], data["index_2"], UNSEEN_POINTS, UNSEEN_SEED)
+            points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
             measured = c2p.measure_points(engine, deck, cell, corner, flow.thresholds(header),
                                           [c2p.Point(*point) for point in points], step,
                                           header.time_unit_seconds, header.capacitance_unit_farads)
@@ -147,7 +149,7 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                              f"{item.reference:.6g}", f"{item.percent:.3f}", f"{abs(item.error) * 1000:.2f}",
                              "pass" if item.passed else "FAIL"] for item in errors]
 
-            liberty_cap = (data["c2p_rise_capacitance"] + data["c2p_fall_capacitance"]) / 2
+            liberty_cap = read_pin_capacitance(written, cell)["c2p"]
             percent, value = capacitance_error(
                 liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
             status = "pass" if percent <= UNSEEN_PCT else "FAIL"

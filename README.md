@@ -70,7 +70,8 @@ analysis command, on one thread. Only the measured nodes are saved, and each plo
 point fails, with an error naming the deck and the point, on any ngspice error, "timestep too small", "singular
 matrix", failed gmin or source stepping, or a missing measurement. A failed point is never replaced.
 
-Results are cached in `build/cache` by a hash of the deck text, the included netlist, the point, the measurement,
+Results are cached in `build/cache` by a hash of the deck text, the included netlist, the point, the measurement
+and its code,
 every kit model and OSDI file, the `.spiceinit` and the ngspice version. A second `make` with nothing changed
 runs no simulation.
 
