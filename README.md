@@ -151,12 +151,12 @@ time that the step itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 47 |
-| pytest, 296 tests | 37 |
-| `knage build`, 84 points | 36 |
-| `knage check`, 12 unseen points and the kit median | 12 |
-| `signoff run` and the pending rules | 12 |
-| total | 144 |
+| python environment (pip, no cache) | 54 |
+| pytest, 297 tests | 38 |
+| `knage build`, 84 points | 45 |
+| `knage check`, 12 unseen points and the kit median | 10 |
+| `signoff run` and the pending rules | 10 |
+| total | 157 |
 
 ## Review
 
