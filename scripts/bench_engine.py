@@ -57,14 +57,6 @@ def edges_with_memory(vectors: dict, **arguments) -> dict:
     return result
 
 
-def kit_thresholds(header) -> dict:
-    thresholds = {}
-    for key in c2p.THRESHOLD_KEYS:
-        prefix, edge = key.rsplit("_", 1)
-        thresholds[key] = getattr(header, f"{prefix}_threshold_pct_{edge}")
-    return thresholds
-
-
 def kit_grid(kit, typ) -> tuple[np.ndarray, np.ndarray]:
     """Geometric grid over the index ranges of the kit's own c2p to pad table."""
     arcs = read_timing(kit.io_liberty(typ.kit_liberty), CELL)
@@ -153,7 +145,7 @@ def main():
     kit = find_kit()
     typ = corner("typ")
     header = read_header(kit.io_liberty(typ.kit_liberty))
-    thresholds = kit_thresholds(header)
+    thresholds = header.thresholds()
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     slews, loads = kit_grid(kit, typ)
     print(f"kit {kit.name} under {kit.root}, {CELL} at {typ.name}, step {STEP * 1e12:g} ps")

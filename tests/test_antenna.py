@@ -2,11 +2,12 @@
 
 import pytest
 
-from knage import flow
 from knage.corners import corner
-from knage.extract import antenna, c2p
-from knage.extract.steps import allowed_movement
-from knage.kit import find_kit
+from knage.decks import step_seconds
+from knage.extract import c2p
+from knage.kit import find_kit, kit_grid, kit_header
+from knage.studies import antenna
+from knage.studies.steps import allowed_movement
 from knage.netlist.flat import ANTENNA, pad_devices, write_flat
 from knage.spice.engine import Engine, RunError
 
@@ -16,8 +17,8 @@ CELL = "sg13g2_IOPadOut4mA"
 def test_copy_moves_figures_by_less_than_a_tenth_of_the_bound(tmp_path):
     kit = find_kit(name="ihp-sg13g2")
     typ = corner("typ")
-    header = flow.kit_header(kit, typ)
-    step = flow.step_seconds("c2p_pad")
+    header = kit_header(kit, typ)
+    step = step_seconds("c2p_pad")
     _, devices = pad_devices(kit, CELL)
     antennas = frozenset(device.name for device in devices if device.model == ANTENNA)
     netlists = {
@@ -25,14 +26,13 @@ def test_copy_moves_figures_by_less_than_a_tenth_of_the_bound(tmp_path):
         "partial": write_flat(kit, CELL, tmp_path / "partial", kit_antennas=antennas - {antenna.STALLING}),
         "kit": write_flat(kit, CELL, tmp_path / "kit", kit_antennas=antennas),
     }
-    index_1, index_2 = flow.kit_grid(kit, typ, CELL)
+    index_1, index_2 = kit_grid(kit, typ, CELL)
     point = c2p.Point(index_1[0], index_2[-1])
     figures = {}
     with Engine(kit, tmp_path, workers=2) as engine:
         for name, netlist in netlists.items():
-            deck = flow.output_pad_deck(kit, typ, CELL, netlist, header, step)
-            run = lambda: c2p.measure_points(engine, deck, CELL, typ, flow.thresholds(header), [point], step,
-                                             header.time_unit_seconds, header.capacitance_unit_farads)[0]
+            deck = c2p.deck(kit, typ, CELL, netlist, header, step)
+            run = lambda: c2p.measure_points(engine, deck, CELL, typ, header, [point], step)[0]
             if name == "kit":
                 print("kit model on every antenna: expecting the stall")
                 with pytest.raises(RunError, match="(?i)timestep too small"):

@@ -12,6 +12,8 @@ import numpy as np
 import pytest
 
 from knage import flow
+from knage.decks import step_seconds
+from knage.kit import kit_header
 from knage.corners import corner
 from knage.extract import c2p
 from knage.kit import KIT_NAME, find_kit
@@ -43,18 +45,12 @@ def kit(monkeypatch):
 
 @pytest.fixture
 def thresholds(kit) -> dict:
-    header = read_header(kit.io_liberty(corner("typ").kit_liberty))
-    return {key: getattr(header, threshold_field(key)) for key in c2p.THRESHOLD_KEYS}
+    return read_header(kit.io_liberty(corner("typ").kit_liberty)).thresholds()
 
 
 @pytest.fixture
 def level(thresholds) -> float:
     return DIVIDER_SUPPLY * thresholds["output_rise"] / 100.0
-
-
-def threshold_field(key: str) -> str:
-    prefix, edge = key.rsplit("_", 1)
-    return f"{prefix}_threshold_pct_{edge}"
 
 
 def engine(kit, build: Path, workers: int = 1) -> Engine:
@@ -412,12 +408,12 @@ def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
 
     typ = corner("typ")
     cell = "sg13g2_IOPadOut4mA"
-    header = flow.kit_header(kit, typ)
-    step = flow.step_seconds("c2p_pad")
+    header = kit_header(kit, typ)
+    step = step_seconds("c2p_pad")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
-    deck = flow.output_pad_deck(kit, typ, cell, netlist, header, step)
+    deck = c2p.deck(kit, typ, cell, netlist, header, step)
     points = [c2p.Point(0.02 + 0.01 * index, 1.0 + 0.05 * index) for index in range(24)]
-    jobs = [dataclasses.replace(c2p.point_job(deck, cell, typ, flow.thresholds(header), point, step,
+    jobs = [dataclasses.replace(c2p.point_job(deck, cell, typ, header.thresholds(), point, step,
                                               header.time_unit_seconds, header.capacitance_unit_farads),
                                 measure="engine_measures:edges_and_memory") for point in points]
     with Engine(kit, tmp_path / "build", workers=1) as engine:

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from knage import flow
 from knage.corners import corner
-from knage.kit import KitError, find_kit
+from knage.extract.tables import load_tables
+from knage.kit import KitError, find_kit, kit_grid, kit_header, pad_area
 from knage.liberty.header import read_cell, read_header
 
 SAMPLES = Path(__file__).resolve().parents[1] / "samples" / "lib" / "typ"
@@ -33,24 +33,24 @@ def test_output_pad_sample(kit, cell):
     assert pad.max_capacitance == table.index_2[-1]
     assert c2p.max_transition == table.index_1[-1]
     assert 0.02 < c2p.capacitance < 0.08
-    assert written.area == flow.pad_area(kit, cell)
+    assert written.area == pad_area(kit, cell)
     assert pad.drive_current == float(cell.split("Out")[1].removesuffix("mA"))
 
 
 def test_sample_header_follows_the_kit(kit):
-    kit_header = flow.kit_header(kit, corner("typ"))
+    expected = kit_header(kit, corner("typ"))
     written = read_header(SAMPLES / f"{CELLS[0]}.lib")
     for field in ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit", "input_threshold_pct_rise",
                   "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
                   "slew_upper_threshold_pct_fall", "slew_derate_from_library", "voltage_maps"):
         print(field, getattr(written, field))
-        assert getattr(written, field) == getattr(kit_header, field)
+        assert getattr(written, field) == getattr(expected, field)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sample_grid_starts_from_the_kit_grid(kit, cell):
-    index_1, index_2 = flow.kit_grid(kit, corner("typ"), cell)
+    index_1, index_2 = kit_grid(kit, corner("typ"), cell)
     table = next(pin for pin in read_cell(SAMPLES / f"{cell}.lib", cell).pins if pin.name == "pad").timing[0]
     for name, written in table.tables.items():
         assert set(index_1) <= set(written.index_1) and set(index_2) <= set(written.index_2), name
@@ -60,9 +60,9 @@ def test_unknown_corner_and_cell(kit):
     with pytest.raises(KeyError, match="slow"):
         corner("slow")
     with pytest.raises(KitError, match="MACRO"):
-        flow.pad_area(kit, "sg13g2_IOPadNothing")
+        pad_area(kit, "sg13g2_IOPadNothing")
 
 
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(KitError, match="knage extract"):
-        flow.load_tables(tmp_path, "typ", CELLS[0])
+        load_tables(tmp_path, "typ", CELLS[0])

@@ -1,14 +1,14 @@
 """Step study"""
 
-from pathlib import Path
 
 import pytest
 
 from knage import flow
 from knage.corners import corner
+from knage.decks import step_seconds
 from knage.extract import c2p
-from knage.extract.steps import Movement, allowed_movement, choose_step, movements
-from knage.kit import find_kit
+from knage.kit import find_kit, kit_grid, kit_header
+from knage.studies.steps import Movement, allowed_movement, choose_step, movements
 from knage.spice.engine import Engine
 
 LADDER = (40.0, 20.0, 10.0, 5.0)
@@ -60,17 +60,16 @@ def test_chosen_step_still_holds(tmp_path):
     kit = find_kit(name="ihp-sg13g2")
     typ = corner("typ")
     cell = "sg13g2_IOPadOut30mA"
-    header = flow.kit_header(kit, typ)
-    step = flow.step_seconds("c2p_pad")
+    header = kit_header(kit, typ)
+    step = step_seconds("c2p_pad")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
-    index_1, index_2 = flow.kit_grid(kit, typ, cell)
+    index_1, index_2 = kit_grid(kit, typ, cell)
     point = c2p.Point(index_1[0], index_2[0])
     figures = {}
     with Engine(kit, tmp_path, workers=2) as engine:
         for each in (step, step / 2):
-            deck = flow.output_pad_deck(kit, typ, cell, netlist, header, each)
-            figures[each] = c2p.measure_points(engine, deck, cell, typ, flow.thresholds(header), [point], each,
-                                               header.time_unit_seconds, header.capacitance_unit_farads)[0]
+            deck = c2p.deck(kit, typ, cell, netlist, header, each)
+            figures[each] = c2p.measure_points(engine, deck, cell, typ, header, [point], each)[0]
     for table in c2p.TABLES:
         moved = abs(figures[step][table] - figures[step / 2][table])
         print(f"{table}: moved {moved * 1000:.2f} ps, allowed {allowed_movement(figures[step / 2][table]) * 1000:.2f} ps")

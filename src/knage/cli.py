@@ -1,7 +1,6 @@
 """knage command line"""
 
 import argparse
-import json
 import os
 import sys
 import time
@@ -12,7 +11,6 @@ from .corners import corner as find_corner
 from .kit import KitError, find_kit
 from .liberty.model import LibertyError
 from .netlist.spice import NetlistError
-from .spice.engine import Engine
 from .spice.shared import SpiceError
 
 
@@ -34,23 +32,11 @@ def do_netlist(args, kit):
 
 
 def do_extract(args, kit):
-    corner = find_corner(args.corner)
-    paths = flow.netlists(kit, corner, args.cells, args.build)
-    header = flow.kit_header(kit, corner)
-    with Engine(kit, args.build, workers(args.workers)) as engine:
-        for cell in args.cells:
-            data = flow.characterise_output_pad(engine, kit, corner, cell, paths[cell], header)
-            flow.save_tables(args.build, data)
-        print(f"engine   {engine.stats.simulated} simulated, {engine.stats.cached} from cache, "
-              f"{engine.stats.seconds:.1f} s in ngspice", flush=True)
+    flow.extract(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 
 def do_liberty(args, kit):
-    corner = find_corner(args.corner)
-    header = flow.kit_header(kit, corner)
-    for cell in args.cells:
-        data = flow.load_tables(args.build, corner.name, cell)
-        flow.write_pad_liberty(kit, corner, header, flow.output_pad_cell(kit, data), args.build)
+    flow.liberty(kit, find_corner(args.corner), args.cells, args.build)
 
 
 def do_build(args, kit):
@@ -66,12 +52,12 @@ def do_check(args, kit):
 
 
 def do_steps(args, kit):
-    from .extract import steps
+    from .studies import steps
     steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 
 def do_antenna(args, kit):
-    from .extract import antenna
+    from .studies import antenna
     antenna.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 

@@ -1,6 +1,7 @@
 """Process kit paths"""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -71,3 +72,33 @@ def find_kit(root: str | os.PathLike | None = None, name: str | None = None) -> 
     if missing:
         raise KitError(f"kit {name} under {root} lacks: {', '.join(missing)}")
     return kit
+
+
+def pad_area(kit: Kit, cell: str) -> float:
+    """Cell area in square microns from the kit's LEF."""
+    path = kit.base / "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+    text = path.read_text()
+    match = re.search(rf"^MACRO {cell}\s*$(.*?)^END {cell}", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"{path}: no MACRO {cell}")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise KitError(f"{path}: MACRO {cell} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def kit_header(kit: Kit, corner):
+    """Units, thresholds and supply groups of the kit's sg13g2_io Liberty at a corner."""
+    from .liberty.header import read_header
+    return read_header(kit.io_liberty(corner.kit_liberty))
+
+
+def kit_grid(kit: Kit, corner, cell: str, arc=("c2p", "pad", "combinational")) -> tuple[list[float], list[float]]:
+    """Index of the kit's own table of one arc of a cell."""
+    from .liberty.header import read_timing
+    path = kit.io_liberty(corner.kit_liberty)
+    found = read_timing(path, cell).get(arc)
+    if found is None:
+        raise KitError(f"{path}: {cell} has no {arc[2]} arc from {arc[0]} to {arc[1]}")
+    table = found.tables["cell_rise"]
+    return list(table.index_1), list(table.index_2)

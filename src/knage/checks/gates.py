@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import flow
 from ..corners import PadCorner
+from ..decks import step_seconds
 from ..extract import c2p
-from ..kit import Kit
+from ..kit import Kit, kit_header
 from ..liberty.header import read_pin_capacitance, read_timing
 from ..liberty.model import Table
+from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
 from ..spice.engine import Engine
 from .limits import KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS, UNSEEN_SEED
@@ -119,22 +120,21 @@ def write_csv(path: Path, header: list[str], rows: list[list]):
 
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
     """Run both gates on the written Liberty; return the names of failed tables."""
-    header = flow.kit_header(kit, corner)
-    step = flow.step_seconds("c2p_pad")
+    header = kit_header(kit, corner)
+    step = step_seconds("c2p_pad")
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
     unseen_rows, median_rows, failed = [], [], []
     with Engine(kit, build, workers) as engine:
         for cell in cells:
             # judge the written Liberty, not the tables it was written from
-            written = flow.liberty_path(build, corner.name, cell)
+            written = liberty_path(build, corner.name, cell)
             tables = read_timing(written, cell)[("c2p", "pad", "combinational")].tables
             index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
             netlist = build / corner.name / f"{cell}.sp"
-            deck = flow.output_pad_deck(kit, corner, cell, netlist, header, step)
+            deck = c2p.deck(kit, corner, cell, netlist, header, step)
             points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
-            measured = c2p.measure_points(engine, deck, cell, corner, flow.thresholds(header),
-                                          [c2p.Point(*point) for point in points], step,
-                                          header.time_unit_seconds, header.capacitance_unit_farads)
+            measured = c2p.measure_points(engine, deck, cell, corner, header,
+                                          [c2p.Point(*point) for point in points], step)
             errors = judge_unseen(cell, tables, points, measured)
             for name in tables:
                 mine = [item for item in errors if item.table == name]

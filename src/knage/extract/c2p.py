@@ -9,12 +9,14 @@ from string import Template
 import numpy as np
 
 from ..corners import PadCorner
+from ..decks import DECKS, step_seconds
+from ..kit import Kit, kit_grid
+from ..liberty.model import THRESHOLD_KEYS, Header
+from ..netlist.flat import pad_devices
 from ..spice.engine import Engine, Job, make_job
 
-DECK = Path(__file__).resolve().parents[3] / "decks" / "c2p_pad.sp"
+DECK = DECKS / "c2p_pad.sp"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-THRESHOLD_KEYS = ("input_rise", "input_fall", "output_rise", "output_fall", "slew_lower_rise",
-                  "slew_upper_rise", "slew_lower_fall", "slew_upper_fall")
 EDGE_START = 1e-9
 
 
@@ -85,10 +87,18 @@ def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: 
         second_edge=EDGE_START + half, end=stop, input_source="vc2p#branch")
 
 
-def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, thresholds: dict,
-                   points: list[Point], step: float, time_unit: float, cap_unit: float) -> list[dict]:
+def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, step: float) -> str:
+    """The c2p to pad deck of one pad, rendered at a first point that every job alters."""
+    ports, _ = pad_devices(kit, cell)
+    return render(DECK, cell, ports, netlist, corner, header.thresholds(), Point(1.0, 1.0), step,
+                  header.time_unit_seconds, header.capacitance_unit_farads)
+
+
+def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, header: Header,
+                   points: list[Point], step: float) -> list[dict]:
     """Delay, slew and input capacitance at each point, in library units."""
-    jobs = [point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit) for point in points]
+    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
+    jobs = [point_job(deck, cell, corner, header.thresholds(), point, step, time_unit, cap_unit) for point in points]
     results = engine.run(jobs)
     converted = []
     for result in results:
@@ -102,3 +112,20 @@ def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, thre
 def grid_tables(rows: list[dict], index_1: list[float], index_2: list[float]) -> dict[str, np.ndarray]:
     shape = (len(index_1), len(index_2))
     return {name: np.array([row[name] for row in rows]).reshape(shape) for name in TABLES}
+
+
+def characterise(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header,
+                 grid=None) -> dict:
+    """Tables and c2p capacitance of one output pad on its grid."""
+    step = step_seconds("c2p_pad")
+    index_1, index_2 = grid or kit_grid(kit, corner, cell)
+    text = deck(kit, corner, cell, netlist, header, step)
+    points = [Point(slew, load) for slew in index_1 for load in index_2]
+    rows = measure_points(engine, text, cell, corner, header, points, step)
+    tables = grid_tables(rows, index_1, index_2)
+    rise = float(np.median([row["rise_capacitance"] for row in rows]))
+    fall = float(np.median([row["fall_capacitance"] for row in rows]))
+    print(f"extract  {cell} {corner.name}: {len(points)} points", flush=True)
+    return {"cell": cell, "corner": corner.name, "index_1": index_1, "index_2": index_2,
+            "tables": {name: values.tolist() for name, values in tables.items()},
+            "c2p_rise_capacitance": rise, "c2p_fall_capacitance": fall, "step_ps": step * 1e12}

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+THRESHOLD_KEYS = ("input_rise", "input_fall", "output_rise", "output_fall", "slew_lower_rise",
+                  "slew_upper_rise", "slew_lower_fall", "slew_upper_fall")
 
 UNIT_PREFIXES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -133,6 +135,14 @@ class Header:
     input_voltages: dict[str, dict[str, float]]
     output_voltages: dict[str, dict[str, float]]
     source: str | None = None
+
+    def thresholds(self) -> dict[str, float]:
+        """Measurement thresholds in percent, keyed input_rise, slew_lower_fall and so on."""
+        values = {}
+        for key in THRESHOLD_KEYS:
+            kind, edge = key.rsplit("_", 1)
+            values[key] = getattr(self, f"{kind}_threshold_pct_{edge}")
+        return values
 
     @property
     def time_unit_seconds(self) -> float:

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .flat import pad_devices
+from .flat import pad_devices, write_flat
 from .spice import Device, Instance, NetlistError, Subckt, flatten, read_subckts, si_value
 
 DIFFERENCES_FILE = Path(__file__).with_name("cdl_differences.toml")
@@ -348,3 +348,13 @@ def format_report(report: CdlReport) -> str:
     for entry in report.stale:
         lines.append(f"| {entry.kind} | | | | | listed but not found |")
     return "\n".join(lines) + "\n"
+
+
+def checked_netlists(kit: Kit, corner_name: str, cells, build: Path) -> dict[str, Path]:
+    """Flat transient netlist of each pad, after its CDL cross-check."""
+    paths = {}
+    for cell in cells:
+        check_pad(kit, cell)
+        paths[cell] = write_flat(kit, cell, build / corner_name)
+        print(f"netlist  {cell}: {paths[cell]} (CDL cross-check passed)", flush=True)
+    return paths

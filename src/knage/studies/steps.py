@@ -1,8 +1,14 @@
 """Transient step study"""
 
+import json
 from dataclasses import dataclass
 
 from ..checks.limits import UNSEEN_PCT, UNSEEN_PS
+from ..decks import SAMPLES, STEPS
+from ..extract import c2p
+from ..kit import kit_grid, kit_header
+from ..netlist.cdl import checked_netlists
+from ..spice.engine import Engine
 
 # Each step is half the one before; the last is only the reference of its neighbour
 LADDER_PS = (400.0, 200.0, 100.0, 50.0, 25.0, 12.5, 6.25)
@@ -71,36 +77,28 @@ def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float
 
 def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
     """Run the c2p to pad study, write decks/steps.json and samples/step_study.md."""
-    import json
-
-    from .. import flow
-    from ..spice.engine import Engine
-    from . import c2p
-
-    header = flow.kit_header(kit, corner)
-    thresholds = flow.thresholds(header)
-    paths = flow.netlists(kit, corner, cells, build)
+    header = kit_header(kit, corner)
+    paths = checked_netlists(kit, corner.name, cells, build)
     results = {}
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            index_1, index_2 = flow.kit_grid(kit, corner, cell)
+            index_1, index_2 = kit_grid(kit, corner, cell)
             points = [c2p.Point(*point) for point in study_points(index_1, index_2)]
             for step in ladder:
-                deck = flow.output_pad_deck(kit, corner, cell, paths[cell], header, step * 1e-12)
-                rows = c2p.measure_points(engine, deck, cell, corner, thresholds, points, step * 1e-12,
-                                          header.time_unit_seconds, header.capacitance_unit_farads)
+                deck = c2p.deck(kit, corner, cell, paths[cell], header, step * 1e-12)
+                rows = c2p.measure_points(engine, deck, cell, corner, header, points, step * 1e-12)
                 for point, row in zip(points, rows):
                     results[(step, cell, f"{point.slew:g} ns, {point.load:g} pF")] = \
                         {name: row[name] for name in c2p.TABLES}
                 print(f"steps    {cell} {step:g} ps done", flush=True)
     rows = movements(results, ladder)
     chosen = choose_step(rows, ladder)
-    flow.STEPS.write_text(json.dumps({"generator": "knage steps (step study); do not edit",
+    STEPS.write_text(json.dumps({"generator": "knage steps (step study); do not edit",
                                       "c2p_pad": {"step_ps": chosen}}, indent=1) + "\n")
-    report = flow.PROJECT / "samples" / "step_study.md"
+    report = SAMPLES / "step_study.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(render_report(rows, chosen, cells, corner.name, ladder))
-    print(f"steps    c2p_pad: {chosen:g} ps chosen, written to {flow.STEPS} and {report}", flush=True)
+    print(f"steps    c2p_pad: {chosen:g} ps chosen, written to {STEPS} and {report}", flush=True)
     return chosen
 
 

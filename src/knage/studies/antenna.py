@@ -4,10 +4,11 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .. import flow
+from ..decks import SAMPLES, step_seconds
+from ..extract import c2p
+from ..kit import kit_grid, kit_header
 from ..netlist.flat import ANTENNA, pad_devices, write_flat
 from ..spice.engine import Engine, RunError
-from . import c2p
 
 # Gate antenna of the n clamp, where the kit's dantenna stalls ngspice
 STALLING = "xnclamp.xdgate"
@@ -28,9 +29,9 @@ def study_job(job, cathodes):
 
 
 def run(kit, corner, cells, build: Path, workers: int) -> Path:
-    header = flow.kit_header(kit, corner)
-    thresholds = flow.thresholds(header)
-    step = flow.step_seconds("c2p_pad")
+    header = kit_header(kit, corner)
+    thresholds = header.thresholds()
+    step = step_seconds("c2p_pad")
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     rows, stalls = [], []
     with Engine(kit, build, workers) as engine:
@@ -43,11 +44,11 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
                 "kit": write_flat(kit, cell, build / "antenna" / "kit", kit_antennas=frozenset(antennas)),
                 "partial": write_flat(kit, cell, build / "antenna" / "partial", kit_antennas=kept),
             }
-            index_1, index_2 = flow.kit_grid(kit, corner, cell)
+            index_1, index_2 = kit_grid(kit, corner, cell)
             points = corner_points(index_1, index_2)
             figures = {}
             for name, netlist in netlists.items():
-                deck = flow.output_pad_deck(kit, corner, cell, netlist, header, step)
+                deck = c2p.deck(kit, corner, cell, netlist, header, step)
                 jobs = [study_job(c2p.point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit),
                                   [GATE_NODE]) for point in points]
                 try:
@@ -63,7 +64,7 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
                 rows.append((cell, point, moved, copy[f"forward {GATE_NODE}"]))
                 print(f"antenna  {cell} {point.slew:g} ns {point.load:g} pF: "
                       + ", ".join(f"{table} {value:+.2f} ps" for table, value in moved.items()), flush=True)
-    report = flow.PROJECT / "samples" / "antenna_transform.md"
+    report = SAMPLES / "antenna_transform.md"
     report.write_text(render_report(rows, stalls, corner.name))
     print(f"antenna  report written to {report}", flush=True)
     return report

@@ -46,6 +46,20 @@ The work runs in one direction, and each stage writes the files that the next on
 
 `knage build` runs the first three stages. Every command takes `--corner`, `--cells`, `--build` and `--workers`.
 
+The package keeps one subpackage a stage. Each stage imports only the stages before it and the helpers below
+them, so data never climbs back up.
+
+| package or module | holds |
+| --- | --- |
+| `knage.kit`, `knage.corners`, `knage.decks` | kit paths, the kit's header, grid and cell area, the corners, deck templates and the chosen step |
+| `knage.spice` | the run engine and libngspice |
+| `knage.netlist` | the flattener, the substrate tie, the antenna copy and the CDL cross-check |
+| `knage.extract` | deck rendering, measurement and the measured tables |
+| `knage.liberty` | the Liberty reader, interpolation, pad cells and the writer |
+| `knage.checks` | the accuracy gates and the pending-list rules |
+| `knage.studies` | the step and antenna studies, which use the stages and are used by none |
+| `knage.flow` | orchestration of the stages for the command line, and nothing else |
+
 ### Netlist
 
 Each pad is flattened into one subcircuit whose devices keep their hierarchical names
