@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knage.extract.measure import crossing, edges
+from knage.extract.measure import charge, crossing, edges
 
 THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50, "slew_lower_rise": 10,
               "slew_upper_rise": 90, "slew_lower_fall": 10, "slew_upper_fall": 90}
@@ -65,3 +65,24 @@ def test_first_crossing_in_window_is_taken():
     assert crossing(time, wave, 0.5, True, 0.0, 5.0) == pytest.approx(0.5)
     assert crossing(time, wave, 0.5, True, 1.5, 5.0) == pytest.approx(2.5)
     assert crossing(time, wave, 0.5, False, 0.0, 5.0) == pytest.approx(1.5)
+
+
+def test_charge_window_cut_at_exact_times():
+    # 1 A from 1 s to 3 s; the window 1.5 s to 2.5 s holds 1 C whatever the sample times
+    time = np.array([0.0, 1.0, 1.0 + 1e-12, 2.0, 3.0, 3.0 + 1e-12, 4.0])
+    current = np.array([0.0, 0.0, 1.0, 1.0, 1.0, 0.0, 0.0])
+    for start, stop, expected in ((1.5, 2.5, 1.0), (1.0 + 1e-12, 3.0, 2.0), (0.0, 4.0, 2.0)):
+        print(f"charge from {start} s to {stop} s")
+        assert charge(time, current, start, stop) == pytest.approx(expected, rel=1e-9)
+
+    # A breakpoint one rounding step before the window start keeps its first segment
+    time = np.array([0.0, 0.9999999999999999, 1.5, 3.0])
+    current = np.array([0.0, 0.0, 1.0, 1.0])
+    print("charge from a window start that the breakpoint misses by one rounding step")
+    assert charge(time, current, 1.0, 3.0) == pytest.approx(0.25 + 1.5, rel=1e-9)
+
+
+def test_charge_window_outside_the_run_fails():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="outside"):
+        charge(time, np.ones(11), 0.5, 1.5)

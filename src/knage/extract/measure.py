@@ -69,10 +69,24 @@ def edges(vectors: dict, input_node: str, output_node: str, input_supply: float,
         current = vectors[input_source]
         for start, stop, name in ((first_edge, second_edge, "rise_capacitance"),
                                   (second_edge, end, "fall_capacitance")):
-            inside = (time >= start) & (time <= stop)
-            charge = np.trapezoid(current[inside], time[inside])
-            results[name] = abs(charge) / input_supply
+            results[name] = abs(charge(time, current, start, stop)) / input_supply
     return results
+
+
+def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
+    """Integral of current from start to stop, with both ends interpolated.
+
+    A breakpoint at an edge can land one rounding step either side of it, so the
+    window is cut at the exact times rather than chosen by comparison.
+    """
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= start < stop <= time[-1] + slack:
+        raise ValueError(f"charge window {start:.4g} s to {stop:.4g} s lies outside the run "
+                         f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, times))
 
 
 def sweep_end(vectors: dict, names: tuple) -> dict:
