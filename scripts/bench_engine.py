@@ -25,7 +25,6 @@ from knage.spice.engine import Engine, peak_memory_kib
 CELL = "sg13g2_IOPadOut4mA"
 STEP = 50e-12
 GRID = 10
-BATCH_POINTS = 10
 MEMORY_POINTS = 10
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
 
@@ -45,6 +44,9 @@ def analysis_seconds(lines: list[str]) -> float:
     raise RuntimeError("ngspice printed no Total analysis time")
 
 
+_last_total = {"seconds": 0.0}
+
+
 def edges_with_memory(vectors: dict, **arguments) -> dict:
     result = edges(vectors, **arguments)
     result["worker_pid"] = os.getpid()
@@ -52,8 +54,11 @@ def edges_with_memory(vectors: dict, **arguments) -> dict:
     result["resident_kib"] = resident_kib()
 
     # Ask ngspice for the statistics of the run just measured. This reaches into the engine's
-    # private worker state, so the function works only inside an engine worker.
-    result["analysis_seconds"] = analysis_seconds(spice_engine._worker["spice"].command("rusage all"))
+    # private worker state, so the function works only inside an engine worker. ngspice sums the
+    # analysis time of a circuit until it is loaded again, so the point's own time is the step.
+    total = analysis_seconds(spice_engine._worker["spice"].command("rusage all"))
+    result["analysis_seconds"] = total - _last_total["seconds"] if total >= _last_total["seconds"] else total
+    _last_total["seconds"] = total
     return result
 
 
@@ -171,36 +176,32 @@ def main():
     rows = []
 
     # Time the engine sweeps
-    sweeps = {}
+    sweeps, walls = {}, {}
     for workers in range(1, arguments.workers + 1):
         label = f"engine, {workers} worker" + ("s" if workers > 1 else "")
         print(f"{label}: sweep of {len(jobs)} points", flush=True)
         wall, results, tran = sweep(kit, build / f"workers{workers}", jobs, workers)
-        sweeps[workers] = results
+        sweeps[workers], walls[workers] = results, wall
         print(f"  {wall:.1f} s, {len(jobs) / wall:.2f} points/s", flush=True)
         rows.append((label, len(jobs), wall, tran / len(jobs), analysis_mean(results)))
 
-    # Time one ngspice -b per point on a diagonal of the grid
-    chosen = [index * (GRID + 1) for index in range(BATCH_POINTS)]
+    # Time one ngspice -b per point on the same points
     worst = 0.0
-    for threads, name in ((None, "ngspice -b, default threads"), (1, "ngspice -b, num_threads=1")):
-        print(name, flush=True)
+    batch = {}
+    for threads, name in ((1, "ngspice -b, num_threads=1"), (None, "ngspice -b, default threads")):
+        print(f"{name}: {len(points)} points, one run each", flush=True)
         batch_wall = batch_analysis = 0.0
-        for count, index in enumerate(chosen, start=1):
+        for index, point in enumerate(points):
             folder = build / f"batch_threads{threads or 'default'}" / f"point{index}"
-            wall, analysis, figures = batch_run(kit, deck_at(points[index]), folder, threads)
+            wall, analysis, figures = batch_run(kit, deck_at(point), folder, threads)
             batch_wall += wall
             batch_analysis += analysis
             for table in c2p.TABLES:
                 worst = max(worst, abs(sweeps[1][index][table] - figures[table]) / abs(figures[table]))
-            print(f"  point {count}/{BATCH_POINTS} (slew {points[index].slew:.3g}, load {points[index].load:.3g}): "
-                  f"{wall:.2f} s, analysis {analysis:.3f} s", flush=True)
-        rows.append((name, BATCH_POINTS, batch_wall, None, batch_analysis / BATCH_POINTS))
-
-    # Time the engine on the same points as the batch runs
-    print(f"engine sweep of the {BATCH_POINTS} batch points with 1 worker", flush=True)
-    wall, results, tran = sweep(kit, build / "same_points", [jobs[index] for index in chosen], 1)
-    rows.append(("engine, 1 worker, batch points", BATCH_POINTS, wall, tran / BATCH_POINTS, analysis_mean(results)))
+            if (index + 1) % 10 == 0:
+                print(f"  {index + 1}/{len(points)} points, {batch_wall:.1f} s so far", flush=True)
+        batch[threads] = batch_wall
+        rows.append((name, len(points), batch_wall, None, batch_analysis / len(points)))
 
     # Report speed
     print()
@@ -211,7 +212,18 @@ def main():
         print(f"{name:<32} {count:>6} {wall:>7.1f} {count / wall:>9.2f} {wall / count:>13.3f} "
               f"{tran_text:>13} {analysis:>17.3f}")
     print("tran is the tran command timed in the worker, analysis is the Total analysis time ngspice reports.")
-    print(f"largest engine and ngspice -b difference on the batch points: {worst * 100:.3g} %")
+    print(f"largest engine and ngspice -b difference on the same points: {worst * 100:.3g} %")
+
+    # Report the ratios, with the pure analysis time of the one-worker run free of contention
+    pure = sum(result["analysis_seconds"] for result in sweeps[1])
+    print()
+    print(f"pure analysis time of the {len(points)} points, one worker: {pure:.1f} s")
+    for workers, wall in walls.items():
+        print(f"engine, {workers} worker{'s' if workers > 1 else ''}: wall over pure analysis "
+              f"{wall * workers / pure:.3f} (worker-seconds), {wall / pure:.3f} (wall seconds)")
+    ratio = batch[1] / walls[1]
+    print(f"engine, 1 worker, against one ngspice -b per point (num_threads=1) on the same points: "
+          f"{ratio:.2f} times the points per second")
 
     # Report worker memory over the 1-worker sweep
     results = sweeps[1]

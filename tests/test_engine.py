@@ -466,3 +466,84 @@ def test_changed_measure_code_changes_the_key(kit, tmp_path, monkeypatch):
     module.write_text("def figure(vectors):\n    return {'x': 2.0}\n")
     print("key before and after the edit:", before[:12], engine.key(job)[:12])
     assert engine.key(job) != before
+
+
+def test_exited_ngspice_keeps_the_first_error(kit, tmp_path):
+    """A point that makes ngspice exit fails naming the deck and the point, and the next point runs."""
+    deck = (DECKS / "divider.sp").read_text()
+    quit_job = make_job(deck, "divider", {"rtop": 1000.0}, "quit", ("time", "v(out)"),
+                        "knage.extract.measure:sweep_end", names=("v(out)",))
+    good = make_job(deck, "divider", {"rtop": 3000.0}, "tran 10p 5n", ("time", "v(out)"),
+                    "knage.extract.measure:sweep_end", names=("v(out)",))
+    print(f"case: {quit_job.describe()} with the analysis 'quit', then a good point in the same worker")
+    with engine(kit, tmp_path / "build") as runner:
+        text = run_error(runner, [quit_job, good])
+        assert runner.stats.simulated == 1 and runner.stats.failed == 1
+    assert quit_job.describe() in text and "ngspice exited" in text
+    assert "can't take commands" not in text
+
+
+def test_run_folders_are_handed_out_by_count(monkeypatch):
+    """Each worker takes the next number; a number past the pool's size fails at once."""
+    import multiprocessing
+
+    from knage.spice import engine as spice_engine
+
+    taken = []
+    monkeypatch.setattr(spice_engine, "_set_up", lambda root, ident, environment: taken.append(ident))
+    counter = multiprocessing.get_context("spawn").Value("i", 0)
+    for _ in range(2):
+        spice_engine._start_worker("/nonexistent", counter, 2, {})
+    print("run folders handed out:", taken)
+    assert taken == [0, 1]
+    with pytest.raises(SpiceError, match="only 2 run folders"):
+        spice_engine._start_worker("/nonexistent", counter, 2, {})
+
+
+def test_failure_rules_and_imported_measure_code_change_the_key(kit, tmp_path, monkeypatch):
+    """A stricter failure rule, or an edit to a module that the measure imports, must not let old entries stand."""
+    import re as patterns
+
+    from knage.spice import engine as spice_engine
+
+    helper = tmp_path / "probe_helper.py"
+    helper.write_text("SCALE = 1.0\n")
+    (tmp_path / "probe_user.py").write_text("from probe_helper import SCALE\n\n\n"
+                                            "def figure(vectors):\n    return {'x': SCALE}\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), "probe_user:figure")
+    runner = Engine(kit, tmp_path / "build", workers=1)
+    first = runner.key(job)
+
+    print("case: the imported module changes")
+    helper.write_text("SCALE = 2.0\n")
+    second = runner.key(job)
+    assert second != first
+
+    print("case: one more failure pattern")
+    monkeypatch.setattr(spice_engine, "FAILURE_PATTERNS",
+                        spice_engine.FAILURE_PATTERNS + [patterns.compile("warning: probe")])
+    assert runner.key(job) != second
+
+
+def test_alters_change_the_loaded_circuit_without_reset(kit, tmp_path, thresholds):
+    """Points set by alter on the load and the input pulse equal the same points rendered into their own decks."""
+    typ = corner("typ")
+    header = read_header(kit.io_liberty(typ.kit_liberty))
+    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
+    ports, _ = pad_devices(kit, CELL)
+    netlist = write_flat(kit, CELL, tmp_path / "netlist")
+    points = [c2p.Point(0.1, 2.0), c2p.Point(1.26, 7.0), c2p.Point(0.02, 1.0)]
+    shared = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, points[0], PAD_STEP, time_unit, cap_unit)
+    jobs = [c2p.point_job(shared, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit) for point in points]
+    assert all(not job.params and job.alters for job in jobs)
+    with engine(kit, tmp_path / "shared") as runner:
+        altered = runner.run(jobs, chunk=len(jobs))
+    for point, result in zip(points, altered):
+        own = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, PAD_STEP, time_unit, cap_unit)
+        status, lines = plain_run(kit, own, tmp_path / f"plain_{point.slew:g}_{point.load:g}")
+        assert status == 0, "\n".join(lines[-20:])
+        plain = plain_figures(lines)
+        for name in c2p.TABLES:
+            print(f"  {point}: {name} altered {result[name] * 1e12:.3f} ps, own deck {plain[name] * 1e12:.3f} ps")
+            assert result[name] == pytest.approx(plain[name], rel=1e-4, abs=0.05e-12)

@@ -79,12 +79,18 @@ def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: 
     rise, fall = ramps(point, thresholds, time_unit)
     half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     return make_job(
-        deck, f"c2p_pad {cell} {corner.name}",
-        {"tramp_rise": rise, "tramp_fall": fall, "cext": point.load * cap_unit, "thalf": half, "tedge": EDGE_START},
+        deck, f"c2p_pad {cell} {corner.name}", {},
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ("time", "v(c2p)", "v(pad)", "vc2p#branch"),
         "knage.extract.measure:edges", input_node="v(c2p)", output_node="v(pad)", input_supply=corner.vdd,
         output_supply=corner.iovdd, thresholds=tuple(sorted(thresholds.items())), first_edge=EDGE_START,
-        second_edge=EDGE_START + half, end=stop, input_source="vc2p#branch")
+        second_edge=EDGE_START + half, end=stop, input_source="vc2p#branch",
+        alters={"cext": point.load * cap_unit, "@vc2p[pwl]": input_pulse(rise, fall, half, corner.vdd)})
+
+
+def input_pulse(rise: float, fall: float, half: float, supply: float) -> tuple[float, ...]:
+    """Time and value pairs of the c2p pulse, as the deck's PWL writes them."""
+    return (0.0, 0.0, EDGE_START, 0.0, EDGE_START + rise, supply, EDGE_START + half, supply,
+            EDGE_START + half + fall, 0.0)
 
 
 def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, step: float) -> str:

@@ -1,5 +1,7 @@
 """Run engine: persistent ngspice workers and the result cache"""
 
+import ast
+import functools
 import hashlib
 import importlib
 import json
@@ -8,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import sysconfig
 import time
 from concurrent.futures import Executor, ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -16,9 +19,10 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import Kit
-from .shared import NgSpice, SpiceError, failures
+from .shared import FAILURE_PATTERNS, NgSpice, SpiceError, failures
 
 CACHE_FORMAT = 1
+MAX_MEASURE_MODULES = 64
 INCLUDE_PATTERN = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -28,7 +32,12 @@ class RunError(SpiceError):
 
 @dataclass(frozen=True)
 class Job:
-    """One sweep point: a deck, its parameters, the analysis and how to measure it."""
+    """One sweep point: a deck, its parameters, the analysis and how to measure it.
+
+    params are deck parameters, set by alterparam and a reset that re-parses the
+    circuit. alters are instance parameters (cext, @vc2p[pwl]) set by alter on the
+    loaded circuit, which is far cheaper; a vector value is a tuple.
+    """
     deck: str
     label: str
     params: tuple[tuple[str, float], ...]
@@ -36,15 +45,32 @@ class Job:
     save: tuple[str, ...]
     measure: str
     measure_args: tuple[tuple[str, object], ...] = ()
+    alters: tuple[tuple[str, object], ...] = ()
 
     def describe(self) -> str:
-        point = ", ".join(f"{name}={value:.6g}" for name, value in self.params)
-        return f"deck {self.label} at {point or 'its own values'}"
+        values = [f"{name}={value:.6g}" for name, value in self.params]
+        for name, value in self.alters:
+            if isinstance(value, tuple):
+                values.append(f"{name}=[{' '.join(f'{item:.6g}' for item in value)}]")
+            else:
+                values.append(f"{name}={value:.6g}")
+        return f"deck {self.label} at {', '.join(values) or 'its own values'}"
 
 
-def make_job(deck: str, label: str, params: dict, analysis: str, save, measure: str, **measure_args) -> Job:
+def make_job(deck: str, label: str, params: dict, analysis: str, save, measure: str, alters: dict | None = None,
+             **measure_args) -> Job:
+    changes = []
+    for name, value in sorted((alters or {}).items()):
+        changes.append((name, tuple(float(item) for item in value) if isinstance(value, (list, tuple))
+                        else float(value)))
     return Job(deck, label, tuple(sorted((name, float(value)) for name, value in params.items())),
-               analysis, tuple(save), measure, tuple(sorted(measure_args.items())))
+               analysis, tuple(save), measure, tuple(sorted(measure_args.items())), tuple(changes))
+
+
+def alter_command(name: str, value) -> str:
+    if isinstance(value, tuple):
+        return f"alter {name} = [ {' '.join(f'{item:.12g}' for item in value)} ]"
+    return f"alter {name} = {value:.12g}"
 
 
 def resolve(name: str):
@@ -52,24 +78,76 @@ def resolve(name: str):
     return getattr(importlib.import_module(module), function)
 
 
-def measure_source(name: str) -> bytes:
-    """Source of the module holding a measure function, so that a changed measurement is run again."""
-    module = importlib.import_module(name.split(":")[0])
+def _own_imports(module) -> list:
+    """Modules that a module imports, leaving out the standard library and installed packages."""
     try:
-        return Path(module.__file__).read_bytes()
-    except (OSError, TypeError):
-        raise RunError(f"can't read the source of measure {name}") from None
+        tree = ast.parse(Path(module.__file__).read_bytes())
+    except (OSError, TypeError, SyntaxError):
+        raise RunError(f"can't read the source of module {module.__name__}") from None
+    names = []
+    package = module.__name__ if hasattr(module, "__path__") else module.__name__.rpartition(".")[0]
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                parts = package.split(".")
+                base = ".".join(parts[:len(parts) - node.level + 1] + ([base] if base else []))
+            names.append(base)
+            names += [f"{base}.{alias.name}" for alias in node.names]
+    found = []
+    for name in filter(None, names):
+        try:
+            imported = importlib.import_module(name)
+        except ImportError:
+            continue
+        where = getattr(imported, "__file__", None)
+        if where and not any(Path(where).resolve().is_relative_to(folder) for folder in _installed_folders()):
+            found.append(imported)
+    return found
+
+
+@functools.cache
+def _installed_folders() -> tuple[Path, ...]:
+    """The standard library and site-packages, whose modules are not the project's own."""
+    names = ("stdlib", "platstdlib", "purelib", "platlib")
+    return tuple(Path(sysconfig.get_paths()[name]).resolve() for name in names)
+
+
+def measure_source(name: str) -> bytes:
+    """Source of the measure function's module and of every own module it imports, so that a changed
+    measurement is run again."""
+    try:
+        first = importlib.import_module(name.split(":")[0])
+    except ImportError as error:
+        raise RunError(f"can't import measure {name} ({error})") from None
+    seen, todo, digest = set(), [first], hashlib.sha256()
+    while todo and len(seen) < MAX_MEASURE_MODULES:
+        module = todo.pop()
+        if module.__name__ in seen:
+            continue
+        seen.add(module.__name__)
+        try:
+            digest.update(module.__name__.encode() + b"\0" + Path(module.__file__).read_bytes())
+        except (OSError, TypeError):
+            raise RunError(f"can't read the source of {module.__name__}, used by measure {name}") from None
+        todo += _own_imports(module)
+    if todo:
+        raise RunError(f"measure {name} imports more than {MAX_MEASURE_MODULES} own modules")
+    return digest.digest()
 
 
 # Worker process state
 _worker: dict = {}
 
 
-def _start_worker(run_root: str, ids, environment: dict):
-    try:
-        ident = ids.get(timeout=10)
-    except Exception:
-        ident = f"pid{os.getpid()}"
+def _start_worker(run_root: str, counter, workers: int, environment: dict):
+    with counter.get_lock():
+        ident = counter.value
+        counter.value += 1
+    if ident >= workers:
+        raise SpiceError(f"worker number {ident} handed out, but the pool has only {workers} run folders")
     _set_up(run_root, ident, environment)
 
 
@@ -110,7 +188,7 @@ def included_files(deck: str, label: str) -> list[bytes]:
 def _load(spice: NgSpice, job: Job):
     # A point that leaves out a parameter an earlier point altered gets a fresh
     # load, so the parameter returns to the deck's own value.
-    names = ",".join(name for name, _ in job.params)
+    names = ",".join(name for name, _ in job.params + job.alters)
     digest = hashlib.sha256((job.deck + "\0".join(job.save) + "\0" + names).encode())
     for text in included_files(job.deck, job.label):
         digest.update(text)
@@ -130,28 +208,45 @@ def _load(spice: NgSpice, job: Job):
     _worker["deck_hash"] = deck_hash
 
 
+def _discard(spice: NgSpice):
+    """Destroy the plots; an instance that has exited keeps the first error, not this one."""
+    if not spice.exited:
+        try:
+            spice.command("destroy all")
+        except SpiceError:
+            pass
+
+
 def _simulate(job: Job) -> dict:
     spice = _spice()
     _load(spice, job)
     output = []
+
+    # Set deck parameters, which only a reset brings into the circuit
     for name, value in job.params:
         output += spice.command(f"alterparam {name}={value:.12g}")
-    output += spice.command("reset")
+    if job.params:
+        output += spice.command("reset")
+
+    # Set instance parameters on the loaded circuit
+    for name, value in job.alters:
+        output += spice.command(alter_command(name, value))
     started = time.perf_counter()
-    output += spice.command(job.analysis)
+    if not failures(output) and not spice.exited:
+        output += spice.command(job.analysis)
     elapsed = time.perf_counter() - started
     bad = failures(output)
     if spice.exited:
         bad.append("ngspice exited")
     if bad:
-        spice.command("destroy all")
+        _discard(spice)
         raise RunError(f"{job.describe()}: {' | '.join(bad[:5])}")
     try:
         vectors = {name: spice.vector(name) for name in job.save}
     except SpiceError as error:
         raise RunError(f"{job.describe()}: {error}") from None
     finally:
-        spice.command("destroy all")
+        _discard(spice)
     try:
         result = resolve(job.measure)(vectors, **dict(job.measure_args))
     except Exception as error:
@@ -231,12 +326,10 @@ class Engine:
     def _pool(self) -> Executor:
         if self.executor is None:
             context = multiprocessing.get_context("spawn")
-            ids = context.Queue()
-            for ident in range(self.workers):
-                ids.put(ident)
+            counter = context.Value("i", 0)
             self.executor = ProcessPoolExecutor(self.workers, mp_context=context, initializer=_start_worker,
-                                                initargs=(str((self.build / "runs").resolve()), ids,
-                                                          self._environment))
+                                                initargs=(str((self.build / "runs").resolve()), counter,
+                                                          self.workers, self._environment))
         return self.executor
 
     def kit_hash(self) -> str:
@@ -258,7 +351,8 @@ class Engine:
         for text in included_files(job.deck, job.label):
             digest.update(text)
         digest.update(measure_source(job.measure))
-        digest.update(json.dumps([job.params, job.analysis, job.save, job.measure,
+        digest.update("\n".join(pattern.pattern for pattern in FAILURE_PATTERNS).encode())
+        digest.update(json.dumps([job.params, job.alters, job.analysis, job.save, job.measure,
                                   [list(item) for item in job.measure_args]], default=str).encode())
         return digest.hexdigest()
 

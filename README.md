@@ -78,15 +78,19 @@ different sizes, and those differences are listed, with their figures, in
 
 ### Run engine
 
-ngspice runs through libngspice by ctypes. Each worker process has its own run folder (`build/runs/workerN`) with
-the kit's `.spiceinit`, loads a deck once, and steps through the sweep points with `alterparam`, `reset` and the
-analysis command, on one thread. Only the measured nodes are saved, and each plot is destroyed after measuring. A
-point fails, with an error naming the deck and the point, on any ngspice error, "timestep too small", "singular
-matrix", failed gmin or source stepping, or a missing measurement. A failed point is never replaced.
+ngspice runs through libngspice by ctypes. Each worker process has its own run folder (`build/runs/workerN`,
+numbered by count as the pool starts) with the kit's `.spiceinit`, loads a deck once, and steps through the sweep
+points on one thread. A point changes the loaded circuit with `alter` on the load capacitor and on the c2p
+source's PWL vector, and then runs the analysis, so the circuit is parsed once per deck. ngspice 45's `reset`
+parses and expands the whole circuit again, so `alterparam` and `reset` are kept for deck parameters that
+`alter` can't reach. Only the measured nodes are saved, and each plot is destroyed after measuring. A point
+fails, with an error naming the deck and the point, on any ngspice error, "timestep too small", "singular
+matrix", failed gmin or source stepping, a missing measurement, or ngspice exiting. A failed point is never
+replaced.
 
-Results are cached in `build/cache` by a hash of the deck text, the included netlist, the point, the measurement
-and its code,
-every kit model and OSDI file, the `.spiceinit` and the ngspice version. A second `make` with nothing changed
+Results are cached in `build/cache` by a hash of the deck text, the included netlist, the point, the measurement,
+the source of its module and of every project module that it imports, the failure patterns, every kit model and
+OSDI file, the `.spiceinit` and the ngspice version. A second `make` with nothing changed
 runs no simulation.
 
 ### Measurement
