@@ -144,3 +144,69 @@ Second review
      - Integrate only the stress above the static stress around each edge, and scale the pair's total by half
        the toggle rate.
      - ``case:edge-stress-twice``
+
+Repairs to the first cells
+--------------------------
+
+These faults were shown in copies of the project after the Output pads landed. Each was repaired at its cause,
+with a test that fails before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - A worker that waited for its number fell back after 10 seconds to a folder named after its process, a
+       limit by seconds.
+     - low
+     - Workers take their number from a shared counter as the pool starts, and a number past the pool's size
+       fails at once.
+     - ``tests/test_engine.py::test_run_folders_are_handed_out_by_count``,
+       ``test_results_keep_job_order`` (folders worker0 and worker1 only)
+   * - 9
+     - When ngspice exited during a point, the error of ``destroy all`` replaced the one that named the deck and
+       the point.
+     - medium
+     - Plots are destroyed only on an instance that has not exited, so the first error stands.
+     - ``tests/test_engine.py::test_exited_ngspice_keeps_the_first_error``
+   * - 10
+     - The cache key left out the failure patterns and the modules that a measurement imports, so a stricter
+       failure rule kept old points.
+     - medium
+     - The key hashes the failure patterns and the source of every module that the measure's module imports,
+       other than the standard library and installed packages.
+     - ``tests/test_engine.py::test_failure_rules_and_imported_measure_code_change_the_key``
+   * - 12
+     - ngspice 45's ``reset`` re-parses and expands the whole circuit at every point, 35 to 45 ms of the
+       engine's 60 to 70 ms overhead per point, so the models were not loaded once per session.
+     - medium
+     - A c2p point changes the loaded circuit with ``alter`` on ``cext`` and on ``@vc2p[pwl]``. ``alterparam``
+       and ``reset`` stay only for deck parameters. The written Liberty of both Output pads is unchanged to the
+       last printed digit.
+     - ``tests/test_engine.py::test_alters_change_the_loaded_circuit_without_reset`` (altered points against
+       each point's own deck in ``ngspice -b``), ``[[rebuilt]]`` on the committed samples
+   * - 13
+     - The benchmark paired the engine on 100 grid points with ``ngspice -b`` on 10 other points, and divided
+       by an analysis time measured under contention.
+     - low
+     - Both run the same 100 points. The pure analysis time comes from the one-worker run, taken as the step
+       of ngspice's summed analysis time, because the circuit is no longer reset between points.
+     - ``scripts/bench_engine.py``
+   * - 14
+     - ``flow.py`` was both orchestration and a library that the step and antenna studies imported, so data
+       climbed back up between stages.
+     - low
+     - The kit and corner helpers moved below the stages (``knage.kit``, ``knage.decks``,
+       ``Header.thresholds``), ``flow.py`` only orchestrates, and the studies live in ``knage.studies``.
+     - README design table, the import lines of each package
+   * - 15
+     - The c2p charge window was chosen by comparing sample times with the edge time, so a breakpoint that
+       landed one rounding step early dropped the first segment of the edge (0.23 % of the charge at one point).
+     - low
+     - The window is cut at the exact edge times by interpolation.
+     - ``tests/test_measure.py::test_charge_window_cut_at_exact_times``
