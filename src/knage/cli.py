@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from . import flow
+from .ageing import AgeingError
 from .corners import corner as find_corner
 from .kit import KitError, find_kit
 from .liberty.model import LibertyError
@@ -61,21 +62,68 @@ def do_antenna(args, kit):
     antenna.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 
+def shift_options(parser: argparse.ArgumentParser):
+    parser.add_argument("--kind", choices=("hv", "lv"), required=True, help="pMOS kind")
+    parser.add_argument("--vsg", type=float, required=True, help="source-to-gate stress voltage in V")
+    parser.add_argument("--temperature", type=float, required=True, help="die temperature in C")
+    parser.add_argument("--years", type=float, required=True, help="mission time in years")
+    parser.add_argument("--activation-energy-mev", type=float, default=1122.0,
+                        help="activation energy in meV (default 1122, as in profiles/default.toml)")
+
+
+def do_shift(args, kit):
+    from .ageing import law, oxide, profile
+
+    # Check the stress as a profile would
+    source = "command line"
+    years = profile.check_years(source, "--years", args.years)
+    temperature = profile.check_temperature(source, "--temperature", args.temperature)
+    energy = profile.check_energy(source, "--activation-energy-mev", args.activation_energy_mev)
+    vsg = profile.number(source, "--vsg", args.vsg)
+
+    # Evaluate the law step by step
+    thickness = {kind: oxide.oxide_thickness(kit, kind) for kind in oxide.PMOS_MODELS}
+    ratio = thickness[args.kind] / thickness["lv"]
+    factor = law.arrhenius_factor(temperature, energy)
+    effective_time = law.effective_time(years, temperature, energy)
+    stress = law.stress_term(vsg, ratio)
+    raw = law.raw_shift(effective_time, stress)
+    shift = law.threshold_shift(effective_time, stress, ratio)
+
+    rows = [
+        ("pMOS", f"{args.kind}, Vsg {vsg:g} V, {years:g} years at {temperature:g} C, Ea {energy:g} meV"),
+        ("mission time", f"{years * law.YEAR_S:.6g} s (a year is 365.25 days)"),
+        ("Arrhenius factor", f"{factor:.6g} (to 125 C, k = {law.BOLTZMANN_EV} eV/K)"),
+        ("t_eff", f"{effective_time:.6g} s"),
+        ("oxide thickness", f"{thickness[args.kind] * 1e9:.6g} nm, lv pMOS {thickness['lv'] * 1e9:.6g} nm, "
+                            f"ratio {ratio:.6g}"),
+        ("equivalent voltage", f"{law.equivalent_voltage(vsg, ratio):.6g} V"),
+        ("raw shift", f"{1000 * raw:.6g} mV (A = {law.A}, m = {law.M}, n = {law.N})"),
+        ("shift", f"{1000 * shift:.6g} mV"),
+    ]
+    note = profile.extrapolation_note(temperature)
+    if note:
+        rows.append(("flag", note))
+    for label, value in rows:
+        print(f"{label:<20}{value}")
+
+
 COMMANDS = {"netlist": do_netlist, "extract": do_extract, "liberty": do_liberty, "build": do_build,
-            "check": do_check, "steps": do_steps, "antenna": do_antenna}
+            "check": do_check, "steps": do_steps, "antenna": do_antenna, "shift": do_shift}
+OPTIONS = {"shift": shift_options}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="knage", description="Pad delay and slew models of the SG13G2 I/O pads")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in COMMANDS:
-        common(commands.add_parser(name))
+        OPTIONS.get(name, common)(commands.add_parser(name))
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
         kit = find_kit()
         COMMANDS[args.command](args, kit)
-    except (KitError, LibertyError, NetlistError, SpiceError, KeyError) as error:
+    except (AgeingError, KitError, LibertyError, NetlistError, SpiceError, KeyError) as error:
         print(f"knage {args.command}: {error}", file=sys.stderr)
         return 2
     print(f"knage {args.command}: done in {time.monotonic() - started:.0f} s", flush=True)
