@@ -1,0 +1,148 @@
+"""Static states and pMOS stress"""
+
+from collections.abc import Mapping
+from dataclasses import dataclass
+
+from . import AgeingError
+from .devices import Pmos
+from .law import M, N, effective_time, raw_shift, stress_term, threshold_shift
+from .profile import MODES, PinProfile, Profile
+
+# Count a pMOS as on in a static state when its stress voltage exceeds 0.1 V.
+# The value is kept low on purpose. The inner pMOS of an off series stack can
+# see about 0.2 V between its floating inner node and its gate, and counting it
+# as on errs toward the longer on-time in duty-cycle mode.
+ON_THRESHOLD_V = 0.1
+
+WEIGHT_TOLERANCE = 1e-9
+
+
+@dataclass(frozen=True)
+class StaticState:
+    """Input levels of one static state; None leaves a source out (pad None: the pad is free)."""
+    name: str
+    weight: float
+    c2p: int | None
+    c2p_en: int | None
+    pad: int | None
+
+
+@dataclass(frozen=True)
+class DeviceShift:
+    """Shift of one pMOS in one mode.
+
+    stress is the time average of the oxide-field-equivalent voltage to the power m/n,
+    and mission_vsg the constant source-to-gate voltage that gives it over the whole mission.
+    """
+    device: Pmos
+    mode: str
+    on_fraction: float
+    stress: float
+    mission_vsg: float
+    raw_mv: float
+    shift_mv: float
+
+
+def pad_kind(cell: str, ports: list[str]) -> str:
+    if "c2p" in ports and "c2p_en" in ports:
+        return "three_state"
+    if "c2p" in ports:
+        return "output"
+    if "p2c" in ports and "pad" in ports:
+        return "input"
+    raise AgeingError(f"{cell}: ports {' '.join(ports)} hold neither c2p nor p2c, so the cell has no static states")
+
+
+def static_states(cell: str, ports: list[str], pins: PinProfile) -> list[StaticState]:
+    """Static states of a pad with their share of the mission, leaving out states of zero weight."""
+    kind = pad_kind(cell, ports)
+    high, pad_high = pins.high_duty, pins.pad_high_duty
+    enable = 1.0 if kind == "output" else pins.enable_duty
+    en = None if kind == "output" else 1
+    states = []
+
+    # Add the driven states
+    if kind != "input":
+        states += [StaticState("c2p high", enable * high, 1, en, None),
+                   StaticState("c2p low", enable * (1 - high), 0, en, None)]
+
+    # Add the states with the driver off and the board holding the pad
+    if kind == "three_state":
+        off = 1 - enable
+        states += [StaticState("driver off, c2p high, pad high", off * high * pad_high, 1, 0, 1),
+                   StaticState("driver off, c2p high, pad low", off * high * (1 - pad_high), 1, 0, 0),
+                   StaticState("driver off, c2p low, pad high", off * (1 - high) * pad_high, 0, 0, 1),
+                   StaticState("driver off, c2p low, pad low", off * (1 - high) * (1 - pad_high), 0, 0, 0)]
+    if kind == "input":
+        states += [StaticState("pad high", pad_high, None, None, 1),
+                   StaticState("pad low", 1 - pad_high, None, None, 0)]
+
+    return [state for state in states if state.weight > 0]
+
+
+def stress_voltage(device: Pmos, voltages: Mapping[str, float]) -> float:
+    """Higher diffusion minus gate, clipped at zero."""
+    # Take the higher diffusion as the source, because the kit draws some driver fingers with drain and source swapped
+    try:
+        diffusion = max(voltages[device.drain], voltages[device.source])
+        gate = voltages[device.gate]
+    except KeyError as error:
+        raise AgeingError(f"pMOS {device.name}: no voltage for node {error.args[0]}") from None
+    return max(0.0, diffusion - gate)
+
+
+def on_fraction(device: Pmos, points: Mapping[StaticState, Mapping[str, float]]) -> float:
+    return sum(state.weight for state, voltages in points.items() if stress_voltage(device, voltages) > ON_THRESHOLD_V)
+
+
+def check_points(cell: str, points: Mapping[StaticState, Mapping[str, float]] | None) -> None:
+    if not points:
+        raise AgeingError(f"{cell}: no static operating points given")
+    total = sum(state.weight for state in points)
+    if abs(total - 1.0) > WEIGHT_TOLERANCE:
+        raise AgeingError(f"{cell}: static states weigh {total:.12g} in all, not 1")
+
+
+def device_shift(device: Pmos, mode: str, profile: Profile, thickness_ratio: float, effective_time_s: float,
+                 points: Mapping[StaticState, Mapping[str, float]] | None = None) -> DeviceShift:
+    supply = profile.supplies[device.supply]
+    full_bias = stress_term(supply, thickness_ratio)
+
+    # Weigh the stress of the chosen mode
+    if mode == "worst_case":
+        fraction = 1.0
+        stress = full_bias
+    elif mode == "duty_cycle":
+        fraction = on_fraction(device, points)
+        stress = fraction * full_bias
+    else:
+        fraction = on_fraction(device, points)
+        stress = sum(state.weight * stress_term(stress_voltage(device, voltages), thickness_ratio)
+                     for state, voltages in points.items())
+
+    # Convert to shifts in mV
+    raw = raw_shift(effective_time_s, stress)
+    shift = threshold_shift(effective_time_s, stress, thickness_ratio)
+    mission_vsg = thickness_ratio * stress ** (N / M)
+    return DeviceShift(device, mode, fraction, stress, mission_vsg, 1000.0 * raw, 1000.0 * shift)
+
+
+def pad_shifts(cell: str, devices: list[Pmos], profile: Profile, thickness_ratios: Mapping[str, float],
+               points: Mapping[StaticState, Mapping[str, float]] | None = None,
+               mode: str | None = None) -> list[DeviceShift]:
+    """Shift of every pMOS of a pad; points maps each static state to its DC node voltages."""
+    mode = mode or profile.mode
+    if mode not in MODES:
+        raise AgeingError(f"{cell}: mode {mode!r} is not one of {', '.join(MODES)}")
+
+    # Refuse a static-only figure for a toggling pin
+    toggle_rate = profile.pins_of(cell).toggle_rate
+    if mode == "simulated" and toggle_rate > 0:
+        raise AgeingError(f"{cell}: simulated stress at a toggle rate of {toggle_rate:g} per s needs the edge part, "
+                          "which is not built yet; use worst_case or duty_cycle, or a toggle rate of 0")
+
+    if mode != "worst_case":
+        check_points(cell, points)
+    effective_time_s = effective_time(profile.years, profile.temperature_c, profile.activation_energy_mev)
+    return [device_shift(device, mode, profile, thickness_ratios[device.kind], effective_time_s, points)
+            for device in devices]
