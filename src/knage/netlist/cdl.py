@@ -5,14 +5,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .flat import pad_devices, write_flat
+from .flat import NMOS_KINDS, PMOS_KINDS, pad_devices, write_flat
 from .spice import Device, Instance, NetlistError, Subckt, flatten, read_subckts, si_value
 
 DIFFERENCES_FILE = Path(__file__).with_name("cdl_differences.toml")
 RELATIVE_TOLERANCE = 1e-9
 
-NMOS_KINDS = ("sg13_lv_nmos", "sg13_hv_nmos")
-PMOS_KINDS = ("sg13_lv_pmos", "sg13_hv_pmos")
 MOS_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_KINDS = ("rppd",)
 DIODE_KINDS = ("dantenna", "dpantenna")
@@ -187,6 +185,12 @@ def totals(devices: list[Device], path: Path) -> dict[str, Figures]:
     for device in devices:
         sums[device.model] = sums.get(device.model, Figures()) + measure(device, path)
     return sums
+
+
+def cdl_fingers(path: Path, cell: str, kinds: tuple[str, ...] = PMOS_KINDS) -> dict[str, float]:
+    """Sum of fingers (ng times m) per device kind of one cell of a CDL file."""
+    sums = totals(cell_devices(read_cdl(path), path, cell), path)
+    return {kind: sums[kind].count if kind in sums else 0.0 for kind in kinds}
 
 
 # load known differences

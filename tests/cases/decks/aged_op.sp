@@ -1,0 +1,14 @@
+* $cell aged operating point with c2p low
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerDIO.lib dio_tt
+.include $netlist
+vvdd vdd 0 1.2
+vvss vss 0 0
+viovdd iovdd 0 3.3
+viovss iovss 0 0
+vc2p c2p 0 0
+rpad pad 0 1meg
+xpad vss vdd iovss iovdd c2p pad $cell
+.end
