@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import flow
 from .ageing import AgeingError
+from .ageing.profile import MODES
 from .corners import corner as find_corner
 from .kit import KitError, find_kit
 from .liberty.model import LibertyError
@@ -26,6 +27,8 @@ def common(parser: argparse.ArgumentParser):
     parser.add_argument("--cells", nargs="+", default=list(flow.OUTPUT_PADS))
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--profile", type=Path, default=flow.DEFAULT_PROFILE, help="mission profile of aged corners")
+    parser.add_argument("--mode", choices=MODES, help="ageing mode, in place of the profile's own")
 
 
 def do_netlist(args, kit):
@@ -40,7 +43,13 @@ def do_liberty(args, kit):
     flow.liberty(kit, find_corner(args.corner), args.cells, args.build)
 
 
+def do_age(args, kit):
+    flow.age(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers), args.profile, args.mode)
+
+
 def do_build(args, kit):
+    if find_corner(args.corner).aged:
+        do_age(args, kit)
     do_extract(args, kit)
     do_liberty(args, kit)
 
@@ -108,7 +117,7 @@ def do_shift(args, kit):
         print(f"{label:<20}{value}")
 
 
-COMMANDS = {"netlist": do_netlist, "extract": do_extract, "liberty": do_liberty, "build": do_build,
+COMMANDS = {"netlist": do_netlist, "age": do_age, "extract": do_extract, "liberty": do_liberty, "build": do_build,
             "check": do_check, "steps": do_steps, "antenna": do_antenna, "shift": do_shift}
 OPTIONS = {"shift": shift_options}
 

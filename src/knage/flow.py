@@ -2,19 +2,53 @@
 
 from pathlib import Path
 
+from .ageing.profile import read_profile
+from .ageing.stage import SPECIFIED_PADS, age_pad, summary, write_report
 from .corners import PadCorner
+from .decks import PROJECT
 from .extract import c2p
 from .extract.tables import load_tables, save_tables
-from .kit import Kit, kit_header
+from .kit import Kit, KitError, kit_header
 from .liberty.pads import output_pad_cell, write_pad_liberty
 from .netlist.cdl import checked_netlists
 from .spice.engine import Engine
 
 OUTPUT_PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
+DEFAULT_PROFILE = PROJECT / "profiles" / "default.toml"
 
 
 def netlists(kit: Kit, corner: PadCorner, cells, build: Path) -> dict[str, Path]:
+    if corner.aged:
+        paths = {cell: build / corner.name / f"{cell}.sp" for cell in cells}
+        missing = [str(path) for path in paths.values() if not path.is_file()]
+        if missing:
+            raise KitError(f"no aged netlist {', '.join(missing)}; run knage age --corner {corner.name} first")
+        return paths
     return checked_netlists(kit, corner.name, cells, build)
+
+
+def age(kit: Kit, corner: PadCorner, cells, build: Path, workers: int, profile_path: Path, mode: str | None):
+    """Shift every pMOS of each pad for the mission and write the aged netlists of the corner."""
+    if not corner.aged:
+        raise KitError(f"corner {corner.name} is not an aged corner; use {corner.name}_aged")
+    profile = read_profile(profile_path, cells=SPECIFIED_PADS)
+    if profile.extrapolation:
+        print(f"age      flag: {profile.extrapolation}", flush=True)
+    reports = build / "out" / "reports"
+    ageings = []
+    with Engine(kit, build, workers) as engine:
+        for cell in cells:
+            checked_netlists(kit, corner.fresh, [cell], build)
+            ageing = age_pad(engine, kit, profile, cell, build, [corner], mode)
+            ageings.append(ageing)
+            report = write_report(ageing, reports)
+            shifts = [shift.shift_mv for shift in ageing.shifts]
+            print(f"age      {cell}: {len(shifts)} pMOS, {ageing.mode}, shifts {min(shifts):.2f} to "
+                  f"{max(shifts):.2f} mV, {report}", flush=True)
+    path = reports / f"ageing_summary_{corner.name}.md"
+    path.write_text(summary(ageings, f"knage age --corner {corner.name} --profile {profile_path}"))
+    print(f"age      summary {path}", flush=True)
+    return ageings
 
 
 def extract(kit: Kit, corner: PadCorner, cells, build: Path, workers: int):

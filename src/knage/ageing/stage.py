@@ -84,7 +84,7 @@ def age_pad(engine: Engine, kit: Kit, profile: Profile, cell: str, build: Path, 
     netlists = {}
     for corner in corners:
         for transient in (False, True):
-            netlists[corner.name] = write_aged(kit, cell, mapping, build, corner.name, transient=transient)
+            netlists[corner.name] = write_aged(kit, cell, mapping, build, corner.fresh, transient=transient)
             check_aged_pad(kit, netlists[corner.name], cell)
     return PadAgeing(cell, profile, mode, states, shifts, every_mode(cell, devices, profile, ratios, points),
                      netlists)
