@@ -89,11 +89,14 @@ def test_engine_aged_netlist_against_direct_deck(kit, tmp_path, cell):
     unit_ps = header.time_unit_seconds / 1e-12
     for index, point in enumerate(POINTS):
         for table in ("cell_rise", "cell_fall"):
-            ours, theirs = figures["engine"][index][table], figures["direct"][index][table]
-            moved = (theirs - figures["fresh"][index][table]) * unit_ps
-            bound = max(BOUND_PCT / 100.0 * abs(theirs), BOUND_PS / unit_ps)
+            ours, theirs, fresh_delay = (figures[name][index][table] for name in ("engine", "direct", "fresh"))
             print(f"{cell} {point.slew:g} ns {point.load:g} pF {table}: engine {ours * unit_ps:.1f} ps, "
-                  f"direct {theirs * unit_ps:.1f} ps, ageing moved it {moved:+.1f} ps")
-            assert abs(ours - theirs) <= bound
+                  f"direct {theirs * unit_ps:.1f} ps, ageing moved them {(ours - fresh_delay) * unit_ps:+.1f} "
+                  f"and {(theirs - fresh_delay) * unit_ps:+.1f} ps")
+            assert abs(ours - theirs) <= max(BOUND_PCT / 100.0 * abs(theirs), BOUND_PS / unit_ps)
+
+            # Hold the ageing itself, which is a few percent of the delay, to 5 % of the direct shift or 2 ps
+            direct_shift = theirs - fresh_delay
+            assert abs(ours - theirs) <= max(BOUND_PCT / 100.0 * abs(direct_shift), BOUND_PS / unit_ps)
     rise_shift = (figures["direct"][0]["cell_rise"] - figures["fresh"][0]["cell_rise"]) * unit_ps
     assert rise_shift > BOUND_PS, "the direct deck must age the rising edge by more than the bound to mean anything"
