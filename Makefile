@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 KNAGE ?= .venv/bin/knage
-CORNER ?= typ
+CORNERS ?= typ typ_aged
 CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -16,11 +16,12 @@ $(KNAGE): pyproject.toml
 	.venv/bin/pip install -q -e ".[test]"
 	touch $(KNAGE)
 
+# Build fresh corners before their aged twins, which are checked against them
 build: $(KNAGE)
-	$(KNAGE) build --corner $(CORNER) --cells $(CELLS)
+	for corner in $(CORNERS); do $(KNAGE) build --corner $$corner --cells $(CELLS) || exit 1; done
 
 check: build
-	$(KNAGE) check --corner $(CORNER) --cells $(CELLS)
+	for corner in $(CORNERS); do $(KNAGE) check --corner $$corner --cells $(CELLS) || exit 1; done
 
 pytest: $(KNAGE)
 	$(PYTHON) -m pytest -q
@@ -28,12 +29,13 @@ pytest: $(KNAGE)
 signoff: build
 	signoff run signoff/knage.toml
 
-# Copy the built Liberty over the committed samples after a change that moves them
+# Copy the built Liberty and ageing summary over the committed samples after a change that moves them
 samples: build
-	mkdir -p samples/lib/$(CORNER)
-	cp build/out/lib/$(CORNER)/*.lib samples/lib/$(CORNER)/
+	for corner in $(CORNERS); do mkdir -p samples/lib/$$corner && cp build/out/lib/$$corner/*.lib samples/lib/$$corner/; done
+	cp build/out/reports/ageing_summary_typ_aged.md samples/ageing_summary_typ_aged.md
 
 test: pytest check signoff
+	cmp samples/ageing_summary_typ_aged.md build/out/reports/ageing_summary_typ_aged.md
 	$(PYTHON) -m knage.checks.pending signoff/pending
 
 clean:

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .ageing.profile import read_profile
-from .ageing.stage import SPECIFIED_PADS, age_pad, summary, write_report
+from .ageing.stage import SPECIFIED_PADS, age_pad, shown, summary, write_report
 from .corners import PadCorner
 from .decks import PROJECT
 from .extract import c2p
@@ -46,7 +46,7 @@ def age(kit: Kit, corner: PadCorner, cells, build: Path, workers: int, profile_p
             print(f"age      {cell}: {len(shifts)} pMOS, {ageing.mode}, shifts {min(shifts):.2f} to "
                   f"{max(shifts):.2f} mV, {report}", flush=True)
     path = reports / f"ageing_summary_{corner.name}.md"
-    path.write_text(summary(ageings, f"knage age --corner {corner.name} --profile {profile_path}"))
+    path.write_text(summary(ageings, f"knage age --corner {corner.name} --profile {shown(profile_path)}"))
     print(f"age      summary {path}", flush=True)
     return ageings
 

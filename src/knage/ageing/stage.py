@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import PadCorner
+from ..decks import PROJECT
 from ..extract.operating import operating_points
 from ..kit import Kit
 from ..netlist.aged import check_aged_pad, write_aged
@@ -90,10 +91,16 @@ def age_pad(engine: Engine, kit: Kit, profile: Profile, cell: str, build: Path, 
                      netlists)
 
 
+def shown(path: Path) -> str:
+    """A path as the reports print it, relative to the project where it lies inside."""
+    resolved = Path(path).resolve()
+    return str(resolved.relative_to(PROJECT)) if resolved.is_relative_to(PROJECT) else str(path)
+
+
 def notes(ageing: PadAgeing) -> list[str]:
     profile = ageing.profile
     lines = [NO_AGEING_DATA,
-             f"Profile {profile.path}: {profile.years:g} years at {profile.temperature_c:g} C, vdd "
+             f"Profile {shown(profile.path)}: {profile.years:g} years at {profile.temperature_c:g} C, vdd "
              f"{profile.supplies['vdd']:g} V, iovdd {profile.supplies['iovdd']:g} V, "
              f"{profile.activation_energy_mev:g} meV; mode {ageing.mode}."]
     if profile.extrapolation:
