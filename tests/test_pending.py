@@ -30,6 +30,34 @@ def test_gate_rows_fail(tmp_path, row):
         check_file(write(tmp_path, row + "\n"))
 
 
+@pytest.mark.parametrize("row", [
+    "part:unseen-points  worst 7 %",
+    "case:kit-median  median error 31 % on cell_fall",
+    "part:timed-paths  pad-out path misses by 12 %",
+    "part:pad-ring  the whole path is 11.5 % slow",
+    "part:signoff-arcs  cell_rise fails at 2 pF",
+    "part:ibis  not built yet; the unseen point at 2 pF is 40 ps off",
+    "case:kit-tables  reference check exceeds the bound",
+    "knage:liberty  tool: unseen points worst 6 %",
+])
+def test_gate_under_another_name_fails(tmp_path, row):
+    print("row", row)
+    with pytest.raises(PendingError, match="accuracy gate") as caught:
+        check_file(write(tmp_path, row + "\n"))
+    print(f"  raised: {caught.value}")
+
+
+@pytest.mark.parametrize("row", [
+    "part:sta-paths  not built yet: pad-out, board and pad-in path timed in OpenSTA",
+    "part:ibis  not built yet: playback on loads the fit never saw, unseen by the fit",
+    "case:thick-oxide-shift  not built yet (ageing engine): in the engine, the hand-computed reference and the report",
+    "part:corner-slow  not built yet: mos_ss, vdd 1.08 V, iovdd 3.0 V, 125 C",
+])
+def test_gate_subject_without_a_miss_passes(tmp_path, row):
+    print("row", row)
+    assert len(check_file(write(tmp_path, row + "\n"))) == 1
+
+
 def test_left_out_cell_needs_its_error(tmp_path):
     good = "knage:liberty:sg13g2_IOPadOut30mA/typ/present  left out: unseen worst 6.2 % on cell_rise\n"
     assert len(check_file(write(tmp_path, good))) == 1

@@ -9,6 +9,13 @@ from pathlib import Path
 GATE_CHECKS = ("arcs", "reference")
 OWN_KINDS = ("part", "case")
 LEFT_OUT = re.compile(r"knage:liberty:[A-Za-z0-9_]+/[a-z_]+/present")
+MEASURED_ERROR = re.compile(r"\d+(\.\d+)?\s*(%|ps\b)")
+
+# A row that names the subject of an accuracy gate and a measured miss is that gate,
+# whatever its key
+GATE_SUBJECT = re.compile(r"unseen|median|\bpaths?\b|\barcs?\b|reference", re.IGNORECASE)
+MISS = re.compile(r"\d+(\.\d+)?\s*(%|[pn]s\b)|\b(worst|miss(es|ed)?|fail(s|ed)?|exceed(s|ed)?|beyond)\b",
+                  re.IGNORECASE)
 
 
 class PendingError(Exception):
@@ -38,6 +45,15 @@ def read_rows(path: Path) -> list[Row]:
     return rows
 
 
+def gate_named(row: Row) -> str | None:
+    """What makes a row an accuracy gate by its words: a gate's subject and a measured miss."""
+    subject = GATE_SUBJECT.search(row.key) or GATE_SUBJECT.search(row.reason)
+    miss = MISS.search(row.reason)
+    if subject and miss:
+        return f"names {subject.group(0)!r} and a measured miss ({miss.group(0)!r})"
+    return None
+
+
 def check_row(row: Row, path: Path) -> None:
     fields = row.key.split(":")
     where = f"{path}:{row.line}: {row.key}"
@@ -49,17 +65,21 @@ def check_row(row: Row, path: Path) -> None:
     if name in OWN_KINDS:
         if len(fields) != 2 or not fields[1]:
             raise PendingError(f"{where}: a {name} row is {name}:NAME")
-        return
-    if name.split("-")[0] != "knage":
+    elif name.split("-")[0] != "knage":
         raise PendingError(f"{where}: unknown row kind {name}; use part:, case: or a knage: sign-off item")
-    if check in GATE_CHECKS:
+    elif check in GATE_CHECKS:
         raise PendingError(f"{where}: {check} is an accuracy gate and never stands on the pending list; "
                            f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present")
+
+    # A cell left out of the library is the one row that names a gate's measured miss
     if LEFT_OUT.fullmatch(row.key):
-        if not re.search(r"\d+(\.\d+)?\s*(%|ps)", row.reason):
+        if not MEASURED_ERROR.search(row.reason):
             raise PendingError(f"{where}: a cell left out of the library names its measured error")
         return
-    if not row.reason.startswith("tool:"):
+    found = gate_named(row)
+    if found:
+        raise PendingError(f"{where}: {found}, so it is an accuracy gate, which never stands on the pending list")
+    if name not in OWN_KINDS and not row.reason.startswith("tool:"):
         raise PendingError(f"{where}: a sign-off item stands open only as a 'tool:' row or a cell left out")
 
 
