@@ -34,7 +34,7 @@ def kit_typ() -> Path:
 ])
 def test_unit_scale(text, base, expected):
     print(f"case: unit {text}")
-    assert unit_scale(text, base) == pytest.approx(expected, rel=1e-12)
+    assert unit_scale(text, base) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, base", [
@@ -54,9 +54,9 @@ def test_small_header():
     assert header.library == "small_pad"
     assert header.delay_model == "table_lookup"
     assert header.time_unit == "1ps"
-    assert header.time_unit_seconds == pytest.approx(1e-12)
+    assert header.time_unit_seconds == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert header.capacitive_load_unit == (1.0, "ff")
-    assert header.capacitance_unit_farads == pytest.approx(1e-15)
+    assert header.capacitance_unit_farads == pytest.approx(1e-15, rel=1e-12, abs=0)
     assert header.voltage_unit == "1V"
     assert header.current_unit == "1mA"
     assert header.pulling_resistance_unit == "1ohm"
@@ -97,6 +97,14 @@ def test_bad_file(name, field):
     with pytest.raises(LibertyError, match=re.escape(field)) as caught:
         read_header(CASES / name)
     assert name in str(caught.value)
+
+
+def test_thresholds_keep_each_edge_and_kind():
+    # Every threshold of the test library differs from its partner of the other edge or kind
+    thresholds = read_header(SMALL).thresholds()
+    print("thresholds", thresholds)
+    assert thresholds == {"input_rise": 45, "input_fall": 55, "output_rise": 40, "output_fall": 60,
+                          "slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 30, "slew_upper_fall": 70}
 
 
 def test_garbled_table():

@@ -5,8 +5,14 @@ import pytest
 
 from knage.extract.measure import charge, crossing, edges
 
-THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50, "slew_lower_rise": 10,
-              "slew_upper_rise": 90, "slew_lower_fall": 10, "slew_upper_fall": 90}
+# Every key differs from its partner of the other edge and kind, so that a swap moves a figure
+THRESHOLDS = {"input_rise": 40, "input_fall": 60, "output_rise": 45, "output_fall": 55, "slew_lower_rise": 20,
+              "slew_upper_rise": 80, "slew_lower_fall": 15, "slew_upper_fall": 85}
+
+# c2p rises from 1.0 ns to 1.1 ns and falls from 11.0 ns to 11.2 ns, so it crosses
+# 40 % rising at 1.04 ns and 60 % falling at 11.08 ns
+INPUT_RISE_AT = 1.04e-9
+INPUT_FALL_AT = 11.08e-9
 
 
 def pulse(points, times, values):
@@ -15,9 +21,13 @@ def pulse(points, times, values):
 
 
 def vectors(out_times, out_values):
-    time, vin = pulse(20001, [0, 1e-9, 1.1e-9, 11e-9, 11.1e-9, 20e-9], [0, 0, 1.2, 1.2, 0, 0])
+    time, vin = pulse(20001, [0, 1e-9, 1.1e-9, 11e-9, 11.2e-9, 20e-9], [0, 0, 1.2, 1.2, 0, 0])
     _, vout = pulse(20001, out_times, out_values)
-    return {"time": time, "v(c2p)": vin, "v(pad)": vout}
+
+    # Triangles of current drawn on each input edge: 0.12 pC rising and 0.18 pC falling
+    _, current = pulse(20001, [0, 1e-9, 1.05e-9, 1.1e-9, 11e-9, 11.1e-9, 11.2e-9, 20e-9],
+                       [0, 0, -2.4e-3, 0, 0, 1.8e-3, 0, 0])
+    return {"time": time, "v(c2p)": vin, "v(pad)": vout, "vc2p#branch": current}
 
 
 def measure(data, **changes):
@@ -28,21 +38,34 @@ def measure(data, **changes):
 
 
 def test_hand_calculation():
-    # output rises from 1.5 ns to 3.5 ns and falls from 12 ns to 13 ns
+    # Output rises from 1.5 ns to 3.5 ns and falls from 12 ns to 13 ns
     data = vectors([0, 1.5e-9, 3.5e-9, 12e-9, 13e-9, 20e-9], [0, 0, 3.3, 3.3, 0, 0])
-    result = measure(data)
-    print({name: f"{value * 1e9:.4f} ns" for name, value in result.items()})
-    assert result["cell_rise"] == pytest.approx(2.5e-9 - 1.05e-9, abs=1e-13)
-    assert result["rise_transition"] == pytest.approx(0.8 * 2e-9, abs=1e-13)
-    assert result["cell_fall"] == pytest.approx(12.5e-9 - 11.05e-9, abs=1e-13)
-    assert result["fall_transition"] == pytest.approx(0.8 * 1e-9, abs=1e-13)
+    result = measure(data, input_source="vc2p#branch")
+    print({name: f"{value * 1e15:.2f} fF" if name.endswith("capacitance") else f"{value * 1e9:.4f} ns"
+           for name, value in result.items()})
+
+    # 45 % rising at 2.4 ns, 55 % falling at 12.45 ns
+    assert result["cell_rise"] == pytest.approx(2.4e-9 - INPUT_RISE_AT, abs=1e-13)
+    assert result["cell_fall"] == pytest.approx(12.45e-9 - INPUT_FALL_AT, abs=1e-13)
+
+    # 20 to 80 % of a 2 ns rise, 85 to 15 % of a 1 ns fall
+    assert result["rise_transition"] == pytest.approx(0.6 * 2e-9, abs=1e-13)
+    assert result["fall_transition"] == pytest.approx(0.7 * 1e-9, abs=1e-13)
+
+    # 0.12 pC and 0.18 pC over a 1.2 V swing
+    assert result["rise_capacitance"] == pytest.approx(100e-15, rel=1e-6, abs=0)
+    assert result["fall_capacitance"] == pytest.approx(150e-15, rel=1e-6, abs=0)
 
 
 def test_inverting_sense():
+    # Output falls from 1.5 ns to 3.5 ns and rises from 12 ns to 13 ns
     data = vectors([0, 1.5e-9, 3.5e-9, 12e-9, 13e-9, 20e-9], [3.3, 3.3, 0, 0, 3.3, 3.3])
     result = measure(data, negative=True)
-    assert result["cell_fall"] == pytest.approx(1.45e-9, abs=1e-13)
-    assert result["cell_rise"] == pytest.approx(1.45e-9, abs=1e-13)
+    print({name: f"{value * 1e9:.4f} ns" for name, value in result.items()})
+    assert result["cell_fall"] == pytest.approx(2.4e-9 - INPUT_RISE_AT, abs=1e-13)
+    assert result["cell_rise"] == pytest.approx(12.45e-9 - INPUT_FALL_AT, abs=1e-13)
+    assert result["fall_transition"] == pytest.approx(0.7 * 2e-9, abs=1e-13)
+    assert result["rise_transition"] == pytest.approx(0.6 * 1e-9, abs=1e-13)
 
 
 def test_unsettled_output_fails():

@@ -16,7 +16,9 @@ from ..netlist.flat import pad_devices
 from ..spice.engine import Engine, Job, make_job
 
 DECK = DECKS / "c2p_pad.sp"
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
+TRANSITIONS = ("rise_transition", "fall_transition")
+TABLES = DELAYS + TRANSITIONS
 EDGE_START = 1e-9
 
 
@@ -48,18 +50,23 @@ def window(cell: str, ramp: float, load: float) -> tuple[float, float]:
 
 
 def ramp_time(slew: float, thresholds: dict, edge: str) -> float:
-    """Full 0 to 100 % ramp whose slew thresholds of that edge span the given transition."""
+    """Full 0 to 100 % ramp whose slew thresholds of that edge are the given time apart."""
     span = (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / 100.0
     return slew / span
 
 
-def ramps(point: Point, thresholds: dict, time_unit: float) -> tuple[float, float]:
-    return tuple(ramp_time(point.slew * time_unit, thresholds, edge) for edge in ("rise", "fall"))
+def ramps(point: Point, thresholds: dict, time_unit: float, derate: float) -> tuple[float, float]:
+    """Rising and falling input ramps in seconds for an input transition in library units.
+
+    A Liberty transition times slew_derate_from_library is the time between the
+    slew thresholds.
+    """
+    return tuple(ramp_time(point.slew * derate * time_unit, thresholds, edge) for edge in ("rise", "fall"))
 
 
 def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: PadCorner, thresholds: dict,
-           point: Point, step: float, time_unit: float, cap_unit: float) -> str:
-    rise, fall = ramps(point, thresholds, time_unit)
+           point: Point, step: float, time_unit: float, cap_unit: float, *, derate: float = 1.0) -> str:
+    rise, fall = ramps(point, thresholds, time_unit, derate)
     half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     volts = {}
     for key in THRESHOLD_KEYS:
@@ -75,8 +82,8 @@ def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: P
 
 
 def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: Point, step: float,
-              time_unit: float, cap_unit: float) -> Job:
-    rise, fall = ramps(point, thresholds, time_unit)
+              time_unit: float, cap_unit: float, *, derate: float = 1.0) -> Job:
+    rise, fall = ramps(point, thresholds, time_unit, derate)
     half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     return make_job(
         deck, f"c2p_pad {cell} {corner.name}",
@@ -91,18 +98,25 @@ def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, 
     """The c2p to pad deck of one pad, rendered at a first point that every job alters."""
     ports, _ = pad_devices(kit, cell)
     return render(DECK, cell, ports, netlist, corner, header.thresholds(), Point(1.0, 1.0), step,
-                  header.time_unit_seconds, header.capacitance_unit_farads)
+                  header.time_unit_seconds, header.capacitance_unit_farads, derate=header.slew_derate_from_library)
 
 
 def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, header: Header,
                    points: list[Point], step: float) -> list[dict]:
-    """Delay, slew and input capacitance at each point, in library units."""
+    """Delay, slew and input capacitance at each point, in library units.
+
+    A written transition is the measured time between the slew thresholds over
+    slew_derate_from_library.
+    """
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
-    jobs = [point_job(deck, cell, corner, header.thresholds(), point, step, time_unit, cap_unit) for point in points]
+    derate = header.slew_derate_from_library
+    jobs = [point_job(deck, cell, corner, header.thresholds(), point, step, time_unit, cap_unit, derate=derate)
+            for point in points]
     results = engine.run(jobs)
     converted = []
     for result in results:
-        row = {name: result[name] / time_unit for name in TABLES}
+        row = {name: result[name] / time_unit for name in DELAYS}
+        row.update({name: result[name] / derate / time_unit for name in TRANSITIONS})
         row["rise_capacitance"] = result["rise_capacitance"] / cap_unit
         row["fall_capacitance"] = result["fall_capacitance"] / cap_unit
         converted.append(row)
