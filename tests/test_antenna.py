@@ -39,7 +39,16 @@ def test_copy_moves_figures_by_less_than_a_tenth_of_the_bound(tmp_path):
                     run()
             else:
                 figures[name] = run()
+    seconds = header.time_unit_seconds
     for table in c2p.TABLES:
-        moved = abs(figures["copy"][table] - figures["partial"][table])
-        print(f"{table}: copy moves it by {moved * 1000:.3f} ps")
-        assert moved < allowed_movement(figures["partial"][table])
+        moved = abs(figures["copy"][table] - figures["partial"][table]) * seconds
+        print(f"{table}: copy moves it by {moved * 1e12:.3f} ps")
+        assert moved < allowed_movement(figures["partial"][table] * seconds)
+
+
+def test_report_rows():
+    moved = {table: 0.25 for table in c2p.TABLES}
+    report = antenna.render_report([(CELL, 0.02, 1.0, moved, 0.123)], [(CELL, "kit", "timestep too small")], "typ")
+    print(report)
+    assert f"| {CELL} | 0.02 | 1 | +0.25 | +0.25 | +0.25 | +0.25 | 0.123 |" in report
+    assert "The largest movement is 0.25 ps" in report

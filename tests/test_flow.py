@@ -4,10 +4,15 @@ from pathlib import Path
 
 import pytest
 
+from knage import flow
+from knage.checks.gates import methods_agree
+from knage.checks.limits import CAPACITANCE_METHODS_PCT
 from knage.corners import corner
+from knage.extract.capacitance import ac_capacitance
 from knage.extract.tables import load_tables
 from knage.kit import KitError, find_kit, kit_grid, kit_header, pad_area
-from knage.liberty.header import read_cell, read_header
+from knage.liberty.header import read_cell, read_header, read_pin_capacitance
+from knage.spice.engine import Engine
 
 SAMPLES = Path(__file__).resolve().parents[1] / "samples" / "lib" / "typ"
 CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
@@ -32,9 +37,33 @@ def test_output_pad_sample(kit, cell):
     table = pad.timing[0].tables["cell_rise"]
     assert pad.max_capacitance == table.index_2[-1]
     assert c2p.max_transition == table.index_1[-1]
-    assert 0.02 < c2p.capacitance < 0.08
     assert written.area == pad_area(kit, cell)
     assert pad.drive_current == float(cell.split("Out")[1].removesuffix("mA"))
+
+
+@pytest.fixture(scope="module")
+def small_signal(kit, tmp_path_factory):
+    """c2p capacitance of each cell in farads, from small-signal runs."""
+    build = tmp_path_factory.mktemp("small_signal")
+    typ = corner("typ")
+    netlists = flow.netlists(kit, typ, CELLS, build)
+    with Engine(kit, build, workers=2) as engine:
+        return {cell: ac_capacitance(engine, kit, typ, cell, netlists[cell]) for cell in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sample_capacitance_against_small_signal(small_signal, cell):
+    path = SAMPLES / f"{cell}.lib"
+    unit = read_header(path).capacitance_unit_farads
+    liberty = read_pin_capacitance(path, cell)["c2p"]
+    ac = small_signal[cell] / unit
+    percent, agreed = methods_agree(liberty, ac)
+    print(f"{cell} c2p: sample {liberty * unit * 1e15:.3f} fF, small-signal {ac * unit * 1e15:.3f} fF, "
+          f"{percent:.3f} %, bound {CAPACITANCE_METHODS_PCT:g} %")
+    assert agreed
+    for factor in (1.3, 1 / 1.3):
+        print(f"  sample times {factor:.3f}: {methods_agree(liberty * factor, ac)[0]:.1f} %")
+        assert not methods_agree(liberty * factor, ac)[1]
 
 
 def test_sample_header_follows_the_kit(kit):

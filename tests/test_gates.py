@@ -1,17 +1,28 @@
 """Accuracy gate arithmetic"""
 
+import dataclasses
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from knage.checks.gates import PointError, capacitance_error, kit_median, unseen_points, worst
-from knage.liberty.model import Table
+from knage.checks.gates import (PointError, arc_tables, capacitance_error, kit_median, methods_agree, rescaled,
+                                run_gates, unseen_points, worst)
+from knage.corners import corner
+from knage.kit import find_kit
+from knage.liberty.header import read_header
+from knage.liberty.model import LibertyError, Table
 
 INDEX_1 = [0.02, 0.1, 0.17, 0.33]
 INDEX_2 = [1.0, 2.0, 4.0]
+SMALL = Path(__file__).parent / "cases" / "liberty" / "small_pad.lib"
+SAMPLES = Path(__file__).resolve().parents[1] / "samples" / "lib" / "typ"
+NANOSECOND = 1e-9
 
 
-def point(model, reference, table="cell_rise"):
-    return PointError("cell", table, 0.5, 1.5, model, reference)
+def point(model, reference, table="cell_rise", time_unit=NANOSECOND):
+    return PointError("cell", table, 0.5, 1.5, model, reference, time_unit)
 
 
 @pytest.mark.parametrize("model, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
@@ -25,6 +36,26 @@ def test_picosecond_bound(model, passed):
     # 5 % of 10 ps is 0.5 ps, so the 2 ps floor governs
     print(f"model {model} against 0.010 ns")
     assert point(model, 0.010).passed is passed
+
+
+@pytest.mark.parametrize("unit", ["1ps", "1ns", "1us"])
+def test_bound_in_the_header_unit(unit):
+    time_unit = dataclasses.replace(read_header(SMALL), time_unit=unit).time_unit_seconds
+    in_units = lambda seconds: seconds / time_unit
+
+    # 1.9 ps and 2.1 ps off a 10 ps figure, where the 2 ps floor governs
+    for error_ps, passed in ((1.9, True), (2.1, False)):
+        item = point(in_units((10 + error_ps) * 1e-12), in_units(10e-12), time_unit=time_unit)
+        print(f"{unit} header: {error_ps} ps off 10 ps, bound {item.allowed * time_unit * 1e12:.3f} ps, "
+              f"reported {item.error_ps:.3f} ps")
+        assert item.passed is passed
+        assert item.error_ps == pytest.approx(error_ps)
+
+    # 4.9 % and 20 % off 1 ns, where the percentage governs
+    for share, passed in ((0.049, True), (0.2, False)):
+        item = point(in_units((1 + share) * 1e-9), in_units(1e-9), time_unit=time_unit)
+        print(f"{unit} header: {share * 100:g} % off 1 ns: {'pass' if item.passed else 'fail'}")
+        assert item.passed is passed
 
 
 def test_worst_in_both_orders():
@@ -103,3 +134,69 @@ def test_capacitance_error_picks_the_worst_in_both_orders():
 def test_capacitance_just_past_the_bound(liberty, passed):
     percent, _ = capacitance_error(liberty, [0.040])
     assert (percent <= 5.0) is passed
+
+
+@pytest.mark.parametrize("liberty, passed", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False),
+                                             (1.3, False), (1 / 1.3, False)])
+def test_capacitance_methods_just_past_the_bound(liberty, passed):
+    percent, agreed = methods_agree(liberty, 1.0)
+    print(f"charge figure {liberty:.4f} against small-signal 1: {percent:.2f} %")
+    assert agreed is passed
+
+
+def test_capacitance_methods_need_a_positive_figure():
+    for value in (0.0, -0.04):
+        with pytest.raises(ValueError, match="not positive"):
+            methods_agree(0.04, value)
+
+
+def test_rescaled_table():
+    table = rescaled(kit_table(), 1000.0, 0.001)
+    assert table.index_1 == pytest.approx([value * 1000 for value in INDEX_1])
+    assert table.index_2 == pytest.approx([value / 1000 for value in INDEX_2])
+    assert np.allclose(table.values, kit_table().values * 1000)
+
+
+def test_every_table_of_the_arc_is_read():
+    tables = arc_tables(SMALL, "toy_out")
+    print("tables", list(tables))
+    assert list(tables) == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    assert tables["fall_transition"].values[1, 2] == 50
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_missing_table_fails(tmp_path, table):
+    text = SMALL.read_text()
+    start = text.index(f"        {table} (", text.index("cell (toy_out)"))
+    end = text.index("\n        }\n", start) + len("\n        }\n")
+    path = tmp_path / "small_pad.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(LibertyError) as caught:
+        arc_tables(path, "toy_out")
+    print(f"  raised: {caught.value}")
+    message = str(caught.value)
+    assert str(path) in message and "toy_out" in message and "from c2p to pad" in message
+    assert re.search(rf"lacks {table}$", message)
+
+
+def test_missing_arc_fails(tmp_path):
+    path = tmp_path / "small_pad.lib"
+    path.write_text(SMALL.read_text().replace('related_pin : "c2p";', 'related_pin : "pad";'))
+    with pytest.raises(LibertyError, match="toy_out has no combinational arc from c2p to pad") as caught:
+        arc_tables(path, "toy_out")
+    assert str(path) in str(caught.value)
+
+
+def test_check_fails_on_a_written_liberty_without_a_table(tmp_path):
+    cell = "sg13g2_IOPadOut4mA"
+    written = tmp_path / "out" / "lib" / "typ" / f"{cell}.lib"
+    written.parent.mkdir(parents=True)
+    text = (SAMPLES / f"{cell}.lib").read_text()
+    start = text.rindex("\n", 0, text.index("fall_transition ("))
+    end = text.index("}", text.index(");", start))
+    written.write_text(text[:start] + text[end + 1:])
+    print("case: knage check on a written Liberty without fall_transition")
+    with pytest.raises(LibertyError) as caught:
+        run_gates(find_kit(), corner("typ"), [cell], tmp_path, workers=1)
+    print(f"  raised: {caught.value}")
+    assert str(caught.value) == (f"{written}: cell {cell} combinational arc from c2p to pad lacks fall_transition")

@@ -8,27 +8,30 @@ from knage.corners import corner
 from knage.decks import step_seconds
 from knage.extract import c2p
 from knage.kit import find_kit, kit_grid, kit_header
-from knage.studies.steps import Movement, allowed_movement, choose_step, movements
+from knage.studies.steps import Movement, allowed_movement, choose_step, movements, render_report
 from knage.spice.engine import Engine
 
 LADDER = (40.0, 20.0, 10.0, 5.0)
+NS = 1e-9
 
 
 def results(moves: dict[float, float]):
-    """Figures at each step of the ladder; halving a step moves the figure by moves[step] ns."""
-    return {(step, "cell", "p"): {"cell_rise": 1.0 + sum(moves.get(coarse, 0.0) for coarse in LADDER if coarse <= step)}
+    """Figures at each step of the ladder in seconds; halving a step moves the figure by moves[step] ns."""
+    return {(step, "cell", "p"): {"cell_rise": (1.0 + sum(moves.get(coarse, 0.0) for coarse in LADDER
+                                                          if coarse <= step)) * NS}
             for step in LADDER}
 
 
 def test_allowed_movement_is_a_tenth_of_the_bound():
-    assert allowed_movement(1.0) == pytest.approx(0.005)
-    assert allowed_movement(0.01) == pytest.approx(0.0002)
+    # 5 % of 1 ns, and the 2 ps floor under 5 % of 10 ps
+    assert allowed_movement(1e-9) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert allowed_movement(10e-12) == pytest.approx(0.2e-12, rel=1e-9, abs=0)
 
 
 def test_movement_just_past_the_limit():
-    row = Movement(20.0, "cell", "p", "cell_rise", 1.0, allowed_movement(1.0) * 1.001, allowed_movement(1.0))
+    row = Movement(20.0, "cell", "p", "cell_rise", 1e-9, allowed_movement(1e-9) * 1.001, allowed_movement(1e-9))
     assert not row.within
-    row.moved = allowed_movement(1.0) * 0.999
+    row.moved = allowed_movement(1e-9) * 0.999
     assert row.within
 
 
@@ -40,6 +43,13 @@ def test_choose_largest_step_whose_finer_steps_also_hold():
 def test_a_coarse_pass_over_a_fine_failure_is_not_chosen():
     rows = movements(results({40.0: 0.0, 20.0: 0.02, 10.0: 0.0}), LADDER)
     assert choose_step(rows, LADDER) == 10.0
+
+
+def test_report_gives_picoseconds():
+    rows = movements(results({40.0: 0.02, 20.0: 0.003, 10.0: 0.001}), LADDER)
+    report = render_report(rows, choose_step(rows, LADDER), ["cell"], "typ", LADDER)
+    print(report)
+    assert "| 20 | 3.00 | cell cell_rise, p | 0.60 | yes |" in report
 
 
 def test_no_step_holds():
@@ -71,6 +81,7 @@ def test_chosen_step_still_holds(tmp_path):
             deck = c2p.deck(kit, typ, cell, netlist, header, each)
             figures[each] = c2p.measure_points(engine, deck, cell, typ, header, [point], each)[0]
     for table in c2p.TABLES:
-        moved = abs(figures[step][table] - figures[step / 2][table])
-        print(f"{table}: moved {moved * 1000:.2f} ps, allowed {allowed_movement(figures[step / 2][table]) * 1000:.2f} ps")
-        assert moved < allowed_movement(figures[step / 2][table])
+        fine = figures[step / 2][table] * header.time_unit_seconds
+        moved = abs(figures[step][table] * header.time_unit_seconds - fine)
+        print(f"{table}: moved {moved * 1e12:.2f} ps, allowed {allowed_movement(fine) * 1e12:.2f} ps")
+        assert moved < allowed_movement(fine)

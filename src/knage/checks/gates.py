@@ -9,23 +9,29 @@ import numpy as np
 from ..corners import PadCorner
 from ..decks import step_seconds
 from ..extract import c2p
-from ..kit import Kit, kit_header
-from ..liberty.header import read_pin_capacitance, read_timing
-from ..liberty.model import Table
+from ..extract.capacitance import ac_capacitance
+from ..kit import Kit
+from ..liberty.header import read_header, read_pin_capacitance, read_timing
+from ..liberty.model import LibertyError, Table
 from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
 from ..spice.engine import Engine
-from .limits import KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS, UNSEEN_SEED
+from .limits import (CAPACITANCE_METHODS_PCT, KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS,
+                     UNSEEN_SEED)
+
+C2P_ARC = ("c2p", "pad", "combinational")
 
 
 @dataclass
 class PointError:
+    """Liberty against ngspice at one point, in the library's own units."""
     cell: str
     table: str
     slew: float
     load: float
     model: float
     reference: float
+    time_unit: float
 
     @property
     def error(self) -> float:
@@ -36,9 +42,13 @@ class PointError:
         return 100.0 * abs(self.error) / abs(self.reference)
 
     @property
+    def error_ps(self) -> float:
+        return abs(self.error) * self.time_unit * 1e12
+
+    @property
     def allowed(self) -> float:
-        """Bound in library time units (ns): the larger of the percentage and 2 ps."""
-        return max(UNSEEN_PCT / 100.0 * abs(self.reference), UNSEEN_PS / 1000.0)
+        """The larger of the percentage and 2 ps."""
+        return max(UNSEEN_PCT / 100.0 * abs(self.reference), UNSEEN_PS * 1e-12 / self.time_unit)
 
     @property
     def passed(self) -> bool:
@@ -50,6 +60,19 @@ def worst(errors: list[PointError]) -> PointError:
     if not errors:
         raise ValueError("no points to judge")
     return max(errors, key=lambda item: abs(item.error) / item.allowed)
+
+
+def arc_tables(path: Path, cell: str, arc=C2P_ARC) -> dict[str, Table]:
+    """Every table that the gates judge on an arc; a missing arc or table is an error."""
+    arcs = read_timing(path, cell)
+    related, pin, kind = arc
+    if arc not in arcs:
+        raise LibertyError(f"{path}: cell {cell} has no {kind} arc from {related} to {pin}")
+    tables = arcs[arc].tables
+    missing = [name for name in c2p.TABLES if name not in tables]
+    if missing:
+        raise LibertyError(f"{path}: cell {cell} {kind} arc from {related} to {pin} lacks {', '.join(missing)}")
+    return {name: tables[name] for name in c2p.TABLES}
 
 
 def unseen_points(index_1: list[float], index_2: list[float], count: int, seed: int) -> list[tuple[float, float]]:
@@ -70,11 +93,12 @@ def unseen_points(index_1: list[float], index_2: list[float], count: int, seed: 
     return points
 
 
-def judge_unseen(cell: str, tables: dict[str, Table], points, measured: list[dict]) -> list[PointError]:
+def judge_unseen(cell: str, tables: dict[str, Table], points, measured: list[dict],
+                 time_unit: float) -> list[PointError]:
     errors = []
     for (slew, load), row in zip(points, measured):
         for name, table in tables.items():
-            errors.append(PointError(cell, name, slew, load, interpolate(table, slew, load), row[name]))
+            errors.append(PointError(cell, name, slew, load, interpolate(table, slew, load), row[name], time_unit))
     return errors
 
 
@@ -84,6 +108,14 @@ def capacitance_error(liberty: float, measured: list[float]) -> tuple[float, flo
         raise ValueError("no capacitance measured")
     errors = [(100.0 * abs(liberty - value) / value, value) for value in measured]
     return max(errors)
+
+
+def methods_agree(liberty: float, small_signal: float) -> tuple[float, bool]:
+    """Difference in percent of the Liberty's charge figure from the small-signal one, and whether it holds."""
+    if not small_signal > 0:
+        raise ValueError(f"small-signal capacitance {small_signal} is not positive")
+    percent = 100.0 * abs(liberty - small_signal) / small_signal
+    return percent, percent <= CAPACITANCE_METHODS_PCT
 
 
 @dataclass
@@ -110,6 +142,12 @@ def kit_median(cell: str, name: str, ours: Table, kit: Table) -> MedianResult:
     return MedianResult(cell, name, float(np.median(errors)), len(errors))
 
 
+def rescaled(table: Table, time_factor: float, cap_factor: float) -> Table:
+    """A delay or slew table in other units of time and capacitance."""
+    return Table([value * time_factor for value in table.index_1], [value * cap_factor for value in table.index_2],
+                 table.values * time_factor)
+
+
 def write_csv(path: Path, header: list[str], rows: list[list]):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -119,49 +157,69 @@ def write_csv(path: Path, header: list[str], rows: list[list]):
 
 
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
-    """Run both gates on the written Liberty; return the names of failed tables."""
-    header = kit_header(kit, corner)
+    """Run the gates on the written Liberty; return the names of failed checks."""
     step = step_seconds("c2p_pad")
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
-    unseen_rows, median_rows, failed = [], [], []
+    kit_header = read_header(kit_arcs_path)
+    unseen_rows, median_rows, capacitance_rows, failed = [], [], [], []
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            # judge the written Liberty, not the tables it was written from
+            # Judge the written Liberty in the units and thresholds that it states
             written = liberty_path(build, corner.name, cell)
-            tables = read_timing(written, cell)[("c2p", "pad", "combinational")].tables
-            index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
+            header = read_header(written)
+            time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
+            tables = arc_tables(written, cell)
+            kit_tables = arc_tables(kit_arcs_path, cell)
             netlist = build / corner.name / f"{cell}.sp"
+
+            # Unseen points
+            index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
             deck = c2p.deck(kit, corner, cell, netlist, header, step)
             points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
             measured = c2p.measure_points(engine, deck, cell, corner, header,
                                           [c2p.Point(*point) for point in points], step)
-            errors = judge_unseen(cell, tables, points, measured)
+            errors = judge_unseen(cell, tables, points, measured, time_unit)
             for name in tables:
                 mine = [item for item in errors if item.table == name]
                 top = worst(mine)
                 status = "pass" if all(item.passed for item in mine) else "FAIL"
-                print(f"unseen   {cell} {name}: worst {top.percent:.2f} % ({abs(top.error) * 1000:.1f} ps) "
-                      f"at {top.slew:.3g} ns, {top.load:.3g} pF, bound {top.allowed * 1000:.1f} ps: {status}",
-                      flush=True)
+                print(f"unseen   {cell} {name}: worst {top.percent:.2f} % ({top.error_ps:.1f} ps) at "
+                      f"{top.slew * time_unit * 1e9:.3g} ns, {top.load * cap_unit * 1e12:.3g} pF, "
+                      f"bound {top.allowed * time_unit * 1e12:.1f} ps: {status}", flush=True)
                 if status != "pass":
                     failed.append(f"{cell}/{name}/unseen")
-            unseen_rows += [[item.cell, item.table, f"{item.slew:.6g}", f"{item.load:.6g}", f"{item.model:.6g}",
-                             f"{item.reference:.6g}", f"{item.percent:.3f}", f"{abs(item.error) * 1000:.2f}",
+            unseen_rows += [[item.cell, item.table, f"{item.slew * time_unit * 1e9:.6g}",
+                             f"{item.load * cap_unit * 1e12:.6g}", f"{item.model * time_unit * 1e9:.6g}",
+                             f"{item.reference * time_unit * 1e9:.6g}", f"{item.percent:.3f}", f"{item.error_ps:.2f}",
                              "pass" if item.passed else "FAIL"] for item in errors]
 
+            # c2p capacitance against the charge at the unseen points
             liberty_cap = read_pin_capacitance(written, cell)["c2p"]
             percent, value = capacitance_error(
                 liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
             status = "pass" if percent <= UNSEEN_PCT else "FAIL"
-            print(f"unseen   {cell} c2p capacitance: {liberty_cap * 1000:.2f} fF against {value * 1000:.2f} fF, "
-                  f"{percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}", flush=True)
+            print(f"unseen   {cell} c2p capacitance: {liberty_cap * cap_unit * 1e15:.2f} fF against "
+                  f"{value * cap_unit * 1e15:.2f} fF, {percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}", flush=True)
             if status != "pass":
                 failed.append(f"{cell}/c2p_capacitance/unseen")
 
-            kit_arcs = read_timing(kit_arcs_path, cell)
-            kit_tables = kit_arcs[("c2p", "pad", "combinational")].tables
+            # c2p capacitance against small-signal runs
+            small_signal = ac_capacitance(engine, kit, corner, cell, netlist) / cap_unit
+            percent, agreed = methods_agree(liberty_cap, small_signal)
+            status = "pass" if agreed else "FAIL"
+            print(f"ac       {cell} c2p capacitance: charge {liberty_cap * cap_unit * 1e15:.3f} fF, small-signal "
+                  f"{small_signal * cap_unit * 1e15:.3f} fF, {percent:.2f} %, bound {CAPACITANCE_METHODS_PCT:g} %: "
+                  f"{status}", flush=True)
+            capacitance_rows.append([cell, f"{liberty_cap * cap_unit * 1e15:.4f}",
+                                     f"{small_signal * cap_unit * 1e15:.4f}", f"{percent:.3f}", status])
+            if not agreed:
+                failed.append(f"{cell}/c2p_capacitance/ac")
+
+            # Kit median, in the kit's units
+            time_factor = time_unit / kit_header.time_unit_seconds
+            cap_factor = cap_unit / kit_header.capacitance_unit_farads
             for name, table in tables.items():
-                result = kit_median(cell, name, table, kit_tables[name])
+                result = kit_median(cell, name, rescaled(table, time_factor, cap_factor), kit_tables[name])
                 status = "pass" if result.passed else "FAIL"
                 print(f"kit      {cell} {name}: median error {result.median_pct:.1f} % over "
                       f"{result.points} points, bound {KIT_MEDIAN_PLAIN_PCT:g} %: {status}", flush=True)
@@ -175,4 +233,6 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
               unseen_rows)
     write_csv(reports / f"kit_median_{corner.name}.csv", ["cell", "table", "median_pct", "points", "status"],
               median_rows)
+    write_csv(reports / f"c2p_capacitance_{corner.name}.csv",
+              ["cell", "liberty_ff", "small_signal_ff", "difference_pct", "status"], capacitance_rows)
     return failed

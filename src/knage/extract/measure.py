@@ -89,6 +89,21 @@ def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> 
     return float(np.trapezoid(values, times))
 
 
+def small_signal_capacitance(vectors: dict, source: str) -> dict:
+    """Charge drawn through a voltage source per volt of the 1 V small signal of an AC run.
+
+    The branch current of a source flows into its positive node, so a capacitive
+    load gives a negative imaginary part.
+    """
+    frequency = vectors["frequency"]
+    current = vectors[source]
+    if len(frequency) != 1 or len(current) != 1:
+        raise ValueError(f"AC run holds {len(frequency)} frequencies and {len(current)} values of {source}, not one")
+    if not np.iscomplexobj(current):
+        raise ValueError(f"{source} is real; an AC run gives complex currents")
+    return {"capacitance": float(-current[0].imag / (2 * np.pi * frequency[0].real))}
+
+
 def sweep_end(vectors: dict, names: tuple) -> dict:
     """Last value of each named vector of a sweep."""
     values = {}

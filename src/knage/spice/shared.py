@@ -14,9 +14,13 @@ class SpiceError(Exception):
     """An ngspice run that failed or can't be trusted."""
 
 
+class Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
-                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.POINTER(Complex)),
                 ("v_length", ctypes.c_int)]
 
 
@@ -137,10 +141,16 @@ class NgSpice:
         return self.lib.ngSpice_CurPlot().decode()
 
     def vector(self, name: str) -> np.ndarray:
+        """A vector of the current plot, real or complex as ngspice holds it."""
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info:
             raise SpiceError(f"no vector {name}")
         length = info.contents.v_length
-        if not info.contents.v_realdata or length <= 0:
-            raise SpiceError(f"vector {name} is empty or complex")
-        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
+        if length <= 0:
+            raise SpiceError(f"vector {name} is empty")
+        if info.contents.v_realdata:
+            return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
+        if info.contents.v_compdata:
+            pairs = np.ctypeslib.as_array(info.contents.v_compdata, shape=(length,))
+            return pairs["real"] + 1j * pairs["imag"]
+        raise SpiceError(f"vector {name} holds neither real nor complex data")

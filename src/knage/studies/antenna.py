@@ -49,7 +49,8 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
             figures = {}
             for name, netlist in netlists.items():
                 deck = c2p.deck(kit, corner, cell, netlist, header, step)
-                jobs = [study_job(c2p.point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit),
+                jobs = [study_job(c2p.point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit,
+                                                  derate=header.slew_derate_from_library),
                                   [GATE_NODE]) for point in points]
                 try:
                     figures[name] = engine.run(jobs)
@@ -60,9 +61,11 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
             if "copy" not in figures or "partial" not in figures:
                 raise RunError(f"antenna study of {cell}: the copy and the partial netlist must both converge")
             for point, copy, partial in zip(points, figures["copy"], figures["partial"]):
-                moved = {table: (copy[table] - partial[table]) / time_unit * 1000 for table in c2p.TABLES}
-                rows.append((cell, point, moved, copy[f"forward {GATE_NODE}"]))
-                print(f"antenna  {cell} {point.slew:g} ns {point.load:g} pF: "
+                # Engine results are in seconds, the points in library units
+                moved = {table: (copy[table] - partial[table]) * 1e12 for table in c2p.TABLES}
+                slew_ns, load_pf = point.slew * time_unit * 1e9, point.load * cap_unit * 1e12
+                rows.append((cell, slew_ns, load_pf, moved, copy[f"forward {GATE_NODE}"]))
+                print(f"antenna  {cell} {slew_ns:g} ns {load_pf:g} pF: "
                       + ", ".join(f"{table} {value:+.2f} ps" for table, value in moved.items()), flush=True)
     report = SAMPLES / "antenna_transform.md"
     report.write_text(render_report(rows, stalls, corner.name))
@@ -85,11 +88,11 @@ def render_report(rows, stalls, corner) -> str:
               "| cell | slew (ns) | load (pF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | "
               "fall_transition (ps) | gate antenna forward bias (V) |",
               "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for cell, point, moved, forward in rows:
-        lines.append(f"| {cell} | {point.slew:g} | {point.load:g} | "
+    for cell, slew_ns, load_pf, moved, forward in rows:
+        lines.append(f"| {cell} | {slew_ns:g} | {load_pf:g} | "
                      + " | ".join(f"{moved[table]:+.2f}" for table in c2p.TABLES) + f" | {forward:.3f} |")
-    worst = max(abs(value) for _, _, moved, _ in rows for value in moved.values())
-    bias = max(forward for _, _, _, forward in rows)
+    worst = max(abs(value) for *_, moved, _ in rows for value in moved.values())
+    bias = max(forward for *_, forward in rows)
     lines += ["", f"The largest movement is {worst:.2f} ps. Transit time adds charge only in forward conduction, "
               f"and the gate antenna is forward biased by {bias:.3f} V at most, where the diode carries no "
               "significant current.", ""]

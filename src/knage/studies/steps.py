@@ -30,15 +30,15 @@ class Movement:
         return self.moved < self.allowed
 
 
-def allowed_movement(value_ns: float) -> float:
-    """A tenth of the accuracy bound at this value, in ns."""
-    return SHARE_OF_BOUND * max(UNSEEN_PCT / 100.0 * abs(value_ns), UNSEEN_PS / 1000.0)
+def allowed_movement(seconds: float) -> float:
+    """A tenth of the accuracy bound at a figure, both in seconds."""
+    return SHARE_OF_BOUND * max(UNSEEN_PCT / 100.0 * abs(seconds), UNSEEN_PS * 1e-12)
 
 
 def movements(results: dict, ladder=LADDER_PS) -> list[Movement]:
     """Movement of every figure when the step is halved.
 
-    results maps (step_ps, cell, point) to a dict of figures in ns.
+    results maps (step_ps, cell, point) to a dict of figures in seconds.
     """
     rows = []
     for coarse, fine in zip(ladder, ladder[1:]):
@@ -78,6 +78,7 @@ def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float
 def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
     """Run the c2p to pad study, write decks/steps.json and samples/step_study.md."""
     header = kit_header(kit, corner)
+    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     paths = checked_netlists(kit, corner.name, cells, build)
     results = {}
     with Engine(kit, build, workers) as engine:
@@ -88,8 +89,8 @@ def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
                 deck = c2p.deck(kit, corner, cell, paths[cell], header, step * 1e-12)
                 rows = c2p.measure_points(engine, deck, cell, corner, header, points, step * 1e-12)
                 for point, row in zip(points, rows):
-                    results[(step, cell, f"{point.slew:g} ns, {point.load:g} pF")] = \
-                        {name: row[name] for name in c2p.TABLES}
+                    label = f"{point.slew * time_unit * 1e9:g} ns, {point.load * cap_unit * 1e12:g} pF"
+                    results[(step, cell, label)] = {name: row[name] * time_unit for name in c2p.TABLES}
                 print(f"steps    {cell} {step:g} ps done", flush=True)
     rows = movements(results, ladder)
     chosen = choose_step(rows, ladder)
@@ -113,6 +114,6 @@ def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladde
     for step in ladder[:-1]:
         mine = [row for row in rows if row.step_ps == step]
         top = max(mine, key=lambda row: row.moved / row.allowed)
-        lines.append(f"| {step:g} | {top.moved * 1000:.2f} | {top.cell} {top.table}, {top.point} | "
+        lines.append(f"| {step:g} | {top.moved * 1e12:.2f} | {top.cell} {top.table}, {top.point} | "
                      f"{top.moved / top.allowed:.2f} | {'yes' if all(row.within for row in mine) else 'no'} |")
     return "\n".join(lines) + "\n"

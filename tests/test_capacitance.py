@@ -1,0 +1,84 @@
+"""Small-signal capacitance of c2p"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from knage.corners import corner
+from knage.extract.capacitance import LATCH_FREE_IOVDD, Leg, path, swing_capacitance
+from knage.extract.measure import small_signal_capacitance
+from knage.kit import find_kit
+from knage.spice.engine import Engine, make_job
+from knage.spice.shared import NgSpice
+
+DECK = Path(__file__).parent / "cases" / "decks" / "small_signal.sp"
+FREQUENCY = 1e5
+
+
+def test_complex_vectors_are_read():
+    spice = NgSpice()
+    spice.load(DECK.read_text().splitlines())
+    spice.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+
+    # 1 kohm into 1 nF: 1 / (1 + j w R C)
+    expected = 1 / (1 + 1j * 2 * math.pi * FREQUENCY * 1e3 * 1e-9)
+    out = spice.vector("v(out)")
+    print(f"v(out) {out[0]:.6f}, hand calculation {expected:.6f}")
+    assert np.iscomplexobj(out) and out.shape == (1,)
+    assert out[0] == pytest.approx(expected, rel=1e-6)
+    assert spice.vector("frequency")[0].real == pytest.approx(FREQUENCY)
+
+    # A transient plot stays real
+    spice.command("tran 1n 10n")
+    time = spice.vector("time")
+    print(f"time has {len(time)} points of {time.dtype}")
+    assert time.dtype == np.float64 and time[-1] == pytest.approx(10e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("load", [1e-12, 2.5e-12])
+def test_capacitance_of_a_capacitor(tmp_path, load):
+    job = make_job(DECK.read_text(), "small signal", {"cload": load}, f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                   ("frequency", "vcap#branch"), "knage.extract.measure:small_signal_capacitance",
+                   source="vcap#branch")
+    with Engine(find_kit(), tmp_path, workers=1) as engine:
+        measured = engine.run([job])[0]["capacitance"]
+    print(f"capacitor {load * 1e12:g} pF, measured {measured * 1e12:.6f} pF")
+    assert measured == pytest.approx(load, rel=1e-6, abs=0)
+
+
+def test_real_or_swept_current_fails():
+    with pytest.raises(ValueError, match="real"):
+        small_signal_capacitance({"frequency": np.array([1e3 + 0j]), "vc2p#branch": np.array([1e-9])}, "vc2p#branch")
+    with pytest.raises(ValueError, match="not one"):
+        small_signal_capacitance({"frequency": np.array([1e3, 2e3]) + 0j, "vc2p#branch": np.ones(2) * 1j},
+                                 "vc2p#branch")
+
+
+def test_swing_capacitance_by_hand():
+    # -1 fF/V to iovdd over 3.3 V down to 0.5 V adds 2.8 fF V, 30 fF over 1.2 V adds 36 fF V
+    legs = [Leg("iovdd", [3.3, 0.5], c2p=0.0), Leg("c2p", [0.0, 0.6, 1.2], iovdd=0.5),
+            Leg("iovdd", [0.5, 3.3], c2p=1.2)]
+    values = [[-1e-15, -1e-15], [30e-15, 30e-15, 30e-15], [0.0, 0.0]]
+    result = swing_capacitance(legs, values, 1.2)
+    print(f"swing capacitance {result * 1e15:.4f} fF, hand calculation {38.8 / 1.2:.4f} fF")
+    assert result == pytest.approx(38.8e-15 / 1.2, rel=1e-12, abs=0)
+
+    with pytest.raises(ValueError, match="levels"):
+        swing_capacitance(legs, [[-1e-15], values[1], values[2]], 1.2)
+    with pytest.raises(ValueError, match="legs"):
+        swing_capacitance(legs, values[:2], 1.2)
+
+
+def test_path_runs_from_c2p_low_to_c2p_high():
+    typ = corner("typ")
+    legs = path(typ)
+    print([(leg.signal, leg.levels[0], leg.levels[-1]) for leg in legs])
+    assert [leg.signal for leg in legs] == ["iovdd", "c2p", "iovdd"]
+    assert legs[0].levels[0] == typ.iovdd and legs[0].levels[-1] == LATCH_FREE_IOVDD
+    assert legs[0].params(typ.iovdd) == {"level": 0.0, "io": typ.iovdd}
+    assert legs[1].levels[0] == 0.0 and legs[1].levels[-1] == typ.vdd
+    assert legs[1].params(0.6) == {"level": 0.6, "io": LATCH_FREE_IOVDD}
+    assert legs[2].levels[0] == LATCH_FREE_IOVDD and legs[2].levels[-1] == typ.iovdd
+    assert legs[2].params(typ.iovdd) == {"level": typ.vdd, "io": typ.iovdd}
