@@ -168,10 +168,12 @@ def main():
     points = [c2p.Point(float(slew), float(load)) for slew in slews for load in loads]
 
     def deck_at(point):
-        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, STEP, time_unit, cap_unit)
+        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, STEP, time_unit, cap_unit,
+                          derate=header.slew_derate_from_library)
 
     deck = deck_at(points[0])
-    jobs = [dataclasses.replace(c2p.point_job(deck, CELL, typ, thresholds, point, STEP, time_unit, cap_unit),
+    jobs = [dataclasses.replace(c2p.point_job(deck, CELL, typ, thresholds, point, STEP, time_unit, cap_unit,
+                                              derate=header.slew_derate_from_library),
                                 measure=measure) for point in points]
     rows = []
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knage.checks.aged import AgedCheckError, Speedup, describe, faster_points, read_shifts, row_problems
+from knage.checks.aged import AgedCheckError, Speedup, faster_points, read_shifts
 from knage.liberty.model import Table
 
 INDEX_1 = [0.1, 0.5]
@@ -39,26 +39,6 @@ def test_missing_or_regridded_aged_table_fails():
         faster_points("cell", fresh, other, NOISE)
 
 
-def test_pending_rows_must_match_the_faster_tables():
-    speedup = Speedup("padA", "fall_transition", 0.1, 1.0, 1.0, 0.99)
-    key = "case:faster-typ_aged-padA-fall_transition"
-    assert row_problems("typ_aged", ["padA"], [speedup], {key, "part:ibis"}) == []
-    missing = row_problems("typ_aged", ["padA"], [speedup], {"part:ibis"})
-    stale = row_problems("typ_aged", ["padA"], [], {key})
-    print(missing, stale)
-    assert missing and "has no such row" in missing[0]
-    assert stale and "no point is faster" in stale[0]
-    assert row_problems("typ_aged", ["padB"], [], {key}) == []
-
-
-def test_reason_names_every_point():
-    items = [Speedup("padA", "fall_transition", 0.1, 1.0, 1.0, 0.995),
-             Speedup("padA", "fall_transition", 0.5, 4.0, 2.0, 1.989)]
-    text = describe(items, 1000.0, 2.29)
-    print(text)
-    assert "2 points" in text and "most 11.0 ps" in text and "0.1 ns/1 pF 5.0 ps" in text
-
-
 def headerless(folder):
     path = folder / "headerless.csv"
     path.write_text("name,value\nm1,1\n")
@@ -78,3 +58,14 @@ def test_ageing_report_reader(tmp_path):
     with pytest.raises(AgedCheckError, match="can't read"):
         read_shifts(tmp_path / "absent.csv")
 
+
+
+def test_shift_range_in_both_orders():
+    from knage.checks.aged import shift_range
+
+    fresh = tables([[1.0, 2.0], [3.0, 4.0]])
+    aged = tables([[1.5, 1.9], [3.0, 4.2]])
+    least, most = shift_range(fresh, aged)["cell_fall"]
+    print(f"aged minus fresh {least:+.2f} to {most:+.2f}")
+    assert (least, most) == pytest.approx((-0.1, 0.5))
+    assert shift_range(aged, fresh)["cell_fall"] == pytest.approx((-0.5, 0.1))

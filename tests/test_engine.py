@@ -303,11 +303,13 @@ def test_pad_figures_match_plain_run(kit, tmp_path, thresholds):
     netlist = write_flat(kit, CELL, tmp_path / "netlist")
 
     def deck_at(where):
-        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, where, PAD_STEP, time_unit, cap_unit)
+        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, where, PAD_STEP, time_unit, cap_unit,
+                          derate=header.slew_derate_from_library)
 
     # Reach the point once from its own deck and once by alterparam from another point's deck
     deck = deck_at(point)
-    jobs = [c2p.point_job(text, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit)
+    jobs = [c2p.point_job(text, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
+                          derate=header.slew_derate_from_library)
             for text in (deck, deck_at(other))]
     print(f"case: {jobs[0].describe()} through the engine")
     with engine(kit, tmp_path / "build") as runner:
@@ -413,8 +415,7 @@ def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
     deck = c2p.deck(kit, typ, cell, netlist, header, step)
     points = [c2p.Point(0.02 + 0.01 * index, 1.0 + 0.05 * index) for index in range(24)]
-    jobs = [dataclasses.replace(c2p.point_job(deck, cell, typ, header.thresholds(), point, step,
-                                              header.time_unit_seconds, header.capacitance_unit_farads),
+    jobs = [dataclasses.replace(c2p.header_job(deck, cell, typ, header, point, step),
                                 measure="engine_measures:edges_and_memory") for point in points]
     with Engine(kit, tmp_path / "build", workers=1) as engine:
         results = engine.run(jobs, chunk=24)
@@ -534,13 +535,17 @@ def test_alters_change_the_loaded_circuit_without_reset(kit, tmp_path, threshold
     ports, _ = pad_devices(kit, CELL)
     netlist = write_flat(kit, CELL, tmp_path / "netlist")
     points = [c2p.Point(0.1, 2.0), c2p.Point(1.26, 7.0), c2p.Point(0.02, 1.0)]
-    shared = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, points[0], PAD_STEP, time_unit, cap_unit)
-    jobs = [c2p.point_job(shared, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit) for point in points]
+    derate = header.slew_derate_from_library
+    shared = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, points[0], PAD_STEP, time_unit, cap_unit,
+                        derate=derate)
+    jobs = [c2p.point_job(shared, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit, derate=derate)
+            for point in points]
     assert all(not job.params and job.alters for job in jobs)
     with engine(kit, tmp_path / "shared") as runner:
         altered = runner.run(jobs, chunk=len(jobs))
     for point, result in zip(points, altered):
-        own = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, PAD_STEP, time_unit, cap_unit)
+        own = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
+                         derate=derate)
         status, lines = plain_run(kit, own, tmp_path / f"plain_{point.slew:g}_{point.load:g}")
         assert status == 0, "\n".join(lines[-20:])
         plain = plain_figures(lines)

@@ -8,7 +8,7 @@ from knage.corners import corner
 from knage.decks import step_seconds
 from knage.extract import c2p
 from knage.kit import find_kit, kit_grid, kit_header
-from knage.studies.steps import Movement, allowed_movement, choose_step, movements, render_report
+from knage.studies.steps import Movement, allowed_movement, choose_step, movements, noise_ps, render_report
 from knage.spice.engine import Engine
 
 LADDER = (40.0, 20.0, 10.0, 5.0)
@@ -85,3 +85,28 @@ def test_chosen_step_still_holds(tmp_path):
         moved = abs(figures[step][table] * header.time_unit_seconds - fine)
         print(f"{table}: moved {moved * 1e12:.2f} ps, allowed {allowed_movement(fine) * 1e12:.2f} ps")
         assert moved < allowed_movement(fine)
+
+
+def test_noise_is_the_largest_movement_at_the_chosen_step():
+    rows = [Movement(20.0, "a", "p", "cell_rise", 1e-9, 1.5e-12, 5e-12),
+            Movement(20.0, "b", "p", "cell_fall", 1e-9, 2.5e-12, 5e-12),
+            Movement(40.0, "a", "p", "cell_rise", 1e-9, 9.0e-12, 5e-12)]
+    for order in (rows, rows[::-1]):
+        assert noise_ps(order, 20.0) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="no movement"):
+        noise_ps(rows, 10.0)
+
+
+def test_recording_one_study_keeps_the_others(tmp_path, monkeypatch):
+    from knage.studies import steps as study
+
+    path = tmp_path / "steps.json"
+    path.write_text('{"edge_stress": {"step_ps": 20.0}}\n')
+    monkeypatch.setattr(study, "STEPS", path)
+    study.record_step("c2p_pad", {"step_ps": 50.0, "noise_ps": 2.29})
+    print(path.read_text())
+    text = path.read_text()
+    assert '"edge_stress"' in text and '"noise_ps": 2.29' in text
+    path.write_text("{garbled")
+    with pytest.raises(ValueError, match="can't read"):
+        study.record_step("c2p_pad", {"step_ps": 50.0})

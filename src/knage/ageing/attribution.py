@@ -267,8 +267,6 @@ def attribute_on_engine(engine: Engine, kit: Kit, corner: PadCorner, header: Hea
     """
     points = worst_points(speedups, noise)
     step = step_seconds("c2p_pad")
-    thresholds = header.thresholds()
-    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     folder = Path(build) / "attribution"
     groups, keys, jobs = {}, [], []
     for cell in dict.fromkeys(point.cell for point in points):
@@ -292,18 +290,17 @@ def attribute_on_engine(engine: Engine, kit: Kit, corner: PadCorner, header: Hea
         for slew, load in spots:
             for name, deck in decks.items():
                 keys.append((cell, slew, load, name))
-                jobs.append(c2p.point_job(deck, cell, corner, thresholds, c2p.Point(slew, load), step, time_unit,
-                                          cap_unit))
+                jobs.append(c2p.header_job(deck, cell, corner, header, c2p.Point(slew, load), step))
         queued = sum(1 for key in keys if key[0] == cell)
         check_runs(cell, queued, len(groups[cell]), len(arcs), len(spots))
         print(f"attribute {cell}: {len(groups[cell])} groups, {len(arcs)} faster arcs at {len(spots)} points, "
               f"{queued} runs", flush=True)
 
     # Run everything in one batch
-    results = dict(zip(keys, engine.run(jobs)))
+    results = dict(zip(keys, (c2p.library_units(result, header) for result in engine.run(jobs))))
 
     def measure(point: Speedup, group: Group | None) -> float:
         key = (point.cell, point.slew, point.load, None if group is None else group.name)
-        return results[key][point.table] / time_unit
+        return results[key][point.table]
 
     return attribute(points, groups, measure, noise, header.time_unit_seconds / 1e-12)

@@ -4,10 +4,18 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from ..ageing import AgeingError
+from ..ageing.attribution import attribute_on_engine, report
+from ..corners import PadCorner
+from ..decks import noise_seconds
+from ..extract.threshold import ThresholdError, check_shifts, format_report
+from ..kit import Kit
+from ..liberty.header import read_header
 from ..liberty.model import Table
-
-FASTER_ROW = "case:faster-{corner}-{cell}-{table}"
-
+from ..liberty.pads import liberty_path
+from ..spice.engine import Engine
 
 class AgedCheckError(Exception):
     """An aged corner whose inputs can't be checked."""
@@ -62,19 +70,60 @@ def faster_points(cell: str, fresh: dict[str, Table], aged: dict[str, Table], no
     return points
 
 
-def row_problems(corner: str, cells, speedups: list[Speedup], pending_keys: set[str]) -> list[str]:
-    """Faster tables with no pending row, and pending rows of these cells with no faster point left."""
-    needed = {FASTER_ROW.format(corner=corner, cell=item.cell, table=item.table) for item in speedups}
-    prefixes = tuple(FASTER_ROW.format(corner=corner, cell=cell, table="") for cell in cells)
-    listed = {key for key in pending_keys if key.startswith(prefixes)}
-    problems = [f"{key}: aged faster than fresh, and signoff/pending has no such row" for key in sorted(needed - listed)]
-    problems += [f"{key}: stands in signoff/pending, but no point is faster now" for key in sorted(listed - needed)]
-    return problems
+def shift_range(fresh: dict[str, Table], aged: dict[str, Table]) -> dict[str, tuple[float, float]]:
+    """Least and greatest aged minus fresh figure of each table."""
+    return {name: (float(np.min(aged[name].values - table.values)), float(np.max(aged[name].values - table.values)))
+            for name, table in fresh.items()}
 
 
-def describe(speedups: list[Speedup], time_unit_ps: float, noise_ps: float) -> str:
-    """A pending row's reason: every faster point of one table with its speed-up."""
-    points = ", ".join(f"{item.slew:g} ns/{item.load:g} pF {item.speedup * time_unit_ps:.1f} ps" for item in speedups)
-    worst = max(speedups, key=lambda item: item.speedup)
-    return (f"aged faster than fresh beyond the noise of {noise_ps:.2f} ps at {len(speedups)} points, "
-            f"most {worst.speedup * time_unit_ps:.1f} ps; transistor not named yet: {points}")
+def run_aged_checks(engine: Engine, kit: Kit, corner: PadCorner, cells, build: Path) -> list[str]:
+    """Shift in mV of every aged pMOS, and the never-faster rule against the fresh twin; return what failed."""
+    # Import here, because gates imports this module
+    from .gates import arc_tables
+
+    failed, speedups, shifts, reports = [], [], {}, build / "out" / "reports"
+    for cell in cells:
+        shifts[cell] = read_shifts(reports / f"ageing_{cell}.csv")
+
+        # Threshold shift of every pMOS by the constant-current method
+        fresh_netlist, aged_netlist = build / corner.fresh / f"{cell}.sp", build / corner.name / f"{cell}.sp"
+        try:
+            found = check_shifts(engine, fresh_netlist, aged_netlist, cell, shifts[cell], corner)
+            (reports / f"shift_mv_{corner.name}_{cell}.md").write_text(format_report(found))
+        except ThresholdError as error:
+            print(f"vth_cc   {cell}: FAIL {error}", flush=True)
+            failed.append(f"{cell}/shift_mv")
+
+        # Aged against fresh at every grid point
+        aged_path = liberty_path(build, corner.name, cell)
+        header = read_header(aged_path)
+        unit_ps = header.time_unit_seconds * 1e12
+        noise = noise_seconds("c2p_pad") / header.time_unit_seconds
+        fresh, aged = arc_tables(liberty_path(build, corner.fresh, cell), cell), arc_tables(aged_path, cell)
+        for name, (least, most) in shift_range(fresh, aged).items():
+            print(f"aged     {cell} {name}: aged minus fresh {least * unit_ps:+.1f} to {most * unit_ps:+.1f} ps",
+                  flush=True)
+        mine = faster_points(cell, fresh, aged, noise)
+        print(f"aged     {cell}: {len(mine)} points faster than fresh beyond the noise of {noise * unit_ps:.2f} ps",
+              flush=True)
+        speedups += mine
+
+    # Name the group behind every faster arc
+    path = reports / f"faster_arcs_{corner.name}.md"
+    if speedups:
+        try:
+            found = attribute_on_engine(engine, kit, corner, header, speedups, shifts, noise, build)
+        except AgeingError as error:
+            print(f"faster   FAIL {error}", flush=True)
+            return failed + [f"{corner.name}/faster/unnamed"]
+        text = report(found)
+        for item in found:
+            print(f"faster   {item.point.cell} {item.point.table}: {item.point.speedup * unit_ps:.2f} ps faster at "
+                  f"{item.point.slew:g} ns, {item.point.load:g} pF (noise {noise * unit_ps:.2f} ps), named group "
+                  f"{item.named.group.name} ({len(item.named.group.transistors)} pMOS, "
+                  f"{item.named.speedup * unit_ps:.2f} ps alone)", flush=True)
+    else:
+        text = f"No aged arc of {', '.join(cells)} is faster than fresh beyond the noise.\n"
+    path.write_text(f"# Faster aged arcs, {corner.name}\n\nGenerated by `knage check --corner {corner.name}`; "
+                    f"do not edit.\n\n{text}")
+    return failed

@@ -16,6 +16,7 @@ from ..liberty.model import LibertyError, Table
 from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
 from ..spice.engine import Engine
+from .aged import run_aged_checks
 from .limits import (CAPACITANCE_METHODS_PCT, KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS,
                      UNSEEN_SEED)
 
@@ -216,6 +217,10 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                 failed.append(f"{cell}/c2p_capacitance/ac")
 
             # Kit median, in the kit's units
+            if corner.aged:
+                print(f"kit      {cell}: the kit median does not apply to {corner.name}, because the kit ships "
+                      f"no aged tables", flush=True)
+                continue
             time_factor = time_unit / kit_header.time_unit_seconds
             cap_factor = cap_unit / kit_header.capacitance_unit_farads
             for name, table in tables.items():
@@ -226,6 +231,9 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                 median_rows.append([cell, name, f"{result.median_pct:.2f}", result.points, status])
                 if not result.passed:
                     failed.append(f"{cell}/{name}/kit_median")
+
+        if corner.aged:
+            failed += run_aged_checks(engine, kit, corner, cells, build)
 
     reports = build / "out" / "reports"
     write_csv(reports / f"unseen_{corner.name}.csv",

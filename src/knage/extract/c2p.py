@@ -65,7 +65,7 @@ def ramps(point: Point, thresholds: dict, time_unit: float, derate: float) -> tu
 
 
 def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: PadCorner, thresholds: dict,
-           point: Point, step: float, time_unit: float, cap_unit: float, *, derate: float = 1.0) -> str:
+           point: Point, step: float, time_unit: float, cap_unit: float, *, derate: float) -> str:
     rise, fall = ramps(point, thresholds, time_unit, derate)
     half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     volts = {}
@@ -82,7 +82,7 @@ def render(template: Path, cell: str, ports: list[str], netlist: Path, corner: P
 
 
 def point_job(deck: str, cell: str, corner: PadCorner, thresholds: dict, point: Point, step: float,
-              time_unit: float, cap_unit: float, *, derate: float = 1.0) -> Job:
+              time_unit: float, cap_unit: float, *, derate: float) -> Job:
     rise, fall = ramps(point, thresholds, time_unit, derate)
     half, stop = window(cell, max(rise, fall), point.load * cap_unit)
     return make_job(
@@ -107,26 +107,31 @@ def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, 
                   header.time_unit_seconds, header.capacitance_unit_farads, derate=header.slew_derate_from_library)
 
 
-def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, header: Header,
-                   points: list[Point], step: float) -> list[dict]:
-    """Delay, slew and input capacitance at each point, in library units.
+def header_job(deck: str, cell: str, corner: PadCorner, header: Header, point: Point, step: float) -> Job:
+    """The job of one point with the thresholds, units and derate of a Liberty header."""
+    return point_job(deck, cell, corner, header.thresholds(), point, step, header.time_unit_seconds,
+                     header.capacitance_unit_farads, derate=header.slew_derate_from_library)
+
+
+def library_units(result: dict, header: Header) -> dict:
+    """A point's figures in library units.
 
     A written transition is the measured time between the slew thresholds over
     slew_derate_from_library.
     """
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
-    derate = header.slew_derate_from_library
-    jobs = [point_job(deck, cell, corner, header.thresholds(), point, step, time_unit, cap_unit, derate=derate)
-            for point in points]
-    results = engine.run(jobs)
-    converted = []
-    for result in results:
-        row = {name: result[name] / time_unit for name in DELAYS}
-        row.update({name: result[name] / derate / time_unit for name in TRANSITIONS})
-        row["rise_capacitance"] = result["rise_capacitance"] / cap_unit
-        row["fall_capacitance"] = result["fall_capacitance"] / cap_unit
-        converted.append(row)
-    return converted
+    row = {name: result[name] / time_unit for name in DELAYS}
+    row.update({name: result[name] / header.slew_derate_from_library / time_unit for name in TRANSITIONS})
+    row["rise_capacitance"] = result["rise_capacitance"] / cap_unit
+    row["fall_capacitance"] = result["fall_capacitance"] / cap_unit
+    return row
+
+
+def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, header: Header,
+                   points: list[Point], step: float) -> list[dict]:
+    """Delay, slew and input capacitance at each point, in library units."""
+    results = engine.run([header_job(deck, cell, corner, header, point, step) for point in points])
+    return [library_units(result, header) for result in results]
 
 
 def grid_tables(rows: list[dict], index_1: list[float], index_2: list[float]) -> dict[str, np.ndarray]:

@@ -30,7 +30,6 @@ def study_job(job, cathodes):
 
 def run(kit, corner, cells, build: Path, workers: int) -> Path:
     header = kit_header(kit, corner)
-    thresholds = header.thresholds()
     step = step_seconds("c2p_pad")
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     rows, stalls = [], []
@@ -49,9 +48,8 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
             figures = {}
             for name, netlist in netlists.items():
                 deck = c2p.deck(kit, corner, cell, netlist, header, step)
-                jobs = [study_job(c2p.point_job(deck, cell, corner, thresholds, point, step, time_unit, cap_unit,
-                                                  derate=header.slew_derate_from_library),
-                                  [GATE_NODE]) for point in points]
+                jobs = [study_job(c2p.header_job(deck, cell, corner, header, point, step), [GATE_NODE])
+                        for point in points]
                 try:
                     figures[name] = engine.run(jobs)
                 except RunError as error:

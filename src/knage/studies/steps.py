@@ -70,6 +70,25 @@ def choose_step(rows: list[Movement], ladder=LADDER_PS) -> float:
     return chosen
 
 
+def noise_ps(rows: list[Movement], chosen: float) -> float:
+    """Numerical noise of a figure at the chosen step: its largest movement when the step is halved."""
+    mine = [row.moved for row in rows if row.step_ps == chosen]
+    if not mine:
+        raise ValueError(f"the step study has no movement at the chosen {chosen:g} ps")
+    return max(mine) * 1e12
+
+
+def record_step(arc_class: str, figures: dict):
+    """Write one arc class into decks/steps.json, keeping the others."""
+    try:
+        steps = json.loads(STEPS.read_text()) if STEPS.exists() else {}
+    except ValueError as error:
+        raise ValueError(f"{STEPS}: can't read the step study result ({error})") from None
+    steps["generator"] = "knage steps (step study); do not edit"
+    steps[arc_class] = figures
+    STEPS.write_text(json.dumps(steps, indent=1) + "\n")
+
+
 def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
     """Fastest input into the lightest and heaviest load, and slowest input into the heaviest."""
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[-1])]
@@ -94,8 +113,8 @@ def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
                 print(f"steps    {cell} {step:g} ps done", flush=True)
     rows = movements(results, ladder)
     chosen = choose_step(rows, ladder)
-    STEPS.write_text(json.dumps({"generator": "knage steps (step study); do not edit",
-                                      "c2p_pad": {"step_ps": chosen}}, indent=1) + "\n")
+    noise = noise_ps(rows, chosen)
+    record_step("c2p_pad", {"step_ps": chosen, "noise_ps": round(noise, 3)})
     report = SAMPLES / "step_study.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(render_report(rows, chosen, cells, corner.name, ladder))
