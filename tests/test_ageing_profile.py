@@ -77,7 +77,7 @@ def test_valid_profile_reads(tmp_path):
     print(profile)
     assert profile.years == 15 and profile.temperature_c == 85 and profile.activation_energy_mev == 1122
     assert profile.supplies == {"vdd": 1.2, "iovdd": 3.3}
-    assert profile.mode == "duty_cycle"
+    assert profile.mode == "simulated"
     assert profile.extrapolation is None
     assert profile.pins_of(CELL).high_duty == 0.2
     assert profile.pins_of("sg13g2_IOPadOut4mA").toggle_rate == 1e7
@@ -90,7 +90,41 @@ def test_default_profile():
     assert profile.supplies == {"vdd": 1.2, "iovdd": 3.3}
     pins = profile.pins_of("sg13g2_IOPadOut4mA")
     assert (pins.toggle_rate, pins.high_duty, pins.enable_duty, pins.pad_high_duty) == (1e7, 0.5, 1.0, 0.5)
+    assert (pins.input_transition_ns, pins.load_pf) == (0.2, 5.0)
+    assert profile.mode == "simulated"
     assert profile.extrapolation is None
+
+
+def test_edge_run_board_defaults(tmp_path):
+    """A pin table without input_transition_ns and load_pf gets 0.2 ns and 5 pF."""
+    profile = read_profile(write(tmp_path, VALID))
+    for table in ("default", CELL):
+        pins = profile.pins[table]
+        print(table, pins)
+        assert (pins.input_transition_ns, pins.load_pf) == (0.2, 5.0)
+
+
+@pytest.mark.parametrize("field, low, high", [("input_transition_ns", 0.01, 10), ("load_pf", 0.1, 100)])
+@pytest.mark.parametrize("table", ["default", CELL])
+def test_edge_run_board_bounds(tmp_path, field, low, high, table):
+    name = f"pins.{table}.{field}"
+    for value, passes in ((low * 0.999, False), (low, True), (high, True), (high * 1.001, False)):
+        if passes:
+            assert getattr(read_changed(tmp_path, name, value).pins[table], field) == value
+        else:
+            with pytest.raises(ProfileError, match=rf"profile\.toml: {name.replace('.', '[.]')} is {value!r}, "
+                                                   rf"not within {low:g} to {high:g}"):
+                read_changed(tmp_path, name, value)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("pins.default.load_pf", "5pF", "pins.default.load_pf is '5pF', not a number"),
+    ("pins.default.input_transition_ns", True, "pins.default.input_transition_ns is True, not a number"),
+    (f"pins.{CELL}.load_pf", float("nan"), f"pins.{CELL}.load_pf is nan, not a finite number"),
+])
+def test_edge_run_board_wrong_type_fails(tmp_path, field, value, message):
+    with pytest.raises(ProfileError, match=rf"profile\.toml: {message.replace('.', '[.]')}"):
+        read_changed(tmp_path, field, value)
 
 
 @pytest.mark.parametrize("field", [
@@ -181,7 +215,8 @@ def test_supply_must_be_positive(tmp_path, supply, value, passes):
             read_changed(tmp_path, field, value)
 
 
-@pytest.mark.parametrize("field", ["year", "supplies.vcc", "pins.default.toggles", f"pins.{CELL}.enable"])
+@pytest.mark.parametrize("field", ["year", "supplies.vcc", "pins.default.toggles", f"pins.{CELL}.enable",
+                                   "pins.default.load_ff"])
 def test_unknown_key_fails(tmp_path, field):
     with pytest.raises(ProfileError, match=rf"profile\.toml: {field.replace('.', '[.]')} is not a known key"):
         read_changed(tmp_path, field, 1)

@@ -199,11 +199,11 @@ def test_worst_case_is_largest(first, second, device):
     assert results["worst_case"].shift_mv > results["simulated"].shift_mv or first == second == 1.0
 
 
-def test_simulated_with_toggling_pin_fails():
+def test_simulated_toggling_pin_without_edge_run_fails():
     points = stress_points(3.3, 0.0)
     assert shift_of("simulated", points, toggle_rate=0.0).shift_mv > 0
     with pytest.raises(AgeingError, match="sg13g2_IOPadOut4mA: simulated stress at a toggle rate of 1 per s "
-                                          "needs the edge part, which is not built yet"):
+                                          "needs the edge part, and no edge run was given"):
         shift_of("simulated", points, toggle_rate=1.0)
 
 

@@ -61,9 +61,18 @@ def do_check(args, kit):
         raise SystemExit(1)
 
 
+def steps_options(parser: argparse.ArgumentParser):
+    common(parser)
+    parser.add_argument("--study", choices=("c2p_pad", "edge_stress"), default="c2p_pad",
+                        help="arc class to study; edge_stress runs at the profile's mission, not at the corner")
+
+
 def do_steps(args, kit):
     from .studies import steps
-    steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
+    if args.study == "edge_stress":
+        steps.run_edge_stress(kit, args.cells, args.build, workers(args.workers), args.profile)
+    else:
+        steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
 
 
 def do_antenna(args, kit):
@@ -119,7 +128,7 @@ def do_shift(args, kit):
 
 COMMANDS = {"netlist": do_netlist, "age": do_age, "extract": do_extract, "liberty": do_liberty, "build": do_build,
             "check": do_check, "steps": do_steps, "antenna": do_antenna, "shift": do_shift}
-OPTIONS = {"shift": shift_options}
+OPTIONS = {"shift": shift_options, "steps": steps_options}
 
 
 def main(argv=None):

@@ -8,9 +8,10 @@ from pathlib import Path
 from . import AgeingError
 
 MODES = ("worst_case", "duty_cycle", "simulated")
-DEFAULT_MODE = "duty_cycle"
+DEFAULT_MODE = "simulated"
 SUPPLIES = ("vdd", "iovdd")
 PIN_FIELDS = ("toggle_rate", "high_duty", "enable_duty", "pad_high_duty")
+BOARD_FIELDS = {"input_transition_ns": 0.2, "load_pf": 5.0}
 DUTY_FIELDS = ("high_duty", "enable_duty", "pad_high_duty")
 TOP_KEYS = ("years", "temperature_c", "activation_energy_mev", "supplies", "mode", "pins")
 DEFAULT_PINS = "default"
@@ -18,6 +19,9 @@ DEFAULT_PINS = "default"
 ABSOLUTE_ZERO_C = -273.15
 MODEL_RANGE_C = (-40.0, 125.0)
 ENERGY_RANGE_MEV = (10.0, 3000.0)
+
+# Edge run board limits
+BOARD_RANGES = {"input_transition_ns": (0.01, 10.0), "load_pf": (0.1, 100.0)}
 
 
 class ProfileError(AgeingError):
@@ -30,6 +34,8 @@ class PinProfile:
     high_duty: float
     enable_duty: float
     pad_high_duty: float
+    input_transition_ns: float = BOARD_FIELDS["input_transition_ns"]
+    load_pf: float = BOARD_FIELDS["load_pf"]
 
 
 @dataclass(frozen=True)
@@ -120,7 +126,7 @@ def subtable(source, prefix: str, table: dict, key: str) -> dict:
 
 
 def read_pins(source, prefix: str, table: dict) -> PinProfile:
-    unknown_keys(source, prefix, table, PIN_FIELDS)
+    unknown_keys(source, prefix, table, (*PIN_FIELDS, *BOARD_FIELDS))
     values = {}
     for key in PIN_FIELDS:
         value = required(source, prefix, table, key)
@@ -128,6 +134,10 @@ def read_pins(source, prefix: str, table: dict) -> PinProfile:
             values[key] = within(source, prefix + key, value, 0.0, 1.0)
         else:
             values[key] = at_least(source, prefix + key, value, 0.0)
+
+    # Read the edge run's board
+    for key, default in BOARD_FIELDS.items():
+        values[key] = within(source, prefix + key, table.get(key, default), *BOARD_RANGES[key])
     return PinProfile(**values)
 
 

@@ -13,9 +13,10 @@ from ..netlist.flat import pad_devices, write_flat
 from ..spice.engine import Engine
 from . import AgeingError
 from .devices import Pmos, pmos_devices
+from .edges import edge_part
 from .oxide import thickness_ratios
 from .profile import MODES, Profile
-from .stress import DeviceShift, StaticState, pad_shifts, static_states
+from .stress import DeviceShift, EdgeExcess, StaticState, pad_shifts, static_states
 
 NO_AGEING_DATA = ("The kit ships no ageing data. Every shift comes from the power law of the ageing-challenges "
                   "paper with its stated coefficients, fitted on another process.")
@@ -58,12 +59,13 @@ def state_points(engine: Engine, kit: Kit, cell: str, profile: Profile, states: 
     return {state: points[state.name] for state in states}
 
 
-def every_mode(cell: str, devices: list[Pmos], profile: Profile, ratios, points) -> dict[str, list[DeviceShift] | str]:
+def every_mode(cell: str, devices: list[Pmos], profile: Profile, ratios, points,
+               edges: EdgeExcess | None = None) -> dict[str, list[DeviceShift] | str]:
     """Shifts of every mode, or the reason a mode can't be given."""
     figures = {}
     for mode in MODES:
         try:
-            figures[mode] = pad_shifts(cell, devices, profile, ratios, points, mode)
+            figures[mode] = pad_shifts(cell, devices, profile, ratios, points, mode, edges)
         except AgeingError as error:
             figures[mode] = str(error)
     return figures
@@ -78,7 +80,8 @@ def age_pad(engine: Engine, kit: Kit, profile: Profile, cell: str, build: Path, 
     states = static_states(cell, ports, profile.pins_of(cell))
     points = state_points(engine, kit, cell, profile, states, devices, build)
     ratios = thickness_ratios(kit)
-    shifts = pad_shifts(cell, devices, profile, ratios, points, mode)
+    edges = edge_part(engine, kit, cell, ports, profile, devices, ratios, build)
+    shifts = pad_shifts(cell, devices, profile, ratios, points, mode, edges)
     mapping = {shift.device.name: shift.shift_mv / 1000.0 for shift in shifts}
 
     # Write and check the aged netlists
@@ -87,7 +90,7 @@ def age_pad(engine: Engine, kit: Kit, profile: Profile, cell: str, build: Path, 
         for transient in (False, True):
             netlists[corner.name] = write_aged(kit, cell, mapping, build, corner.fresh, transient=transient)
             check_aged_pad(kit, netlists[corner.name], cell)
-    return PadAgeing(cell, profile, mode, states, shifts, every_mode(cell, devices, profile, ratios, points),
+    return PadAgeing(cell, profile, mode, states, shifts, every_mode(cell, devices, profile, ratios, points, edges),
                      netlists)
 
 

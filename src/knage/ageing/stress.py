@@ -33,6 +33,7 @@ class DeviceShift:
 
     stress is the time average of the oxide-field-equivalent voltage to the power m/n,
     and mission_vsg the constant source-to-gate voltage that gives it over the whole mission.
+    edge_stress is the part of stress that the edges add in simulated mode.
     """
     device: Pmos
     mode: str
@@ -41,6 +42,26 @@ class DeviceShift:
     mission_vsg: float
     raw_mv: float
     shift_mv: float
+    edge_stress: float = 0.0
+
+
+@dataclass(frozen=True)
+class EdgeExcess:
+    """Stress integral of one simulated pair of c2p edges above the step model's, per pMOS, in V^(m/n) s.
+
+    A pad that the edge run does not fit carries the reason instead, and simulated
+    stress of a toggling pin fails with it.
+    """
+    rise: Mapping[str, float]
+    fall: Mapping[str, float]
+    reason: str | None = None
+
+    def pair(self, cell: str, device: str) -> float:
+        if self.reason:
+            raise AgeingError(self.reason)
+        if device not in self.rise or device not in self.fall:
+            raise AgeingError(f"{cell}: the edge run gives no excess for pMOS {device}")
+        return self.rise[device] + self.fall[device]
 
 
 def pad_kind(cell: str, ports: list[str]) -> str:
@@ -104,7 +125,8 @@ def check_points(cell: str, points: Mapping[StaticState, Mapping[str, float]] | 
 
 
 def device_shift(device: Pmos, mode: str, profile: Profile, thickness_ratio: float, effective_time_s: float,
-                 points: Mapping[StaticState, Mapping[str, float]] | None = None) -> DeviceShift:
+                 points: Mapping[StaticState, Mapping[str, float]] | None = None,
+                 edge_stress: float = 0.0) -> DeviceShift:
     supply = profile.supplies[device.supply]
     full_bias = stress_term(supply, thickness_ratio)
 
@@ -118,31 +140,44 @@ def device_shift(device: Pmos, mode: str, profile: Profile, thickness_ratio: flo
     else:
         fraction = on_fraction(device, points)
         stress = sum(state.weight * stress_term(stress_voltage(device, voltages), thickness_ratio)
-                     for state, voltages in points.items())
+                     for state, voltages in points.items()) + edge_stress
+
+    # A negative stress means toggles come faster than the pad settles, where the step model no longer holds
+    if stress < 0:
+        raise AgeingError(f"pMOS {device.name}: the edge part {edge_stress:.6g} takes the stress below zero "
+                          f"({stress:.6g}); the toggle rate leaves the pad no time to settle between edges")
 
     # Convert to shifts in mV
     raw = raw_shift(effective_time_s, stress)
     shift = threshold_shift(effective_time_s, stress, thickness_ratio)
     mission_vsg = thickness_ratio * stress ** (N / M)
-    return DeviceShift(device, mode, fraction, stress, mission_vsg, 1000.0 * raw, 1000.0 * shift)
+    return DeviceShift(device, mode, fraction, stress, mission_vsg, 1000.0 * raw, 1000.0 * shift, edge_stress)
 
 
 def pad_shifts(cell: str, devices: list[Pmos], profile: Profile, thickness_ratios: Mapping[str, float],
                points: Mapping[StaticState, Mapping[str, float]] | None = None,
-               mode: str | None = None) -> list[DeviceShift]:
-    """Shift of every pMOS of a pad; points maps each static state to its DC node voltages."""
+               mode: str | None = None, edges: EdgeExcess | None = None) -> list[DeviceShift]:
+    """Shift of every pMOS of a pad; points maps each static state to its DC node voltages.
+
+    In simulated mode a toggling pin adds half its toggle rate times the excess of
+    one pair of edges, so that each toggle counts one edge and no time twice.
+    """
     mode = mode or profile.mode
     if mode not in MODES:
         raise AgeingError(f"{cell}: mode {mode!r} is not one of {', '.join(MODES)}")
 
-    # Refuse a static-only figure for a toggling pin
+    # Add a toggling pin's edges
     toggle_rate = profile.pins_of(cell).toggle_rate
+    edge_stress = {device.name: 0.0 for device in devices}
     if mode == "simulated" and toggle_rate > 0:
-        raise AgeingError(f"{cell}: simulated stress at a toggle rate of {toggle_rate:g} per s needs the edge part, "
-                          "which is not built yet; use worst_case or duty_cycle, or a toggle rate of 0")
+        if edges is None:
+            raise AgeingError(f"{cell}: simulated stress at a toggle rate of {toggle_rate:g} per s needs the edge "
+                              "part, and no edge run was given")
+        edge_stress = {device.name: toggle_rate / 2.0 * edges.pair(cell, device.name) for device in devices}
 
     if mode != "worst_case":
         check_points(cell, points)
     effective_time_s = effective_time(profile.years, profile.temperature_c, profile.activation_energy_mev)
-    return [device_shift(device, mode, profile, thickness_ratios[device.kind], effective_time_s, points)
+    return [device_shift(device, mode, profile, thickness_ratios[device.kind], effective_time_s, points,
+                         edge_stress[device.name])
             for device in devices]

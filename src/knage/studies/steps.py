@@ -1,18 +1,30 @@
 """Transient step study"""
 
 import json
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
+from ..ageing import AgeingError
+from ..ageing.devices import pmos_devices
+from ..ageing.edges import ARC_CLASS as EDGE_STRESS, pad_edges
+from ..ageing.oxide import thickness_ratios
+from ..ageing.profile import read_profile
+from ..ageing.stage import SPECIFIED_PADS, shown, state_points
+from ..ageing.stress import pad_shifts, static_states
 from ..checks.limits import UNSEEN_PCT, UNSEEN_PS
 from ..decks import SAMPLES, STEPS
 from ..extract import c2p
-from ..kit import kit_grid, kit_header
+from ..extract.threshold import SHIFT_BOUND_MV
+from ..kit import KitError, kit_grid, kit_header
 from ..netlist.cdl import checked_netlists
-from ..spice.engine import Engine
+from ..netlist.flat import pad_devices
+from ..spice.engine import Engine, RunError
 
 # Each step is half the one before; the last is only the reference of its neighbour
 LADDER_PS = (400.0, 200.0, 100.0, 50.0, 25.0, 12.5, 6.25)
 SHARE_OF_BOUND = 0.1
+GENERATOR = "knage steps (step study); do not edit"
 
 
 @dataclass
@@ -35,10 +47,16 @@ def allowed_movement(value_ns: float) -> float:
     return SHARE_OF_BOUND * max(UNSEEN_PCT / 100.0 * abs(value_ns), UNSEEN_PS / 1000.0)
 
 
-def movements(results: dict, ladder=LADDER_PS) -> list[Movement]:
+def allowed_shift_movement(value_mv: float) -> float:
+    """A tenth of the shift-in-mV bound, in mV, whatever the shift."""
+    return SHARE_OF_BOUND * SHIFT_BOUND_MV
+
+
+def movements(results: dict, ladder=LADDER_PS, allowed=allowed_movement) -> list[Movement]:
     """Movement of every figure when the step is halved.
 
-    results maps (step_ps, cell, point) to a dict of figures in ns.
+    results maps (step_ps, cell, point) to a dict of figures, in ns unless allowed
+    takes another unit.
     """
     rows = []
     for coarse, fine in zip(ladder, ladder[1:]):
@@ -51,7 +69,7 @@ def movements(results: dict, ladder=LADDER_PS) -> list[Movement]:
             for table, value in figures.items():
                 moved = abs(value - reference[table])
                 rows.append(Movement(coarse, cell, point, table, reference[table], moved,
-                                     allowed_movement(reference[table])))
+                                     allowed(reference[table])))
     return rows
 
 
@@ -68,6 +86,21 @@ def choose_step(rows: list[Movement], ladder=LADDER_PS) -> float:
         raise ValueError(f"no step of {', '.join(f'{s:g}' for s in studied)} ps moves the figures by less "
                          f"than a tenth of the bound; the ladder must go finer")
     return chosen
+
+
+def record_step(arc_class: str, step_ps: float, path: Path = STEPS) -> None:
+    """Write one arc class's step into the steps file, keeping every other class's."""
+    steps = {}
+    if path.exists():
+        try:
+            steps = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise KitError(f"{path}: can't read the step study result ({error}); mend or remove it first") from None
+        if not isinstance(steps, dict):
+            raise KitError(f"{path}: holds {type(steps).__name__}, not a table of arc classes")
+    steps["generator"] = GENERATOR
+    steps[arc_class] = {"step_ps": step_ps}
+    path.write_text(json.dumps(steps, indent=1) + "\n")
 
 
 def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
@@ -93,8 +126,7 @@ def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
                 print(f"steps    {cell} {step:g} ps done", flush=True)
     rows = movements(results, ladder)
     chosen = choose_step(rows, ladder)
-    STEPS.write_text(json.dumps({"generator": "knage steps (step study); do not edit",
-                                      "c2p_pad": {"step_ps": chosen}}, indent=1) + "\n")
+    record_step("c2p_pad", chosen)
     report = SAMPLES / "step_study.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(render_report(rows, chosen, cells, corner.name, ladder))
@@ -116,3 +148,130 @@ def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladde
         lines.append(f"| {step:g} | {top.moved * 1000:.2f} | {top.cell} {top.table}, {top.point} | "
                      f"{top.moved / top.allowed:.2f} | {'yes' if all(row.within for row in mine) else 'no'} |")
     return "\n".join(lines) + "\n"
+
+
+def edge_movements(results: dict, failures: dict, ladder=LADDER_PS) -> list[Movement]:
+    """Movement of every shift when the edge run's step is halved; a failed run is never within.
+
+    results maps (step_ps, cell, device) to {"shift_mv": value}, and failures maps
+    (step_ps, cell) to the reason its run failed.
+    """
+    rows = []
+    cells = sorted({key[1] for key in results} | {key[1] for key in failures})
+    for coarse, fine in zip(ladder, ladder[1:]):
+        for cell in cells:
+            reason = failures.get((coarse, cell)) or failures.get((fine, cell))
+            if reason is not None:
+                rows.append(Movement(coarse, cell, reason, "run", math.nan, math.inf, allowed_shift_movement(0.0)))
+                continue
+            pair = {key: value for key, value in results.items() if key[0] in (coarse, fine) and key[1] == cell}
+            rows += movements(pair, (coarse, fine), allowed_shift_movement)
+    return rows
+
+
+def failure_reason(error: RunError) -> str:
+    """The measurement's own words of a failed run, up to the first node it names."""
+    text = str(error).split("measurement failed (", 1)[-1]
+    return text.removeprefix("ValueError: ").split(";")[0].rstrip(")")
+
+
+def run_edge_stress(kit, cells, build, workers, profile_path, ladder=LADDER_PS):
+    """Run the edge stress study, record its step and write samples/step_study_edge_stress.md."""
+    profile = read_profile(profile_path, cells=SPECIFIED_PADS)
+    ratios = thickness_ratios(kit)
+    results, failures, shifts_at = {}, {}, {}
+    with Engine(kit, build, workers) as engine:
+        for cell in cells:
+            if profile.pins_of(cell).toggle_rate == 0:
+                raise AgeingError(f"{profile.path}: {cell} toggles at 0 per s, so its shifts have no edge part "
+                                  "to study; give the study a profile with a toggling c2p")
+
+            # Read static states once
+            ports, flat = pad_devices(kit, cell)
+            devices = pmos_devices(cell, flat)
+            states = static_states(cell, ports, profile.pins_of(cell))
+            points = state_points(engine, kit, cell, profile, states, devices, build)
+
+            # Run the pair at every step
+            for step in ladder:
+                try:
+                    edges = pad_edges(engine, kit, cell, profile, devices, ratios, build, step * 1e-12)
+                except RunError as error:
+                    failures[(step, cell)] = failure_reason(error)
+                    print(f"steps    {cell} {step:g} ps failed: {failures[(step, cell)]}", flush=True)
+                    continue
+                shifts = pad_shifts(cell, devices, profile, ratios, points, "simulated", edges)
+                shifts_at[(step, cell)] = shifts
+                for shift in shifts:
+                    results[(step, cell, shift.device.name)] = {"shift_mv": shift.shift_mv}
+                print(f"steps    {cell} {step:g} ps done, shifts {min(s.shift_mv for s in shifts):.3f} to "
+                      f"{max(s.shift_mv for s in shifts):.3f} mV", flush=True)
+
+    # Choose and record the step
+    rows = edge_movements(results, failures, ladder)
+    chosen = choose_step(rows, ladder)
+    record_step(EDGE_STRESS, chosen)
+    report = SAMPLES / f"step_study_{EDGE_STRESS}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(render_edge_report(rows, chosen, cells, profile,
+                                         {cell: shifts_at[(chosen, cell)] for cell in cells}, ladder))
+    print(f"steps    {EDGE_STRESS}: {chosen:g} ps chosen, written to {STEPS} and {report}", flush=True)
+    return chosen
+
+
+def groups(shifts) -> list[list]:
+    """Devices that share a gate net, a kind and the same diffusion nets, in the order of their first member."""
+    found: dict[tuple, list] = {}
+    for shift in shifts:
+        device = shift.device
+        found.setdefault((device.kind, device.gate, frozenset((device.drain, device.source))), []).append(shift)
+    return list(found.values())
+
+
+def render_edge_report(rows: list[Movement], chosen: float, cells, profile, shifts: dict, ladder=LADDER_PS) -> str:
+    pins = profile.pins_of(cells[0])
+    lines = ["# Step study, edge stress", "",
+             f"Generated by `knage steps --study {EDGE_STRESS} --profile {shown(profile.path)}`; do not edit.", "",
+             f"A pair of c2p edges was simulated on each of {' and '.join(cells)} at every maximum step of the "
+             f"ladder, at the profile's {profile.supplies['vdd']:g} V and {profile.supplies['iovdd']:g} V and "
+             f"{profile.temperature_c:g} C on typical models, with a {pins.input_transition_ns:g} ns input "
+             f"transition into {pins.load_pf:g} pF. At each step the shift of every pMOS in simulated mode, at "
+             f"{pins.toggle_rate:g} toggles per s and a high duty of {pins.high_duty:g}, was compared with its "
+             f"shift at half the step. A step is within when no shift moves by a tenth of the "
+             f"{SHIFT_BOUND_MV:g} mV bound of the shift-in-mV check, and a step whose run fails the settle "
+             f"check is never within. The chosen step is **{chosen:g} ps**.", "",
+             "| step (ps) | worst movement (mV) | at | share of allowed movement | within |",
+             "| --- | --- | --- | --- | --- |"]
+    for step in ladder[:-1]:
+        mine = [row for row in rows if row.step_ps == step]
+        top = max(mine, key=lambda row: row.moved / row.allowed)
+        within = "yes" if all(row.within for row in mine) else "no"
+        if math.isinf(top.moved):
+            lines.append(f"| {step:g} | run failed | {top.cell}: {top.point} | | {within} |")
+        else:
+            lines.append(f"| {step:g} | {top.moved:.4f} | {top.cell} {top.point} | {top.moved / top.allowed:.2f} | "
+                         f"{within} |")
+
+    # Tabulate the edge part
+    lines += ["", f"At {chosen:g} ps the edge part adds this share to the stress of each pMOS group. A group holds the "
+              "devices that share a kind, a gate net and their diffusion nets, and is named by its first device. "
+              "Stress is the time average of the oxide-field-equivalent Vsg to the power m/n, in V^(m/n), "
+              "and the edge share is the edge part over the whole stress.", "",
+              "| cell | pMOS | devices | kind | static stress | edge part | edge share | shift (mV) |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for cell in cells:
+        for group in groups(shifts[cell]):
+            first = group[0]
+            static = spread([shift.stress - shift.edge_stress for shift in group], "{:.5g}")
+            edge = spread([shift.edge_stress for shift in group], "{:+.4g}")
+            share = spread([shift.edge_stress / shift.stress for shift in group], "{:+.2%}")
+            shift_mv = spread([shift.shift_mv for shift in group], "{:.3f}")
+            lines.append(f"| {cell} | {first.device.name} | {len(group)} | {first.device.kind} | {static} | {edge} | "
+                         f"{share} | {shift_mv} |")
+    return "\n".join(lines) + "\n"
+
+
+def spread(values: list[float], form: str) -> str:
+    """One figure, or the least and greatest where the group's figures print apart."""
+    low, high = form.format(min(values)), form.format(max(values))
+    return low if low == high else f"{low} to {high}"
