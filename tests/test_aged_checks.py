@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knage.checks.aged import AgedCheckError, Speedup, faster_points, read_shifts
+from knage.checks.aged import AgedCheckError, faster_points, read_shifts
 from knage.liberty.model import Table
 
 INDEX_1 = [0.1, 0.5]

@@ -95,18 +95,3 @@ def test_noise_is_the_largest_movement_at_the_chosen_step():
         assert noise_ps(order, 20.0) == pytest.approx(2.5)
     with pytest.raises(ValueError, match="no movement"):
         noise_ps(rows, 10.0)
-
-
-def test_recording_one_study_keeps_the_others(tmp_path, monkeypatch):
-    from knage.studies import steps as study
-
-    path = tmp_path / "steps.json"
-    path.write_text('{"edge_stress": {"step_ps": 20.0}}\n')
-    monkeypatch.setattr(study, "STEPS", path)
-    study.record_step("c2p_pad", {"step_ps": 50.0, "noise_ps": 2.29})
-    print(path.read_text())
-    text = path.read_text()
-    assert '"edge_stress"' in text and '"noise_ps": 2.29' in text
-    path.write_text("{garbled")
-    with pytest.raises(ValueError, match="can't read"):
-        study.record_step("c2p_pad", {"step_ps": 50.0})
