@@ -32,10 +32,11 @@ signoff: build
 # Copy the built Liberty and ageing summary over the committed samples after a change that moves them
 samples: build
 	for corner in $(CORNERS); do mkdir -p samples/lib/$$corner && cp build/out/lib/$$corner/*.lib samples/lib/$$corner/; done
-	cp build/out/reports/ageing_summary_typ_aged.md samples/ageing_summary_typ_aged.md
+	cp build/out/reports/ageing_summary_typ_aged.md build/out/reports/faster_arcs_typ_aged.md samples/
 
 test: pytest check signoff
 	cmp samples/ageing_summary_typ_aged.md build/out/reports/ageing_summary_typ_aged.md
+	cmp samples/faster_arcs_typ_aged.md build/out/reports/faster_arcs_typ_aged.md
 	$(PYTHON) -m knage.checks.pending signoff/pending
 
 clean:
