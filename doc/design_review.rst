@@ -32,7 +32,8 @@ First review
      - high
      - An 85 C reference profile with hand-computed shifts for named devices, a gate-source count against the
        CDL, and direct runs from the hand-computed sources.
-     - ``part:ageing-engine``, ``part:fault-nbti-on-nmos``, ``part:fault-ea-mev-as-ev``
+     - ``tests/test_ageing_reference.py``, ``tests/test_aged_direct.py``, sign-off faults ``nbti_on_nmos`` and
+       ``ea_mev_as_ev`` (see Ageing engine below)
    * - 3
      - A disabled sg13g2_IOPadTriOut16mA pad into a capacitor never crosses 50 %, and an enable arc starts from a
        floating pad at 0.17 to 1.19 V.
@@ -58,7 +59,7 @@ First review
      - high
      - Devices sharing a gate net and stress form one group, one attribution run per group at the largest
        speed-up, with the step study's noise printed beside it.
-     - ``part:ageing-engine``
+     - ``tests/test_ageing_attribution.py``, ``samples/faster_arcs_typ_aged.md``
    * - 7
      - A pad-in arc characterised with a ramp misreads a slow pad edge, so a timed path reads -12.7 % at 5 pF and
        -19.2 % at 10 pF.
@@ -84,7 +85,7 @@ First review
      - medium
      - Stress from the DC operating points of the static states weighted by duty, plus the toggle rate times one
        simulated pair of edges.
-     - ``part:ageing-engine``, ``case:edge-stress-twice``
+     - ``tests/test_ageing_stress.py``, ``tests/test_ageing_edges.py`` (see Ageing engine below)
    * - 11
      - A worker that keeps every plot would hold about 76 GB, and the full library did not fit two cores.
      - medium
@@ -101,8 +102,8 @@ First review
        accepted.
      - low
      - The key hashes every kit model file, OSDI file and the ``.spiceinit``, the included netlist and the
-       ngspice version. The profile reader is not built yet.
-     - ``tests/test_engine.py`` (a changed netlist simulates again), ``part:ageing-engine``
+       ngspice version. A temperature at or below absolute zero fails in the profile reader.
+     - ``tests/test_engine.py`` (a changed netlist simulates again), ``tests/test_ageing_profile.py``
 
 Second review
 -------------
@@ -123,7 +124,7 @@ Second review
      - high
      - Multiply the field-scaled shift by tox_dev/tox_lv in the engine, the hand-computed reference and the
        report.
-     - ``case:thick-oxide-shift``
+     - ``tests/test_ageing_law.py::test_kit_oxide_thickness``, ``tests/test_ageing_reference.py``
    * - 2
      - sg13g2_IOPadInOut4mA used as an input for the whole mission floats in the operating point, so the stress
        lands on the receiver transistors of the wrong level.
@@ -143,7 +144,7 @@ Second review
      - high
      - Integrate only the stress above the static stress around each edge, and scale the pair's total by half
        the toggle rate.
-     - ``case:edge-stress-twice``
+     - ``tests/test_ageing_edges.py::test_no_shift_above_worst_case``
 
 Repairs to the first cells
 --------------------------
@@ -160,6 +161,63 @@ with a test that fails before the repair.
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The c2p capacitance gate compared the charge method with itself at other points, so a charge multiplied
+       by 1.3 passed ``knage check``, sign-off (which compares capacitance within a factor of 1.35) and every test.
+     - high
+     - ``knage check`` compares the Liberty's charge figure with a second method, small-signal runs integrated
+       along a path that keeps the level shifters out of their latch (iovdd lowered to 0.5 V while c2p swings),
+       with a bound of 2 %. The two differ by under 0.1 % at typ.
+     - ``tests/test_capacitance.py`` (complex vectors, capacitors by hand, the path arithmetic),
+       ``tests/test_gates.py::test_capacitance_methods_just_past_the_bound``,
+       ``tests/test_flow.py::test_sample_capacitance_against_small_signal``
+   * - 2
+     - A swapped threshold of one edge, the slew thresholds of the other edge or a reversed ramp order passed every
+       test, because the tests used equal thresholds for every edge.
+     - high
+     - The measurement tests use thresholds that differ per edge and kind (input 40/60, output 45/55, slew 20/80
+       rising and 15/85 falling), and the ramp of each edge has its own test.
+     - ``tests/test_measure.py``, ``tests/test_c2p.py``, ``tests/test_liberty_header.py`` (each swap planted
+       alone in a copy fails at least one test)
+   * - 3
+     - ``tests/test_substrate.py`` accepted any current below 10 nA, zero included.
+     - medium
+     - The tied pull-up current is compared with a plain ``ngspice -b`` run of the same deck within 1 %, and must
+       lie within 20 % of -1.45 nA, so zero or twice the figure fails.
+     - ``tests/test_substrate.py``
+   * - 4
+     - The unseen-point bound, the step study and the reports assumed a time unit of 1 ns, so a 1 ps header failed
+       a good model and a 1 us header passed a 20 % error.
+     - high
+     - The 2 ps floor and every reported figure are converted from the unit that the header states.
+     - ``tests/test_gates.py::test_bound_in_the_header_unit`` (1 ps, 1 ns and 1 us headers),
+       ``tests/test_steps.py``, ``tests/test_antenna.py``
+   * - 5
+     - ``slew_derate_from_library`` was read and copied but never applied, so a derate of 0.5 would have put the
+       input index and slew tables off by a factor of 2.
+     - medium
+     - A ramp's slew-threshold crossings lie the index times the derate apart, and a written transition is the
+       measured slew over the derate.
+     - ``tests/test_c2p.py`` (derate 1 and 0.5 on a 1 ps header)
+   * - 6
+     - With ``fall_transition`` removed from both written files, ``knage check`` judged three tables per cell and
+       passed.
+     - high
+     - Every table of the c2p to pad arc must be present in the written and the kit files; a missing table or arc
+       fails with the file, cell, arc and table.
+     - ``tests/test_gates.py::test_missing_table_fails``, ``test_missing_arc_fails``,
+       ``test_check_fails_on_a_written_liberty_without_a_table``
+   * - 7
+     - The pending-list rules accepted a gate under another name, for example ``part:unseen-points  worst 7 %``.
+     - high
+     - A row whose key or reason names a gate's subject (unseen, median, path, arc, reference) and whose reason
+       states a measured miss is refused; a left-out cell row must still name its error.
+     - ``tests/test_pending.py``
+   * - 11
+     - ``pytest`` alone failed when ``PDK`` was not exported, because the machine's default kit is another one.
+     - low
+     - The test session sets ``PDK=ihp-sg13g2`` and defaults ``PDK_ROOT``, as the build does.
+     - ``tests/conftest.py``, ``tests/test_session.py``
    * - 8
      - A worker that waited for its number fell back after 10 seconds to a folder named after its process, a
        limit by seconds.
@@ -210,3 +268,81 @@ with a test that fails before the repair.
      - low
      - The window is cut at the exact edge times by interpolation.
      - ``tests/test_measure.py::test_charge_window_cut_at_exact_times``
+
+Ageing engine
+-------------
+
+These rows cover the findings of the second and third review rounds and the first-round findings whose part is the
+ageing engine. The numbering follows the design review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2
+     - With the NBTI shift on the nMOS, or Ea read in meV as eV, the checks compared the engine with itself.
+     - high
+     - An 85 C reference profile with hand-computed worst-case shifts, a named nMOS at 0 mV in duty-cycle mode,
+       a gate-source count against the CDL, and direct runs from the hand-computed sources that hold both the
+       aged delay and the aged shift.
+     - ``tests/test_ageing_reference.py``, ``tests/test_aged_direct.py``, sign-off faults ``nbti_on_nmos`` and
+       ``ea_mev_as_ev``
+   * - 6
+     - Attributing a faster aged arc by one run per pMOS per point would take CPU-hours.
+     - high
+     - Devices sharing a gate net and shift form one group; at the point of largest speed-up each group's shift is
+       applied alone, runs bounded by groups times faster arcs, with the step study's noise printed beside it.
+     - ``tests/test_ageing_attribution.py``, ``knage check --corner typ_aged``, ``samples/faster_arcs_typ_aged.md``
+   * - 10
+     - A static pin has no period to simulate.
+     - medium
+     - Stress from the DC operating points of the static states weighted by duty, plus half the toggle rate times
+       the excess of one simulated pair of edges; exact for a toggle rate of 0.
+     - ``tests/test_ageing_stress.py::test_simulated_static_stress_by_hand``,
+       ``tests/test_ageing_edges.py::test_static_pin_equals_the_static_part_exactly``,
+       ``test_excess_of_a_known_ramp_by_hand``
+   * - 13
+     - The field-scaled shift of a thick-oxide pMOS is the shift of a 1.97 nm oxide.
+     - high
+     - The shift is multiplied by tox_dev/tox_lv, with both thicknesses read from the kit's PSP parameter files.
+     - ``tests/test_ageing_law.py`` (oxide thickness from the kit), ``tests/test_ageing_reference.py``
+   * - 16
+     - Adding the whole edge integral to the static states counts edge time twice.
+     - high
+     - Only the excess over the static states' step model in the same window is added, times half the toggle rate.
+     - ``tests/test_ageing_edges.py::test_no_shift_above_worst_case`` (5e7 toggles per second),
+       ``test_pair_times_half_the_toggle_rate_by_hand``, the whole-window case of the hand test
+   * - 17
+     - Each corner aged at its own supplies showed 58 % of the ageing at the slow corner.
+     - high
+     - The profile states the mission's supplies, and one set of shifts ages every corner's twin.
+     - ``knage.ageing.stage.age_pad`` writes every aged corner from one mapping; slow and fast twins stand as
+       ``part:aged-states``
+   * - 18
+     - Counting gate sources against CDL instances fails five pads, because the CDL draws a driver as one device
+       with many fingers.
+     - high
+     - The written aged netlist is read back and its pMOS gate sources are counted against the CDL's sum of
+       fingers per kind, with none on nMOS.
+     - ``tests/test_aged_netlist.py`` (all six pads), the ageing stage on every build
+   * - 19
+     - Worst case has no single hv figure, because the receiver's hv pMOS sits on vdd.
+     - high
+     - Three hand-computed figures, hv on iovdd, hv on vdd and lv on vdd, chosen by model and bulk net.
+     - ``tests/test_ageing_reference.py::test_hand_reference``, ``tests/test_aged_direct.py``
+   * - 20
+     - c2p is undefined while the driver is off.
+     - medium
+     - The driver-off states are split by c2p with its own duty.
+     - ``tests/test_ageing_stress.py`` (state weights); the pads with an enable stand as
+       ``part:sg13g2_IOPadTriOut16mA`` and the others
+   * - 21
+     - An activation energy typed in the wrong unit, a negative one or -273.15 C were accepted.
+     - medium
+     - 10 to 3000 meV and a temperature above absolute zero, each an error naming the file and field.
+     - ``tests/test_ageing_profile.py`` (a case just past each limit)
