@@ -6,10 +6,9 @@ from .ageing.profile import read_profile
 from .ageing.stage import SPECIFIED_PADS, age_pad, shown, summary, write_report
 from .corners import PadCorner
 from .decks import PROJECT
-from .extract import c2p
-from .extract.tables import load_tables, save_tables
+from .extract.tables import characterise, load_tables, save_tables
 from .kit import Kit, KitError, kit_header
-from .liberty.pads import output_pad_cell, write_pad_liberty
+from .liberty.pads import pad_cell, write_pad_liberty
 from .netlist.cdl import checked_netlists
 from .spice.engine import Engine
 
@@ -56,7 +55,7 @@ def extract(kit: Kit, corner: PadCorner, cells, build: Path, workers: int):
     header = kit_header(kit, corner)
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            save_tables(build, c2p.characterise(engine, kit, corner, cell, paths[cell], header))
+            save_tables(build, characterise(engine, kit, corner, cell, paths[cell], header))
         print(f"engine   {engine.stats.simulated} simulated, {engine.stats.cached} from cache, "
               f"{engine.stats.seconds:.1f} s in ngspice", flush=True)
 
@@ -64,4 +63,4 @@ def extract(kit: Kit, corner: PadCorner, cells, build: Path, workers: int):
 def liberty(kit: Kit, corner: PadCorner, cells, build: Path):
     header = kit_header(kit, corner)
     for cell in cells:
-        write_pad_liberty(corner, header, output_pad_cell(kit, load_tables(build, corner.name, cell)), build)
+        write_pad_liberty(corner, header, pad_cell(kit, load_tables(build, corner.name, cell)), build)

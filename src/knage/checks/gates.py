@@ -9,6 +9,7 @@ import numpy as np
 from ..corners import PadCorner
 from ..decks import step_seconds
 from ..extract import c2p
+from ..extract.arcs import cell_arcs
 from ..extract.capacitance import ac_capacitance
 from ..kit import Kit
 from ..liberty.header import read_header, read_pin_capacitance, read_timing
@@ -159,7 +160,6 @@ def write_csv(path: Path, header: list[str], rows: list[list]):
 
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
     """Run the gates on the written Liberty; return the names of failed checks."""
-    step = step_seconds("c2p_pad")
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
     kit_header = read_header(kit_arcs_path)
     unseen_rows, median_rows, capacitance_rows, failed = [], [], [], []
@@ -169,77 +169,86 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
             written = liberty_path(build, corner.name, cell)
             header = read_header(written)
             time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
-            tables = arc_tables(written, cell)
-            kit_tables = arc_tables(kit_arcs_path, cell)
             netlist = build / corner.name / f"{cell}.sp"
+            pins = read_pin_capacitance(written, cell)
+            measured_by_arc = {}
+            for arc in cell_arcs(cell):
+                tables = arc_tables(written, cell, arc.key)
+                kit_tables = arc_tables(kit_arcs_path, cell, arc.key)
+                label = f"{cell} {arc.name}"
 
-            # Unseen points
-            index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
-            deck = c2p.deck(kit, corner, cell, netlist, header, step)
-            points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
-            measured = c2p.measure_points(engine, deck, cell, corner, header,
-                                          [c2p.Point(*point) for point in points], step)
-            errors = judge_unseen(cell, tables, points, measured, time_unit)
-            for name in tables:
-                mine = [item for item in errors if item.table == name]
-                top = worst(mine)
-                status = "pass" if all(item.passed for item in mine) else "FAIL"
-                print(f"unseen   {cell} {name}: worst {top.percent:.2f} % ({top.error_ps:.1f} ps) at "
-                      f"{top.slew * time_unit * 1e9:.3g} ns, {top.load * cap_unit * 1e12:.3g} pF, "
-                      f"bound {top.allowed * time_unit * 1e12:.1f} ps: {status}", flush=True)
-                if status != "pass":
-                    failed.append(f"{cell}/{name}/unseen")
-            unseen_rows += [[item.cell, item.table, f"{item.slew * time_unit * 1e9:.6g}",
-                             f"{item.load * cap_unit * 1e12:.6g}", f"{item.model * time_unit * 1e9:.6g}",
-                             f"{item.reference * time_unit * 1e9:.6g}", f"{item.percent:.3f}", f"{item.error_ps:.2f}",
-                             "pass" if item.passed else "FAIL"] for item in errors]
+                # Unseen points
+                module, step = arc.characteriser(), step_seconds(arc.step_class)
+                index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
+                deck = module.deck(kit, corner, cell, netlist, header, step, pins)
+                points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
+                measured = module.measure_points(engine, deck, cell, corner, header,
+                                                 [c2p.Point(*point) for point in points], step, pins)
+                measured_by_arc[arc.name] = measured
+                errors = judge_unseen(cell, tables, points, measured, time_unit)
+                for name in tables:
+                    mine = [item for item in errors if item.table == name]
+                    top = worst(mine)
+                    status = "pass" if all(item.passed for item in mine) else "FAIL"
+                    print(f"unseen   {label} {name}: worst {top.percent:.2f} % ({top.error_ps:.1f} ps) at "
+                          f"{top.slew * time_unit * 1e9:.3g} ns, {top.load * cap_unit * 1e12:.3g} pF, "
+                          f"bound {top.allowed * time_unit * 1e12:.1f} ps: {status}", flush=True)
+                    if status != "pass":
+                        failed.append(f"{cell}/{arc.name}/{name}/unseen")
+                unseen_rows += [[item.cell, arc.name, item.table, f"{item.slew * time_unit * 1e9:.6g}",
+                                 f"{item.load * cap_unit * 1e12:.6g}", f"{item.model * time_unit * 1e9:.6g}",
+                                 f"{item.reference * time_unit * 1e9:.6g}", f"{item.percent:.3f}",
+                                 f"{item.error_ps:.2f}", "pass" if item.passed else "FAIL"] for item in errors]
+
+                # Kit median, in the kit's units
+                if corner.aged:
+                    print(f"kit      {label}: the kit median does not apply to {corner.name}, because the kit "
+                          f"ships no aged tables", flush=True)
+                    continue
+                time_factor = time_unit / kit_header.time_unit_seconds
+                cap_factor = cap_unit / kit_header.capacitance_unit_farads
+                for name, table in tables.items():
+                    result = kit_median(cell, name, rescaled(table, time_factor, cap_factor), kit_tables[name])
+                    status = "pass" if result.passed else "FAIL"
+                    print(f"kit      {label} {name}: median error {result.median_pct:.1f} % over "
+                          f"{result.points} points, bound {KIT_MEDIAN_PLAIN_PCT:g} %: {status}", flush=True)
+                    median_rows.append([cell, arc.name, name, f"{result.median_pct:.2f}", result.points, status])
+                    if not result.passed:
+                        failed.append(f"{cell}/{arc.name}/{name}/kit_median")
 
             # c2p capacitance against the charge at the unseen points
-            liberty_cap = read_pin_capacitance(written, cell)["c2p"]
-            percent, value = capacitance_error(
-                liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
-            status = "pass" if percent <= UNSEEN_PCT else "FAIL"
-            print(f"unseen   {cell} c2p capacitance: {liberty_cap * cap_unit * 1e15:.2f} fF against "
-                  f"{value * cap_unit * 1e15:.2f} fF, {percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}", flush=True)
-            if status != "pass":
-                failed.append(f"{cell}/c2p_capacitance/unseen")
+            if "c2p_pad" in measured_by_arc:
+                measured = measured_by_arc["c2p_pad"]
+                liberty_cap = pins["c2p"]
+                percent, value = capacitance_error(
+                    liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
+                status = "pass" if percent <= UNSEEN_PCT else "FAIL"
+                print(f"unseen   {cell} c2p capacitance: {liberty_cap * cap_unit * 1e15:.2f} fF against "
+                      f"{value * cap_unit * 1e15:.2f} fF, {percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}",
+                      flush=True)
+                if status != "pass":
+                    failed.append(f"{cell}/c2p_capacitance/unseen")
 
-            # c2p capacitance against small-signal runs
-            small_signal = ac_capacitance(engine, kit, corner, cell, netlist) / cap_unit
-            percent, agreed = methods_agree(liberty_cap, small_signal)
-            status = "pass" if agreed else "FAIL"
-            print(f"ac       {cell} c2p capacitance: charge {liberty_cap * cap_unit * 1e15:.3f} fF, small-signal "
-                  f"{small_signal * cap_unit * 1e15:.3f} fF, {percent:.2f} %, bound {CAPACITANCE_METHODS_PCT:g} %: "
-                  f"{status}", flush=True)
-            capacitance_rows.append([cell, f"{liberty_cap * cap_unit * 1e15:.4f}",
-                                     f"{small_signal * cap_unit * 1e15:.4f}", f"{percent:.3f}", status])
-            if not agreed:
-                failed.append(f"{cell}/c2p_capacitance/ac")
-
-            # Kit median, in the kit's units
-            if corner.aged:
-                print(f"kit      {cell}: the kit median does not apply to {corner.name}, because the kit ships "
-                      f"no aged tables", flush=True)
-                continue
-            time_factor = time_unit / kit_header.time_unit_seconds
-            cap_factor = cap_unit / kit_header.capacitance_unit_farads
-            for name, table in tables.items():
-                result = kit_median(cell, name, rescaled(table, time_factor, cap_factor), kit_tables[name])
-                status = "pass" if result.passed else "FAIL"
-                print(f"kit      {cell} {name}: median error {result.median_pct:.1f} % over "
-                      f"{result.points} points, bound {KIT_MEDIAN_PLAIN_PCT:g} %: {status}", flush=True)
-                median_rows.append([cell, name, f"{result.median_pct:.2f}", result.points, status])
-                if not result.passed:
-                    failed.append(f"{cell}/{name}/kit_median")
+                # c2p capacitance against small-signal runs
+                small_signal = ac_capacitance(engine, kit, corner, cell, netlist) / cap_unit
+                percent, agreed = methods_agree(liberty_cap, small_signal)
+                status = "pass" if agreed else "FAIL"
+                print(f"ac       {cell} c2p capacitance: charge {liberty_cap * cap_unit * 1e15:.3f} fF, small-signal "
+                      f"{small_signal * cap_unit * 1e15:.3f} fF, {percent:.2f} %, bound "
+                      f"{CAPACITANCE_METHODS_PCT:g} %: {status}", flush=True)
+                capacitance_rows.append([cell, f"{liberty_cap * cap_unit * 1e15:.4f}",
+                                         f"{small_signal * cap_unit * 1e15:.4f}", f"{percent:.3f}", status])
+                if not agreed:
+                    failed.append(f"{cell}/c2p_capacitance/ac")
 
         if corner.aged:
             failed += run_aged_checks(engine, kit, corner, cells, build)
 
     reports = build / "out" / "reports"
     write_csv(reports / f"unseen_{corner.name}.csv",
-              ["cell", "table", "slew_ns", "load_pf", "liberty_ns", "ngspice_ns", "error_pct", "error_ps", "status"],
+              ["cell", "arc", "table", "slew_ns", "load_pf", "liberty_ns", "ngspice_ns", "error_pct", "error_ps", "status"],
               unseen_rows)
-    write_csv(reports / f"kit_median_{corner.name}.csv", ["cell", "table", "median_pct", "points", "status"],
+    write_csv(reports / f"kit_median_{corner.name}.csv", ["cell", "arc", "table", "median_pct", "points", "status"],
               median_rows)
     write_csv(reports / f"c2p_capacitance_{corner.name}.csv",
               ["cell", "liberty_ff", "small_signal_ff", "difference_pct", "status"], capacitance_rows)

@@ -9,8 +9,8 @@ from string import Template
 import numpy as np
 
 from ..corners import PadCorner
-from ..decks import DECKS, step_seconds
-from ..kit import Kit, kit_grid
+from ..decks import DECKS
+from ..kit import Kit
 from ..liberty.model import THRESHOLD_KEYS, Header
 from ..netlist.flat import pad_devices
 from ..spice.engine import Engine, Job, make_job
@@ -100,7 +100,8 @@ def input_pulse(rise: float, fall: float, half: float, supply: float) -> tuple[f
             EDGE_START + half + fall, 0.0)
 
 
-def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, step: float) -> str:
+def deck(kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header, step: float,
+         pins: dict | None = None) -> str:
     """The c2p to pad deck of one pad, rendered at a first point that every job alters."""
     ports, _ = pad_devices(kit, cell)
     return render(DECK, cell, ports, netlist, corner, header.thresholds(), Point(1.0, 1.0), step,
@@ -128,29 +129,14 @@ def library_units(result: dict, header: Header) -> dict:
 
 
 def measure_points(engine: Engine, deck: str, cell: str, corner: PadCorner, header: Header,
-                   points: list[Point], step: float) -> list[dict]:
+                   points: list[Point], step: float, pins: dict | None = None) -> list[dict]:
     """Delay, slew and input capacitance at each point, in library units."""
     results = engine.run([header_job(deck, cell, corner, header, point, step) for point in points])
     return [library_units(result, header) for result in results]
 
 
-def grid_tables(rows: list[dict], index_1: list[float], index_2: list[float]) -> dict[str, np.ndarray]:
-    shape = (len(index_1), len(index_2))
-    return {name: np.array([row[name] for row in rows]).reshape(shape) for name in TABLES}
-
-
-def characterise(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header,
-                 grid=None) -> dict:
-    """Tables and c2p capacitance of one output pad on its grid."""
-    step = step_seconds("c2p_pad")
-    index_1, index_2 = grid or kit_grid(kit, corner, cell)
-    text = deck(kit, corner, cell, netlist, header, step)
-    points = [Point(slew, load) for slew in index_1 for load in index_2]
-    rows = measure_points(engine, text, cell, corner, header, points, step)
-    tables = grid_tables(rows, index_1, index_2)
+def pin_capacitances(rows: list[dict]) -> dict[str, float]:
+    """c2p capacitance from the charge of every point, the median of each edge averaged."""
     rise = float(np.median([row["rise_capacitance"] for row in rows]))
     fall = float(np.median([row["fall_capacitance"] for row in rows]))
-    print(f"extract  {cell} {corner.name}: {len(points)} points", flush=True)
-    return {"cell": cell, "corner": corner.name, "index_1": index_1, "index_2": index_2,
-            "tables": {name: values.tolist() for name, values in tables.items()},
-            "c2p_rise_capacitance": rise, "c2p_fall_capacitance": fall, "step_ps": step * 1e12}
+    return {"c2p": (rise + fall) / 2, "c2p_rise": rise, "c2p_fall": fall}

@@ -5,6 +5,7 @@ from pathlib import Path
 from .. import __version__
 from ..corners import PadCorner
 from ..extract.c2p import drive_milliamps
+from ..extract.arcs import cell_arcs
 from ..extract.tables import measured_tables
 from ..kit import Kit, pad_area
 from .model import Corner, Header, PadCell, Pin, TimingArc
@@ -18,19 +19,26 @@ def liberty_corner(corner: PadCorner) -> Corner:
     return Corner(corner.name, corner.mos, corner.vdd, corner.iovdd, corner.temperature, corner.kit_liberty)
 
 
-def output_pad_cell(kit: Kit, data: dict) -> PadCell:
-    cell = data["cell"]
-    tables = measured_tables(data)
-    rise, fall = data["c2p_rise_capacitance"], data["c2p_fall_capacitance"]
-    arc = TimingArc("c2p", "positive_unate", "combinational", tables)
-    pins = [
-        Pin("c2p", "input", capacitance=(rise + fall) / 2, input_voltage="core", related_power_pin="vdd",
-            related_ground_pin="vss", max_transition=max(data["index_1"])),
+def pad_cell(kit: Kit, data: dict) -> PadCell:
+    """Pins and arcs of a pad from its measured tables."""
+    cell, pins = data["cell"], data["pins"]
+    arcs = cell_arcs(cell)
+    timing: dict[str, list[TimingArc]] = {}
+    for arc in arcs:
+        timing.setdefault(arc.pin, []).append(
+            TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type, measured_tables(data, arc.name)))
+
+    def last_index(pin: str, axis: str) -> float:
+        return max(max(data["arcs"][arc.name][axis]) for arc in arcs if arc.pin == pin or arc.related_pin == pin)
+
+    found = [
+        Pin("c2p", "input", capacitance=pins["c2p"], input_voltage="core", related_power_pin="vdd",
+            related_ground_pin="vss", max_transition=last_index("c2p", "index_1")),
         Pin("pad", "output", is_pad=True, function="c2p", drive_current=drive_milliamps(cell),
             output_voltage="pad", related_power_pin="iovdd", related_ground_pin="iovss",
-            max_capacitance=max(data["index_2"]), timing=[arc]),
+            max_capacitance=last_index("pad", "index_2"), timing=timing["pad"]),
     ]
-    return PadCell(cell, pad_area(kit, cell), dict(PG_PINS), pins)
+    return PadCell(cell, pad_area(kit, cell), dict(PG_PINS), found)
 
 
 def liberty_path(build: Path, corner: str, cell: str) -> Path:

@@ -244,12 +244,14 @@ time that the step itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 54 |
-| pytest, 297 tests | 38 |
-| `knage build`, 84 points | 45 |
-| `knage check`, 12 unseen points and the kit median | 10 |
-| `signoff run` and the pending rules | 10 |
-| total | 157 |
+| python environment (pip, no cache) | 21 |
+| pytest, 664 tests | 79 |
+| `knage build`, typ, 84 points | 13 |
+| `knage build`, typ_aged, ageing and 84 points | 17 |
+| `knage check`, typ, 6 unseen points per arc, the kit median and the small-signal capacitance | 20 |
+| `knage check`, typ_aged, the same with the shift in mV and the never-faster rule | 26 |
+| `signoff run` with its two faults, and the pending rules | 31 |
+| total | 207 |
 
 ## Review
 
