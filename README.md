@@ -147,6 +147,21 @@ the source of its module and of every project module that it imports, the failur
 OSDI file, the `.spiceinit` and the ngspice version. A second `make` with nothing changed
 runs no simulation.
 
+`scripts/bench_engine.py` runs the engine and one `ngspice -b` per point on the same 100 points of
+sg13g2_IOPadOut4mA (a 10 by 10 grid over the kit's index ranges, 50 ps step), each on a fresh cache. The pure
+analysis time is ngspice's own, from the one-worker run. Its last run, on two cores (`taskset -c 6,7`):
+
+| run | points per second | wall time over pure analysis time |
+| --- | --- | --- |
+| engine, 1 worker | 4.19 | 1.28 |
+| engine, 2 workers | 6.63 | 0.81 (1.62 worker-seconds) |
+| one `ngspice -b` per point, `num_threads=1` | 2.73 | |
+| one `ngspice -b` per point, default threads | 3.20 | |
+
+The engine with one worker runs 1.53 times the points per second of one `ngspice -b` per point, and the two
+differ by at most 0.003 % on any figure. A worker's peak memory stays at 85.9 MiB from the first ten points to the
+last ten.
+
 ### Measurement
 
 Thresholds and units are read from the kit's typ sg13g2_io Liberty header at run time. Delay runs from c2p
