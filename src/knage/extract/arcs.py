@@ -12,7 +12,8 @@ class Arc:
 
     module names a module of knage.extract with deck(kit, corner, cell, netlist,
     header, step, pins) and measure_points(engine, deck, cell, corner, header,
-    points, step, pins), pins being the measured pin capacitances.
+    points, step, pins), pins being the measured pin capacitances. A module with
+    grid(kit, corner, cell, key) sets its own index; any other takes the kit's.
     """
     name: str
     related_pin: str
@@ -38,6 +39,12 @@ CELL_ARCS = {
     "sg13g2_IOPadOut4mA": ("c2p_pad",),
     "sg13g2_IOPadOut30mA": ("c2p_pad",),
 }
+
+# Receiving pads end with the pad to p2c arc
+PAD_P2C = Arc("pad_p2c", "pad", "p2c", "combinational", "positive_unate", "p2c", "pad_p2c")
+RECEIVERS = ("sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadIn")
+ARCS[PAD_P2C.name] = PAD_P2C
+CELL_ARCS.update({cell: CELL_ARCS.get(cell, ()) + (PAD_P2C.name,) for cell in RECEIVERS})
 
 
 def cell_arcs(cell: str) -> list[Arc]:

@@ -29,7 +29,8 @@ def characterise(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist
     for arc in cell_arcs(cell):
         module = arc.characteriser()
         step = step_seconds(arc.step_class)
-        index_1, index_2 = kit_grid(kit, corner, cell, arc.key)
+        grid = getattr(module, "grid", kit_grid)
+        index_1, index_2 = grid(kit, corner, cell, arc.key)
         deck = module.deck(kit, corner, cell, netlist, header, step, pins)
         points = [Point(slew, load) for slew in index_1 for load in index_2]
         rows = module.measure_points(engine, deck, cell, corner, header, points, step, pins)

@@ -31,6 +31,10 @@ def pad_cell(kit: Kit, data: dict) -> PadCell:
     def last_index(pin: str, axis: str) -> float:
         return max(max(data["arcs"][arc.name][axis]) for arc in arcs if arc.pin == pin or arc.related_pin == pin)
 
+    # Input pads have no driver side
+    if "pad" not in timing:
+        return PadCell(cell, pad_area(kit, cell), dict(PG_PINS), receiver_side([], data, arcs, timing))
+
     found = [
         Pin("c2p", "input", capacitance=pins["c2p"], input_voltage="core", related_power_pin="vdd",
             related_ground_pin="vss", max_transition=last_index("c2p", "index_1")),
@@ -38,7 +42,31 @@ def pad_cell(kit: Kit, data: dict) -> PadCell:
             output_voltage="pad", related_power_pin="iovdd", related_ground_pin="iovss",
             max_capacitance=last_index("pad", "index_2"), timing=timing["pad"]),
     ]
+
+    # Add the receiver of the I/O pads
+    if "p2c" in timing:
+        found = receiver_side(found, data, arcs, timing)
     return PadCell(cell, pad_area(kit, cell), dict(PG_PINS), found)
+
+
+def receiver_side(found: list[Pin], data: dict, arcs, timing: dict[str, list[TimingArc]]) -> list[Pin]:
+    """The pins with the pad's input side and p2c added.
+
+    A pad that drives as well becomes inout. The pad pin of an input pad takes
+    its capacitance from the driver-off runs, where the data holds one.
+    """
+    pad = next((pin for pin in found if pin.name == "pad"), None)
+    if pad is None:
+        slews = [value for arc in arcs if arc.related_pin == "pad" for value in data["arcs"][arc.name]["index_1"]]
+        pad = Pin("pad", "input", capacitance=data["pins"].get("pad"), is_pad=True, input_voltage="pad",
+                  related_power_pin="iovdd", related_ground_pin="iovss", max_transition=max(slews))
+        found = found + [pad]
+    else:
+        pad.direction, pad.input_voltage = "inout", "pad"
+    loads = [value for arc in arcs if arc.pin == "p2c" for value in data["arcs"][arc.name]["index_2"]]
+    p2c = Pin("p2c", "output", function="pad", output_voltage="core", related_power_pin="vdd",
+              related_ground_pin="vss", max_capacitance=max(loads), timing=timing["p2c"])
+    return found + [p2c]
 
 
 def liberty_path(build: Path, corner: str, cell: str) -> Path:
