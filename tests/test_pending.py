@@ -86,3 +86,18 @@ def test_garbled_rows_fail(tmp_path, text, message):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="can't read"):
         check_file(tmp_path / "absent")
+
+
+def test_left_out_arc_rows(tmp_path):
+    from knage.checks.pending import left_out_arcs
+
+    good = ("arc:sg13g2_IOPadIn/typ/pad_p2c  left out: kit median of cell_rise 67.7 % against 25 %\n"
+            "arc:sg13g2_IOPadIn/typ_aged/pad_p2c  left out: kit median of cell_rise 67.7 %\n")
+    path = write(tmp_path, good)
+    print(left_out_arcs(path, "typ"))
+    assert list(left_out_arcs(path, "typ")) == [("sg13g2_IOPadIn", "pad_p2c")]
+    assert list(left_out_arcs(path, "typ_aged")) == [("sg13g2_IOPadIn", "pad_p2c")]
+    for text, message in (("arc:sg13g2_IOPadIn/typ/pad_p2c  left out\n", "measured error"),
+                          ("arc:sg13g2_IOPadIn/pad_p2c  left out: 67 %\n", "CELL/CORNER/ARC")):
+        with pytest.raises(PendingError, match=message):
+            check_file(write(tmp_path, text))

@@ -9,6 +9,7 @@ from pathlib import Path
 GATE_CHECKS = ("arcs", "reference")
 OWN_KINDS = ("part", "case")
 LEFT_OUT = re.compile(r"knage:liberty:[A-Za-z0-9_]+/[a-z_]+/present")
+ARC_LEFT_OUT = re.compile(r"arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>[a-z_]+)/(?P<arc>[a-z0-9_]+)")
 MEASURED_ERROR = re.compile(r"\d+(\.\d+)?\s*(%|ps\b)")
 
 # A row that names the subject of an accuracy gate and a measured miss is that gate,
@@ -60,13 +61,21 @@ def check_row(row: Row, path: Path) -> None:
     if len(fields) < 2:
         raise PendingError(f"{where}: a key is NAME:CHECK or NAME:CHECK:ITEM")
     name, check = fields[0], fields[1]
+
+    # An arc left out of the library names its measured miss, like a cell left out
+    if name == "arc":
+        if not ARC_LEFT_OUT.fullmatch(row.key):
+            raise PendingError(f"{where}: an arc left out of the library is arc:CELL/CORNER/ARC")
+        if not MEASURED_ERROR.search(row.reason):
+            raise PendingError(f"{where}: an arc left out of the library names its measured error")
+        return
     if name == "gate" or check == "gate":
         raise PendingError(f"{where}: an accuracy gate never stands on the pending list")
     if name in OWN_KINDS:
         if len(fields) != 2 or not fields[1]:
             raise PendingError(f"{where}: a {name} row is {name}:NAME")
     elif name.split("-")[0] != "knage":
-        raise PendingError(f"{where}: unknown row kind {name}; use part:, case: or a knage: sign-off item")
+        raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc: or a knage: sign-off item")
     elif check in GATE_CHECKS:
         raise PendingError(f"{where}: {check} is an accuracy gate and never stands on the pending list; "
                            f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present")
@@ -103,6 +112,16 @@ def main(argv=None) -> int:
         return 1
     print(f"pending: {len(rows)} rows in {path}, none of them an accuracy gate")
     return 0
+
+
+def left_out_arcs(path: Path, corner: str) -> dict[tuple[str, str], str]:
+    """Arcs that the pending list leaves out of the library at a corner, by (cell, arc), with the reason."""
+    found = {}
+    for row in check_file(path):
+        match = ARC_LEFT_OUT.fullmatch(row.key)
+        if match and match["corner"] == corner:
+            found[(match["cell"], match["arc"])] = row.reason
+    return found
 
 
 if __name__ == "__main__":
