@@ -93,6 +93,37 @@ def test_default_profile():
     assert (pins.input_transition_ns, pins.load_pf) == (0.2, 5.0)
     assert profile.mode == "simulated"
     assert profile.extrapolation is None
+    for cell in ("sg13g2_IOPadInOut4mA", "sg13g2_IOPadIn"):
+        print(f"{cell}: pad toggle rate {profile.pins_of(cell).pad_toggle_rate}")
+        assert profile.pins_of(cell).pad_toggle_rate == 0.0
+
+
+def test_pad_toggle_rate_is_optional(tmp_path):
+    """A pin table without pad_toggle_rate holds its received pad static; one with it keeps its own."""
+    profile = read_changed(tmp_path, f"pins.{CELL}.pad_toggle_rate", 2.5e6)
+    print(profile.pins)
+    assert profile.pins["default"].pad_toggle_rate == 0.0
+    assert profile.pins[CELL].pad_toggle_rate == 2.5e6
+    assert profile.pins[CELL].toggle_rate == 0
+
+
+@pytest.mark.parametrize("table", ["default", CELL])
+@pytest.mark.parametrize("value, passes", [(-0.001, False), (0, True), (1e9, True)])
+def test_pad_toggle_rate_bound(tmp_path, table, value, passes):
+    field = f"pins.{table}.pad_toggle_rate"
+    if passes:
+        assert read_changed(tmp_path, field, value).pins[table].pad_toggle_rate == value
+    else:
+        with pytest.raises(ProfileError, match=rf"profile\.toml: {field.replace('.', '[.]')} is -0\.001, below 0"):
+            read_changed(tmp_path, field, value)
+
+
+@pytest.mark.parametrize("value, message", [("1e6", "is '1e6', not a number"), (False, "is False, not a number"),
+                                            (float("inf"), "is inf, not a finite number")])
+def test_garbled_pad_toggle_rate_fails(tmp_path, value, message):
+    field = f"pins.{CELL}.pad_toggle_rate"
+    with pytest.raises(ProfileError, match=rf"profile\.toml: {field.replace('.', '[.]')} {message}"):
+        read_changed(tmp_path, field, value)
 
 
 def test_edge_run_board_defaults(tmp_path):
@@ -216,7 +247,7 @@ def test_supply_must_be_positive(tmp_path, supply, value, passes):
 
 
 @pytest.mark.parametrize("field", ["year", "supplies.vcc", "pins.default.toggles", f"pins.{CELL}.enable",
-                                   "pins.default.load_ff"])
+                                   "pins.default.load_ff", "pins.default.pad_toggles"])
 def test_unknown_key_fails(tmp_path, field):
     with pytest.raises(ProfileError, match=rf"profile\.toml: {field.replace('.', '[.]')} is not a known key"):
         read_changed(tmp_path, field, 1)

@@ -11,6 +11,7 @@ MODES = ("worst_case", "duty_cycle", "simulated")
 DEFAULT_MODE = "simulated"
 SUPPLIES = ("vdd", "iovdd")
 PIN_FIELDS = ("toggle_rate", "high_duty", "enable_duty", "pad_high_duty")
+OPTIONAL_RATES = {"pad_toggle_rate": 0.0}
 BOARD_FIELDS = {"input_transition_ns": 0.2, "load_pf": 5.0}
 DUTY_FIELDS = ("high_duty", "enable_duty", "pad_high_duty")
 TOP_KEYS = ("years", "temperature_c", "activation_energy_mev", "supplies", "mode", "pins")
@@ -36,6 +37,7 @@ class PinProfile:
     pad_high_duty: float
     input_transition_ns: float = BOARD_FIELDS["input_transition_ns"]
     load_pf: float = BOARD_FIELDS["load_pf"]
+    pad_toggle_rate: float = OPTIONAL_RATES["pad_toggle_rate"]
 
 
 @dataclass(frozen=True)
@@ -126,7 +128,7 @@ def subtable(source, prefix: str, table: dict, key: str) -> dict:
 
 
 def read_pins(source, prefix: str, table: dict) -> PinProfile:
-    unknown_keys(source, prefix, table, (*PIN_FIELDS, *BOARD_FIELDS))
+    unknown_keys(source, prefix, table, (*PIN_FIELDS, *OPTIONAL_RATES, *BOARD_FIELDS))
     values = {}
     for key in PIN_FIELDS:
         value = required(source, prefix, table, key)
@@ -134,6 +136,10 @@ def read_pins(source, prefix: str, table: dict) -> PinProfile:
             values[key] = within(source, prefix + key, value, 0.0, 1.0)
         else:
             values[key] = at_least(source, prefix + key, value, 0.0)
+
+    # Read the board's toggle rate of a received pad
+    for key, default in OPTIONAL_RATES.items():
+        values[key] = at_least(source, prefix + key, table.get(key, default), 0.0)
 
     # Read the edge run's board
     for key, default in BOARD_FIELDS.items():
