@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -10,16 +11,17 @@ import pytest
 
 from knage.ageing import AgeingError, law
 from knage.ageing.devices import Pmos, pad_pmos
-from knage.ageing.edges import (FIRST_EDGE, SETTLE_SHARE, SETTLE_V, edge_job, edge_part, excess, pad_edges,
-                                run_pad, stress_wave, unfit, window)
+from knage.ageing.edges import (FIRST_EDGE, SETTLE_SHARE, SETTLE_V, edge_job, excess, full_bias_slope, pad_edges,
+                                pin_volts, run_edges, stress_wave, window)
 from knage.ageing.oxide import thickness_ratios
 from knage.ageing.profile import Profile, PinProfile, read_profile
-from knage.ageing.stage import age_pad, state_points, write_report
-from knage.ageing.stress import DeviceShift, EdgeExcess, StaticState, pad_shifts, static_states, stress_voltage
+from knage.ageing.stage import SPECIFIED_PADS, age_pad, state_points, write_report
+from knage.ageing.stress import (DeviceShift, EdgeExcess, EdgeRun, StaticState, edge_runs, pad_shifts, static_states,
+                                 stress_voltage)
 from knage.corners import corner
 from knage.decks import step_seconds
 from knage.extract.threshold import SHIFT_BOUND_MV
-from knage.kit import KitError, find_kit
+from knage.kit import KitError, find_kit, kit_header
 from knage.netlist.flat import pad_devices
 from knage.spice.engine import Engine, RunError
 from knage.studies.steps import (EDGE_STRESS, Movement, allowed_shift_movement, choose_step, edge_movements,
@@ -27,10 +29,13 @@ from knage.studies.steps import (EDGE_STRESS, Movement, allowed_shift_movement, 
 
 CASES = Path(__file__).parent / "cases"
 RAMP_DECK = CASES / "decks" / "edge_ramp.sp"
+PAD_RAMP_DECK = CASES / "decks" / "pad_edge_ramp.sp"
 HAND = tomllib.loads((CASES / "ageing" / "edge_ramp.toml").read_text())
+PAD_HAND = tomllib.loads((CASES / "ageing" / "pad_edge_ramp.toml").read_text())
 DEFAULT_PROFILE = Path("profiles/default.toml")
 OUTPUT_PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
 RATIOS = {"lv": 1.0, "hv": 6.945 / 1.9704}
+SUPPLIES = {"vdd": 1.2, "iovdd": 3.3}
 K = law.M / law.N
 
 
@@ -73,7 +78,7 @@ def ramp_job(devices, ratios, step_ps=HAND["step_ps"]):
     nodes = {"c2p"} | {node for device in devices for node in (device.drain, device.gate, device.source)}
     half = (HAND["second_edge_ns"] - HAND["first_edge_ns"]) * 1e-9
     return edge_job(RAMP_DECK.read_text(), "edge ramp", devices, {node: f"v({node})" for node in nodes}, ratios,
-                    (0.6, 0.6), half, HAND["end_ns"] * 1e-9, step_ps * 1e-12)
+                    SUPPLIES, (0.6, 0.6), half, HAND["end_ns"] * 1e-9, step_ps * 1e-12)
 
 
 def test_excess_of_a_known_ramp_by_hand(kit, engine):
@@ -90,15 +95,60 @@ def test_excess_of_a_known_ramp_by_hand(kit, engine):
         print(f"{kind}: settled stress {result[f'high {name}']:.6g} (hand {hand['s_on']}), "
               f"rise {result[f'rise {name}']:.6g} (hand {hand['rise']}), "
               f"fall {result[f'fall {name}']:.6g} (hand {hand['fall']})")
-        assert result[f"high {name}"] == pytest.approx(hand["s_on"], rel=relative)
+        assert result[f"high {name}"] == pytest.approx(hand["s_on"], rel=relative, abs=0)
         assert result[f"low {name}"] == 0.0
         for edge in ("rise", "fall"):
-            assert result[f"{edge} {name}"] == pytest.approx(hand[edge], rel=relative)
+            assert result[f"{edge} {name}"] == pytest.approx(hand[edge], rel=relative, abs=0)
 
         # Tell the excess from its faults
         whole_rise = hand["s_on"] * (0.6 / (K + 1) + 7.9) * 1e-9
         for wrong in (2 * hand["rise"], hand["rise"] / 2, whole_rise, hand["rise"] + whole_rise, hand["fall"]):
-            assert result[f"rise {name}"] != pytest.approx(wrong, rel=relative)
+            assert result[f"rise {name}"] != pytest.approx(wrong, rel=relative, abs=0)
+
+
+def pad_ramp_devices():
+    return [Pmos(PAD_HAND["hv"]["device"], "hv", "drain", "padres", "vdd", "vdd", "vdd"),
+            Pmos(PAD_HAND["lv"]["device"], "lv", "drain", "padres_n", "vdd", "vdd", "vdd")]
+
+
+def test_excess_of_a_known_pad_ramp_by_hand(kit, engine):
+    """A pair of pad edges, crossing at half of iovdd, on the receiver's two pMOS kinds on vdd."""
+    profile = read_profile(DEFAULT_PROFILE)
+    thresholds = kit_header(kit, corner("typ")).thresholds()
+    high = pin_volts("pad", 1, profile)
+    levels = (high * thresholds["input_rise"] / 100.0, high * thresholds["input_fall"] / 100.0)
+    print(f"pad levels {levels} V, the hand figures take {PAD_HAND['level_v']} V")
+    assert levels == pytest.approx((PAD_HAND["level_v"], PAD_HAND["level_v"]), rel=1e-12)
+
+    # Run the pair on the hand deck
+    devices = pad_ramp_devices()
+    nodes = {"pad"} | {node for device in devices for node in (device.drain, device.gate, device.source)}
+    half = (PAD_HAND["second_edge_ns"] - PAD_HAND["first_edge_ns"]) * 1e-9
+    job = edge_job(PAD_RAMP_DECK.read_text(), "pad edge ramp", devices, {node: f"v({node})" for node in nodes},
+                   thickness_ratios(kit), profile.supplies, levels, half, PAD_HAND["end_ns"] * 1e-9,
+                   PAD_HAND["step_ps"] * 1e-12, "pad")
+    result = engine.run([job])[0]
+
+    # Compare each edge with the hand figures
+    relative = PAD_HAND["relative"]
+    for kind in ("hv", "lv"):
+        hand = PAD_HAND[kind]
+        name = hand["device"]
+        print(f"{kind}: settled stress low {result[f'low {name}']:.6g}, high {result[f'high {name}']:.6g} "
+              f"(hand s_on {hand['s_on']}); rise {result[f'rise {name}']:.6g} (hand {hand['rise']}), "
+              f"fall {result[f'fall {name}']:.6g} (hand {hand['fall']})")
+        on, off = ("low", "high") if kind == "hv" else ("high", "low")
+        assert result[f"{on} {name}"] == pytest.approx(hand["s_on"], rel=relative, abs=0)
+        assert result[f"{off} {name}"] == 0.0
+        for edge in ("rise", "fall"):
+            assert result[f"{edge} {name}"] == pytest.approx(hand[edge], rel=relative, abs=0)
+            for wrong in (2 * hand[edge], hand[edge] / 2):
+                assert result[f"{edge} {name}"] != pytest.approx(wrong, rel=relative, abs=0)
+
+    # Tell the excess from the whole window and from the core threshold
+    hv = PAD_HAND["hv"]
+    for wrong in (hv["whole_rise"], hv["rise"] + hv["whole_rise"], hv["rise_at_core_level"]):
+        assert result[f"rise {hv['device']}"] != pytest.approx(wrong, rel=relative, abs=0)
 
 
 def test_pair_times_half_the_toggle_rate_by_hand():
@@ -130,16 +180,18 @@ def test_missing_node_vector_fails_the_run(kit, engine):
 TIME = np.linspace(0.0, 21e-9, 2101)
 INPUT = np.interp(TIME, [0, 1e-9, 1.4e-9, 11e-9, 11.2e-9, 21e-9], [0, 0, 1.2, 1.2, 0, 0])
 GATE = np.interp(TIME, [0, 1.5e-9, 2.1e-9, 11.3e-9, 11.6e-9, 21e-9], [1.2, 1.2, 0, 0, 1.2, 1.2])
-MADE_UP = (("xa", "v(da)", "v(ga)", "v(sa)", 1.0), ("xb", "v(db)", "v(gb)", "v(sb)", 1.0))
+MADE_UP = (("xa", "v(da)", "v(ga)", "v(sa)", 1.0, 1.2), ("xb", "v(db)", "v(gb)", "v(sb)", 1.0, 1.2),
+           ("xc", "v(dc)", "v(gc)", "v(sc)", 1.0, 1.2))
 
 
-def made_up(drifts=None) -> dict:
-    """Two lv pMOS on 1.2 V; drifts moves a node by the given volts late in the rise window."""
+def made_up(drifts=None, start=8e-9) -> dict:
+    """Three lv pMOS on 1.2 V, xc on while the others are off; drifts moves a node by the given volts from start on."""
     vectors = {"time": TIME, "v(c2p)": INPUT}
-    for _, drain, gate, source, _ in MADE_UP:
-        vectors.update({drain: np.zeros_like(TIME), gate: GATE.copy(), source: np.full_like(TIME, 1.2)})
+    for name, drain, gate, source, _, _ in MADE_UP:
+        vectors.update({drain: np.zeros_like(TIME), gate: 1.2 - GATE if name == "xc" else GATE.copy(),
+                        source: np.full_like(TIME, 1.2)})
     for name, volts in (drifts or {}).items():
-        vectors[name] = vectors[name] + np.interp(TIME, [0, 8e-9, 9e-9, 21e-9], [0, 0, volts, volts])
+        vectors[name] = vectors[name] + np.interp(TIME, [0, start, start + 1e-9, 21e-9], [0, 0, volts, volts])
     return vectors
 
 
@@ -147,34 +199,63 @@ def measure(vectors, settle_v=SETTLE_V):
     return excess(vectors, "v(c2p)", 0.6, 0.6, 1e-9, 11e-9, 21e-9, MADE_UP, settle_v)
 
 
+def test_full_bias_slope_by_hand():
+    """d/dV (V / r)^k at full bias is k s_on / V: lv 30.3333 x 252.250 / 1.2, hv 30.3333 x 0.135628 / 3.3."""
+    lv, hv = full_bias_slope(1.2, 1.0), full_bias_slope(3.3, RATIOS["hv"])
+    print(f"slope lv {lv:.6g}, hv {hv:.6g} per V")
+    assert lv == pytest.approx(30.3333 * 252.250 / 1.2, rel=1e-5)
+    assert hv == pytest.approx(30.3333 * 0.135628 / 3.3, rel=1e-5)
+
+
 @pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
 def test_settle_check_just_inside_and_outside(share, passes):
     drift = share * SETTLE_V
-    print(f"case: v(da) drifts {drift * 1000:.4f} mV in the last {SETTLE_SHARE:.0%} of the rise window, "
-          f"limit {SETTLE_V * 1000:g} mV")
+    print(f"case: the gate of xa drifts up {drift * 1000:.4f} mV in the last {SETTLE_SHARE:.0%} of the rise window, "
+          f"limit the stress of {SETTLE_V * 1000:g} mV at full bias")
     if passes:
-        assert measure(made_up({"v(da)": drift}))["rise xa"] < 0
+        assert measure(made_up({"v(ga)": drift}))["rise xa"] < 0
     else:
-        with pytest.raises(ValueError, match=r"not settled within 0\.1 mV: v\(da\) moves 0\.101 mV between 7\.5 "
-                                             r"and 10 ns; the edge window is too short"):
-            measure(made_up({"v(da)": drift}))
+        with pytest.raises(ValueError, match=r"not settled within the stress of 0\.1 mV at full gate bias: xa moves "
+                                             r"0\.101 mV between 7\.5 and 10 ns; the edge window is too short"):
+            measure(made_up({"v(ga)": drift}))
 
 
-@pytest.mark.parametrize("first, second", [("v(da)", "v(gb)"), ("v(gb)", "v(da)")])
-def test_settle_check_names_the_largest_move_first(first, second):
-    vectors = made_up({first: 3 * SETTLE_V, second: 2 * SETTLE_V})
+def moves(text: str) -> list[tuple[str, float]]:
+    """Device and movement in mV of every entry of a settle failure, in the order given."""
+    return [(name, float(moved)) for name, moved in re.findall(r"(\w+) moves ([0-9.e+-]+) mV", text)]
+
+
+@pytest.mark.parametrize("larger, smaller", [("v(sa)", "v(sb)"), ("v(sb)", "v(sa)")])
+def test_settle_check_names_the_largest_move_first(larger, smaller):
+    vectors = made_up({larger: 3 * SETTLE_V, smaller: 2 * SETTLE_V})
     with pytest.raises(ValueError) as caught:
         measure(vectors)
     print(caught.value)
-    text = str(caught.value)
-    assert text.index(f"{first} moves 0.3 mV") < text.index(f"{second} moves 0.2 mV")
+    found = moves(str(caught.value))
+    assert [name for name, _ in found] == [f"x{larger[-2]}", f"x{smaller[-2]}"]
+    assert [moved for _, moved in found] == pytest.approx([0.3, 0.2], rel=0.01)
 
 
 def test_settle_check_covers_the_state_before_the_first_edge():
     vectors = made_up()
-    vectors["v(sb)"] = vectors["v(sb)"] + np.interp(TIME, [0, 0.5e-9, 21e-9], [0, 0.001, 0.001])
-    with pytest.raises(ValueError, match=r"v\(sb\) moves 1 mV between 0 and 1 ns"):
+    vectors["v(sc)"] = vectors["v(sc)"] + np.interp(TIME, [0, 0.5e-9, 21e-9], [0, 0.001, 0.001])
+    with pytest.raises(ValueError, match=r"xc moves .* mV between 0 and 1 ns") as caught:
         measure(vectors)
+    print(caught.value)
+    assert moves(str(caught.value)) == [("xc", pytest.approx(1.0, rel=0.02))]
+
+
+def test_node_that_carries_no_stress_may_drift():
+    """A low drain under its source, or the gate of an off pMOS, moves no stress, as the NOR's inner node does."""
+    quiet = measure(made_up())
+    vectors = made_up()
+    vectors["v(da)"] = vectors["v(da)"] + np.interp(TIME, [0, 8e-9, 9e-9, 21e-9], [0, 0, 0.01, 0.01])
+    vectors["v(gb)"] = vectors["v(gb)"] + np.interp(TIME, [0, 18.5e-9, 19.5e-9, 21e-9], [0, 0, 0.01, 0.01])
+    for node, start, stop in (("v(da)", 7.5e-9, 10e-9), ("v(gb)", 18.25e-9, 21e-9)):
+        inside = (TIME >= start) & (TIME <= stop)
+        print(f"{node} moves {np.ptp(vectors[node][inside]) * 1000:.3g} mV within its stretch")
+        assert np.ptp(vectors[node][inside]) > 10 * SETTLE_V
+    assert measure(vectors) == quiet
 
 
 def test_stress_wave_takes_the_higher_diffusion_in_both_orders():
@@ -203,7 +284,7 @@ def test_window_without_a_threshold_crossing_fails():
 
 
 def test_made_up_excess_matches_the_ramp_arithmetic():
-    """The made-up waveforms are the hand deck's lv device, so the same arithmetic holds within the trapezoid error."""
+    """The made-up xa and xb are the hand deck's lv device, so the same arithmetic holds within the trapezoid error."""
     result = measure(made_up())
     print(f"rise {result['rise xa']:.6g} (hand {HAND['lv']['rise']}), fall {result['fall xa']:.6g} "
           f"(hand {HAND['lv']['fall']})")
@@ -219,6 +300,16 @@ def test_window_by_hand():
     assert half == pytest.approx(36.5e-9, rel=1e-12)
     assert stop == pytest.approx(75e-9, rel=1e-12)
     assert window("sg13g2_IOPadOut30mA", 0.25e-9, 5e-12)[0] < half
+
+
+def test_window_without_load_by_hand():
+    # 10 ns + 6 x 0.25 ns = 11.5 ns; stop 1 + 23 = 24 ns, whole, plus 1 ns
+    half, stop = window("sg13g2_IOPadIn", 0.25e-9, 0.0)
+    print(f"half {half * 1e9:.4f} ns, stop {stop * 1e9:.4f} ns")
+    assert half == pytest.approx(11.5e-9, rel=1e-12)
+    assert stop == pytest.approx(25e-9, rel=1e-12)
+    with pytest.raises(ValueError, match="sg13g2_IOPadIn: no drive strength in the cell name"):
+        window("sg13g2_IOPadIn", 0.25e-9, 5e-12)
 
 
 # Simulated stress from the pair
@@ -258,7 +349,8 @@ def test_edge_run_missing_a_device_fails():
     profile = Profile("test profile", 15, 85, 1122, {"vdd": 1.2, "iovdd": 3.3}, "simulated",
                       {"default": PinProfile(1e7, 0.5, 1.0, 0.5)}, None)
     edges = EdgeExcess({"xother": 0.0}, {"xother": 0.0})
-    with pytest.raises(AgeingError, match="sg13g2_IOPadOut4mA: the edge run gives no excess for pMOS xlv"):
+    with pytest.raises(AgeingError, match="sg13g2_IOPadOut4mA: the edge run of c2p edges gives no excess for "
+                                          "pMOS xlv"):
         pad_shifts("sg13g2_IOPadOut4mA", [device], profile, RATIOS, ramp_points(device), edges=edges)
 
 
@@ -277,29 +369,20 @@ def test_edge_part_below_the_static_part_fails(excess_each, passes):
             pad_shifts("sg13g2_IOPadOut4mA", [device], profile, RATIOS, ramp_points(device), edges=edges)
 
 
-@pytest.mark.parametrize("cell, kind", [("sg13g2_IOPadTriOut16mA", "a three-state or I/O"),
-                                        ("sg13g2_IOPadInOut4mA", "a three-state or I/O"),
-                                        ("sg13g2_IOPadIn", "an input")])
-def test_pads_the_edge_run_does_not_fit_fail(kit, tmp_path, cell, kind):
-    ports, _ = pad_devices(kit, cell)
-    message = f"{cell}: the edge run of simulated stress is built for Output pads, where c2p drives the pad, and " \
-              f"this is {kind} pad"
-    assert unfit(cell, ports) == message
-    profile = read_profile(DEFAULT_PROFILE)
-    devices = pad_pmos(kit, cell)
-    with pytest.raises(AgeingError, match=message):
-        run_pad(None, kit, cell, profile, devices, RATIOS, tmp_path)
-    edges = edge_part(None, kit, cell, ports, profile, devices, RATIOS, tmp_path)
-    assert edges.reason == message
-    with pytest.raises(AgeingError, match=message):
-        edges.pair(cell, devices[0].name)
-
-
-def test_static_pin_runs_no_edges(kit, tmp_path):
-    profile = profile_with(tmp_path, toggle_rate=0.0)
+@pytest.mark.parametrize("held, foreign", [((("c2p_en", 0),), "c2p_en"), ((("p2c", 1), ("c2p_en", 1)), "c2p_en, p2c")])
+def test_edge_run_on_a_pin_the_cell_lacks_fails(kit, tmp_path, held, foreign):
     cell = OUTPUT_PADS[0]
-    ports, _ = pad_devices(kit, cell)
-    assert edge_part(None, kit, cell, ports, profile, pad_pmos(kit, cell), RATIOS, tmp_path) is None
+    run = EdgeRun("c2p edges, made up", "c2p", 1.0, held)
+    with pytest.raises(AgeingError, match=f"{cell}: the edge runs drive or hold {foreign}, which are not ports"):
+        run_edges(None, kit, cell, read_profile(DEFAULT_PROFILE), pad_pmos(kit, cell), RATIOS, tmp_path, [run])
+
+
+@pytest.mark.parametrize("cell", SPECIFIED_PADS)
+def test_static_pins_run_no_edges(kit, tmp_path, cell):
+    """With no pin toggling, no pad runs an edge, so simulated stress is the static part alone."""
+    profile = profile_with(tmp_path, toggle_rate=0.0)
+    assert profile.pins_of(cell).pad_toggle_rate == 0.0
+    assert pad_edges(None, kit, cell, profile, pad_pmos(kit, cell), RATIOS, tmp_path) == []
 
 
 # Output pads
@@ -314,7 +397,9 @@ def pads(kit, engine, build):
         devices = pad_pmos(kit, cell)
         states = static_states(cell, ports, profile.pins_of(cell))
         points = state_points(engine, kit, cell, profile, states, devices, build)
-        result = run_pad(engine, kit, cell, profile, devices, ratios, build)
+        runs = edge_runs(cell, ports, profile.pins_of(cell))
+        assert [run.name for run in runs] == ["c2p edges"]
+        result = run_edges(engine, kit, cell, profile, devices, ratios, build, runs)[0]
         found[cell] = (devices, points, result)
     return found
 

@@ -5,8 +5,8 @@ import pytest
 from knage.ageing import AgeingError, law
 from knage.ageing.devices import Pmos, pad_pmos, pmos_devices
 from knage.ageing.profile import PinProfile, Profile
-from knage.ageing.stress import (ON_THRESHOLD_V, StaticState, on_fraction, pad_shifts, static_states,
-                                 stress_voltage)
+from knage.ageing.stress import (ON_THRESHOLD_V, EdgeExcess, StaticState, edge_runs, on_fraction, pad_shifts,
+                                 static_states, stress_voltage)
 from knage.kit import find_kit
 from knage.netlist.spice import Device
 
@@ -21,8 +21,8 @@ HV_DRIVER = Pmos("xdriver", "hv", "pad", "pgate", "iovdd", "iovdd", "iovdd")
 LV_INVERTER = Pmos("xinverter", "lv", "out", "c2p", "vdd", "vdd", "vdd")
 
 
-def pins(toggle_rate=0.0, high=0.5, enable=1.0, pad_high=0.5):
-    return PinProfile(toggle_rate, high, enable, pad_high)
+def pins(toggle_rate=0.0, high=0.5, enable=1.0, pad_high=0.5, pad_toggle_rate=0.0):
+    return PinProfile(toggle_rate, high, enable, pad_high, pad_toggle_rate=pad_toggle_rate)
 
 
 def profile(mode="duty_cycle", toggle_rate=0.0):
@@ -128,9 +128,137 @@ def test_zero_weight_states_dropped(high, enable, pad_high):
         assert sum(state.weight for state in states) == pytest.approx(1.0, abs=1e-12)
 
 
+# Edge runs
+def run_table(runs):
+    return {run.name: (run.input, run.weight, dict(run.held), run.loaded) for run in runs}
+
+
+def test_three_state_and_io_edge_runs():
+    """c2p toggles in every state at its own rate; the board toggles the pad only while the driver is off."""
+    for cell in (THREE_STATE, IN_OUT):
+        runs = edge_runs(*cell, pins(toggle_rate=4e6, high=0.6, enable=0.3, pad_high=0.2, pad_toggle_rate=1e6))
+        table = run_table(runs)
+        print(cell[0], table)
+        expected = {"c2p edges, driver on": ("c2p", 0.3, {"c2p_en": 1}, True),
+                    "c2p edges, driver off, pad high": ("c2p", 0.7 * 0.2, {"c2p_en": 0, "pad": 1}, False),
+                    "c2p edges, driver off, pad low": ("c2p", 0.7 * 0.8, {"c2p_en": 0, "pad": 0}, False),
+                    "pad edges, driver off, c2p high": ("pad", 0.7 * 0.6, {"c2p": 1, "c2p_en": 0}, False),
+                    "pad edges, driver off, c2p low": ("pad", 0.7 * 0.4, {"c2p": 0, "c2p_en": 0}, False)}
+        assert list(table) == list(expected)
+        for name, (pin, weight, held, loaded) in expected.items():
+            assert table[name] == (pin, pytest.approx(weight, abs=1e-12), held, loaded)
+        assert sum(run.weight for run in runs if run.input == "c2p") == pytest.approx(1.0, abs=1e-12)
+        assert sum(run.weight for run in runs if run.input == "pad") == pytest.approx(0.7, abs=1e-12)
+
+
+def test_output_and_input_edge_runs():
+    both = pins(toggle_rate=4e6, enable=0.3, pad_toggle_rate=1e6)
+    print(run_table(edge_runs(*OUTPUT, both)), run_table(edge_runs(*INPUT, both)))
+    assert run_table(edge_runs(*OUTPUT, both)) == {"c2p edges": ("c2p", 1.0, {}, True)}
+    assert run_table(edge_runs(*INPUT, both)) == {"pad edges": ("pad", 1.0, {}, False)}
+
+    # An Output pad's pad is never received, and an input pad has no c2p
+    assert edge_runs(*OUTPUT, pins(toggle_rate=0.0, pad_toggle_rate=1e6)) == []
+    assert edge_runs(*INPUT, pins(toggle_rate=4e6, pad_toggle_rate=0.0)) == []
+
+
+@pytest.mark.parametrize("toggle_rate, pad_toggle_rate, expected", [
+    (0.0, 0.0, set()),
+    (1e6, 0.0, {"c2p edges, driver on", "c2p edges, driver off, pad high", "c2p edges, driver off, pad low"}),
+    (0.0, 1e6, {"pad edges, driver off, c2p high", "pad edges, driver off, c2p low"}),
+])
+def test_static_pins_run_no_edges(toggle_rate, pad_toggle_rate, expected):
+    runs = edge_runs(*IN_OUT, pins(toggle_rate=toggle_rate, enable=0.5, pad_toggle_rate=pad_toggle_rate))
+    print(toggle_rate, pad_toggle_rate, [run.name for run in runs])
+    assert {run.name for run in runs} == expected
+
+
+@pytest.mark.parametrize("high, enable, pad_high, left_out", [
+    (0.5, 1.0, 0.5, {"c2p edges, driver off, pad high", "c2p edges, driver off, pad low",
+                     "pad edges, driver off, c2p high", "pad edges, driver off, c2p low"}),
+    (0.5, 0.0, 0.5, {"c2p edges, driver on"}),
+    (0.5, 0.5, 1.0, {"c2p edges, driver off, pad low"}),
+    (0.0, 0.5, 0.0, {"c2p edges, driver off, pad high", "pad edges, driver off, c2p high"}),
+])
+def test_zero_weight_edge_runs_dropped(high, enable, pad_high, left_out):
+    runs = edge_runs(*THREE_STATE, pins(toggle_rate=1e6, high=high, enable=enable, pad_high=pad_high,
+                                        pad_toggle_rate=1e6))
+    every = {"c2p edges, driver on", "c2p edges, driver off, pad high", "c2p edges, driver off, pad low",
+             "pad edges, driver off, c2p high", "pad edges, driver off, c2p low"}
+    print(run_table(runs))
+    assert {run.name for run in runs} == every - left_out
+    assert all(run.weight > 0 for run in runs)
+
+
+# Pair excess of every run, in V^(m/n) s, split unevenly between the edges
+PAIRS = {"c2p edges": 1e-7, "c2p edges, driver on": 1e-7, "c2p edges, driver off, pad high": 3e-7, "c2p edges, driver off, pad low": 5e-7,
+         "pad edges, driver off, c2p high": 2e-6, "pad edges, driver off, c2p low": 4e-6}
+
+
+def weighted_edges(device, runs):
+    return [EdgeExcess({device.name: 0.6 * PAIRS[run.name]}, {device.name: 0.4 * PAIRS[run.name]}, run)
+            for run in runs]
+
+
+def full_bias_points(cell, profile_pins, device):
+    return {state: {device.drain: 0.0, device.source: 1.2, device.gate: 0.0}
+            for state in static_states(*cell, profile_pins)}
+
+
+def test_weighted_runs_by_hand():
+    """Each run adds half its input's toggle rate times its weight times its pair excess.
+
+    c2p: 4e6 / 2 x (0.3 x 1e-7 + 0.7 x 0.2 x 3e-7 + 0.7 x 0.8 x 5e-7) = 2e6 x 3.52e-7 = 0.704
+    pad: 1e6 / 2 x (0.7 x 0.6 x 2e-6 + 0.7 x 0.4 x 4e-6) = 5e5 x 1.96e-6 = 0.98
+    With the pad's high duty swapped the c2p part would be 2e6 x 2.68e-7 = 0.536, and
+    with the two rates swapped 0.176 + 3.92 = 4.096.
+    """
+    profile_pins = pins(toggle_rate=4e6, high=0.6, enable=0.3, pad_high=0.2, pad_toggle_rate=1e6)
+    test_profile = Profile("test profile", 10, 85, 1122, {"vdd": 1.2, "iovdd": 3.3}, "simulated",
+                           {"default": profile_pins}, None)
+    runs = edge_runs(*THREE_STATE, profile_pins)
+    points = full_bias_points(THREE_STATE, profile_pins, LV_INVERTER)
+    for order in (runs, runs[::-1]):
+        shift = pad_shifts(THREE_STATE[0], [LV_INVERTER], test_profile, RATIOS, points, "simulated",
+                           weighted_edges(LV_INVERTER, order))[0]
+        print(f"edge part {shift.edge_stress:.6f} (hand 1.684), stress {shift.stress:.6f}")
+        assert shift.edge_stress == pytest.approx(1.684, rel=1e-9)
+        assert shift.stress == pytest.approx(1.2 ** (law.M / law.N) + 1.684, rel=1e-12)
+        for wrong in (0.536 + 0.98, 0.176 + 3.92, 2 * 1.684, 1.684 / 2):
+            assert shift.edge_stress != pytest.approx(wrong, rel=1e-3)
+
+
+def test_output_run_keeps_the_single_pair_rule():
+    """The Output pad's one run weighs 1, so its edge part is half the toggle rate times the pair, as before."""
+    profile_pins = pins(toggle_rate=4e6)
+    test_profile = Profile("test profile", 10, 85, 1122, {"vdd": 1.2, "iovdd": 3.3}, "simulated",
+                           {"default": profile_pins}, None)
+    points = full_bias_points(OUTPUT, profile_pins, LV_INVERTER)
+    edges = EdgeExcess({LV_INVERTER.name: 0.6e-7}, {LV_INVERTER.name: 0.4e-7})
+    single = pad_shifts(OUTPUT[0], [LV_INVERTER], test_profile, RATIOS, points, "simulated", edges)[0]
+    listed = pad_shifts(OUTPUT[0], [LV_INVERTER], test_profile, RATIOS, points, "simulated",
+                        weighted_edges(LV_INVERTER, edge_runs(*OUTPUT, profile_pins)))[0]
+    print(f"single {single.edge_stress!r}, listed {listed.edge_stress!r}, hand {2e6 * 1e-7!r}")
+    assert single.edge_stress == listed.edge_stress == pytest.approx(0.2, rel=1e-12)
+
+
+def test_pad_toggling_without_edges_fails():
+    profile_pins = pins(toggle_rate=0.0, enable=0.0, pad_toggle_rate=1e6)
+    test_profile = Profile("test profile", 10, 85, 1122, {"vdd": 1.2, "iovdd": 3.3}, "simulated",
+                           {"default": profile_pins}, None)
+    points = full_bias_points(IN_OUT, profile_pins, LV_INVERTER)
+    with pytest.raises(AgeingError, match="sg13g2_IOPadInOut4mA: simulated stress at a pad toggle rate of 1e[+]06 "
+                                          "per s needs the edge part, and no edge run was given"):
+        pad_shifts(IN_OUT[0], [LV_INVERTER], test_profile, RATIOS, points, "simulated")
+    assert pad_shifts(IN_OUT[0], [LV_INVERTER], test_profile, RATIOS, points, "simulated", [])
+
+
 def test_cell_without_c2p_or_p2c_fails():
+    ports = ["vss", "vdd", "iovss", "iovdd", "pad", "padres"]
     with pytest.raises(AgeingError, match="sg13g2_IOPadAnalog: ports .* hold neither c2p nor p2c"):
-        static_states("sg13g2_IOPadAnalog", ["vss", "vdd", "iovss", "iovdd", "pad", "padres"], pins())
+        static_states("sg13g2_IOPadAnalog", ports, pins())
+    with pytest.raises(AgeingError, match="sg13g2_IOPadAnalog: ports .* hold neither c2p nor p2c"):
+        edge_runs("sg13g2_IOPadAnalog", ports, pins(toggle_rate=1e6, pad_toggle_rate=1e6))
 
 
 # Stress voltage

@@ -13,7 +13,7 @@ from ..netlist.flat import pad_devices, write_flat
 from ..spice.engine import Engine
 from . import AgeingError
 from .devices import Pmos, pmos_devices
-from .edges import edge_part
+from .edges import pad_edges
 from .oxide import thickness_ratios
 from .profile import MODES, Profile
 from .stress import DeviceShift, EdgeExcess, StaticState, pad_shifts, static_states
@@ -60,7 +60,7 @@ def state_points(engine: Engine, kit: Kit, cell: str, profile: Profile, states: 
 
 
 def every_mode(cell: str, devices: list[Pmos], profile: Profile, ratios, points,
-               edges: EdgeExcess | None = None) -> dict[str, list[DeviceShift] | str]:
+               edges: list[EdgeExcess] | None = None) -> dict[str, list[DeviceShift] | str]:
     """Shifts of every mode, or the reason a mode can't be given."""
     figures = {}
     for mode in MODES:
@@ -80,7 +80,7 @@ def age_pad(engine: Engine, kit: Kit, profile: Profile, cell: str, build: Path, 
     states = static_states(cell, ports, profile.pins_of(cell))
     points = state_points(engine, kit, cell, profile, states, devices, build)
     ratios = thickness_ratios(kit)
-    edges = edge_part(engine, kit, cell, ports, profile, devices, ratios, build)
+    edges = pad_edges(engine, kit, cell, profile, devices, ratios, build)
     shifts = pad_shifts(cell, devices, profile, ratios, points, mode, edges)
     mapping = {shift.device.name: shift.shift_mv / 1000.0 for shift in shifts}
 

@@ -1,6 +1,6 @@
 """Static states and pMOS stress"""
 
-from collections.abc import Mapping
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 
 from . import AgeingError
@@ -46,21 +46,37 @@ class DeviceShift:
 
 
 @dataclass(frozen=True)
-class EdgeExcess:
-    """Stress integral of one simulated pair of c2p edges above the step model's, per pMOS, in V^(m/n) s.
+class EdgeRun:
+    """One simulated pair of edges on an input pin, the other pins held at a level.
 
-    A pad that the edge run does not fit carries the reason instead, and simulated
-    stress of a toggling pin fails with it.
+    weight is the share of the input's toggles that come while the held pins sit
+    at these levels. held maps a pin to its level, 1 or 0.
     """
+    name: str
+    input: str
+    weight: float
+    held: tuple[tuple[str, int], ...] = ()
+
+    @property
+    def loaded(self) -> bool:
+        """Whether the pad's own driver drives the pad into the profile's load."""
+        return self.input != "pad" and "pad" not in dict(self.held)
+
+
+C2P_EDGES = EdgeRun("c2p edges", "c2p", 1.0)
+RATE_FIELDS = {"c2p": "toggle_rate", "pad": "pad_toggle_rate"}
+
+
+@dataclass(frozen=True)
+class EdgeExcess:
+    """Stress integral of one simulated pair of edges above the step model's, per pMOS, in V^(m/n) s."""
     rise: Mapping[str, float]
     fall: Mapping[str, float]
-    reason: str | None = None
+    run: EdgeRun = C2P_EDGES
 
     def pair(self, cell: str, device: str) -> float:
-        if self.reason:
-            raise AgeingError(self.reason)
         if device not in self.rise or device not in self.fall:
-            raise AgeingError(f"{cell}: the edge run gives no excess for pMOS {device}")
+            raise AgeingError(f"{cell}: the edge run of {self.run.name} gives no excess for pMOS {device}")
         return self.rise[device] + self.fall[device]
 
 
@@ -99,6 +115,38 @@ def static_states(cell: str, ports: list[str], pins: PinProfile) -> list[StaticS
                    StaticState("pad low", 1 - pad_high, None, None, 0)]
 
     return [state for state in states if state.weight > 0]
+
+
+def toggle_rate(pins: PinProfile, pin: str) -> float:
+    return getattr(pins, RATE_FIELDS[pin])
+
+
+def edge_runs(cell: str, ports: list[str], pins: PinProfile) -> list[EdgeRun]:
+    """Pairs of edges that the pad's toggling pins add, leaving out runs of zero weight or zero toggle rate.
+
+    c2p toggles with the driver on and, since it keeps its duty, with the driver off.
+    The board toggles the pad wherever it holds the pad in a static state.
+    """
+    kind = pad_kind(cell, ports)
+    high, pad_high = pins.high_duty, pins.pad_high_duty
+    runs = []
+
+    # Add the c2p edges
+    if kind == "output":
+        runs.append(C2P_EDGES)
+    if kind == "three_state":
+        on, off = pins.enable_duty, 1 - pins.enable_duty
+        runs += [EdgeRun("c2p edges, driver on", "c2p", on, (("c2p_en", 1),)),
+                 EdgeRun("c2p edges, driver off, pad high", "c2p", off * pad_high, (("c2p_en", 0), ("pad", 1))),
+                 EdgeRun("c2p edges, driver off, pad low", "c2p", off * (1 - pad_high), (("c2p_en", 0), ("pad", 0)))]
+
+        # Add the board's pad edges
+        runs += [EdgeRun("pad edges, driver off, c2p high", "pad", off * high, (("c2p", 1), ("c2p_en", 0))),
+                 EdgeRun("pad edges, driver off, c2p low", "pad", off * (1 - high), (("c2p", 0), ("c2p_en", 0)))]
+    if kind == "input":
+        runs.append(EdgeRun("pad edges", "pad", 1.0))
+
+    return [run for run in runs if run.weight > 0 and toggle_rate(pins, run.input) > 0]
 
 
 def stress_voltage(device: Pmos, voltages: Mapping[str, float]) -> float:
@@ -156,24 +204,33 @@ def device_shift(device: Pmos, mode: str, profile: Profile, thickness_ratio: flo
 
 def pad_shifts(cell: str, devices: list[Pmos], profile: Profile, thickness_ratios: Mapping[str, float],
                points: Mapping[StaticState, Mapping[str, float]] | None = None,
-               mode: str | None = None, edges: EdgeExcess | None = None) -> list[DeviceShift]:
+               mode: str | None = None, edges: EdgeExcess | Sequence[EdgeExcess] | None = None) -> list[DeviceShift]:
     """Shift of every pMOS of a pad; points maps each static state to its DC node voltages.
 
-    In simulated mode a toggling pin adds half its toggle rate times the excess of
-    one pair of edges, so that each toggle counts one edge and no time twice.
+    In simulated mode each pair of edges adds half its input's toggle rate times its
+    weight times its excess, so that each toggle counts one edge and no time twice.
     """
     mode = mode or profile.mode
     if mode not in MODES:
         raise AgeingError(f"{cell}: mode {mode!r} is not one of {', '.join(MODES)}")
 
-    # Add a toggling pin's edges
-    toggle_rate = profile.pins_of(cell).toggle_rate
+    # Add the toggling pins' edges
+    pins = profile.pins_of(cell)
     edge_stress = {device.name: 0.0 for device in devices}
-    if mode == "simulated" and toggle_rate > 0:
-        if edges is None:
-            raise AgeingError(f"{cell}: simulated stress at a toggle rate of {toggle_rate:g} per s needs the edge "
-                              "part, and no edge run was given")
-        edge_stress = {device.name: toggle_rate / 2.0 * edges.pair(cell, device.name) for device in devices}
+    if mode == "simulated" and edges is None:
+        for pin in RATE_FIELDS:
+            rate = toggle_rate(pins, pin)
+            if rate > 0:
+                rate_name = "a toggle rate" if pin == "c2p" else "a pad toggle rate"
+                raise AgeingError(f"{cell}: simulated stress at {rate_name} of {rate:g} per s needs the edge "
+                                  "part, and no edge run was given")
+    if mode == "simulated" and edges is not None:
+        for part in [edges] if isinstance(edges, EdgeExcess) else edges:
+            rate = toggle_rate(pins, part.run.input)
+            if rate == 0:
+                continue
+            for device in devices:
+                edge_stress[device.name] += rate / 2.0 * part.run.weight * part.pair(cell, device.name)
 
     if mode != "worst_case":
         check_points(cell, points)
