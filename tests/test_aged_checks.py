@@ -18,25 +18,25 @@ def tables(values):
 def test_faster_just_past_the_noise():
     fresh = tables([[1.0, 2.0], [3.0, 4.0]])
     aged = tables([[1.0 - 0.00201, 2.0 - 0.00199], [3.1, 4.0]])
-    found = faster_points("cell", fresh, aged, NOISE)
+    found = faster_points("cell", "c2p_pad", fresh, aged, NOISE)
     print("faster points:", found)
-    assert [(item.slew, item.load) for item in found] == [(0.1, 1.0)]
+    assert [(item.arc, item.table, item.slew, item.load) for item in found] == [("c2p_pad", "cell_fall", 0.1, 1.0)]
     assert found[0].speedup == pytest.approx(0.00201)
 
 
 def test_slower_in_both_orders_is_never_faster():
     low, high = tables([[1.0, 1.0], [1.0, 1.0]]), tables([[1.5, 1.5], [1.5, 1.5]])
-    assert len(faster_points("cell", high, low, NOISE)) == 4
-    assert faster_points("cell", low, high, NOISE) == []
+    assert len(faster_points("cell", "c2p_pad", high, low, NOISE)) == 4
+    assert faster_points("cell", "c2p_pad", low, high, NOISE) == []
 
 
 def test_missing_or_regridded_aged_table_fails():
     fresh = tables([[1.0, 2.0], [3.0, 4.0]])
-    with pytest.raises(AgedCheckError, match="no cell_fall"):
-        faster_points("cell", fresh, {}, NOISE)
+    with pytest.raises(AgedCheckError, match="cell enable: the aged library has no cell_fall"):
+        faster_points("cell", "enable", fresh, {}, NOISE)
     other = {"cell_fall": Table(INDEX_1, [1.0, 5.0], np.ones((2, 2)))}
-    with pytest.raises(AgedCheckError, match="different grids"):
-        faster_points("cell", fresh, other, NOISE)
+    with pytest.raises(AgedCheckError, match="cell enable cell_fall: the aged and fresh tables lie on different grids"):
+        faster_points("cell", "enable", fresh, other, NOISE)
 
 
 def headerless(folder):

@@ -1,7 +1,10 @@
 """Transistor groups behind faster aged arcs"""
 
+import json
 import re
+from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,13 +16,15 @@ from knage.ageing.devices import pmos_devices
 from knage.ageing.profile import read_profile
 from knage.ageing.stage import SPECIFIED_PADS, age_pad
 from knage.checks.aged import Speedup, faster_points
+from knage.extract.arcs import ARCS
 from knage.corners import corner
 from knage.decks import SAMPLES, step_seconds
 from knage.extract import c2p
+from knage.extract.c2p import TABLES
 from knage.flow import DEFAULT_PROFILE
 from knage.kit import find_kit, kit_grid, kit_header
 from knage.liberty.model import Table
-from knage.netlist.flat import write_flat
+from knage.netlist.flat import pad_devices, write_flat
 from knage.netlist.spice import flatten, read_subckts
 from knage.spice.engine import Engine
 
@@ -30,6 +35,7 @@ FRESH = 0.900
 
 # Take the step study's noise at 50 ps, in ns
 NOISE = 0.00229
+NOISES = {"c2p_pad": NOISE}
 
 # Take the default profile's duty-cycle shifts in volts, lv on vdd and hv on iovdd
 LV, HV = 0.07216, 0.06560
@@ -49,8 +55,41 @@ def by_name(groups) -> dict[str, Group]:
     return {group.name: group for group in groups}
 
 
-def point(table="fall_transition", slew=0.64, load=2.0, speedup=0.004, fresh=FRESH, cell=CELL) -> Speedup:
-    return Speedup(cell, table, slew, load, fresh, fresh - speedup)
+def point(table="fall_transition", slew=0.64, load=2.0, speedup=0.004, fresh=FRESH, cell=CELL,
+          arc="c2p_pad") -> Speedup:
+    return Speedup(cell, arc, table, slew, load, fresh, fresh - speedup)
+
+
+@dataclass(frozen=True)
+class FakeArc:
+    """An arc of the registry whose module gives its figure from the gate sources of a netlist, without ngspice.
+
+    effects maps one transistor of a group to the speed-up, in library units, that the
+    group's shift gives; the deck carries the pin capacitances so that the module can
+    check that it was handed them.
+    """
+    name: str
+    effects: dict
+    step_class: str = "c2p_pad"
+
+    def characteriser(self):
+        effects = self.effects
+
+        def deck(kit, corner, cell, netlist, header, step, pins):
+            return json.dumps({"netlist": str(netlist), "pins": pins})
+
+        def measure_points(engine, deck, cell, corner, header, points, step, pins):
+            given = json.loads(deck)
+            assert given["pins"] == pins
+            shifted = set()
+            for line in Path(given["netlist"]).read_text().splitlines():
+                words = line.split()
+                if words and words[0].startswith("vnbti.") and float(words[-1]) > 0:
+                    shifted.add(words[0].removeprefix("vnbti."))
+            figure = FRESH - sum(effect for name, effect in effects.items() if name in shifted)
+            return [{table: figure for table in TABLES} for _ in points]
+
+        return SimpleNamespace(deck=deck, measure_points=measure_points)
 
 
 def linear_measure(effects_ps: dict[str, float], fresh=FRESH):
@@ -148,14 +187,14 @@ def test_faster_arc_with_no_group_named_fails():
     groups = case_groups()
     effects = {"c2p": -1.0, "xlevelup.lvld_n": 0.0, "xlevelup.lvld": -3.0, "pgate": -0.2}
     with pytest.raises(AttributionError) as caught:
-        attribute([point()], {CELL: groups}, lambda arc, group: linear_measure(effects)(group), NOISE, UNIT_PS)
+        attribute([point()], {CELL: groups}, lambda arc, group: linear_measure(effects)(group), NOISES, UNIT_PS)
     print(caught.value)
-    assert "two_gates fall_transition at 0.64 ns, 2 pF" in str(caught.value)
+    assert "two_gates c2p_pad fall_transition at 0.64 ns, 2 pF" in str(caught.value)
     assert "no group alone speeds it up (c2p -1.00 ps, xlevelup.lvld_n +0.00 ps" in str(caught.value)
 
     # A speed-up just past zero names its group
     effects["xlevelup.lvld"] = 1e-6
-    found = attribute([point()], {CELL: groups}, lambda arc, group: linear_measure(effects)(group), NOISE, UNIT_PS)
+    found = attribute([point()], {CELL: groups}, lambda arc, group: linear_measure(effects)(group), NOISES, UNIT_PS)
     assert found[0].named.group.name == "xlevelup.lvld"
 
 
@@ -166,15 +205,27 @@ def test_largest_speedup_of_an_arc_is_its_point(reverse):
     items = [point(slew=0.02, speedup=0.0099), point(slew=0.64, speedup=0.01077), point(slew=2.5, speedup=0.0033),
              point(table="cell_fall", slew=0.1, speedup=0.0030)]
     items = items[::-1] if reverse else items
-    found = worst_points(items, NOISE)
+    found = worst_points(items, NOISES)
     print([(item.table, item.slew) for item in found])
     assert {(item.table, item.slew) for item in found} == {("fall_transition", 0.64), ("cell_fall", 0.1)}
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_same_table_of_two_arcs_keeps_two_points(monkeypatch, reverse):
+    """A table name of two arcs stays two faster arcs, each at its own largest speed-up."""
+    monkeypatch.setitem(ARCS, "enable_test", FakeArc("enable_test", {}))
+    items = [point(slew=0.02, speedup=0.0099), point(slew=0.64, speedup=0.01077),
+             point(arc="enable_test", slew=0.1, speedup=0.0050), point(arc="enable_test", slew=0.3, speedup=0.0081)]
+    items = items[::-1] if reverse else items
+    found = worst_points(items, {"c2p_pad": NOISE, "enable_test": 0.003})
+    print([(item.arc, item.table, item.slew) for item in found])
+    assert {(item.arc, item.slew) for item in found} == {("c2p_pad", 0.64), ("enable_test", 0.3)}
+
+
 def test_speedup_just_past_the_noise_is_faster():
-    assert worst_points([point(speedup=NOISE * 1.001)], NOISE)
+    assert worst_points([point(speedup=NOISE * 1.001)], NOISES)
     with pytest.raises(AttributionError, match="not faster than fresh"):
-        worst_points([point(speedup=NOISE * 0.999)], NOISE)
+        worst_points([point(speedup=NOISE * 0.999)], NOISES)
 
 
 def test_run_bound_just_past_fails():
@@ -194,7 +245,7 @@ def test_runs_stay_within_the_bound():
         return FRESH if group is None else FRESH - (0.002 if group.name == "pgate" else -0.001)
 
     items = [point(), point(table="cell_fall"), point(table="rise_transition", slew=0.1)]
-    found = attribute(items, {CELL: groups}, measure, NOISE, UNIT_PS)
+    found = attribute(items, {CELL: groups}, measure, NOISES, UNIT_PS)
     spots = {(slew, load, name) for _, slew, load, name in calls}
     print(f"{len(calls)} measurements, {len(spots)} distinct runs, bound {run_bound(len(groups), 3, 2)}")
     assert [item.named.group.name for item in found] == ["pgate"] * 3
@@ -203,6 +254,7 @@ def test_runs_stay_within_the_bound():
 
 @pytest.mark.parametrize("items, groups, message", [
     ([point(table="cell_flal")], None, "table 'cell_flal' is not one of"),
+    ([point(arc="c2p_pads")], None, "two_gates c2p_pads fall_transition at 0.64 ns, 2 pF: arc 'c2p_pads' is not one of"),
     ([point(fresh=float("nan"))], None, "are not all finite"),
     ([point(cell="other_pad")], None, "other_pad: faster arcs, but no transistor groups"),
     ([point()], {CELL: []}, "the cell has no shifted pMOS group"),
@@ -210,7 +262,7 @@ def test_runs_stay_within_the_bound():
 def test_unknown_or_garbled_arc_fails(items, groups, message):
     groups = {CELL: case_groups()} if groups is None else groups
     with pytest.raises(AttributionError, match=re.escape(message)) as caught:
-        attribute(items, groups, lambda arc, group: FRESH, NOISE, UNIT_PS)
+        attribute(items, groups, lambda arc, group: FRESH, NOISES, UNIT_PS)
     print(caught.value)
 
 
@@ -219,8 +271,17 @@ def test_garbled_figure_or_noise_fails():
     with pytest.raises(AttributionError, match="group pgate gives nan"):
         name_group(point(), groups, lambda group: float("nan") if group and group.name == "pgate" else FRESH,
                    NOISE, UNIT_PS)
-    with pytest.raises(AttributionError, match="noise -0.001 is not"):
-        worst_points([point()], -0.001)
+    with pytest.raises(AttributionError, match="c2p_pad: noise -0.001 is not"):
+        worst_points([point()], {"c2p_pad": -0.001})
+    with pytest.raises(AttributionError, match="c2p_pad: noise '0.002' is not"):
+        worst_points([point()], {"c2p_pad": "0.002"})
+
+
+def test_arc_without_noise_fails(monkeypatch):
+    monkeypatch.setitem(ARCS, "enable_test", FakeArc("enable_test", {}))
+    with pytest.raises(AttributionError, match="two_gates enable_test fall_transition at 0.64 ns, 2 pF: no step noise "
+                                               "given for arc 'enable_test'"):
+        worst_points([point(), point(arc="enable_test")], NOISES)
 
 
 def test_fresh_run_off_the_table_just_past_the_noise_fails():
@@ -235,15 +296,60 @@ def test_report_gives_speedup_noise_and_every_group():
     groups = case_groups()
     effects = {"c2p": 1.5, "xlevelup.lvld_n": -2.25, "xlevelup.lvld": 0.75, "pgate": 6.0}
     found = attribute([point(speedup=0.00477)], {CELL: groups}, lambda arc, group: linear_measure(effects)(group),
-                      NOISE, UNIT_PS)
+                      NOISES, UNIT_PS)
     text = report(found)
     print(text)
+    assert text.startswith("### two_gates c2p_pad fall_transition\n")
     assert "4.77 ps faster than fresh, against a noise of 2.29 ps" in text
     assert "Group pgate alone makes it 6.00 ps faster" in text
     assert "xfinger_0, xfinger_1, xfinger_2" in text
     assert "| pgate | 3 | 65.60 | 6.00 | yes |" in text
     assert "| xlevelup.lvld_n | 2 | 65.60 | -2.25 |  |" in text
     assert "| c2p | 1 | 72.16 | 1.50 |  |" in text
+
+
+# every arc kind through its own module
+
+PAD = "sg13g2_IOPadOut4mA"
+PAD_PINS = {PAD: {"c2p": 0.0042, "pad": 0.55}}
+
+
+def pad_shifts_volts(kit) -> dict[str, float]:
+    """Made-up shifts, lv pMOS on vdd above hv pMOS on iovdd, as the default profile gives."""
+    return {device.name: LV if device.kind == "lv" else HV for device in pmos_devices(PAD, pad_devices(kit, PAD)[1])}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_arc_runs_its_own_module_and_names_its_own_group(kit, monkeypatch, tmp_path, reverse):
+    """Two arcs faster at once, one sped up by the driver fingers and one by the c2p inverters, in both orders."""
+    monkeypatch.setitem(ARCS, "enable_test", FakeArc("enable_test", {"xpclamp.xclamp_g0_r0": 0.009,
+                                                                    "xgatelu.xpgate_levelup.xp_i_inv": -0.002}))
+    monkeypatch.setitem(ARCS, "disable_test", FakeArc("disable_test", {"xpclamp.xclamp_g0_r0": -0.004,
+                                                                      "xgatelu.xpgate_levelup.xp_i_inv": 0.006}))
+    items = [point(cell=PAD, arc="enable_test", table="cell_rise", slew=0.1, load=1.0, speedup=0.005),
+             point(cell=PAD, arc="disable_test", table="cell_fall", slew=0.5, load=4.0, speedup=0.003)]
+    items = items[::-1] if reverse else items
+    header = kit_header(kit, corner("typ"))
+    noises = {"enable_test": 0.002, "disable_test": 0.001}
+    found = attribute_on_engine(None, kit, corner("typ_aged"), header, items, {PAD: pad_shifts_volts(kit)}, PAD_PINS,
+                                noises, tmp_path)
+    text = report(found)
+    print(text)
+    named = {item.point.arc: item.named for item in found}
+    assert named["enable_test"].group.name == "pgate"
+    assert named["enable_test"].speedup == pytest.approx(0.009, abs=1e-12)
+    assert named["disable_test"].group.name == "c2p"
+    assert named["disable_test"].speedup == pytest.approx(0.006, abs=1e-12)
+    assert {item.point.arc: item.noise for item in found} == noises
+    assert f"### {PAD} enable_test cell_rise\n" in text and f"### {PAD} disable_test cell_fall\n" in text
+
+
+def test_faster_arc_without_pin_capacitances_fails(kit, monkeypatch, tmp_path):
+    monkeypatch.setitem(ARCS, "enable_test", FakeArc("enable_test", {"xpclamp.xclamp_g0_r0": 0.009}))
+    items = [point(cell=PAD, arc="enable_test", speedup=0.005)]
+    with pytest.raises(AttributionError, match=f"{PAD}: faster arcs, but no pin capacitances given for the cell"):
+        attribute_on_engine(None, kit, corner("typ_aged"), kit_header(kit, corner("typ")), items,
+                            {PAD: pad_shifts_volts(kit)}, {}, {"enable_test": 0.002}, tmp_path)
 
 
 # engine-backed attribution on the kit pad
@@ -309,18 +415,27 @@ def test_faster_fall_transition_of_the_30ma_pad_names_a_group(kit, tmp_path):
             values = np.array([row[table] for row in rows]).reshape(len(slews), len(loads))
             tables[name] = {table: Table(slews, loads, values)}
             print(f"{name} {table} (ps): {np.round(values * unit_ps, 2).tolist()}")
-        speedups = faster_points(cell, tables["fresh"], tables["aged"], noise)
+        speedups = faster_points(cell, "c2p_pad", tables["fresh"], tables["aged"], noise)
         print(f"{len(speedups)} faster points beyond {noise * unit_ps:.2f} ps")
         assert speedups, "the aged fall_transition is no longer faster than fresh at any point of the grid"
 
         # Attribute through the engine
         before = engine.stats.simulated + engine.stats.cached
-        found = attribute_on_engine(engine, kit, aged, header, speedups, {cell: shifts}, noise, build)
+        found = attribute_on_engine(engine, kit, aged, header, speedups, {cell: shifts}, {cell: {}},
+                                    {"c2p_pad": noise}, build)
         runs = engine.stats.simulated + engine.stats.cached - before
-        print(report(found))
+        text = report(found)
+        print(text)
+        assert text.startswith(f"### {cell} c2p_pad {table}\n")
+
+        # Hold the section to the committed sample's, whose heading may predate the arc name
+        sample = (SAMPLES / "faster_arcs_typ_aged.md").read_text()
+        heading = re.search(rf"^### {cell}( c2p_pad)? {table}\n", sample, re.MULTILINE)
+        assert heading, f"the committed sample has no section for {cell} {table}"
+        assert sample[heading.end():].rstrip("\n") == text.split("\n", 1)[1].rstrip("\n")
         groups = pad_groups(kit, cell, shifts)
         print(f"{runs} runs for {len(groups)} groups")
-        assert len(found) == 1 and found[0].point.table == table
+        assert len(found) == 1 and (found[0].point.arc, found[0].point.table) == ("c2p_pad", table)
         assert runs == len(groups) + 1 <= run_bound(len(groups), 1, 1)
         named = found[0].named
         assert named.speedup > 0

@@ -10,7 +10,8 @@ from typing import TYPE_CHECKING
 
 from ..corners import PadCorner
 from ..decks import step_seconds
-from ..extract import c2p
+from ..extract.arcs import ARCS
+from ..extract.c2p import TABLES, Point
 from ..kit import Kit
 from ..liberty.model import Header
 from ..netlist.aged import check_aged_pad, write_aged
@@ -126,22 +127,36 @@ def alone(group: Group, pmos: Sequence[str]) -> dict[str, float]:
     return mapping
 
 
-def worst_points(speedups: Sequence[Speedup], noise: float) -> list[Speedup]:
-    """Point of largest speed-up of every faster arc (cell and table), in the order first met."""
+def noise_of(point: Speedup, noises: Mapping[str, float]) -> float:
+    """The step study's noise of the point's arc, in library time units."""
+    if point.arc not in noises:
+        raise AttributionError(f"{where(point)}: no step noise given for arc {point.arc!r}")
+    noise = noises[point.arc]
     if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not math.isfinite(noise) or noise < 0:
-        raise AttributionError(f"noise {noise!r} is not a finite, non-negative delay")
-    worst: dict[tuple[str, str], Speedup] = {}
+        raise AttributionError(f"{point.arc}: noise {noise!r} is not a finite, non-negative delay")
+    return float(noise)
+
+
+def worst_points(speedups: Sequence[Speedup], noises: Mapping[str, float]) -> list[Speedup]:
+    """Point of largest speed-up of every faster arc (cell, arc and table), in the order first met.
+
+    noises maps each arc name to the step study's noise of its class.
+    """
+    worst: dict[tuple[str, str, str], Speedup] = {}
     for item in speedups:
         figures = (item.slew, item.load, item.fresh, item.aged)
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in figures):
-            raise AttributionError(f"{item.cell} {item.table}: slew {item.slew!r}, load {item.load!r}, fresh "
-                                   f"{item.fresh!r} and aged {item.aged!r} are not all finite numbers")
-        if item.table not in c2p.TABLES:
-            raise AttributionError(f"{where(item)}: table {item.table!r} is not one of {', '.join(c2p.TABLES)}")
+            raise AttributionError(f"{item.cell} {item.arc} {item.table}: slew {item.slew!r}, load {item.load!r}, "
+                                   f"fresh {item.fresh!r} and aged {item.aged!r} are not all finite numbers")
+        if item.arc not in ARCS:
+            raise AttributionError(f"{where(item)}: arc {item.arc!r} is not one of {', '.join(ARCS)}")
+        if item.table not in TABLES:
+            raise AttributionError(f"{where(item)}: table {item.table!r} is not one of {', '.join(TABLES)}")
+        noise = noise_of(item, noises)
         if item.speedup <= noise:
             raise AttributionError(f"{where(item)}: aged {item.aged:g} is not faster than fresh {item.fresh:g} "
                                    f"beyond the noise of {noise:g}")
-        key = (item.cell, item.table)
+        key = (item.cell, item.arc, item.table)
         if key not in worst or item.speedup > worst[key].speedup:
             worst[key] = item
     return list(worst.values())
@@ -153,6 +168,7 @@ def run_bound(groups: int, arcs: int, points: int) -> int:
 
 
 def check_runs(cell: str, runs: int, groups: int, arcs: int, points: int) -> None:
+    """Fail past the bound. arcs counts the faster tables, and points the distinct arc and grid points among them."""
     bound = run_bound(groups, arcs, points)
     if runs > bound:
         raise AttributionError(f"{cell}: {runs} runs, above the bound of {bound} ({groups} groups times "
@@ -160,7 +176,7 @@ def check_runs(cell: str, runs: int, groups: int, arcs: int, points: int) -> Non
 
 
 def where(point: Speedup) -> str:
-    return f"{point.cell} {point.table} at {point.slew:g} ns, {point.load:g} pF"
+    return f"{point.cell} {point.arc} {point.table} at {point.slew:g} ns, {point.load:g} pF"
 
 
 def name_group(point: Speedup, groups: Sequence[Group], measure: Callable[[Group | None], float], noise: float,
@@ -195,15 +211,16 @@ def figure(value, point: Speedup, source: str) -> float:
 
 
 def attribute(speedups: Sequence[Speedup], groups: Mapping[str, Sequence[Group]],
-              measure: Callable[[Speedup, Group | None], float], noise: float,
+              measure: Callable[[Speedup, Group | None], float], noises: Mapping[str, float],
               time_unit_ps: float) -> list[Attribution]:
     """Name the group behind every faster arc; fail on an arc that no group alone speeds up.
 
-    speedups are the faster points of the aged tables and noise is the step study's
-    noise, both in library time units. groups maps each cell to its groups. measure
-    gives a point's figure with one group's shift alone, or fresh for group None.
+    speedups are the faster points of the aged tables and noises the step study's
+    noise of each arc, both in library time units. groups maps each cell to its
+    groups. measure gives a point's figure with one group's shift alone, or fresh for
+    group None.
     """
-    points = worst_points(speedups, noise)
+    points = worst_points(speedups, noises)
     cells = list(dict.fromkeys(point.cell for point in points))
     for cell in cells:
         if cell not in groups:
@@ -214,16 +231,17 @@ def attribute(speedups: Sequence[Speedup], groups: Mapping[str, Sequence[Group]]
 
     def counted(point: Speedup) -> Callable[[Group | None], float]:
         def run(group: Group | None) -> float:
-            runs.add((point.cell, point.slew, point.load, None if group is None else group.name))
+            runs.add((point.cell, point.arc, point.slew, point.load, None if group is None else group.name))
             return measure(point, group)
         return run
 
-    found = [name_group(point, groups[point.cell], counted(point), noise, time_unit_ps) for point in points]
+    found = [name_group(point, groups[point.cell], counted(point), noise_of(point, noises), time_unit_ps)
+             for point in points]
 
     # Check the run count
     for cell in cells:
         arcs = [point for point in points if point.cell == cell]
-        spots = {(point.slew, point.load) for point in arcs}
+        spots = {(point.arc, point.slew, point.load) for point in arcs}
         check_runs(cell, sum(1 for run in runs if run[0] == cell), len(groups[cell]), len(arcs), len(spots))
 
     # Fail on unnamed arcs
@@ -244,7 +262,7 @@ def report(attributions: Sequence[Attribution]) -> str:
     lines = []
     for item in attributions:
         unit, point, named = item.time_unit_ps, item.point, item.named
-        lines += [f"### {point.cell} {point.table}", "",
+        lines += [f"### {point.cell} {point.arc} {point.table}", "",
                   f"At {point.slew:g} ns and {point.load:g} pF, the point of largest speed-up, the aged pad is "
                   f"{point.speedup * unit:.2f} ps faster than fresh, against a noise of {item.noise * unit:.2f} ps. "
                   f"Group {named.group.name} alone makes it {named.speedup * unit:.2f} ps faster. "
@@ -260,18 +278,22 @@ def report(attributions: Sequence[Attribution]) -> str:
 
 
 def attribute_on_engine(engine: Engine, kit: Kit, corner: PadCorner, header: Header, speedups: Sequence[Speedup],
-                        shifts: Mapping[str, Mapping[str, float]], noise: float, build: Path) -> list[Attribution]:
-    """Name the group behind every faster c2p to pad arc of an aged corner, with runs through the engine.
+                        shifts: Mapping[str, Mapping[str, float]], pins: Mapping[str, Mapping[str, float]],
+                        noises: Mapping[str, float], build: Path) -> list[Attribution]:
+    """Name the group behind every faster arc of an aged corner, with each arc's own runs through the engine.
 
-    shifts maps each cell to its pMOS shifts in volts, as the ageing report gives them.
+    shifts maps each cell to its pMOS shifts in volts, as the ageing report gives them,
+    and pins each cell to the pin capacitances of its fresh Liberty, which every run
+    takes so that the fresh run can match the fresh table.
     """
-    points = worst_points(speedups, noise)
-    step = step_seconds("c2p_pad")
+    points = worst_points(speedups, noises)
     folder = Path(build) / "attribution"
-    groups, keys, jobs = {}, [], []
+    groups, results = {}, {}
     for cell in dict.fromkeys(point.cell for point in points):
         if cell not in shifts:
             raise AttributionError(f"{cell}: faster arcs, but no pMOS shifts given for the cell")
+        if cell not in pins:
+            raise AttributionError(f"{cell}: faster arcs, but no pin capacitances given for the cell")
         _, flat = pad_devices(kit, cell)
         devices = pmos_devices(cell, flat)
         pmos = [device.name for device in devices]
@@ -283,24 +305,28 @@ def attribute_on_engine(engine: Engine, kit: Kit, corner: PadCorner, header: Hea
             netlists[group.name] = write_aged(kit, cell, alone(group, pmos), folder / f"group_{index}", corner.fresh)
             check_aged_pad(kit, netlists[group.name], cell)
 
-        # Queue runs per point
+        # Count the runs of every faster arc
         arcs = [point for point in points if point.cell == cell]
-        spots = list(dict.fromkeys((point.slew, point.load) for point in arcs))
-        decks = {name: c2p.deck(kit, corner, cell, netlist, header, step) for name, netlist in netlists.items()}
-        for slew, load in spots:
-            for name, deck in decks.items():
-                keys.append((cell, slew, load, name))
-                jobs.append(c2p.header_job(deck, cell, corner, header, c2p.Point(slew, load), step))
-        queued = sum(1 for key in keys if key[0] == cell)
+        spots = list(dict.fromkeys((point.arc, point.slew, point.load) for point in arcs))
+        queued = len(spots) * len(netlists)
         check_runs(cell, queued, len(groups[cell]), len(arcs), len(spots))
         print(f"attribute {cell}: {len(groups[cell])} groups, {len(arcs)} faster arcs at {len(spots)} points, "
               f"{queued} runs", flush=True)
 
-    # Run everything in one batch
-    results = dict(zip(keys, (c2p.library_units(result, header) for result in engine.run(jobs))))
+        # Run each arc's points on every netlist
+        for name in dict.fromkeys(arc for arc, _, _ in spots):
+            arc = ARCS[name]
+            module, step = arc.characteriser(), step_seconds(arc.step_class)
+            mine = [(slew, load) for other, slew, load in spots if other == name]
+            for group, netlist in netlists.items():
+                deck = module.deck(kit, corner, cell, netlist, header, step, pins[cell])
+                rows = module.measure_points(engine, deck, cell, corner, header,
+                                             [Point(slew, load) for slew, load in mine], step, pins[cell])
+                for (slew, load), row in zip(mine, rows):
+                    results[(cell, name, slew, load, group)] = row
 
     def measure(point: Speedup, group: Group | None) -> float:
-        key = (point.cell, point.slew, point.load, None if group is None else group.name)
+        key = (point.cell, point.arc, point.slew, point.load, None if group is None else group.name)
         return results[key][point.table]
 
-    return attribute(points, groups, measure, noise, header.time_unit_seconds / 1e-12)
+    return attribute(points, groups, measure, noises, header.time_unit_seconds / 1e-12)

@@ -10,9 +10,10 @@ from ..ageing import AgeingError
 from ..ageing.attribution import attribute_on_engine, report
 from ..corners import PadCorner
 from ..decks import noise_seconds
+from ..extract.arcs import cell_arcs
 from ..extract.threshold import ThresholdError, check_shifts, format_report
 from ..kit import Kit
-from ..liberty.header import read_header
+from ..liberty.header import read_header, read_pin_capacitance
 from ..liberty.model import Table
 from ..liberty.pads import liberty_path
 from ..spice.engine import Engine
@@ -23,7 +24,9 @@ class AgedCheckError(Exception):
 
 @dataclass(frozen=True)
 class Speedup:
+    """An aged table point below the fresh one; arc is the name of the arc in the arc registry."""
     cell: str
+    arc: str
     table: str
     slew: float
     load: float
@@ -53,20 +56,21 @@ def read_shifts(path: Path) -> dict[str, float]:
     return shifts
 
 
-def faster_points(cell: str, fresh: dict[str, Table], aged: dict[str, Table], noise: float) -> list[Speedup]:
-    """Points where the aged table is below the fresh one by more than the noise, in library units."""
+def faster_points(cell: str, arc: str, fresh: dict[str, Table], aged: dict[str, Table],
+                  noise: float) -> list[Speedup]:
+    """Points of one arc where the aged table is below the fresh one by more than the noise, in library units."""
     points = []
     for name, table in fresh.items():
         if name not in aged:
-            raise AgedCheckError(f"{cell}: the aged library has no {name} table")
+            raise AgedCheckError(f"{cell} {arc}: the aged library has no {name} table")
         other = aged[name]
         if other.index_1 != table.index_1 or other.index_2 != table.index_2:
-            raise AgedCheckError(f"{cell} {name}: the aged and fresh tables lie on different grids")
+            raise AgedCheckError(f"{cell} {arc} {name}: the aged and fresh tables lie on different grids")
         for row, slew in enumerate(table.index_1):
             for column, load in enumerate(table.index_2):
                 before, after = table.values[row, column], other.values[row, column]
                 if before - after > noise:
-                    points.append(Speedup(cell, name, slew, load, before, after))
+                    points.append(Speedup(cell, arc, name, slew, load, before, after))
     return points
 
 
@@ -77,11 +81,14 @@ def shift_range(fresh: dict[str, Table], aged: dict[str, Table]) -> dict[str, tu
 
 
 def run_aged_checks(engine: Engine, kit: Kit, corner: PadCorner, cells, build: Path) -> list[str]:
-    """Shift in mV of every aged pMOS, and the never-faster rule against the fresh twin; return what failed."""
+    """Shift in mV of every aged pMOS, and the never-faster rule on every arc against the fresh twin.
+
+    Return what failed.
+    """
     # Import here, because gates imports this module
     from .gates import arc_tables
 
-    failed, speedups, shifts, reports = [], [], {}, build / "out" / "reports"
+    failed, speedups, shifts, pins, noises, reports = [], [], {}, {}, {}, build / "out" / "reports"
     for cell in cells:
         shifts[cell] = read_shifts(reports / f"ageing_{cell}.csv")
 
@@ -94,32 +101,35 @@ def run_aged_checks(engine: Engine, kit: Kit, corner: PadCorner, cells, build: P
             print(f"vth_cc   {cell}: FAIL {error}", flush=True)
             failed.append(f"{cell}/shift_mv")
 
-        # Aged against fresh at every grid point
-        aged_path = liberty_path(build, corner.name, cell)
+        # Aged against fresh at every grid point of every arc
+        aged_path, fresh_path = liberty_path(build, corner.name, cell), liberty_path(build, corner.fresh, cell)
         header = read_header(aged_path)
         unit_ps = header.time_unit_seconds * 1e12
-        noise = noise_seconds("c2p_pad") / header.time_unit_seconds
-        fresh, aged = arc_tables(liberty_path(build, corner.fresh, cell), cell), arc_tables(aged_path, cell)
-        for name, (least, most) in shift_range(fresh, aged).items():
-            print(f"aged     {cell} {name}: aged minus fresh {least * unit_ps:+.1f} to {most * unit_ps:+.1f} ps",
-                  flush=True)
-        mine = faster_points(cell, fresh, aged, noise)
-        print(f"aged     {cell}: {len(mine)} points faster than fresh beyond the noise of {noise * unit_ps:.2f} ps",
-              flush=True)
-        speedups += mine
+        pins[cell] = read_pin_capacitance(fresh_path, cell)
+        for arc in cell_arcs(cell):
+            noise = noises.setdefault(arc.name, noise_seconds(arc.step_class) / header.time_unit_seconds)
+            fresh, aged = arc_tables(fresh_path, cell, arc.key), arc_tables(aged_path, cell, arc.key)
+            for name, (least, most) in shift_range(fresh, aged).items():
+                print(f"aged     {cell} {arc.name} {name}: aged minus fresh {least * unit_ps:+.1f} to "
+                      f"{most * unit_ps:+.1f} ps", flush=True)
+            mine = faster_points(cell, arc.name, fresh, aged, noise)
+            print(f"aged     {cell} {arc.name}: {len(mine)} points faster than fresh beyond the noise of "
+                  f"{noise * unit_ps:.2f} ps", flush=True)
+            speedups += mine
 
     # Name the group behind every faster arc
     path = reports / f"faster_arcs_{corner.name}.md"
     if speedups:
         try:
-            found = attribute_on_engine(engine, kit, corner, header, speedups, shifts, noise, build)
+            found = attribute_on_engine(engine, kit, corner, header, speedups, shifts, pins, noises, build)
         except AgeingError as error:
             print(f"faster   FAIL {error}", flush=True)
             return failed + [f"{corner.name}/faster/unnamed"]
         text = report(found)
         for item in found:
-            print(f"faster   {item.point.cell} {item.point.table}: {item.point.speedup * unit_ps:.2f} ps faster at "
-                  f"{item.point.slew:g} ns, {item.point.load:g} pF (noise {noise * unit_ps:.2f} ps), named group "
+            point = item.point
+            print(f"faster   {point.cell} {point.arc} {point.table}: {point.speedup * unit_ps:.2f} ps faster at "
+                  f"{point.slew:g} ns, {point.load:g} pF (noise {item.noise * unit_ps:.2f} ps), named group "
                   f"{item.named.group.name} ({len(item.named.group.transistors)} pMOS, "
                   f"{item.named.speedup * unit_ps:.2f} ps alone)", flush=True)
     else:
