@@ -473,9 +473,11 @@ def test_every_mode_in_the_ageing_report(kit, engine, build):
 
 
 @pytest.mark.parametrize("cell", OUTPUT_PADS)
-def test_chosen_step_still_holds(kit, engine, build, pads, cell):
-    """Guard on the committed step: halving it moves no shift by a tenth of the shift-in-mV bound."""
-    profile = read_profile(DEFAULT_PROFILE)
+@pytest.mark.parametrize("profile_path", [DEFAULT_PROFILE, Path("profiles/edge_step_study.toml")])
+def test_chosen_step_still_holds(kit, engine, build, pads, cell, profile_path):
+    """Guard on the committed step: halving it moves no shift by a tenth of the shift-in-mV bound, up to the
+    highest toggle rate that the ageing stage accepts."""
+    profile = read_profile(profile_path)
     ratios = thickness_ratios(kit)
     devices, points, _ = pads[cell]
     step = step_seconds(EDGE_STRESS)
@@ -565,3 +567,23 @@ def test_report_names_the_worst_movement_and_spread_in_both_orders(order):
     assert "| 40 | 0.2000 | padA xp | 4.00 | no |" in text
     assert f"| padA | xf{0 if order == 1 else 1} | 2 | hv | 0.068 | -0.002 to -0.001 | -3.03% to -1.49% | " \
            "65.200 to 65.400 |" in text
+
+
+@pytest.mark.parametrize("field", ["toggle_rate", "pad_toggle_rate"])
+def test_rate_beyond_the_study_is_refused(tmp_path, field):
+    """A profile faster than the edge step study's profile fails, naming the field; the study's own rate passes."""
+    from knage.ageing.edges import check_rates
+    from knage.decks import step_figure
+
+    fastest = step_figure(EDGE_STRESS, "max_toggle_rate")
+    text = DEFAULT_PROFILE.read_text()
+    for rate, refused in ((fastest, False), (fastest * 1.001, True)):
+        path = tmp_path / f"rate_{rate:g}.toml"
+        path.write_text(re.sub(rf"^{field} = .*$", f"{field} = {rate!r}", text, flags=re.MULTILINE))
+        profile = read_profile(path)
+        print(f"{field} {rate:g} per s against {fastest:g}: {'refused' if refused else 'accepted'}")
+        if refused:
+            with pytest.raises(AgeingError, match=field):
+                check_rates(profile, "sg13g2_IOPadIn", fastest)
+        else:
+            check_rates(profile, "sg13g2_IOPadIn", fastest)

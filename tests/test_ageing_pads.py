@@ -20,13 +20,13 @@ from knage.netlist.flat import pad_devices
 from knage.spice.engine import Engine
 
 DEFAULT_PROFILE = Path("profiles/default.toml")
+STUDY_PROFILE = Path("profiles/edge_step_study.toml")
 NEW_PADS = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadInOut30mA", "sg13g2_IOPadIn")
 KIND_PADS = {"three-state": "sg13g2_IOPadTriOut16mA", "I/O": "sg13g2_IOPadInOut4mA", "input": "sg13g2_IOPadIn"}
 K = law.M / law.N
 
 # Every pin toggles with half duty and the driver is on half of the time, so every edge run is made
 BUSY = {"toggle_rate": 5e7, "high_duty": 0.5, "enable_duty": 0.5, "pad_high_duty": 0.5, "pad_toggle_rate": 5e7}
-MIXED = {**BUSY, "toggle_rate": 1e7, "pad_toggle_rate": 1e7}
 STATIC = {"toggle_rate": 0.0, "high_duty": 0.3, "enable_duty": 0.4, "pad_high_duty": 0.7, "pad_toggle_rate": 0.0}
 
 
@@ -183,17 +183,17 @@ def test_static_pins_give_the_static_part_exactly(kit, engine, build, tmp_path, 
 
 
 # Step of the edge runs
-@pytest.mark.parametrize("kind, profile_name", [("three-state", "default"), ("three-state", "mixed"),
-                                                ("I/O", "default"), ("I/O", "mixed"), ("input", "mixed")])
+@pytest.mark.parametrize("kind, profile_name", [("three-state", "default"), ("three-state", "study"),
+                                                ("I/O", "default"), ("I/O", "study"), ("input", "study")])
 def test_chosen_step_still_holds(kit, engine, build, tmp_path, kind, profile_name):
     """Halving the edge_stress step moves no shift by a tenth of the shift-in-mV bound.
 
-    The step study chose the step at the default profile's toggle rate of 1e7 per s,
-    and the mixed profile keeps that rate on c2p and on the pad, with the driver on
-    half of the time, so that every run of the pad is made.
+    The study profile holds the highest toggle rate that the ageing stage accepts,
+    on c2p and on the pad, with the driver on half of the time, so that every run of
+    the pad is made.
     """
     cell = KIND_PADS[kind]
-    profile = read_profile(DEFAULT_PROFILE) if profile_name == "default" else mission(tmp_path, "mixed", MIXED)
+    profile = read_profile(DEFAULT_PROFILE if profile_name == "default" else STUDY_PROFILE)
     ports, _ = pad_devices(kit, cell)
     devices = pad_pmos(kit, cell)
     ratios = thickness_ratios(kit)

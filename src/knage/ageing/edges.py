@@ -8,7 +8,7 @@ from string import Template
 import numpy as np
 
 from ..corners import corner
-from ..decks import DECKS, step_seconds
+from ..decks import DECKS, step_figure, step_seconds
 from ..extract.c2p import drive_milliamps, ramp_time
 from ..extract.measure import charge, crossing
 from ..extract.operating import node_vector
@@ -213,11 +213,25 @@ def run_edges(engine: Engine, kit: Kit, cell: str, profile: Profile, devices: li
     return engine.run(jobs, chunk=1)
 
 
+def check_rates(profile: Profile, cell: str, fastest: float) -> None:
+    """Refuse a rate beyond the one at which the step study held the edge step."""
+    pins = profile.pins_of(cell)
+    for field in ("toggle_rate", "pad_toggle_rate"):
+        if getattr(pins, field) > fastest:
+            raise AgeingError(f"{profile.path}: {cell} {field} is {getattr(pins, field):g} per s, beyond the "
+                              f"{fastest:g} per s at which the edge step study holds its step; run "
+                              "knage steps --study edge_stress with a profile at that rate first")
+
+
 def pad_edges(engine: Engine, kit: Kit, cell: str, profile: Profile, devices: list[Pmos],
               thickness_ratios: Mapping[str, float], build: Path, step: float | None = None) -> list[EdgeExcess]:
     """Excess of every pair of edges that the profile gives the pad, for every pMOS; none for a static pad."""
     ports, _ = pad_devices(kit, cell)
-    runs = edge_runs(cell, ports, profile.pins_of(cell))
+    pins = profile.pins_of(cell)
+    runs = edge_runs(cell, ports, pins)
+
+    if step is None and runs:
+        check_rates(profile, cell, step_figure(ARC_CLASS, "max_toggle_rate"))
     results = run_edges(engine, kit, cell, profile, devices, thickness_ratios, build, runs, step)
     return [EdgeExcess({device.name: result[f"rise {device.name}"] for device in devices},
                        {device.name: result[f"fall {device.name}"] for device in devices}, run)

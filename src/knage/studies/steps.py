@@ -249,7 +249,8 @@ def run_edge_stress(kit, cells, build, workers, profile_path, ladder=LADDER_PS):
     # Choose and record the step
     rows = edge_movements(results, failures, ladder)
     chosen = choose_step(rows, ladder)
-    record_step(EDGE_STRESS, {"step_ps": chosen})
+    fastest = max(max(profile.pins_of(cell).toggle_rate, profile.pins_of(cell).pad_toggle_rate) for cell in cells)
+    record_step(EDGE_STRESS, {"step_ps": chosen, "max_toggle_rate": fastest})
     report = SAMPLES / f"step_study_{EDGE_STRESS}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(render_edge_report(rows, chosen, cells, profile,
