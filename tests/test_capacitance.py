@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from knage.corners import corner
-from knage.extract.capacitance import LATCH_FREE_IOVDD, Leg, path, swing_capacitance
+from knage.extract.capacitance import LATCH_FREE_IOVDD, Leg, path, pin_paths, render, swing_capacitance
 from knage.extract.measure import small_signal_capacitance
 from knage.kit import find_kit
 from knage.spice.engine import Engine, make_job
@@ -58,8 +58,8 @@ def test_real_or_swept_current_fails():
 
 def test_swing_capacitance_by_hand():
     # -1 fF/V to iovdd over 3.3 V down to 0.5 V adds 2.8 fF V, 30 fF over 1.2 V adds 36 fF V
-    legs = [Leg("iovdd", [3.3, 0.5], c2p=0.0), Leg("c2p", [0.0, 0.6, 1.2], iovdd=0.5),
-            Leg("iovdd", [0.5, 3.3], c2p=1.2)]
+    legs = [Leg("iovdd", [3.3, 0.5], level=0.0), Leg("c2p", [0.0, 0.6, 1.2], iovdd=0.5),
+            Leg("iovdd", [0.5, 3.3], level=1.2)]
     values = [[-1e-15, -1e-15], [30e-15, 30e-15, 30e-15], [0.0, 0.0]]
     result = swing_capacitance(legs, values, 1.2)
     print(f"swing capacitance {result * 1e15:.4f} fF, hand calculation {38.8 / 1.2:.4f} fF")
@@ -82,3 +82,40 @@ def test_path_runs_from_c2p_low_to_c2p_high():
     assert legs[1].params(0.6) == {"level": 0.6, "io": LATCH_FREE_IOVDD}
     assert legs[2].levels[0] == LATCH_FREE_IOVDD and legs[2].levels[-1] == typ.iovdd
     assert legs[2].params(typ.iovdd) == {"level": typ.vdd, "io": typ.iovdd}
+
+
+TRI_PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad"]
+OUT_PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
+
+
+def test_paths_of_each_pin():
+    typ = corner("typ")
+
+    # c2p swings with the driver enabled, c2p_en once with each level of c2p, the pad at full iovdd
+    [c2p] = pin_paths(TRI_PORTS, "c2p", typ)
+    assert c2p.tied == {"c2p_en": "vdd"} and c2p.swing == typ.vdd
+    assert pin_paths(OUT_PORTS, "c2p", typ)[0].tied == {}
+    enables = pin_paths(TRI_PORTS, "c2p_en", typ)
+    assert [route.tied for route in enables] == [{"c2p": "vss"}, {"c2p": "vdd"}]
+    assert [leg.signal for leg in enables[0].legs] == ["iovdd", "c2p_en", "iovdd"]
+    [pad] = pin_paths(TRI_PORTS, "pad", typ)
+    assert pad.tied == {"c2p": "vss", "c2p_en": "vss"} and pad.swing == typ.iovdd
+    assert pad.legs[0].levels[0] == 0.0 and pad.legs[0].levels[-1] == typ.iovdd
+    assert pad.legs[0].params(1.0) == {"level": 1.0, "io": typ.iovdd}
+    print("pad path", len(pad.legs[0].levels), "levels")
+
+    with pytest.raises(ValueError, match="not a port"):
+        pin_paths(OUT_PORTS, "c2p_en", typ)
+    with pytest.raises(ValueError, match="no small-signal path"):
+        pin_paths(TRI_PORTS, "vdd", typ)
+
+
+def test_tied_pins_go_to_supply_nodes():
+    typ = corner("typ")
+    text = render("toy", TRI_PORTS, Path("toy.sp"), typ, "c2p_en", "c2p_en", {"c2p": "vss"})
+    print(text)
+    assert "xpad vss vdd iovss iovdd vss c2p_en pad toy" in text
+    assert "vc2p_en c2p_en 0 dc {level} ac 1" in text
+    assert "viovdd iovdd 0 dc {io} ac 0" in text
+    with pytest.raises(ValueError, match="always drives its pad"):
+        render("toy", OUT_PORTS, Path("toy.sp"), typ, "pad", "pad")

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from knage.checks.gates import (PointError, arc_tables, capacitance_error, kit_median, methods_agree, rescaled,
-                                run_gates, unseen_points, worst)
+from knage.checks.gates import (PointError, arc_tables, capacitance_error, charge_figures, check_capacitances,
+                                kit_median, methods_agree, rescaled, run_gates, unseen_points, worst)
 from knage.corners import corner
 from knage.kit import find_kit
 from knage.liberty.header import read_header
@@ -200,3 +200,48 @@ def test_check_fails_on_a_written_liberty_without_a_table(tmp_path):
         run_gates(find_kit(), corner("typ"), [cell], tmp_path, workers=1)
     print(f"  raised: {caught.value}")
     assert str(caught.value) == (f"{written}: cell {cell} combinational arc from c2p to pad lacks fall_transition")
+
+
+# Pin capacitances from the arcs
+
+def arc_rows(name, related, rows):
+    from knage.extract.arcs import Arc
+    arc = Arc(name, related, "pad", "combinational", "positive_unate", "c2p", "c2p_pad")
+    return arc, [(0.5, 1.5), (1.0, 3.0)], rows
+
+
+def test_charge_figures_pair_the_edges_of_two_arcs():
+    # Enable measures the rising edge of c2p_en, disable the falling one, at the same points
+    measured = {"enable": arc_rows("enable", "c2p_en", [{"rise_capacitance": 30.0}, {"rise_capacitance": 31.0}]),
+                "disable": arc_rows("disable", "c2p_en", [{"fall_capacitance": 32.0}, {"fall_capacitance": 35.0}]),
+                "c2p": arc_rows("c2p", "c2p", [{"rise_capacitance": 40.0, "fall_capacitance": 42.0}] * 2)}
+    for order in (measured, dict(reversed(list(measured.items())))):
+        print("c2p_en", charge_figures("c2p_en", order), "c2p", charge_figures("c2p", order))
+        assert charge_figures("c2p_en", order) == [31.0, 33.0]
+        assert charge_figures("c2p", order) == [41.0, 41.0]
+    assert charge_figures("pad", measured) == []
+
+
+def test_charge_figures_need_each_edge_once():
+    twice = {"one": arc_rows("one", "c2p", [{"rise_capacitance": 40.0, "fall_capacitance": 42.0}] * 2),
+             "two": arc_rows("two", "c2p", [{"rise_capacitance": 40.0}] * 2)}
+    with pytest.raises(ValueError, match="not once each"):
+        charge_figures("c2p", twice)
+    with pytest.raises(ValueError, match="not once each"):
+        charge_figures("c2p_en", {"enable": arc_rows("enable", "c2p_en", [{"rise_capacitance": 30.0}] * 2)})
+    arc, _, rows = arc_rows("disable", "c2p_en", [{"fall_capacitance": 32.0}] * 2)
+    moved = {"enable": arc_rows("enable", "c2p_en", [{"rise_capacitance": 30.0}] * 2),
+             "disable": (arc, [(0.5, 1.5), (1.0, 3.5)], rows)}
+    with pytest.raises(ValueError, match="different unseen points"):
+        charge_figures("c2p_en", moved)
+
+
+def test_pad_without_a_stated_capacitance_fails(tmp_path):
+    cell = "sg13g2_IOPadTriOut16mA"
+    written = tmp_path / f"{cell}.lib"
+    print("case: a three-state pad whose written pad pin states no capacitance")
+    with pytest.raises(LibertyError) as caught:
+        check_capacitances(None, find_kit(), corner("typ"), cell, tmp_path / "unused.sp", written, {"c2p": 0.03}, {},
+                           1e-12)
+    print(f"  raised: {caught.value}")
+    assert str(caught.value) == f"{written}: cell {cell} pin pad states no capacitance"

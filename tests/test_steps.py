@@ -95,3 +95,21 @@ def test_noise_is_the_largest_movement_at_the_chosen_step():
         assert noise_ps(order, 20.0) == pytest.approx(2.5)
     with pytest.raises(ValueError, match="no movement"):
         noise_ps(rows, 10.0)
+
+
+def test_an_arc_whose_run_failed_is_never_within():
+    from knage.studies.steps import study_movements
+    ladder = (40.0, 20.0, 10.0)
+    results = {(step, "cell", label): {"cell_rise": 1e-9} for step in ladder for label in ("a p", "b p")}
+    arcs = {("cell", "a p"): "a", ("cell", "b p"): "b"}
+
+    # Arc b fails at 40 ps, so the 40 ps pair fails and b's 20 ps pair holds
+    del results[(40.0, "cell", "b p")]
+    rows = study_movements(results, {(40.0, "cell", "b"): "Timestep too small"}, arcs, ladder)
+    for row in rows:
+        print(row)
+    failed = [row for row in rows if not row.within]
+    assert [(row.step_ps, row.point) for row in failed] == [(40.0, "b Timestep too small")]
+    assert choose_step(rows, ladder) == 20.0
+    report = render_report(rows, 20.0, ["cell"], "typ", ladder)
+    assert "| 40 | run failed | cell run, b Timestep too small | none | no |" in report

@@ -63,7 +63,7 @@ def do_check(args, kit):
 
 def steps_options(parser: argparse.ArgumentParser):
     common(parser)
-    parser.add_argument("--study", choices=("c2p_pad", "edge_stress"), default="c2p_pad",
+    parser.add_argument("--study", choices=("c2p_pad", "three_state", "edge_stress"), default="c2p_pad",
                         help="arc class to study; edge_stress runs at the profile's mission, not at the corner")
 
 
@@ -72,7 +72,8 @@ def do_steps(args, kit):
     if args.study == "edge_stress":
         steps.run_edge_stress(kit, args.cells, args.build, workers(args.workers), args.profile)
     else:
-        steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
+        steps.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers),
+                  arc_class=args.study)
 
 
 def do_antenna(args, kit):

@@ -11,11 +11,13 @@ from ..decks import step_seconds
 from ..extract import c2p
 from ..extract.arcs import cell_arcs
 from ..extract.capacitance import ac_capacitance
+from ..extract.pad_capacitance import has_pad_capacitance
 from ..kit import Kit
 from ..liberty.header import read_header, read_pin_capacitance, read_timing
 from ..liberty.model import LibertyError, Table
 from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
+from ..netlist.flat import pad_devices
 from ..spice.engine import Engine
 from .aged import run_aged_checks
 from .limits import (CAPACITANCE_METHODS_PCT, KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS,
@@ -158,6 +160,72 @@ def write_csv(path: Path, header: list[str], rows: list[list]):
         writer.writerows(rows)
 
 
+def charge_figures(pin: str, measured_by_arc: dict) -> list[float]:
+    """Charge over swing of an input pin at each unseen point, the mean of its rising and falling edge.
+
+    The arcs from a pin share their unseen points, and between them measure each
+    edge of the pin exactly once, as the c2p arc does both and the enable and
+    disable arcs one each.
+    """
+    related = [(name, points, rows) for name, (arc, points, rows) in measured_by_arc.items() if arc.related_pin == pin]
+    if not related:
+        return []
+    first_name, first_points, _ = related[0]
+    for name, points, _ in related[1:]:
+        if points != first_points:
+            raise ValueError(f"arcs {first_name} and {name} from {pin} were judged at different unseen points")
+    figures = []
+    for index in range(len(first_points)):
+        edges = {}
+        for name, _, rows in related:
+            for edge in ("rise_capacitance", "fall_capacitance"):
+                if edge in rows[index]:
+                    edges.setdefault(edge, []).append(rows[index][edge])
+        counts = {edge: len(edges.get(edge, [])) for edge in ("rise_capacitance", "fall_capacitance")}
+        if set(counts.values()) != {1}:
+            raise ValueError(f"arcs from {pin} measure its edges {counts} times at unseen point {index}, not once each")
+        figures.append((edges["rise_capacitance"][0] + edges["fall_capacitance"][0]) / 2)
+    return figures
+
+
+def check_capacitances(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist: Path, written: Path,
+                       pins: dict, measured_by_arc: dict, cap_unit: float) -> tuple[list[list], list[str]]:
+    """Every input pin's capacitance against its charge at the unseen points, and every pin's against
+    small-signal runs; the pad pin of a pad whose driver can be off must state one."""
+    ports, _ = pad_devices(kit, cell)
+    judged = {pin: charge_figures(pin, measured_by_arc) for pin in ("c2p", "c2p_en")}
+    judged = {pin: figures for pin, figures in judged.items() if figures}
+    if has_pad_capacitance(ports):
+        judged["pad"] = []
+    rows, failed = [], []
+    for pin, figures in judged.items():
+        if pin not in pins:
+            raise LibertyError(f"{written}: cell {cell} pin {pin} states no capacitance")
+        liberty_cap = pins[pin]
+
+        # Charge at the unseen points
+        if figures:
+            percent, value = capacitance_error(liberty_cap, figures)
+            status = "pass" if percent <= UNSEEN_PCT else "FAIL"
+            print(f"unseen   {cell} {pin} capacitance: {liberty_cap * cap_unit * 1e15:.2f} fF against "
+                  f"{value * cap_unit * 1e15:.2f} fF, {percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}", flush=True)
+            if status != "pass":
+                failed.append(f"{cell}/{pin}_capacitance/unseen")
+
+        # Small-signal runs
+        small_signal = ac_capacitance(engine, kit, corner, cell, netlist, pin) / cap_unit
+        percent, agreed = methods_agree(liberty_cap, small_signal)
+        status = "pass" if agreed else "FAIL"
+        print(f"ac       {cell} {pin} capacitance: charge {liberty_cap * cap_unit * 1e15:.3f} fF, small-signal "
+              f"{small_signal * cap_unit * 1e15:.3f} fF, {percent:.2f} %, bound "
+              f"{CAPACITANCE_METHODS_PCT:g} %: {status}", flush=True)
+        rows.append([cell, pin, f"{liberty_cap * cap_unit * 1e15:.4f}", f"{small_signal * cap_unit * 1e15:.4f}",
+                     f"{percent:.3f}", status])
+        if not agreed:
+            failed.append(f"{cell}/{pin}_capacitance/ac")
+    return rows, failed
+
+
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
     """Run the gates on the written Liberty; return the names of failed checks."""
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
@@ -184,7 +252,7 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                 points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)
                 measured = module.measure_points(engine, deck, cell, corner, header,
                                                  [c2p.Point(*point) for point in points], step, pins)
-                measured_by_arc[arc.name] = measured
+                measured_by_arc[arc.name] = (arc, points, measured)
                 errors = judge_unseen(cell, tables, points, measured, time_unit)
                 for name in tables:
                     mine = [item for item in errors if item.table == name]
@@ -216,30 +284,11 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                     if not result.passed:
                         failed.append(f"{cell}/{arc.name}/{name}/kit_median")
 
-            # c2p capacitance against the charge at the unseen points
-            if "c2p_pad" in measured_by_arc:
-                measured = measured_by_arc["c2p_pad"]
-                liberty_cap = pins["c2p"]
-                percent, value = capacitance_error(
-                    liberty_cap, [(row["rise_capacitance"] + row["fall_capacitance"]) / 2 for row in measured])
-                status = "pass" if percent <= UNSEEN_PCT else "FAIL"
-                print(f"unseen   {cell} c2p capacitance: {liberty_cap * cap_unit * 1e15:.2f} fF against "
-                      f"{value * cap_unit * 1e15:.2f} fF, {percent:.2f} %, bound {UNSEEN_PCT:g} %: {status}",
-                      flush=True)
-                if status != "pass":
-                    failed.append(f"{cell}/c2p_capacitance/unseen")
-
-                # c2p capacitance against small-signal runs
-                small_signal = ac_capacitance(engine, kit, corner, cell, netlist) / cap_unit
-                percent, agreed = methods_agree(liberty_cap, small_signal)
-                status = "pass" if agreed else "FAIL"
-                print(f"ac       {cell} c2p capacitance: charge {liberty_cap * cap_unit * 1e15:.3f} fF, small-signal "
-                      f"{small_signal * cap_unit * 1e15:.3f} fF, {percent:.2f} %, bound "
-                      f"{CAPACITANCE_METHODS_PCT:g} %: {status}", flush=True)
-                capacitance_rows.append([cell, f"{liberty_cap * cap_unit * 1e15:.4f}",
-                                         f"{small_signal * cap_unit * 1e15:.4f}", f"{percent:.3f}", status])
-                if not agreed:
-                    failed.append(f"{cell}/c2p_capacitance/ac")
+            # Pin capacitances against the charge at the unseen points and small-signal runs
+            rows, problems = check_capacitances(engine, kit, corner, cell, netlist, written, pins,
+                                                measured_by_arc, cap_unit)
+            capacitance_rows += rows
+            failed += problems
 
         if corner.aged:
             failed += run_aged_checks(engine, kit, corner, cells, build)
@@ -250,6 +299,6 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
               unseen_rows)
     write_csv(reports / f"kit_median_{corner.name}.csv", ["cell", "arc", "table", "median_pct", "points", "status"],
               median_rows)
-    write_csv(reports / f"c2p_capacitance_{corner.name}.csv",
-              ["cell", "liberty_ff", "small_signal_ff", "difference_pct", "status"], capacitance_rows)
+    write_csv(reports / f"capacitance_{corner.name}.csv",
+              ["cell", "pin", "liberty_ff", "small_signal_ff", "difference_pct", "status"], capacitance_rows)
     return failed

@@ -31,12 +31,25 @@ class Arc:
 
 
 C2P_PAD = Arc("c2p_pad", "c2p", "pad", "combinational", "positive_unate", "c2p", "c2p_pad")
-ARCS = {arc.name: arc for arc in (C2P_PAD,)}
+
+# Arcs of the three-state and I/O pads, whose step comes from a study of their own
+C2P_PAD_ENABLED = Arc("c2p_pad_enabled", "c2p", "pad", "combinational", "positive_unate", "c2p_enabled",
+                      "three_state")
+C2P_EN_PAD_ENABLE = Arc("c2p_en_pad_enable", "c2p_en", "pad", "three_state_enable", "positive_unate", "enable",
+                        "three_state")
+C2P_EN_PAD_DISABLE = Arc("c2p_en_pad_disable", "c2p_en", "pad", "three_state_disable", "negative_unate", "disable",
+                         "three_state")
+THREE_STATE_ARCS = ("c2p_pad_enabled", "c2p_en_pad_enable", "c2p_en_pad_disable")
+
+ARCS = {arc.name: arc for arc in (C2P_PAD, C2P_PAD_ENABLED, C2P_EN_PAD_ENABLE, C2P_EN_PAD_DISABLE)}
 
 # Arcs of each pad that is built
 CELL_ARCS = {
     "sg13g2_IOPadOut4mA": ("c2p_pad",),
     "sg13g2_IOPadOut30mA": ("c2p_pad",),
+    "sg13g2_IOPadTriOut16mA": THREE_STATE_ARCS,
+    "sg13g2_IOPadInOut4mA": THREE_STATE_ARCS,
+    "sg13g2_IOPadInOut30mA": THREE_STATE_ARCS,
 }
 
 

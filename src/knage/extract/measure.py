@@ -121,3 +121,104 @@ def edges_with_forward_bias(vectors: dict, cathodes: tuple = (), **edge_args) ->
     for node in cathodes:
         results[f"forward {node}"] = float(np.max(-vectors[node]))
     return results
+
+
+def delivered_charge(time: np.ndarray, current: np.ndarray, start: float, stop: float, rising: bool) -> float:
+    """Charge that a voltage source delivers over a rising edge, or takes back over a falling one.
+
+    A source's branch current flows into its positive node from the circuit, so a
+    source that charges its load draws a negative branch current.
+    """
+    value = charge(time, current, start, stop)
+    return -value if rising else value
+
+
+def ramp_capacitance(vectors: dict, node: str, source: str, swing: float, first_edge: float, second_edge: float,
+                     end: float) -> dict:
+    """Charge over swing of a pin that a source ramps up at first_edge and down at second_edge."""
+    time, wave = vectors["time"], vectors[node]
+    for when, target in ((second_edge, swing), (end, 0.0)):
+        final = value_at(time, wave, when)
+        if abs(final - target) > SETTLED_FRACTION * swing:
+            raise ValueError(f"{node} at {final:.4g} V, not at {target:.4g} V by {when:.4g} s")
+    return {"rise_capacitance": swing_charge(time, vectors[source], source, first_edge, second_edge, True, swing),
+            "fall_capacitance": swing_charge(time, vectors[source], source, second_edge, end, False, swing)}
+
+
+def swing_charge(time: np.ndarray, current: np.ndarray, source: str, start: float, stop: float, rising: bool,
+                 swing: float) -> float:
+    """Charge over swing that a source moves on one edge; anything but a positive figure is an error."""
+    value = delivered_charge(time, current, start, stop, rising) / swing
+    if not value > 0:
+        edge = "rising" if rising else "falling"
+        raise ValueError(f"{source} moves {value * swing:.4g} C on its {edge} edge, not a positive charge")
+    return value
+
+
+def three_state_start(time: np.ndarray, wave: np.ndarray, node: str, edge: float, low: bool, supply: float,
+                      thresholds: dict) -> float:
+    """Pad level just before the c2p_en edge, which must lie on the side that the driver or the start sets."""
+    start = value_at(time, wave, edge)
+    limit = supply * thresholds["output_fall" if low else "output_rise"] / 100.0
+    if (start >= limit) if low else (start <= limit):
+        side = "below" if low else "above"
+        raise ValueError(f"{node} starts at {start:.4g} V, not {side} {limit:.4g} V, at the c2p_en edge {edge:.4g} s")
+    return start
+
+
+def enable_edges(vectors: dict, input_node: str, rise_node: str, fall_node: str, input_supply: float,
+                 output_supply: float, thresholds: dict, edge: float, end: float, input_source: str,
+                 copies: int) -> dict:
+    """Z to 1 and Z to 0 on two copies of a pad that share one rising c2p_en, in seconds.
+
+    The copy on rise_node starts low and the one on fall_node high. Delay runs from
+    c2p_en crossing its input threshold to each pad crossing its output threshold, and
+    slew between the slew thresholds of each pad edge.
+    """
+    thresholds = dict(thresholds)
+    time, vin = vectors["time"], vectors[input_node]
+
+    def level(supply, key):
+        return supply * thresholds[key] / 100.0
+
+    t_in = crossing(time, vin, level(input_supply, "input_rise"), True, edge - 1e-15, end)
+    results = {}
+    for node, edge_name, rising in ((rise_node, "rise", True), (fall_node, "fall", False)):
+        wave = vectors[node]
+        three_state_start(time, wave, node, edge, rising, output_supply, thresholds)
+        t_out = crossing(time, wave, level(output_supply, f"output_{edge_name}"), rising, edge, end)
+        low = crossing(time, wave, level(output_supply, f"slew_lower_{edge_name}"), rising, edge, end)
+        high = crossing(time, wave, level(output_supply, f"slew_upper_{edge_name}"), rising, edge, end)
+        final, target = value_at(time, wave, end), output_supply if rising else 0.0
+        if abs(final - target) > SETTLED_FRACTION * output_supply:
+            raise ValueError(f"{node} at {final:.4g} V, not settled to {target:.4g} V by {end:.4g} s")
+        results[f"cell_{edge_name}"] = t_out - t_in
+        results[f"{edge_name}_transition"] = abs(high - low)
+    results["rise_capacitance"] = swing_charge(time, vectors[input_source], input_source, edge, end, True,
+                                               input_supply) / copies
+    return results
+
+
+def disable_edges(vectors: dict, input_node: str, rise_node: str, fall_node: str, input_supply: float,
+                  output_supply: float, thresholds: dict, edge: float, end: float, share: float, input_source: str,
+                  copies: int) -> dict:
+    """0 to Z and 1 to Z on two copies of a pad that share one falling c2p_en, in seconds.
+
+    The copy on rise_node is driven low against a pull to the high rail, the one on
+    fall_node high against a pull to the low rail. Delay runs from c2p_en crossing its
+    input threshold to each pad leaving its driven level by share of output_supply. A
+    pad at Z has no slew of its own, so each transition repeats its delay.
+    """
+    thresholds = dict(thresholds)
+    time, vin = vectors["time"], vectors[input_node]
+    t_in = crossing(time, vin, input_supply * thresholds["input_fall"] / 100.0, False, edge - 1e-15, end)
+    results = {}
+    for node, edge_name, rising in ((rise_node, "rise", True), (fall_node, "fall", False)):
+        wave = vectors[node]
+        start = three_state_start(time, wave, node, edge, rising, output_supply, thresholds)
+        level = start + share * output_supply if rising else start - share * output_supply
+        results[f"cell_{edge_name}"] = crossing(time, wave, level, rising, edge, end) - t_in
+        results[f"{edge_name}_transition"] = results[f"cell_{edge_name}"]
+    results["fall_capacitance"] = swing_charge(time, vectors[input_source], input_source, edge, end, False,
+                                               input_supply) / copies
+    return results

@@ -12,6 +12,7 @@ from ..liberty.model import Header, Table
 from ..spice.engine import Engine
 from .arcs import cell_arcs
 from .c2p import TABLES, Point
+from .pad_capacitance import pad_pins
 
 
 def tables_path(build: Path, corner: str, cell: str) -> Path:
@@ -24,8 +25,12 @@ def grid_tables(rows: list[dict], index_1: list[float], index_2: list[float]) ->
 
 
 def characterise(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist: Path, header: Header) -> dict:
-    """Every arc of a pad on the kit's grid, and the pin capacitances that its arcs measure."""
-    pins, arcs = {}, {}
+    """Every arc of a pad on the kit's grid, and the pin capacitances that its arcs measure.
+
+    The pad pin's own capacitance comes first, because an arc's load index holds it.
+    """
+    pins = pad_pins(engine, kit, corner, cell, netlist, header.capacitance_unit_farads)
+    arcs = {}
     for arc in cell_arcs(cell):
         module = arc.characteriser()
         step = step_seconds(arc.step_class)

@@ -15,6 +15,8 @@ from ..ageing.stress import pad_shifts, static_states
 from ..checks.limits import UNSEEN_PCT, UNSEEN_PS
 from ..decks import SAMPLES, STEPS
 from ..extract import c2p
+from ..extract.arcs import cell_arcs
+from ..extract.pad_capacitance import pad_pins
 from ..extract.threshold import SHIFT_BOUND_MV
 from ..kit import KitError, kit_grid, kit_header
 from ..netlist.cdl import checked_netlists
@@ -116,37 +118,83 @@ def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[-1])]
 
 
-def run(kit, corner, cells, build, workers, ladder=LADDER_PS):
-    """Run the c2p to pad study, write decks/steps.json and samples/step_study.md."""
+def study_movements(results: dict, failures: dict, arcs: dict, ladder=LADDER_PS) -> list[Movement]:
+    """Movement of every figure when the step is halved; an arc whose run failed at either step is never within.
+
+    failures maps (step_ps, cell, arc) to the reason its run failed, and arcs maps
+    each (cell, point) of results to its arc.
+    """
+    rows = []
+    for coarse, fine in zip(ladder, ladder[1:]):
+        failed = {}
+        for (step, cell, arc), reason in failures.items():
+            if step in (coarse, fine):
+                failed.setdefault((cell, arc), reason)
+        for (cell, arc), reason in failed.items():
+            rows.append(Movement(coarse, cell, f"{arc} {reason}", "run", math.nan, math.inf, allowed_movement(0.0)))
+        pair = {key: value for key, value in results.items()
+                if key[0] in (coarse, fine) and (key[1], arcs[(key[1], key[2])]) not in failed}
+        rows += movements(pair, (coarse, fine))
+    return rows
+
+
+def run(kit, corner, cells, build, workers, ladder=LADDER_PS, arc_class="c2p_pad"):
+    """Run the study of one arc class on every arc of that class of the cells.
+
+    Writes the class's step to decks/steps.json and its report to samples/.
+    """
     header = kit_header(kit, corner)
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     paths = checked_netlists(kit, corner.name, cells, build)
-    results = {}
+    results, failures, arcs_of = {}, {}, {}
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            index_1, index_2 = kit_grid(kit, corner, cell)
-            points = [c2p.Point(*point) for point in study_points(index_1, index_2)]
-            for step in ladder:
-                deck = c2p.deck(kit, corner, cell, paths[cell], header, step * 1e-12)
-                rows = c2p.measure_points(engine, deck, cell, corner, header, points, step * 1e-12)
-                for point, row in zip(points, rows):
-                    label = f"{point.slew * time_unit * 1e9:g} ns, {point.load * cap_unit * 1e12:g} pF"
-                    results[(step, cell, label)] = {name: row[name] * time_unit for name in c2p.TABLES}
-                print(f"steps    {cell} {step:g} ps done", flush=True)
-    rows = movements(results, ladder)
+            arcs = [arc for arc in cell_arcs(cell) if arc.step_class == arc_class]
+            if not arcs:
+                raise KitError(f"{cell} has no arc of step class {arc_class}")
+            pins = pad_pins(engine, kit, corner, cell, paths[cell], cap_unit)
+            for arc in arcs:
+                module = arc.characteriser()
+                index_1, index_2 = kit_grid(kit, corner, cell, arc.key)
+                points = [c2p.Point(*point) for point in study_points(index_1, index_2)]
+                for step in ladder:
+                    deck = module.deck(kit, corner, cell, paths[cell], header, step * 1e-12, pins)
+                    try:
+                        rows = module.measure_points(engine, deck, cell, corner, header, points, step * 1e-12, pins)
+                    except RunError as error:
+                        failures[(step, cell, arc.name)] = failure_reason(error)
+                        print(f"steps    {cell} {arc.name} {step:g} ps failed: {failures[(step, cell, arc.name)]}",
+                              flush=True)
+                        continue
+                    for point, row in zip(points, rows):
+                        label = f"{point.slew * time_unit * 1e9:g} ns, {point.load * cap_unit * 1e12:g} pF"
+                        if arc.name != "c2p_pad":
+                            label = f"{arc.name} {label}"
+                        results[(step, cell, label)] = {name: row[name] * time_unit for name in c2p.TABLES}
+                        arcs_of[(cell, label)] = arc.name
+                    print(f"steps    {cell} {arc.name} {step:g} ps done", flush=True)
+    rows = study_movements(results, failures, arcs_of, ladder)
     chosen = choose_step(rows, ladder)
     noise = noise_ps(rows, chosen)
-    record_step("c2p_pad", {"step_ps": chosen, "noise_ps": round(noise, 3)})
-    report = SAMPLES / "step_study.md"
+    record_step(arc_class, {"step_ps": chosen, "noise_ps": round(noise, 3)})
+    name = "step_study.md" if arc_class == "c2p_pad" else f"step_study_{arc_class}.md"
+    report = SAMPLES / name
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(render_report(rows, chosen, cells, corner.name, ladder))
-    print(f"steps    c2p_pad: {chosen:g} ps chosen, written to {STEPS} and {report}", flush=True)
+    report.write_text(render_report(rows, chosen, cells, corner.name, ladder, arc_class))
+    print(f"steps    {arc_class}: {chosen:g} ps chosen, written to {STEPS} and {report}", flush=True)
     return chosen
 
 
-def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladder=LADDER_PS) -> str:
-    lines = ["# Step study, c2p to pad", "",
-             f"Generated by `knage steps --corner {corner}`; do not edit.", "",
+STUDY_TITLES = {"c2p_pad": "c2p to pad", "three_state": "three-state and I/O pads"}
+
+
+def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladder=LADDER_PS,
+                  arc_class: str = "c2p_pad") -> str:
+    command = f"knage steps --corner {corner}"
+    if arc_class != "c2p_pad":
+        command += f" --study {arc_class} --cells {' '.join(cells)}"
+    lines = [f"# Step study, {STUDY_TITLES[arc_class]}", "",
+             f"Generated by `{command}`; do not edit.", "",
              f"Each figure of {', '.join(cells)} was simulated at every maximum step of the ladder, and "
              "the movement when the step is halved was compared with a tenth of the accuracy bound "
              f"(5 % or 2 ps, whichever is larger). The chosen step is **{chosen:g} ps**.", "",
@@ -155,8 +203,12 @@ def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladde
     for step in ladder[:-1]:
         mine = [row for row in rows if row.step_ps == step]
         top = max(mine, key=lambda row: row.moved / row.allowed)
-        lines.append(f"| {step:g} | {top.moved * 1e12:.2f} | {top.cell} {top.table}, {top.point} | "
-                     f"{top.moved / top.allowed:.2f} | {'yes' if all(row.within for row in mine) else 'no'} |")
+        if math.isfinite(top.moved):
+            moved, share = f"{top.moved * 1e12:.2f}", f"{top.moved / top.allowed:.2f}"
+        else:
+            moved, share = "run failed", "none"
+        lines.append(f"| {step:g} | {moved} | {top.cell} {top.table}, {top.point} | "
+                     f"{share} | {'yes' if all(row.within for row in mine) else 'no'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -180,8 +232,9 @@ def edge_movements(results: dict, failures: dict, ladder=LADDER_PS) -> list[Move
 
 
 def failure_reason(error: RunError) -> str:
-    """The measurement's own words of a failed run, up to the first node it names."""
-    text = str(error).split("measurement failed (", 1)[-1]
+    """The measurement's or ngspice's own words of a failed run, up to the first node it names."""
+    text = str(error)
+    text = text.split("measurement failed (", 1)[1] if "measurement failed (" in text else text.split(": ", 1)[-1]
     return text.removeprefix("ValueError: ").split(";")[0].rstrip(")")
 
 
