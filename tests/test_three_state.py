@@ -76,6 +76,30 @@ def test_enable_pad_that_never_crosses_fails():
     print(f"  raised: {caught.value}")
 
 
+@pytest.mark.parametrize("start, passed", [(0.6599, True), (0.6601, False)])
+def test_enable_start_just_past_the_first_threshold(start, passed):
+    # The Z to 1 copy must start below the first level it crosses, its 20 % slew threshold of 3.3 V
+    data = enable_vectors(rise=([0, 2e-9, 4e-9, 20e-9], [start, start, 3.3, 3.3]))
+    print(f"Z to 1 copy starting at {start} V")
+    if passed:
+        assert measure_enable(data)["cell_rise"] > 0
+    else:
+        with pytest.raises(ValueError, match="starts at 0.6601 V, not below 0.66 V"):
+            measure_enable(data)
+
+
+@pytest.mark.parametrize("start, passed", [(1.4849, True), (1.4851, False)])
+def test_disable_start_just_past_the_output_threshold(start, passed):
+    # The 0 to Z copy must be driven below the 45 % threshold of its rising edge, 1.485 V
+    data = disable_vectors(rise=([0, 2e-9, 12e-9, 20e-9], [start, start, 3.3, 3.3]))
+    print(f"0 to Z copy driven at {start} V")
+    if passed:
+        assert measure_disable(data)["cell_rise"] > 0
+    else:
+        with pytest.raises(ValueError, match="starts at 1.485 V, not below 1.485 V"):
+            measure_disable(data)
+
+
 def test_enable_pad_on_the_wrong_rail_fails():
     # Both copies swapped: the Z to 1 copy starts high
     data = enable_vectors(rise=([0, 1.5e-9, 2.5e-9, 20e-9], [3.3, 3.3, 0, 0]),
@@ -264,6 +288,29 @@ def point_deck(kind, kit, netlist, header, pins, step):
                                    header.slew_derate_from_library)
     load = external_load(CELL, POINT.load, pins) * header.capacitance_unit_farads
     return three_state.render(kind, CELL, ports, netlist, typ, thresholds, ramp, load, step)
+
+
+def test_c2p_with_the_enable_held_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
+    typ, step = corner("typ"), step_seconds("three_state")
+    print(f"case: {CELL} c2p to pad with c2p_en high at {POINT}, through the engine")
+    with Engine(kit, tmp_path / "build", workers=2) as engine:
+        deck = c2p_enabled.deck(kit, typ, CELL, netlist, header, step, pad_pins)
+        [row] = c2p_enabled.measure_points(engine, deck, CELL, typ, header, [POINT], step, pad_pins)
+
+    print("case: the deck rendered at the point, in a plain batch run")
+    ports, _ = pad_devices(kit, CELL)
+    external = c2p.Point(POINT.slew, external_load(CELL, POINT.load, pad_pins))
+    text = c2p.render(c2p_enabled.DECK, CELL, ports, netlist, typ, header.thresholds(), external, step,
+                      header.time_unit_seconds, header.capacitance_unit_farads,
+                      derate=header.slew_derate_from_library)
+    assert "vc2p_en c2p_en 0 1.2" in text
+    lines = plain_run(kit, text, tmp_path / "plain")
+    time_unit = header.time_unit_seconds
+    for name in c2p.TABLES:
+        plain = printed(lines, name) / time_unit
+        print(f"  {name}: engine {row[name]:.5f}, plain {plain:.5f}")
+        assert row[name] == pytest.approx(plain, rel=0.01, abs=2e-12 / time_unit)
+    assert abs(row["cell_rise"] - row["cell_fall"]) > 0.05 * row["cell_fall"]
 
 
 def test_enable_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):

@@ -155,11 +155,9 @@ def swing_charge(time: np.ndarray, current: np.ndarray, source: str, start: floa
     return value
 
 
-def three_state_start(time: np.ndarray, wave: np.ndarray, node: str, edge: float, low: bool, supply: float,
-                      thresholds: dict) -> float:
-    """Pad level just before the c2p_en edge, which must lie on the side that the driver or the start sets."""
+def three_state_start(time: np.ndarray, wave: np.ndarray, node: str, edge: float, low: bool, limit: float) -> float:
+    """Pad level just before the c2p_en edge, which must lie below limit for a low start and above it for a high one."""
     start = value_at(time, wave, edge)
-    limit = supply * thresholds["output_fall" if low else "output_rise"] / 100.0
     if (start >= limit) if low else (start <= limit):
         side = "below" if low else "above"
         raise ValueError(f"{node} starts at {start:.4g} V, not {side} {limit:.4g} V, at the c2p_en edge {edge:.4g} s")
@@ -185,7 +183,11 @@ def enable_edges(vectors: dict, input_node: str, rise_node: str, fall_node: str,
     results = {}
     for node, edge_name, rising in ((rise_node, "rise", True), (fall_node, "fall", False)):
         wave = vectors[node]
-        three_state_start(time, wave, node, edge, rising, output_supply, thresholds)
+
+        # Start short of the first level that the edge crosses
+        first = (min if rising else max)(level(output_supply, f"output_{edge_name}"),
+                                         level(output_supply, f"slew_{'lower' if rising else 'upper'}_{edge_name}"))
+        three_state_start(time, wave, node, edge, rising, first)
         t_out = crossing(time, wave, level(output_supply, f"output_{edge_name}"), rising, edge, end)
         low = crossing(time, wave, level(output_supply, f"slew_lower_{edge_name}"), rising, edge, end)
         high = crossing(time, wave, level(output_supply, f"slew_upper_{edge_name}"), rising, edge, end)
@@ -215,7 +217,10 @@ def disable_edges(vectors: dict, input_node: str, rise_node: str, fall_node: str
     results = {}
     for node, edge_name, rising in ((rise_node, "rise", True), (fall_node, "fall", False)):
         wave = vectors[node]
-        start = three_state_start(time, wave, node, edge, rising, output_supply, thresholds)
+
+        # Driven on its own side of the output threshold
+        limit = output_supply * thresholds[f"output_{edge_name}"] / 100.0
+        start = three_state_start(time, wave, node, edge, rising, limit)
         level = start + share * output_supply if rising else start - share * output_supply
         results[f"cell_{edge_name}"] = crossing(time, wave, level, rising, edge, end) - t_in
         results[f"{edge_name}_transition"] = results[f"cell_{edge_name}"]
