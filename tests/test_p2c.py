@@ -304,6 +304,11 @@ class Figures:
         rows = []
         for job in jobs:
             alters = dict(job.alters)
+
+            # The pad capacitance run of the input pad, 0.2 pF rising and 0.3 pF falling
+            if "@vpad[pwl]" not in alters:
+                rows.append({"rise_capacitance": 0.2e-12, "fall_capacitance": 0.3e-12})
+                continue
             ramp = alters["@vpad[pwl]"][4] - alters["@vpad[pwl]"][2]
             rows.append({"cell_rise": ramp, "cell_fall": alters["cload"], "rise_transition": ramp,
                          "fall_transition": alters["cload"]})
@@ -319,7 +324,7 @@ def test_measured_tables_take_the_extended_index(kit, tmp_path):
     print(f"index_1 {arc['index_1']}, step {arc['step_ps']} ps, pins {data['pins']}")
     assert arc["index_1"] == expected and arc["index_2"] == loads
     assert len(expected) > len(kit_grid(kit, typ, "sg13g2_IOPadIn", PAD_P2C.key)[0])
-    assert data["pins"] == {}
+    assert data["pins"] == pytest.approx({"pad": 0.25, "pad_rise": 0.2, "pad_fall": 0.3})
 
     # Rows follow the slews, columns the loads
     ramps = np.array(arc["tables"]["cell_rise"]) * header.time_unit_seconds

@@ -10,7 +10,7 @@ import pytest
 from knage.corners import corner
 from knage.extract import arcs
 from knage.extract.arcs import C2P_PAD, PAD_P2C, cell_arcs
-from knage.kit import find_kit, kit_header
+from knage.kit import KitError, find_kit, kit_header
 from knage.liberty.header import read_cell, read_timing
 from knage.liberty.pads import liberty_corner, pad_cell
 from knage.liberty.writer import write_library
@@ -39,7 +39,8 @@ def measured(index_1, index_2, offset: float) -> dict:
 def receiver_data(cell: str, pins: dict, driver: bool = False) -> dict:
     found = {"pad_p2c": measured(SLEWS, LOADS, 0.1)}
     if driver:
-        found["c2p_pad"] = measured(C2P_SLEWS, PAD_LOADS, 5.0)
+        for offset, name in enumerate(arcs.THREE_STATE_ARCS):
+            found[name] = measured(C2P_SLEWS, PAD_LOADS, 5.0 + offset)
     return {"cell": cell, "corner": "typ", "arcs": found, "pins": pins}
 
 
@@ -58,7 +59,12 @@ def test_registry():
     assert PAD_P2C.key == ("pad", "p2c", "combinational") and PAD_P2C.timing_sense == "positive_unate"
 
 
-@pytest.mark.parametrize("pins, capacitance", [({}, None), ({"pad": 0.22}, 0.22)])
+def test_input_pad_without_its_capacitance_fails(kit):
+    with pytest.raises(KitError, match="no pad capacitance"):
+        pad_cell(kit, receiver_data("sg13g2_IOPadIn", {}))
+
+
+@pytest.mark.parametrize("pins, capacitance", [({"pad": 0.22}, 0.22)])
 def test_input_pad_pins(kit, pins, capacitance):
     cell = pad_cell(kit, receiver_data("sg13g2_IOPadIn", pins))
     found = pins_by_name(cell)
@@ -76,24 +82,25 @@ def test_input_pad_pins(kit, pins, capacitance):
     assert arc.tables["cell_rise"].index_1 == SLEWS and arc.tables["cell_rise"].values[0, 0] == pytest.approx(-0.1)
 
 
-def test_io_pad_carries_both_sides(kit, monkeypatch):
+def test_io_pad_carries_both_sides(kit):
     cell_name = "sg13g2_IOPadInOut4mA"
-    monkeypatch.setitem(arcs.CELL_ARCS, cell_name, ("c2p_pad", "pad_p2c"))
-    cell = pad_cell(kit, receiver_data(cell_name, {"c2p": 0.04}, driver=True))
+    cell = pad_cell(kit, receiver_data(cell_name, {"c2p": 0.04, "c2p_en": 0.03, "pad": 0.2}, driver=True))
     found = pins_by_name(cell)
     print({name: (pin.direction, pin.max_capacitance, [arc.related_pin for arc in pin.timing])
            for name, pin in found.items()})
-    assert sorted(found) == ["c2p", "p2c", "pad"]
+    assert sorted(found) == ["c2p", "c2p_en", "p2c", "pad"]
     pad = found["pad"]
     assert (pad.direction, pad.function, pad.input_voltage, pad.output_voltage) == ("inout", "c2p", "pad", "pad")
-    assert pad.max_capacitance == PAD_LOADS[-1] and [arc.related_pin for arc in pad.timing] == ["c2p"]
+    assert pad.max_capacitance == PAD_LOADS[-1]
+    assert [arc.related_pin for arc in pad.timing] == ["c2p", "c2p_en", "c2p_en"]
+    assert pad.capacitance == 0.2 and pad.three_state == "c2p_en'"
     assert found["p2c"].max_capacitance == LOADS[-1]
     assert [arc.related_pin for arc in found["p2c"].timing] == ["pad"]
 
 
 def test_written_input_pad_reads_back_and_in_opensta(kit, tmp_path):
     typ = corner("typ")
-    cell = pad_cell(kit, receiver_data("sg13g2_IOPadIn", {}))
+    cell = pad_cell(kit, receiver_data("sg13g2_IOPadIn", {"pad": 0.22}))
     path = write_library(tmp_path / "sg13g2_IOPadIn.lib", kit_header(kit, typ), liberty_corner(typ), [cell],
                          "sg13g2_IOPadIn_typ", "knage pad cell test")
     written = read_cell(path, "sg13g2_IOPadIn").pins

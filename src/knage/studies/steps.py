@@ -16,6 +16,7 @@ from ..checks.limits import UNSEEN_PCT, UNSEEN_PS
 from ..decks import SAMPLES, STEPS
 from ..extract import c2p
 from ..extract.arcs import cell_arcs
+from ..extract.pad_capacitance import pad_pins
 from ..extract.threshold import SHIFT_BOUND_MV
 from ..kit import KitError, kit_grid, kit_header
 from ..netlist.cdl import checked_netlists
@@ -24,17 +25,15 @@ from ..spice.engine import Engine, RunError
 
 # Each step is half the one before; the last is only the reference of its neighbour
 LADDER_PS = (400.0, 200.0, 100.0, 50.0, 25.0, 12.5, 6.25)
+# sg13g2_IOPadIn from 123 ps to 187 ps (knage architecture, Measurement conventions)
+RECEIVER_LADDER_PS = (20.0, 10.0, 5.0, 2.5, 1.25)
 SHARE_OF_BOUND = 0.1
 GENERATOR = "knage steps (step study); do not edit"
 
-# Start the pad to p2c ladder at 20 ps, because a 200 ps step moved the fall slew of
-# sg13g2_IOPadIn from 123 ps to 187 ps (knage architecture, Measurement conventions)
-RECEIVER_LADDER_PS = (20.0, 10.0, 5.0, 2.5, 1.25)
-
-# Title, ladder and report of each transient arc class
 STUDIES = {
     "c2p_pad": ("c2p to pad", LADDER_PS, "step_study.md"),
     "pad_p2c": ("pad to p2c", RECEIVER_LADDER_PS, "step_study_pad_p2c.md"),
+    "three_state": ("three-state and I/O pads", LADDER_PS, "step_study_three_state.md"),
 }
 
 
@@ -127,55 +126,90 @@ def study_points(index_1: list[float], index_2: list[float]) -> list[tuple[float
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[-1])]
 
 
-def studied_arc(cell: str, arc_class: str):
-    """The arc of a cell whose step the class sets; a cell without one is an error."""
+def study_movements(results: dict, failures: dict, arcs: dict, ladder=LADDER_PS) -> list[Movement]:
+    """Movement of every figure when the step is halved; an arc whose run failed at either step is never within.
+
+    failures maps (step_ps, cell, arc) to the reason its run failed, and arcs maps
+    each (cell, point) of results to its arc.
+    """
+    rows = []
+    for coarse, fine in zip(ladder, ladder[1:]):
+        failed = {}
+        for (step, cell, arc), reason in failures.items():
+            if step in (coarse, fine):
+                failed.setdefault((cell, arc), reason)
+        for (cell, arc), reason in failed.items():
+            rows.append(Movement(coarse, cell, f"{arc} {reason}", "run", math.nan, math.inf, allowed_movement(0.0)))
+        pair = {key: value for key, value in results.items()
+                if key[0] in (coarse, fine) and (key[1], arcs[(key[1], key[2])]) not in failed}
+        rows += movements(pair, (coarse, fine))
+    return rows
+
+
+def studied_arcs(cell: str, arc_class: str):
+    """The arcs of a cell whose step the class sets; a cell without one is an error."""
     found = [arc for arc in cell_arcs(cell) if arc.step_class == arc_class]
     if not found:
         raise KitError(f"cell {cell} has no arc of step class {arc_class}; "
                        f"its arcs are {', '.join(arc.name for arc in cell_arcs(cell))}")
-    return found[0]
+    return found
 
 
 def run(kit, corner, cells, build, workers, arc_class="c2p_pad", ladder=None):
-    """Run the study of one arc class, record its step in decks/steps.json and write its report to samples/."""
-    title, default_ladder, report_name = STUDIES[arc_class]
+    """Run the study of one arc class on every arc of that class of the cells.
+
+    Writes the class's step to decks/steps.json and its report to samples/.
+    """
+    if arc_class not in STUDIES:
+        raise KitError(f"no step study of arc class {arc_class}; studies: {', '.join(STUDIES)}")
+    _, default_ladder, report_name = STUDIES[arc_class]
     ladder = ladder or default_ladder
     header = kit_header(kit, corner)
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
-    arcs = {cell: studied_arc(cell, arc_class) for cell in cells}
     paths = checked_netlists(kit, corner.name, cells, build)
-    results = {}
+    results, failures, arcs_of = {}, {}, {}
     with Engine(kit, build, workers) as engine:
         for cell in cells:
-            arc = arcs[cell]
-            module = arc.characteriser()
-            index_1, index_2 = getattr(module, "grid", kit_grid)(kit, corner, cell, arc.key)
-            points = [c2p.Point(*point) for point in study_points(index_1, index_2)]
-            for step in ladder:
-                deck = module.deck(kit, corner, cell, paths[cell], header, step * 1e-12)
-                rows = module.measure_points(engine, deck, cell, corner, header, points, step * 1e-12)
-                for point, row in zip(points, rows):
-                    label = f"{point.slew * time_unit * 1e9:g} ns, {point.load * cap_unit * 1e12:g} pF"
-                    results[(step, cell, label)] = {name: row[name] * time_unit for name in c2p.TABLES}
-                print(f"steps    {cell} {step:g} ps done", flush=True)
-    rows = movements(results, ladder)
+            arcs = studied_arcs(cell, arc_class)
+            pins = pad_pins(engine, kit, corner, cell, paths[cell], cap_unit)
+            for arc in arcs:
+                module = arc.characteriser()
+                index_1, index_2 = getattr(module, "grid", kit_grid)(kit, corner, cell, arc.key)
+                points = [c2p.Point(*point) for point in study_points(index_1, index_2)]
+                for step in ladder:
+                    deck = module.deck(kit, corner, cell, paths[cell], header, step * 1e-12, pins)
+                    try:
+                        rows = module.measure_points(engine, deck, cell, corner, header, points, step * 1e-12, pins)
+                    except RunError as error:
+                        failures[(step, cell, arc.name)] = failure_reason(error)
+                        print(f"steps    {cell} {arc.name} {step:g} ps failed: {failures[(step, cell, arc.name)]}",
+                              flush=True)
+                        continue
+                    for point, row in zip(points, rows):
+                        label = f"{point.slew * time_unit * 1e9:g} ns, {point.load * cap_unit * 1e12:g} pF"
+                        if arc.name != "c2p_pad":
+                            label = f"{arc.name} {label}"
+                        results[(step, cell, label)] = {name: row[name] * time_unit for name in c2p.TABLES}
+                        arcs_of[(cell, label)] = arc.name
+                    print(f"steps    {cell} {arc.name} {step:g} ps done", flush=True)
+    rows = study_movements(results, failures, arcs_of, ladder)
     chosen = choose_step(rows, ladder)
     noise = noise_ps(rows, chosen)
     record_step(arc_class, {"step_ps": chosen, "noise_ps": round(noise, 3)})
     report = SAMPLES / report_name
     report.parent.mkdir(parents=True, exist_ok=True)
-    command = "knage steps"
-    if arc_class != "c2p_pad":
-        command += f" --study {arc_class} --cells {' '.join(cells)}"
-    report.write_text(render_report(rows, chosen, cells, corner.name, ladder, title, command))
+    report.write_text(render_report(rows, chosen, cells, corner.name, ladder, arc_class))
     print(f"steps    {arc_class}: {chosen:g} ps chosen, written to {STEPS} and {report}", flush=True)
     return chosen
 
 
 def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladder=LADDER_PS,
-                  title: str = "c2p to pad", command: str = "knage steps") -> str:
-    lines = [f"# Step study, {title}", "",
-             f"Generated by `{command} --corner {corner}`; do not edit.", "",
+                  arc_class: str = "c2p_pad") -> str:
+    command = f"knage steps --corner {corner}"
+    if arc_class != "c2p_pad":
+        command += f" --study {arc_class} --cells {' '.join(cells)}"
+    lines = [f"# Step study, {STUDIES[arc_class][0]}", "",
+             f"Generated by `{command}`; do not edit.", "",
              f"Each figure of {', '.join(cells)} was simulated at every maximum step of the ladder, and "
              "the movement when the step is halved was compared with a tenth of the accuracy bound "
              f"(5 % or 2 ps, whichever is larger). The chosen step is **{chosen:g} ps**.", "",
@@ -184,8 +218,12 @@ def render_report(rows: list[Movement], chosen: float, cells, corner: str, ladde
     for step in ladder[:-1]:
         mine = [row for row in rows if row.step_ps == step]
         top = max(mine, key=lambda row: row.moved / row.allowed)
-        lines.append(f"| {step:g} | {top.moved * 1e12:.2f} | {top.cell} {top.table}, {top.point} | "
-                     f"{top.moved / top.allowed:.2f} | {'yes' if all(row.within for row in mine) else 'no'} |")
+        if math.isfinite(top.moved):
+            moved, share = f"{top.moved * 1e12:.2f}", f"{top.moved / top.allowed:.2f}"
+        else:
+            moved, share = "run failed", "none"
+        lines.append(f"| {step:g} | {moved} | {top.cell} {top.table}, {top.point} | "
+                     f"{share} | {'yes' if all(row.within for row in mine) else 'no'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -209,8 +247,9 @@ def edge_movements(results: dict, failures: dict, ladder=LADDER_PS) -> list[Move
 
 
 def failure_reason(error: RunError) -> str:
-    """The measurement's own words of a failed run, up to the first node it names."""
-    text = str(error).split("measurement failed (", 1)[-1]
+    """The measurement's or ngspice's own words of a failed run, up to the first node it names."""
+    text = str(error)
+    text = text.split("measurement failed (", 1)[1] if "measurement failed (" in text else text.split(": ", 1)[-1]
     return text.removeprefix("ValueError: ").split(";")[0].rstrip(")")
 
 
@@ -249,8 +288,7 @@ def run_edge_stress(kit, cells, build, workers, profile_path, ladder=LADDER_PS):
     # Choose and record the step
     rows = edge_movements(results, failures, ladder)
     chosen = choose_step(rows, ladder)
-    fastest = max(max(profile.pins_of(cell).toggle_rate, profile.pins_of(cell).pad_toggle_rate) for cell in cells)
-    record_step(EDGE_STRESS, {"step_ps": chosen, "max_toggle_rate": fastest})
+    record_step(EDGE_STRESS, {"step_ps": chosen})
     report = SAMPLES / f"step_study_{EDGE_STRESS}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(render_edge_report(rows, chosen, cells, profile,
