@@ -3,11 +3,16 @@
 PYTHON ?= .venv/bin/python
 KNAGE ?= .venv/bin/knage
 CORNERS ?= typ typ_aged
-CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA
+ALL_CELLS = sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA \
+    sg13g2_IOPadInOut30mA sg13g2_IOPadIn
+
+# CI builds this sample; make library builds and signs off every cell
+CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn
+SIGNOFF ?= signoff/knage-ci.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all build check pytest signoff samples test clean
+.PHONY: all build check pytest signoff samples test library clean
 
 all: build
 
@@ -27,17 +32,29 @@ pytest: $(KNAGE)
 	$(PYTHON) -m pytest -q
 
 signoff: build
-	signoff run signoff/knage.toml
+	signoff run $(SIGNOFF)
 
 # Copy the built Liberty and ageing summary over the committed samples after a change that moves them
 samples: build
-	for corner in $(CORNERS); do mkdir -p samples/lib/$$corner && cp build/out/lib/$$corner/*.lib samples/lib/$$corner/; done
-	cp build/out/reports/ageing_summary_typ_aged.md build/out/reports/faster_arcs_typ_aged.md samples/
+	for corner in $(CORNERS); do \
+	    mkdir -p samples/lib/$$corner && \
+	    for cell in $(CELLS); do cp build/out/lib/$$corner/$$cell.lib samples/lib/$$corner/ || exit 1; done; \
+	done
+	mkdir -p samples/ageing_typ_aged samples/faster_arcs_typ_aged
+	for cell in $(CELLS); do \
+	    cp build/out/reports/ageing_typ_aged/$$cell.md samples/ageing_typ_aged/ && \
+	    cp build/out/reports/faster_arcs_typ_aged/$$cell.md samples/faster_arcs_typ_aged/ || exit 1; \
+	done
 
 test: pytest check signoff
-	cmp samples/ageing_summary_typ_aged.md build/out/reports/ageing_summary_typ_aged.md
-	cmp samples/faster_arcs_typ_aged.md build/out/reports/faster_arcs_typ_aged.md
+	for cell in $(CELLS); do \
+	    cmp samples/ageing_typ_aged/$$cell.md build/out/reports/ageing_typ_aged/$$cell.md && \
+	    cmp samples/faster_arcs_typ_aged/$$cell.md build/out/reports/faster_arcs_typ_aged/$$cell.md || exit 1; \
+	done
 	$(PYTHON) -m knage.checks.pending signoff/pending
+
+library:
+	$(MAKE) CELLS="$(ALL_CELLS)" SIGNOFF=signoff/knage.toml test
 
 clean:
 	rm -rf build

@@ -38,9 +38,13 @@ First review
      - A disabled sg13g2_IOPadTriOut16mA pad into a capacitor never crosses 50 %, and an enable arc starts from a
        floating pad at 0.17 to 1.19 V.
      - high
-     - Enable arcs start from the opposite rail by an initial condition, disable arcs are measured into a pull
-       resistor, both checked against sign-off's own decks.
-     - ``part:sg13g2_IOPadTriOut16mA``
+     - Enable arcs start on the opposite rail by an initial condition. Disable arcs are measured into 1 kohm to
+       the opposite rail until the pad leaves its driven level by 5 % of iovdd, and their transition tables
+       repeat the delay. A trial run found that sign-off's own decks also start an enable on the opposite rail,
+       and leave disable arcs unsimulated.
+     - ``tests/test_three_state.py`` (enable and disable by hand and against plain ``ngspice -b`` runs, a pad
+       that never crosses names the arc and point), unseen points and kit median of every enable and disable
+       table in ``knage check``
    * - 4
      - The charge method on a driven sg13g2_IOPadOut4mA counts driver current and gives a C_comp of 1.08 pF
        against 0.13 pF by AC.
@@ -65,8 +69,13 @@ First review
        -19.2 % at 10 pF.
      - high
      - The pad-in slew index reaches the slowest pad slew, and the gate is measured first with a ramp, then with
-       a pad-shaped edge or one class-wide bound with this measurement as its reason.
-     - ``part:sg13g2_IOPadIn``, ``part:sta-paths``
+       a pad-shaped edge or one class-wide bound with this measurement as its reason. The index is the kit's
+       0.12 to 3.5 ns, doubled beyond until it reaches the slowest slew of any driving pad in the committed
+       libraries (9.06 ns at typ, so 7 and 14 ns are added). The arc misses the kit median on cell_rise (67.7 %),
+       because a slow rising pad trips the receiver near 0.78 V, so it is left out of the library and stands in
+       ``signoff/pending`` with that figure.
+     - ``tests/test_p2c.py`` (index from the written libraries, the slowest slew in the first or the last file),
+       ``part:sta-paths`` for the timed path
    * - 8
      - Signed min < typ < max fails on correct pullup data, because IBIS pullup currents are negative.
      - medium
@@ -76,9 +85,13 @@ First review
      - OpenSTA adds the pad pin's own capacitance to the load, 5.3 % of the delay of sg13g2_IOPadInOut4mA at
        1 pF.
      - medium
-     - The load index is the total net capacitance, and the deck's capacitor is the index less the pin
-       capacitance. The Output pads carry no pad pin capacitance, so there the two are equal.
-     - ``tests/test_flow.py`` (Output pad Liberty has no pad capacitance), ``part:sg13g2_IOPadTriOut16mA``
+     - The load index is the total net capacitance, and the deck's capacitor is the index less the pad pin
+       capacitance, measured with the driver off before the arcs. The Output pads carry no pad pin capacitance,
+       so there the two are equal. A trial run found that sign-off places the index as an external capacitor, so
+       its slew items of the I/O pads at light loads stand as ``tool:`` rows.
+     - ``tests/test_three_state.py::test_every_deck_capacitor_is_the_index_less_the_pad``,
+       ``tests/test_pad_capacitance.py``, the pad capacitance against small-signal runs in ``knage check``,
+       ``tests/test_flow.py`` (Output pad Liberty has no pad capacitance)
    * - 10
      - A pin held high for the whole mission has no period to simulate, and a 10 toggle/s pin would need 2e10
        time points.
@@ -130,7 +143,8 @@ Second review
        lands on the receiver transistors of the wrong level.
      - high
      - Static states with the pad driven high and low from outside, weighted by the pad pin's own high duty.
-     - ``case:receiver-static-states``
+     - ``tests/test_ageing_receiver.py::test_pad_held_stresses_the_pmos_with_a_low_gate`` (pad held high and
+       low, both I/O pads and sg13g2_IOPadIn)
    * - 3
      - Playback loads keep the pad between the rails, so a doubled clamp table or a power clamp referenced to
        ground passes every check.
@@ -317,6 +331,14 @@ ageing engine. The numbering follows the design review's own list.
      - Only the excess over the static states' step model in the same window is added, times half the toggle rate.
      - ``tests/test_ageing_edges.py::test_no_shift_above_worst_case`` (5e7 toggles per second),
        ``test_pair_times_half_the_toggle_rate_by_hand``, the whole-window case of the hand test
+   * - 14
+     - sg13g2_IOPadInOut4mA used as an input for the whole mission floated in its operating point, so the stress
+       landed on the wrong receiver pMOS.
+     - high
+     - While the driver is off, the board holds the pad high and low in two static states weighted by the pad's
+       own high duty, and sg13g2_IOPadIn has only these two states.
+     - ``tests/test_ageing_receiver.py::test_pad_held_stresses_the_pmos_with_a_low_gate``,
+       ``tests/test_ageing_pads.py::test_every_static_state_converges``
    * - 17
      - Each corner aged at its own supplies showed 58 % of the ageing at the slow corner.
      - high
@@ -338,9 +360,10 @@ ageing engine. The numbering follows the design review's own list.
    * - 20
      - c2p is undefined while the driver is off.
      - medium
-     - The driver-off states are split by c2p with its own duty.
-     - ``tests/test_ageing_stress.py`` (state weights); the pads with an enable stand as
-       ``part:sg13g2_IOPadTriOut16mA`` and the others
+     - The driver-off states are split by c2p with its own duty. c2p keeps toggling while the driver is off, so
+       its edges are simulated with the driver on and off, weighted by the enable duty and its complement.
+     - ``tests/test_ageing_stress.py::test_three_state_and_io_states``, ``test_three_state_and_io_edge_runs``,
+       ``test_weighted_runs_by_hand``, ``tests/test_ageing_pads.py::test_every_static_state_converges``
    * - 21
      - An activation energy typed in the wrong unit, a negative one or -273.15 C were accepted.
      - medium

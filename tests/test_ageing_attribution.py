@@ -429,7 +429,7 @@ def test_faster_fall_transition_of_the_30ma_pad_names_a_group(kit, tmp_path):
         assert text.startswith(f"### {cell} c2p_pad {table}\n")
 
         # Hold the section to the committed sample's, whose heading may predate the arc name
-        sample = (SAMPLES / "faster_arcs_typ_aged.md").read_text()
+        sample = (SAMPLES / "faster_arcs_typ_aged" / f"{cell}.md").read_text()
         heading = re.search(rf"^### {cell}( c2p_pad)? {table}\n", sample, re.MULTILINE)
         assert heading, f"the committed sample has no section for {cell} {table}"
         assert sample[heading.end():].rstrip("\n") == text.split("\n", 1)[1].rstrip("\n")

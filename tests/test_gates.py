@@ -245,3 +245,18 @@ def test_pad_without_a_stated_capacitance_fails(tmp_path):
                            1e-12)
     print(f"  raised: {caught.value}")
     assert str(caught.value) == f"{written}: cell {cell} pin pad states no capacitance"
+
+
+def test_left_out_arc_verdicts():
+    from knage.checks.gates import left_out_verdict
+    from knage.corners import corner
+
+    typ, aged = corner("typ"), corner("typ_aged")
+    cases = [(typ, True, ["cell/pad_p2c/cell_rise/kit_median"], None),
+             (typ, True, [], "left_out_passes"),
+             (aged, True, [], None),
+             (aged, False, ["cell/pad_p2c/cell_rise/unseen"], "left_out_alone")]
+    for where, fresh, misses, expected in cases:
+        problem, text = left_out_verdict(where, fresh, misses)
+        print(f"{where.name}, left out at the fresh twin {fresh}, misses {misses}: {text}")
+        assert problem == expected

@@ -101,3 +101,14 @@ def test_left_out_arc_rows(tmp_path):
                           ("arc:sg13g2_IOPadIn/pad_p2c  left out: 67 %\n", "CELL/CORNER/ARC")):
         with pytest.raises(PendingError, match=message):
             check_file(write(tmp_path, text))
+
+
+def test_tool_rows_on_signoff_arcs_items(tmp_path):
+    good = ("knage:arcs:sg13g2_IOPadInOut4mA/typ*/slew/*  tool: sign-off places the load index as an external "
+            "capacitor on top of the pad pin's 128 fF; its slews read 5.9 to 10.6 % above the table\n")
+    assert len(check_file(write(tmp_path, good))) == 1
+    for text in ("knage:arcs:sg13g2_IOPadInOut4mA/typ/slew/*  its slews read 5.9 % above the table\n",
+                 "knage:arcs:sg13g2_IOPadInOut4mA/typ/slew/*  tool: the unseen points miss by 6 %\n"):
+        print("row", text.strip())
+        with pytest.raises(PendingError, match="accuracy gate"):
+            check_file(write(tmp_path, text))

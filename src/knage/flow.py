@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .ageing.profile import read_profile
 from .ageing.stage import SPECIFIED_PADS, age_pad, shown, summary, write_report
+from .checks.pending import left_out_arcs
 from .corners import PadCorner
 from .decks import PROJECT
 from .extract.tables import characterise, load_tables, save_tables
@@ -44,9 +45,13 @@ def age(kit: Kit, corner: PadCorner, cells, build: Path, workers: int, profile_p
             shifts = [shift.shift_mv for shift in ageing.shifts]
             print(f"age      {cell}: {len(shifts)} pMOS, {ageing.mode}, shifts {min(shifts):.2f} to "
                   f"{max(shifts):.2f} mV, {report}", flush=True)
-    path = reports / f"ageing_summary_{corner.name}.md"
-    path.write_text(summary(ageings, f"knage age --corner {corner.name} --profile {shown(profile_path)}"))
-    print(f"age      summary {path}", flush=True)
+    # Write one summary a cell, so that a build of some cells compares with its own samples
+    for ageing in ageings:
+        path = reports / f"ageing_{corner.name}" / f"{ageing.cell}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(summary([ageing], f"knage age --corner {corner.name} --cells {ageing.cell} "
+                                          f"--profile {shown(profile_path)}"))
+        print(f"age      summary {path}", flush=True)
     return ageings
 
 
@@ -62,5 +67,9 @@ def extract(kit: Kit, corner: PadCorner, cells, build: Path, workers: int):
 
 def liberty(kit: Kit, corner: PadCorner, cells, build: Path):
     header = kit_header(kit, corner)
+    left = left_out_arcs(PROJECT / "signoff" / "pending", corner.name)
     for cell in cells:
-        write_pad_liberty(corner, header, pad_cell(kit, load_tables(build, corner.name, cell)), build)
+        out = {arc for (name, arc) in left if name == cell}
+        for arc in sorted(out):
+            print(f"liberty  {cell} {corner.name}: {arc} left out ({left[(cell, arc)]})", flush=True)
+        write_pad_liberty(corner, header, pad_cell(kit, load_tables(build, corner.name, cell), out), build)

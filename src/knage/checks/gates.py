@@ -19,11 +19,15 @@ from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
 from ..netlist.flat import pad_devices
 from ..spice.engine import Engine
+from ..decks import PROJECT
+from ..extract.tables import load_tables, measured_tables
 from .aged import run_aged_checks
+from .pending import left_out_arcs
 from .limits import (CAPACITANCE_METHODS_PCT, KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS,
                      UNSEEN_SEED)
 
 C2P_ARC = ("c2p", "pad", "combinational")
+PENDING = PROJECT / "signoff" / "pending"
 
 
 @dataclass
@@ -212,7 +216,12 @@ def check_capacitances(engine: Engine, kit: Kit, corner: PadCorner, cell: str, n
             if status != "pass":
                 failed.append(f"{cell}/{pin}_capacitance/unseen")
 
-        # Small-signal runs
+        # Small-signal runs, on fresh corners only: the latch-free path at iovdd 0.5 V does not
+        # converge on every aged netlist, and the method stands compared on each pin at the fresh twin
+        if corner.aged:
+            print(f"ac       {cell} {pin} capacitance: not compared with small-signal runs on {corner.name} "
+                  f"(compared at {corner.fresh}; listed as case:aged-capacitance-second-method)", flush=True)
+            continue
         small_signal = ac_capacitance(engine, kit, corner, cell, netlist, pin) / cap_unit
         percent, agreed = methods_agree(liberty_cap, small_signal)
         status = "pass" if agreed else "FAIL"
@@ -226,11 +235,25 @@ def check_capacitances(engine: Engine, kit: Kit, corner: PadCorner, cell: str, n
     return rows, failed
 
 
+def left_out_verdict(corner: PadCorner, left_out_fresh: bool, misses: list[str]) -> tuple[str | None, str]:
+    """Whether an arc left out of the library may stay out: a fresh one must still miss a gate, an aged one
+    must be left out at its fresh twin too. Returns the failure, if any, and a line for the log."""
+    if corner.aged:
+        if not left_out_fresh:
+            return "left_out_alone", f"FAIL, left out at {corner.name} but not at {corner.fresh}"
+        return None, f"stays out, as at {corner.fresh}"
+    if not misses:
+        return "left_out_passes", "FAIL, it passes every gate now; take its row off signoff/pending"
+    return None, f"stays out, missing {', '.join(misses)}"
+
+
 def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> list[str]:
     """Run the gates on the written Liberty; return the names of failed checks."""
     kit_arcs_path = kit.io_liberty(corner.kit_liberty)
     kit_header = read_header(kit_arcs_path)
     unseen_rows, median_rows, capacitance_rows, failed = [], [], [], []
+    left = left_out_arcs(PENDING, corner.name)
+    fresh_left = left_out_arcs(PENDING, corner.fresh)
     with Engine(kit, build, workers) as engine:
         for cell in cells:
             # Judge the written Liberty in the units and thresholds that it states
@@ -241,9 +264,18 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
             pins = read_pin_capacitance(written, cell)
             measured_by_arc = {}
             for arc in cell_arcs(cell):
-                tables = arc_tables(written, cell, arc.key)
                 kit_tables = arc_tables(kit_arcs_path, cell, arc.key)
                 label = f"{cell} {arc.name}"
+                before = len(failed)
+
+                # Judge an arc that the pending list leaves out on its measured tables
+                left_out = (cell, arc.name) in left
+                if left_out:
+                    tables = measured_tables(load_tables(build, corner.name, cell), arc.name)
+                    print(f"left out {label}: not in the written library, judged on its measured tables "
+                          f"(signoff/pending: {left[(cell, arc.name)]})", flush=True)
+                else:
+                    tables = arc_tables(written, cell, arc.key)
 
                 # Unseen points
                 module, step = arc.characteriser(), step_seconds(arc.step_class)
@@ -272,17 +304,26 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                 if corner.aged:
                     print(f"kit      {label}: the kit median does not apply to {corner.name}, because the kit "
                           f"ships no aged tables", flush=True)
-                    continue
-                time_factor = time_unit / kit_header.time_unit_seconds
-                cap_factor = cap_unit / kit_header.capacitance_unit_farads
-                for name, table in tables.items():
-                    result = kit_median(cell, name, rescaled(table, time_factor, cap_factor), kit_tables[name])
-                    status = "pass" if result.passed else "FAIL"
-                    print(f"kit      {label} {name}: median error {result.median_pct:.1f} % over "
-                          f"{result.points} points, bound {KIT_MEDIAN_PLAIN_PCT:g} %: {status}", flush=True)
-                    median_rows.append([cell, arc.name, name, f"{result.median_pct:.2f}", result.points, status])
-                    if not result.passed:
-                        failed.append(f"{cell}/{arc.name}/{name}/kit_median")
+                else:
+                    time_factor = time_unit / kit_header.time_unit_seconds
+                    cap_factor = cap_unit / kit_header.capacitance_unit_farads
+                    for name, table in tables.items():
+                        result = kit_median(cell, name, rescaled(table, time_factor, cap_factor), kit_tables[name])
+                        status = "pass" if result.passed else "FAIL"
+                        print(f"kit      {label} {name}: median error {result.median_pct:.1f} % over "
+                              f"{result.points} points, bound {KIT_MEDIAN_PLAIN_PCT:g} %: {status}", flush=True)
+                        median_rows.append([cell, arc.name, name, f"{result.median_pct:.2f}", result.points,
+                                            status])
+                        if not result.passed:
+                            failed.append(f"{cell}/{arc.name}/{name}/kit_median")
+
+                # A left-out arc must still miss, or its aged twin's fresh arc must be left out
+                if left_out:
+                    misses, failed[before:] = failed[before:], []
+                    problem, text = left_out_verdict(corner, (cell, arc.name) in fresh_left, misses)
+                    print(f"left out {label}: {text}", flush=True)
+                    if problem:
+                        failed.append(f"{cell}/{arc.name}/{problem}")
 
             # Pin capacitances against the charge at the unseen points and small-signal runs
             rows, problems = check_capacitances(engine, kit, corner, cell, netlist, written, pins,

@@ -15,6 +15,7 @@ MEASURED_ERROR = re.compile(r"\d+(\.\d+)?\s*(%|ps\b)")
 # A row that names the subject of an accuracy gate and a measured miss is that gate,
 # whatever its key
 GATE_SUBJECT = re.compile(r"unseen|median|\bpaths?\b|\barcs?\b|reference", re.IGNORECASE)
+OWN_GATE_SUBJECT = re.compile(r"unseen|median|\bpaths?\b", re.IGNORECASE)
 MISS = re.compile(r"\d+(\.\d+)?\s*(%|[pn]s\b)|\b(worst|miss(es|ed)?|fail(s|ed)?|exceed(s|ed)?|beyond)\b",
                   re.IGNORECASE)
 
@@ -46,9 +47,10 @@ def read_rows(path: Path) -> list[Row]:
     return rows
 
 
-def gate_named(row: Row) -> str | None:
+def gate_named(row: Row, subjects=None) -> str | None:
     """What makes a row an accuracy gate by its words: a gate's subject and a measured miss."""
-    subject = GATE_SUBJECT.search(row.key) or GATE_SUBJECT.search(row.reason)
+    subjects = subjects or GATE_SUBJECT
+    subject = subjects.search(row.key) or subjects.search(row.reason)
     miss = MISS.search(row.reason)
     if subject and miss:
         return f"names {subject.group(0)!r} and a measured miss ({miss.group(0)!r})"
@@ -76,16 +78,20 @@ def check_row(row: Row, path: Path) -> None:
             raise PendingError(f"{where}: a {name} row is {name}:NAME")
     elif name.split("-")[0] != "knage":
         raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc: or a knage: sign-off item")
-    elif check in GATE_CHECKS:
+    elif check in GATE_CHECKS and not row.reason.startswith("tool:"):
         raise PendingError(f"{where}: {check} is an accuracy gate and never stands on the pending list; "
-                           f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present")
+                           f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present, "
+                           f"or give the reason that sign-off can't serve the item as a 'tool:' row")
 
     # A cell left out of the library is the one row that names a gate's measured miss
     if LEFT_OUT.fullmatch(row.key):
         if not MEASURED_ERROR.search(row.reason):
             raise PendingError(f"{where}: a cell left out of the library names its measured error")
         return
-    found = gate_named(row)
+    # A sign-off item that the command can't serve says what the command did, figures included,
+    # so only the project's own gates count as its subject there
+    tool = name not in OWN_KINDS and row.reason.startswith("tool:")
+    found = gate_named(row, OWN_GATE_SUBJECT if tool else GATE_SUBJECT)
     if found:
         raise PendingError(f"{where}: {found}, so it is an accuracy gate, which never stands on the pending list")
     if name not in OWN_KINDS and not row.reason.startswith("tool:"):

@@ -26,13 +26,17 @@ Two commands set you up and run the work. The first one also makes the virtual e
 the package into it.
 
 ```
-make            # characterise the Output pads at typ and typ_aged and write their Liberty
-make test       # tests, accuracy gates and sign-off
+make            # characterise the CI sample of pads at typ and typ_aged and write their Liberty
+make test       # tests, accuracy gates and sign-off of that sample
+make library    # the same for all six pads, with signoff/knage.toml
 ```
 
-`make` writes `build/out/lib/<corner>/<cell>.lib` for the corners typ and typ_aged. The build sets `PDK=ihp-sg13g2` for every run, because the
-machine's default kit is another one. `.ci/run` does all of the above in a fresh clone, then prints
-`signoff/pending`.
+`make` writes `build/out/lib/<corner>/<cell>.lib` for the corners typ and typ_aged. The CI sample is
+sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn, signed off by `signoff/knage-ci.toml`, because
+the whole library does not fit the hour of CI on two cores. `make library` builds, checks and signs off
+sg13g2_IOPadOut30mA, sg13g2_IOPadInOut4mA and sg13g2_IOPadInOut30mA as well, with `signoff/knage.toml`; you can
+also give any cells with `make test CELLS="..."`. The build sets `PDK=ihp-sg13g2` for every run, because the
+machine's default kit is another one. `.ci/run` runs `make test` in a fresh clone, then prints `signoff/pending`.
 
 ## Design
 
@@ -64,6 +68,67 @@ them, so data never climbs back up.
 | `knage.checks` | the accuracy gates and the pending-list rules |
 | `knage.studies` | the step and antenna studies, which use the stages and are used by none |
 | `knage.flow` | orchestration of the stages for the command line, and nothing else |
+
+### Pads and arcs
+
+| cell | pad pin | arcs | step class |
+| --- | --- | --- | --- |
+| sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA | output | c2p to pad | c2p_pad |
+| sg13g2_IOPadTriOut16mA | output, three-state | c2p to pad with c2p_en held high, c2p_en to pad `three_state_enable` and `three_state_disable` | three_state |
+| sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut30mA | inout | as sg13g2_IOPadTriOut16mA, plus pad to p2c | three_state, pad_p2c |
+| sg13g2_IOPadIn | input | pad to p2c | pad_p2c |
+
+`knage.extract.arcs` lists the arcs of each cell and the module that characterises each kind. Every arc is
+characterised on the kit's own index grid of that arc, and the gates judge every arc that the registry lists.
+
+The load index of every arc means the total capacitance of the net, as OpenSTA sums it, which includes the pad
+pin's own capacitance. A deck's external capacitor is therefore the index less that capacitance. The pad pin
+capacitance of a pad whose driver can be off is measured first, with the driver off (c2p and c2p_en low, p2c
+free): a source ramps the pad from 0 to iovdd and back over 2 ns each way, and the charge it delivers, over
+iovdd, gives the capacitance (the mean of both ramps). An Output pad's pad pin states no capacitance, so its
+index is the external capacitor.
+
+#### Three-state arcs
+
+Liberty keeps these edges in the arcs' tables:
+
+| arc | rise tables | fall tables |
+| --- | --- | --- |
+| `three_state_enable` | Z to 1 | Z to 0 |
+| `three_state_disable` | 0 to Z | 1 to Z |
+
+Each enable or disable run holds two copies of the pad that share the supplies and one c2p_en ramp, and each copy
+gives one table.
+
+| arc | c2p of the rise copy and the fall copy | pad before the c2p_en edge | delay | transition |
+| --- | --- | --- | --- | --- |
+| enable | high, low | floating, started on the opposite rail by an initial condition | c2p_en at its input threshold of vdd to the pad at its output threshold of iovdd | between the pad's slew thresholds |
+| disable | low, high | driven against 1 kohm to the opposite rail | c2p_en at its input threshold of vdd to the pad leaving its driven level by 5 % of iovdd (165 mV) | repeats the delay |
+
+The 1 kohm pull draws 3.3 mA from the far rail, less than the 4 mA rating of the weakest pad, so every driver holds
+the pad on its own side of the swing until it is released, and its time constant stays at 10 ns on the largest
+load index. The 5 % is counted from the driven level, so a weak driver's droop is not taken for its release. A
+pad at Z has no slew of its own, because the board sets what it does next, so the disable transition tables
+repeat the delay, as the kit's tables do. A three-state run whose pad never crosses its level fails with the arc,
+cell, corner and point in the message. c2p_en carries the mean of its charge over swing on the enable runs'
+rising edge and the disable runs' falling edge.
+
+#### Pad to p2c
+
+The testbench `decks/pad_p2c.sp` drives the pad from an ideal source with a linear ramp between 0 and iovdd, and
+the capacitor on p2c is the load index. Delay runs from the pad crossing its input threshold of iovdd to p2c
+crossing its output threshold of vdd, and transitions are p2c's. On the I/O pads c2p and c2p_en are held low. The
+input-transition index starts from the kit's 0.12 to 3.5 ns, and points are added beyond it, each twice the one
+before, until one reaches the slowest slew of any driving pad pin in the committed libraries of the corner. At typ
+that is 9.06 ns (sg13g2_IOPadOut4mA rising into 10 pF), so the index ends at 7 and 14 ns.
+
+Note that a slow rising pad trips the receiver near 0.78 V, well before its 50 % point, so cell_rise turns
+negative from about 0.6 ns of input transition (-0.79 ns at 3.5 ns, and the same in a plain `ngspice -b` run).
+The kit's cell_rise is flat at 0.083 ns over its whole index, so the arc misses the kit median on cell_rise by
+67.7 % against 25 %, while cell_fall, both transitions and every unseen point pass. The arc is therefore left out
+of the written library of all three cells, and stands in `signoff/pending` with that figure as
+`arc:CELL/CORNER/pad_p2c`. `knage liberty` leaves out every arc that such a row names, and `knage check` still
+judges it on its measured tables and fails if it passes every gate while its row stands.
 
 ### Netlist
 
@@ -104,7 +169,7 @@ terminal minus the gate, clipped at zero, because the kit draws some driver fing
 | --- | --- |
 | `worst_case` | full gate bias, the mission supply on its own bulk net, for the whole mission |
 | `duty_cycle` | full gate bias for the share of the mission in which it is on (Vsg above 0.1 V) |
-| `simulated` (default) | the static states' operating points weighted by their share, plus half the toggle rate times the excess stress of one simulated pair of c2p edges over the static states in the same window |
+| `simulated` (default) | the static states' operating points weighted by their share, plus, for each pair of edges that the pad's pins make, half that pin's toggle rate times the pair's share times its excess stress over the static states in the same window |
 
 The profile is a TOML file. You give the mission, its supplies and a pin table per cell or a default one.
 
@@ -115,20 +180,38 @@ The profile is a TOML file. You give the mission, its supplies and a pin table p
 | `activation_energy_mev` | energy that scales stress time, 10 to 3000 meV | 1122 |
 | `mode` | `worst_case`, `duty_cycle` or `simulated` | simulated |
 | `supplies.vdd`, `supplies.iovdd` | the mission's supplies in V | 1.2, 3.3 |
-| `pins.<cell or default>.toggle_rate` | c2p toggles per second, 0 for a static pin | 1e7 |
+| `pins.<cell or default>.toggle_rate` | c2p toggles per second, with the driver on or off, 0 for a static pin, at most 5e7 | 1e7 |
+| `pins.*.pad_toggle_rate` | toggles per second of a pad that the board drives (sg13g2_IOPadIn, and a three-state or I/O pad while its driver is off), at most 5e7 | 0 |
 | `pins.*.high_duty`, `enable_duty`, `pad_high_duty` | c2p high, enable high, and the pad high while the board drives it | 0.5, 1, 0.5 |
-| `pins.*.input_transition_ns`, `load_pf` | c2p transition and pad load of the edge run | 0.2, 5 |
+| `pins.*.input_transition_ns`, `load_pf` | transition of c2p and of the board's pad edge, and the pad load while the pad's own driver drives it, in the edge runs | 0.2, 5 |
+
+The static states are the input levels that a pad can hold: c2p high or low while the driver is on, and, while it
+is off, c2p high or low with the pad held high or low by the board. The pairs of edges are these (e is the enable
+duty, h the c2p high duty and p the pad high duty):
+
+| pad | pair of edges | held | share | rate |
+| --- | --- | --- | --- | --- |
+| Output | c2p | nothing, driver into `load_pf` | 1 | `toggle_rate` |
+| three-state, I/O | c2p, driver on | c2p_en high, driver into `load_pf` | e | `toggle_rate` |
+| three-state, I/O | c2p, driver off, pad high or low | c2p_en low, pad held | (1-e)p, (1-e)(1-p) | `toggle_rate` |
+| three-state, I/O | pad, driver off, c2p high or low | c2p_en low, c2p held | (1-e)h, (1-e)(1-h) | `pad_toggle_rate` |
+| sg13g2_IOPadIn | pad | nothing | 1 | `pad_toggle_rate` |
+
+c2p keeps toggling while the driver is off, because the NAND and NOR input pMOS still switch. The step of the edge
+runs comes from a study at 5e7 toggles per second on every pin (`profiles/edge_step_study.toml`), and the ageing
+stage refuses a faster profile.
 
 A missing field, a value out of range, an unknown key or garbled TOML stops the run with an error that names the
 file and the field. Each cell's report (`build/out/reports/ageing_<cell>.csv`) gives every pMOS's stress and shift
-in the chosen mode and in the other two, and `samples/ageing_summary_typ_aged.md` sums them up for the default
+in the chosen mode and in the other two, and `samples/ageing_typ_aged/<cell>.md` sums them up for the default
 profile. Worst case gives the largest shift at every transistor, which a test holds.
 
 The aged result must never be faster than the fresh one unless the report names the transistor responsible.
-`knage check` on an aged corner compares every table point with the fresh twin. For each table that comes out
-faster than the numerical noise of the step study (2.29 ps), it takes the point of largest speed-up, applies the
+`knage check` on an aged corner compares every table point of every arc with the fresh twin. For each table that
+comes out faster than the numerical noise of its arc's step study, it takes the point of largest speed-up, applies the
 shift of each group of pMOS that share a gate net and a shift alone there, and names the group whose shift alone
-gives the largest speed-up. An arc that is faster with no group named fails the check.
+gives the largest speed-up. An arc that is faster with no group named fails the check. The reports are in
+`samples/faster_arcs_typ_aged/<cell>.md`.
 
 ### Run engine
 
@@ -171,11 +254,16 @@ a linear ramp whose slew-threshold crossings lie the table's input transition ti
 capacitance is the charge drawn from the c2p source over an edge divided by vdd, and `knage check` compares it
 with small-signal runs integrated along a path that keeps the level shifters out of their latch.
 
-The maximum transient step comes from a step study (`knage steps`, report in `samples/step_study.md`). The
-largest step whose halving moves no delay or slew by a tenth of the accuracy bound is used, which is 50 ps for the
-c2p to pad arcs, and the largest movement at that step (2.29 ps) is the numerical noise of a delay or slew. The
-edge run of the ageing stage has a study of its own (`knage steps --study edge_stress`, 25 ps, report in
-`samples/step_study_edge_stress.md`). A test re-runs each chosen step against its half.
+The maximum transient step of each step class comes from a study (`knage steps --study CLASS`). The largest step
+whose halving moves no figure by a tenth of its bound is used, and the largest movement at that step is the
+numerical noise of a delay or slew of that class. A test re-runs each chosen step against its half.
+
+| step class | step (ps) | noise (ps) | bound of the study | report |
+| --- | --- | --- | --- | --- |
+| c2p_pad | 50 | 2.29 | a tenth of 5 % or 2 ps | `samples/step_study.md` |
+| three_state | 12.5 | 1.06 | a tenth of 5 % or 2 ps | `samples/step_study_three_state.md` |
+| pad_p2c | 5 | 0.24 | a tenth of 5 % or 2 ps | `samples/step_study_pad_p2c.md` |
+| edge_stress | 12.5 | | a tenth of 0.5 mV on every shift, at 5e7 toggles per second | `samples/step_study_edge_stress.md` |
 
 ### Liberty
 
@@ -186,10 +274,12 @@ samples in `samples/lib/` must equal the built files, which sign-off's `rebuilt`
 | pin | direction | attributes |
 | --- | --- | --- |
 | c2p | input | capacitance, input_voltage core, vdd and vss, max_transition (last index) |
-| pad | output | is_pad, function c2p, drive_current, output_voltage pad, iovdd and iovss, max_capacitance (last index), the c2p arc |
-
-The pad pin of an Output pad has no capacitance, so the load index (total net capacitance) equals the deck's
-external capacitor.
+| c2p_en | input | as c2p |
+| pad (Out) | output | is_pad, function c2p, drive_current, output_voltage pad, iovdd and iovss, max_capacitance (last index), the c2p arc |
+| pad (TriOut) | output | as Out, plus three_state c2p_en', capacitance, and the enable and disable arcs |
+| pad (InOut) | inout | as TriOut, plus input_voltage pad |
+| pad (In) | input | is_pad, input_voltage pad, capacitance, iovdd and iovss, max_transition |
+| p2c | output | function pad, output_voltage core, vdd and vss, max_capacitance, the pad arc where it is not left out |
 
 ## Corners
 
@@ -208,34 +298,53 @@ holds a row of an accuracy gate.
 | gate or check | compared | bound |
 | --- | --- | --- |
 | unseen points | Liberty interpolation against direct ngspice runs at 6 points per arc drawn with a fixed seed, off the grid in both axes, one in the last interval of both | worst error 5 % or 2 ps, whichever is larger |
-| unseen points, capacitance | c2p capacitance of the Liberty against the charge measured at the same points | 5 % |
-| capacitance, second method | c2p capacitance of the Liberty against small-signal runs | 2 % |
-| kit median | every delay and slew table against the kit's typ table of the same cell; not on aged corners | median error 25 % (plain netlist) |
+| unseen points, capacitance | c2p and c2p_en capacitance of the Liberty against the charge measured at the same points | 5 % |
+| capacitance, second method | c2p, c2p_en and pad capacitance of the Liberty against small-signal runs, at fresh corners | 2 % |
+| kit median | every delay and slew table against the kit's typ table of the same arc; not on aged corners | median error 25 % (plain netlist) |
 | shift in mV | each aged pMOS's threshold by the constant-current method (thesis section 3.3.2.2, 70 nA per W/L at 50 mV) on the fresh and aged netlists, against the engine's shift | 0.5 mV |
-| never faster | every aged table point against the fresh one, with the group named behind a faster arc | the step study's noise |
+| never faster | every aged table point against the fresh one, with the group named behind a faster arc | its step class's noise |
 
-Results of `make test` (`knage check` on both corners):
+Results of `knage check --corner typ` and `--corner typ_aged` on all six pads (the worst of the arc's four
+tables in each column):
 
-| cell | table | typ unseen worst (%) | typ kit median (%) | typ_aged unseen worst (%) | aged minus fresh (ps) |
+| cell | arc | typ unseen worst (%) | typ kit median, largest (%) | typ_aged unseen worst (%) | aged minus fresh (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_IOPadOut4mA | cell_rise | 0.44 | 5.7 | 0.45 | +25.3 to +177.8 |
-| sg13g2_IOPadOut4mA | cell_fall | 0.16 | 8.3 | 0.21 | +8.3 to +109.5 |
-| sg13g2_IOPadOut4mA | rise_transition | 0.08 | 2.4 | 0.10 | +27.5 to +267.0 |
-| sg13g2_IOPadOut4mA | fall_transition | 0.15 | 2.4 | 0.07 | -1.2 to +0.5 |
-| sg13g2_IOPadOut30mA | cell_rise | 1.32 | 6.1 | 1.33 | +26.8 to +83.2 |
-| sg13g2_IOPadOut30mA | cell_fall | 0.47 | 8.3 | 0.60 | +10.8 to +116.7 |
-| sg13g2_IOPadOut30mA | rise_transition | 1.40 | 4.0 | 1.16 | +5.9 to +100.6 |
-| sg13g2_IOPadOut30mA | fall_transition | 1.00 | 2.9 | 1.00 | -10.5 to -3.0 |
+| Out4mA | c2p_pad | 0.44 | 8.3 (cell_fall) | 0.45 | -1.2 to +267.0 |
+| Out30mA | c2p_pad | 1.40 | 8.3 (cell_fall) | 1.33 | -10.5 to +116.7 |
+| TriOut16mA | c2p_pad_enabled | 0.48 | 11.7 (cell_fall) | 0.42 | -9.7 to +135.3 |
+| TriOut16mA | c2p_en_pad_enable | 0.43 | 14.9 (cell_fall) | 0.43 | +1.3 to +68.2 |
+| TriOut16mA | c2p_en_pad_disable | 0.29 | 8.3 (rise_transition) | 0.29 | -1.9 to +13.7 |
+| InOut4mA | c2p_pad_enabled | 0.12 | 9.5 (cell_fall) | 0.14 | -5.2 to +264.1 |
+| InOut4mA | c2p_en_pad_enable | 0.13 | 14.7 (cell_fall) | 0.12 | +0.1 to +264.1 |
+| InOut4mA | c2p_en_pad_disable | 0.30 | 12.6 (rise_transition) | 0.30 | +0.1 to +10.8 |
+| InOut4mA | pad_p2c | 2.35 | 67.7 (cell_rise) | 1.90 | -17.4 to +51.9 |
+| InOut30mA | c2p_pad_enabled | 1.29 | 10.0 (cell_fall) | 1.26 | -18.8 to +137.0 |
+| InOut30mA | c2p_en_pad_enable | 0.94 | 12.9 (cell_fall) | 0.93 | +0.8 to +55.6 |
+| InOut30mA | c2p_en_pad_disable | 0.21 | 15.5 (fall_transition) | 0.21 | -3.2 to +14.7 |
+| InOut30mA | pad_p2c | 2.35 | 67.7 (cell_rise) | 1.90 | -17.4 to +51.7 |
+| In | pad_p2c | 2.34 | 67.7 (cell_rise) | 1.90 | -17.3 to +51.6 |
 
-The c2p capacitance is 40.36 fF fresh and 39.98 fF aged on both pads, within 0.04 % of the small-signal figure.
-Every aged pMOS's measured shift lies within 0.0007 mV of the engine's. The fall transition of
-sg13g2_IOPadOut30mA comes out faster when aged at all 42 points, by up to 10.5 ps at 0.64 ns and 2 pF. The named
-group is the 30 driver fingers on pgate, whose shift alone makes that point 38.5 ps faster: the pull-up turns off
-earlier and fights the pull-down less (`samples/faster_arcs_typ_aged.md`).
+The pad to p2c arc is left out of the written library for its kit median, as described under Pad to p2c.
+
+| pin | charge (fF) | small-signal (fF) |
+| --- | --- | --- |
+| c2p of the Output pads | 40.36 | 40.37 |
+| pad of sg13g2_IOPadTriOut16mA | 159.76 | 159.77 |
+| pad of sg13g2_IOPadInOut4mA | 128.09 | 128.02 |
+| pad of sg13g2_IOPadInOut30mA | 236.04 | 235.97 |
+| pad of sg13g2_IOPadIn | 111.48 | 111.41 |
+| c2p_en of sg13g2_IOPadInOut30mA | 30.61 | 30.26 |
+
+Every aged pMOS's measured shift lies within 0.0007 mV of the engine's. The aged fall transition of
+sg13g2_IOPadOut30mA comes out faster than fresh at all 42 points, by up to 10.5 ps at 0.64 ns and 2 pF; the named
+group is the 30 driver fingers on pgate, whose shift alone makes that point 38.5 ps faster, because the pull-up
+turns off earlier and fights the pull-down less. The other faster arcs and their groups are in
+`samples/faster_arcs_typ_aged/`.
 
 ## Sign-off
 
-`signoff run signoff/knage.toml` reads every Liberty with OpenSTA and Yosys, runs the cells' logic, simulates each
+`signoff run signoff/knage-ci.toml` (the CI sample) and `signoff/knage.toml` (all six pads) read every Liberty
+with OpenSTA and Yosys, runs the cells' logic, simulates each
 table again at a grid point and between points on the netlist `build/{corner}/{cell}.sp` (the aged one on
 typ_aged), and compares the committed samples with the built ones. Sign-off reports its kit reference check as not applicable to these cells
 ("the kit ships none of its cells at tt, 1.2 V, 25 C"), so the project's kit-median gate stands in for it. Sign-off
@@ -248,9 +357,25 @@ Sign-off also plants the project's faults in a copy and runs the ageing tests th
 | NBTI shift applied to the nMOS | `tests/faults/nbti_on_nmos.patch` (ageing engine) | the hand reference, the named nMOS at 0 mV, the direct runs |
 | activation energy read in meV as eV | `tests/faults/ea_mev_as_ev.patch` (profile reader) | the 85 C hand reference, the aged rising edge against its direct run |
 
+A trial run of sign-off on the first three-state Liberty read the decks that its arcs check writes:
+
+| question | sign-off | project |
+| --- | --- | --- |
+| load on a pad pin with a capacitance | the index as an external capacitor, on top of the pin | the index less the pin, so that the net holds the index |
+| enable arcs | the pad pulled to the opposite rail and released about 0.6 ns before the c2p_en edge | the pad started on the opposite rail |
+| disable arcs | not simulated | 1 kohm to the opposite rail, 5 % of iovdd from the driven level |
+| c2p arc of a three-state pad | c2p_en held high | the same |
+
+Sign-off's slews of the I/O pads at 1 to 2 pF therefore read 5 to 11 % above the tables, which its runs with the
+capacitor at the index reproduce within 2 ps. Its logic check pulls a disabled pad through 18 to 51 kohm for only
+4 to 13 ns, too short for the pad pin's own capacitance, and its side-state run of the aged
+sg13g2_IOPadTriOut16mA floats the pad on 1 fF with no pull and stalls. These items stand as `tool:` rows, with the
+project's own check that stands in for each.
+
 Open items stand in `signoff/pending`, a row each. Rows named `part:` are parts of the statement of work not built
-yet, and rows named `case:` are review cases whose part is not built yet, with the rule they set. Nothing else
-may be skipped.
+yet, rows named `case:` are review cases or checks not built yet, with the rule they set, rows named `arc:` are
+arcs left out of the library with their measured error, and `knage:` rows whose reason starts with `tool:` are
+sign-off items that the command can't serve. Nothing else may be skipped.
 
 ## CI time
 
