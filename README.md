@@ -379,19 +379,20 @@ sign-off items that the command can't serve. Nothing else may be skipped.
 
 ## CI time
 
-Measured on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores). Each figure is the
-time that the step itself printed, and sign-off is the remainder of `make test`.
+Measured on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores), which builds the CI
+sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn). Each figure is the time that the step
+itself printed, and sign-off is the remainder of `make test`.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 21 |
-| pytest, 664 tests | 79 |
-| `knage build`, typ, 84 points | 13 |
-| `knage build`, typ_aged, ageing and 84 points | 17 |
-| `knage check`, typ, 6 unseen points per arc, the kit median and the small-signal capacitance | 20 |
-| `knage check`, typ_aged, the same with the shift in mV and the never-faster rule | 26 |
-| `signoff run` with its two faults, and the pending rules | 31 |
-| total | 207 |
+| python environment (pip, no cache) | 28 |
+| pytest, 840 tests | 288 |
+| `knage build`, typ | 106 |
+| `knage build`, typ_aged, with the ageing stage | 120 |
+| `knage check`, typ | 94 |
+| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 81 |
+| `signoff run signoff/knage-ci.toml` with its two faults, and the pending rules | 77 |
+| total | 794 |
 
 ## Review
 
