@@ -3,16 +3,16 @@
 PYTHON ?= .venv/bin/python
 KNAGE ?= .venv/bin/knage
 CORNERS ?= typ typ_aged
-ALL_CELLS = sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA \
+CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA \
     sg13g2_IOPadInOut30mA sg13g2_IOPadIn
+SIGNOFF ?= signoff/knage.toml
 
-# CI builds this sample; make library builds and signs off every cell
-CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn
-SIGNOFF ?= signoff/knage-ci.toml
+# A quicker loop on a sample of one pad of each kind
+SAMPLE = sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadIn
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all build check pytest signoff samples test library clean
+.PHONY: all build check pytest signoff samples test quick clean
 
 all: build
 
@@ -53,8 +53,8 @@ test: pytest check signoff
 	done
 	$(PYTHON) -m knage.checks.pending signoff/pending
 
-library:
-	$(MAKE) CELLS="$(ALL_CELLS)" SIGNOFF=signoff/knage.toml test
+quick:
+	$(MAKE) CELLS="$(SAMPLE)" SIGNOFF=signoff/knage-ci.toml test
 
 clean:
 	rm -rf build

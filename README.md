@@ -26,17 +26,17 @@ Two commands set you up and run the work. The first one also makes the virtual e
 the package into it.
 
 ```
-make            # characterise the CI sample of pads at typ and typ_aged and write their Liberty
-make test       # tests, accuracy gates and sign-off of that sample
-make library    # the same for all six pads, with signoff/knage.toml
+make            # characterise all six pads at typ and typ_aged and write their Liberty
+make test       # tests, accuracy gates and sign-off, which CI runs
+make quick      # the same on one pad of each kind, with signoff/knage-ci.toml
 ```
 
-`make` writes `build/out/lib/<corner>/<cell>.lib` for the corners typ and typ_aged. The CI sample is
-sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn, signed off by `signoff/knage-ci.toml`, because
-the whole library does not fit the hour of CI on two cores. `make library` builds, checks and signs off
-sg13g2_IOPadOut30mA, sg13g2_IOPadInOut4mA and sg13g2_IOPadInOut30mA as well, with `signoff/knage.toml`; you can
-also give any cells with `make test CELLS="..."`. The build sets `PDK=ihp-sg13g2` for every run, because the
-machine's default kit is another one. `.ci/run` runs `make test` in a fresh clone, then prints `signoff/pending`.
+`make` writes `build/out/lib/<corner>/<cell>.lib` for the corners typ and typ_aged. `make quick` builds
+sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn in about a third of the time, and signs them off
+with their own configuration, because `signoff/knage.toml` judges all six. You can give other cells with
+`make test CELLS="..."`, but sign-off then needs a configuration that names the same cells. The build sets
+`PDK=ihp-sg13g2` for every run, because the machine's default kit is another one. `.ci/run` runs `make test` in
+a fresh clone, then prints `signoff/pending`.
 
 ## Design
 
@@ -343,8 +343,8 @@ turns off earlier and fights the pull-down less. The other faster arcs and their
 
 ## Sign-off
 
-`signoff run signoff/knage-ci.toml` (the CI sample) and `signoff/knage.toml` (all six pads) read every Liberty
-with OpenSTA and Yosys, runs the cells' logic, simulates each
+`signoff run signoff/knage.toml` (all six pads) and `signoff/knage-ci.toml` (the sample of `make quick`) read every
+Liberty with OpenSTA and Yosys, runs the cells' logic, simulates each
 table again at a grid point and between points on the netlist `build/{corner}/{cell}.sp` (the aged one on
 typ_aged), and compares the committed samples with the built ones. Sign-off reports its kit reference check as not applicable to these cells
 ("the kit ships none of its cells at tt, 1.2 V, 25 C"), so the project's kit-median gate stands in for it. Sign-off
