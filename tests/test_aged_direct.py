@@ -75,7 +75,7 @@ def test_engine_aged_netlist_against_direct_deck(kit, tmp_path, cell):
     """Rising and falling delays of the engine's aged netlist equal those of the direct deck at three points."""
     typ, aged = corner("typ"), corner("typ_aged")
     header = kit_header(kit, typ)
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", "typ")
     profile = read_profile(CASES / "reference.toml")
     build = tmp_path / "build"
     fresh = write_flat(kit, cell, build / "typ")

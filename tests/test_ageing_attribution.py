@@ -362,7 +362,7 @@ def kit():
 def step_noise_ps() -> float:
     """Worst movement at the chosen step, from the step study's sample."""
     path = SAMPLES / "step_study.md"
-    step_ps = step_seconds("c2p_pad") * 1e12
+    step_ps = step_seconds("c2p_pad", "typ") * 1e12
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) == 5 and cells[0] == f"{step_ps:g}":
@@ -396,7 +396,7 @@ def test_faster_fall_transition_of_the_30ma_pad_names_a_group(kit, tmp_path):
     header = kit_header(kit, typ)
     unit_ps = header.time_unit_seconds / 1e-12
     noise = step_noise_ps() / unit_ps
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", "typ")
     slews, loads = kit_grid(kit, typ, cell)
     points = [c2p.Point(slew, load) for slew in slews for load in loads]
     profile = read_profile(DEFAULT_PROFILE, cells=SPECIFIED_PADS)

@@ -18,7 +18,7 @@ def test_copy_moves_figures_by_less_than_a_tenth_of_the_bound(tmp_path):
     kit = find_kit(name="ihp-sg13g2")
     typ = corner("typ")
     header = kit_header(kit, typ)
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", "typ")
     _, devices = pad_devices(kit, CELL)
     antennas = frozenset(device.name for device in devices if device.model == ANTENNA)
     netlists = {

@@ -411,7 +411,7 @@ def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
     typ = corner("typ")
     cell = "sg13g2_IOPadOut4mA"
     header = kit_header(kit, typ)
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", "typ")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
     deck = c2p.deck(kit, typ, cell, netlist, header, step)
     points = [c2p.Point(0.02 + 0.01 * index, 1.0 + 0.05 * index) for index in range(24)]

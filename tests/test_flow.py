@@ -86,8 +86,8 @@ def test_sample_grid_starts_from_the_kit_grid(kit, cell):
 
 
 def test_unknown_corner_and_cell(kit):
-    with pytest.raises(KeyError, match="slow"):
-        corner("slow")
+    with pytest.raises(KeyError, match="hot"):
+        corner("hot")
     with pytest.raises(KitError, match="MACRO"):
         pad_area(kit, "sg13g2_IOPadNothing")
 

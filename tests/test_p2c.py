@@ -163,7 +163,7 @@ def batch_measures(kit, text: str, folder: Path) -> dict[str, float]:
 def test_engine_against_a_batch_run(kit, tmp_path, cell):
     typ = corner("typ")
     header = kit_header(kit, typ)
-    step = step_seconds("pad_p2c")
+    step = step_seconds("pad_p2c", "typ")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
     point = Point(3.5, 0.024)
     with Engine(kit, tmp_path / "build", workers=1) as engine:

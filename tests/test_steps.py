@@ -75,7 +75,7 @@ def test_chosen_step_still_holds(tmp_path):
     typ = corner("typ")
     cell = "sg13g2_IOPadOut30mA"
     header = kit_header(kit, typ)
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", "typ")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
     index_1, index_2 = kit_grid(kit, typ, cell)
     point = c2p.Point(index_1[0], index_2[0])
@@ -103,9 +103,9 @@ def test_noise_is_the_largest_movement_at_the_chosen_step():
 
 def test_receiver_study_starts_at_20_ps():
     title, ladder, report = STUDIES["pad_p2c"]
-    print(f"{title}: ladder {ladder} ps, report {report}, committed step {step_seconds('pad_p2c') * 1e12:g} ps")
+    print(f"{title}: ladder {ladder} ps, report {report}, committed step {step_seconds('pad_p2c', 'typ') * 1e12:g} ps")
     assert ladder[0] <= 20.0 and all(fine == coarse / 2 for coarse, fine in zip(ladder, ladder[1:]))
-    assert step_seconds("pad_p2c") <= 20e-12
+    assert step_seconds("pad_p2c", "typ") <= 20e-12
 
 
 @pytest.mark.parametrize("cell, study", [("sg13g2_IOPadOut4mA", "pad_p2c"), ("sg13g2_IOPadIn", "c2p_pad")])
@@ -136,7 +136,7 @@ def test_receiver_step_holds_at_the_worst_point_of_its_study(tmp_path):
     kit = find_kit(name="ihp-sg13g2")
     typ = corner("typ")
     header = kit_header(kit, typ)
-    step = step_seconds("pad_p2c")
+    step = step_seconds("pad_p2c", "typ")
     cell, worst_table, slew_ns, load_pf = worst_point(step * 1e12)
     print(f"worst point of the study at {step * 1e12:g} ps: {cell} {worst_table}, {slew_ns} ns, {load_pf} pF")
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
@@ -182,3 +182,22 @@ def test_an_arc_whose_run_failed_is_never_within():
     assert choose_step(rows, ladder) == 20.0
     report = render_report(rows, 20.0, ["cell"], "typ", ladder)
     assert "| 40 | run failed | cell run, b Timestep too small | none | no |" in report
+
+
+def test_step_is_read_per_corner(tmp_path, monkeypatch):
+    """A corner class needs its corner; an aged corner takes its fresh corner's step."""
+    from knage import decks
+    from knage.studies.steps import record_step
+    path = tmp_path / "steps.json"
+    record_step("c2p_pad", {"step_ps": 50.0, "noise_ps": 2.0}, path, corner="typ")
+    record_step("c2p_pad", {"step_ps": 25.0, "noise_ps": 1.0}, path, corner="fast")
+    monkeypatch.setattr(decks, "STEPS", path)
+    print(f"typ {decks.step_seconds('c2p_pad', 'typ') * 1e12:g} ps, "
+          f"fast_aged {decks.step_seconds('c2p_pad', corner('fast_aged')) * 1e12:g} ps")
+    assert decks.step_seconds("c2p_pad", "typ") == pytest.approx(50e-12)
+    assert decks.step_seconds("c2p_pad", corner("fast_aged")) == pytest.approx(25e-12)
+    assert decks.noise_seconds("c2p_pad", corner("fast")) == pytest.approx(1e-12)
+    with pytest.raises(KitError, match="name the corner"):
+        decks.step_seconds("c2p_pad")
+    with pytest.raises(KitError, match="at corner slow"):
+        decks.step_seconds("c2p_pad", corner("slow_aged"))

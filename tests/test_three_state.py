@@ -290,7 +290,7 @@ def point_deck(kind, kit, netlist, header, pins, step):
 
 
 def test_c2p_with_the_enable_held_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
     print(f"case: {CELL} c2p to pad with c2p_en high at {POINT}, through the engine")
     with Engine(kit, tmp_path / "build", workers=2) as engine:
         deck = c2p_enabled.deck(kit, typ, CELL, netlist, header, step, pad_pins)
@@ -313,7 +313,7 @@ def test_c2p_with_the_enable_held_against_a_plain_run(kit, netlist, header, pad_
 
 
 def test_enable_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
     print(f"case: {CELL} enable at {POINT}, pad {pad_pins['pad']:.4f} pF, through the engine")
     with Engine(kit, tmp_path / "build", workers=2) as engine:
         deck = enable.deck(kit, typ, CELL, netlist, header, step, pad_pins)
@@ -332,7 +332,7 @@ def test_enable_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
 
 
 def test_disable_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
     print(f"case: {CELL} disable at {POINT} through the engine")
     with Engine(kit, tmp_path / "build", workers=2) as engine:
         deck = disable.deck(kit, typ, CELL, netlist, header, step, pad_pins)
@@ -361,7 +361,7 @@ def test_disable_against_a_plain_run(kit, netlist, header, pad_pins, tmp_path):
 @pytest.mark.parametrize("module, kind", [(enable, three_state.ENABLE), (disable, three_state.DISABLE)])
 def test_pad_that_never_crosses_names_the_arc_and_point(kit, netlist, header, pad_pins, tmp_path, monkeypatch,
                                                         module, kind):
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
 
     # A run that ends 0.3 ns after c2p_en has moved is over before any pad can cross
     monkeypatch.setattr(three_state, "stop_time",
@@ -378,7 +378,7 @@ def test_pad_that_never_crosses_names_the_arc_and_point(kit, netlist, header, pa
 
 
 def test_c2p_en_capacitance_against_small_signal(kit, netlist, header, pad_pins, tmp_path):
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
     unit = header.capacitance_unit_farads
     with Engine(kit, tmp_path, workers=2) as engine:
         rises = enable.measure_points(engine, enable.deck(kit, typ, CELL, netlist, header, step, pad_pins), CELL,
@@ -399,7 +399,7 @@ def test_c2p_en_capacitance_against_small_signal(kit, netlist, header, pad_pins,
 @pytest.mark.parametrize("module", [c2p_enabled, enable, disable])
 def test_chosen_step_still_holds(kit, netlist, header, pad_pins, tmp_path, module):
     """Guard on the committed step of the three-state arcs: halving it moves no figure by a tenth of the bound."""
-    typ, step = corner("typ"), step_seconds("three_state")
+    typ, step = corner("typ"), step_seconds("three_state", "typ")
     time_unit = header.time_unit_seconds
 
     # The fastest input into the lightest load is where the study's figures moved most

@@ -24,7 +24,12 @@ class PadCorner:
 
 CORNERS = {
     "typ": PadCorner("typ", "mos_tt", "res_typ", "dio_tt", 1.2, 3.3, 25.0, "typ", "sg13g2_io_typ_1p2V_3p3V_25C"),
+    "slow": PadCorner("slow", "mos_ss", "res_wcs", "dio_ss", 1.08, 3.0, 125.0, "min",
+                      "sg13g2_io_slow_1p08V_3p0V_125C"),
+    "fast": PadCorner("fast", "mos_ff", "res_bcs", "dio_ff", 1.32, 3.6, -40.0, "max",
+                      "sg13g2_io_fast_1p32V_3p6V_m40C"),
 }
+# Resistor and diode sections follow the MOS corner; sign-off's corners set res = "wcs" and "bcs" to match
 CORNERS.update({f"{name}_aged": replace(fresh, name=f"{name}_aged", aged=True) for name, fresh in CORNERS.items()})
 
 

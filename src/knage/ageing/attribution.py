@@ -316,7 +316,7 @@ def attribute_on_engine(engine: Engine, kit: Kit, corner: PadCorner, header: Hea
         # Run each arc's points on every netlist
         for name in dict.fromkeys(arc for arc, _, _ in spots):
             arc = ARCS[name]
-            module, step = arc.characteriser(), step_seconds(arc.step_class)
+            module, step = arc.characteriser(), step_seconds(arc.step_class, corner)
             mine = [(slew, load) for other, slew, load in spots if other == name]
             for group, netlist in netlists.items():
                 deck = module.deck(kit, corner, cell, netlist, header, step, pins[cell])

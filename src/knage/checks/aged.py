@@ -111,7 +111,7 @@ def run_aged_checks(engine: Engine, kit: Kit, corner: PadCorner, cells, build: P
         unit_ps = header.time_unit_seconds * 1e12
         pins[cell] = read_pin_capacitance(fresh_path, cell)
         for arc in cell_arcs(cell):
-            noise = noises.setdefault(arc.name, noise_seconds(arc.step_class) / header.time_unit_seconds)
+            noise = noises.setdefault(arc.name, noise_seconds(arc.step_class, corner) / header.time_unit_seconds)
 
             # Compare an arc left out of both libraries on its measured tables
             if (cell, arc.name) in left and (cell, arc.name) in fresh_left:

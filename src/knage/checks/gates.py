@@ -278,7 +278,7 @@ def run_gates(kit: Kit, corner: PadCorner, cells, build: Path, workers: int) -> 
                     tables = arc_tables(written, cell, arc.key)
 
                 # Unseen points
-                module, step = arc.characteriser(), step_seconds(arc.step_class)
+                module, step = arc.characteriser(), step_seconds(arc.step_class, corner)
                 index_1, index_2 = tables["cell_rise"].index_1, tables["cell_rise"].index_2
                 deck = module.deck(kit, corner, cell, netlist, header, step, pins)
                 points = unseen_points(index_1, index_2, UNSEEN_POINTS, UNSEEN_SEED)

@@ -33,7 +33,7 @@ def characterise(engine: Engine, kit: Kit, corner: PadCorner, cell: str, netlist
     arcs = {}
     for arc in cell_arcs(cell):
         module = arc.characteriser()
-        step = step_seconds(arc.step_class)
+        step = step_seconds(arc.step_class, corner)
         grid = getattr(module, "grid", kit_grid)
         index_1, index_2 = grid(kit, corner, cell, arc.key)
         deck = module.deck(kit, corner, cell, netlist, header, step, pins)

@@ -30,7 +30,7 @@ def study_job(job, cathodes):
 
 def run(kit, corner, cells, build: Path, workers: int) -> Path:
     header = kit_header(kit, corner)
-    step = step_seconds("c2p_pad")
+    step = step_seconds("c2p_pad", corner)
     time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
     rows, stalls = [], []
     with Engine(kit, build, workers) as engine:
