@@ -369,3 +369,29 @@ ageing engine. The numbering follows the design review's own list.
      - medium
      - 10 to 3000 meV and a temperature above absolute zero, each an error naming the file and field.
      - ``tests/test_ageing_profile.py`` (a case just past each limit)
+
+Static timing
+-------------
+
+This row covers a finding of the design review on the timing of the written three-state pads. The numbering
+follows the design review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - OpenSTA gives 1.364 ns of slew at the pad of sg13g2_IOPadInOut30mA on the c2p path (0.5 ns on c2p and
+       c2p_en, 1 pF on the pad), the 0 to Z transition of the disable arc, where the c2p arc gives 0.453 ns.
+       ``set_case_analysis 1`` on c2p_en leaves it at 1.364 ns.
+     - high
+     - The disable arcs keep the kit's form, because OpenSTA warns when their transition tables are left out and
+       zero tables would miss the kit median. A pad whose enable is static is timed with its enable arcs
+       disabled, which ``disable_pad_enable_arcs`` in ``tcl/pads.tcl`` does, and the README says so.
+     - ``tests/test_sta_three_state.py`` (pad slew both ways against the tables of three pads, a garbled line,
+       a warning in the log, ``sta`` missing, a missing input and a wrong instance)

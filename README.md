@@ -17,7 +17,7 @@ You need the tools below on your PATH and the kit under `PDK_ROOT` (default `/op
 | tool | used for |
 | --- | --- |
 | ngspice 45 with libngspice | every simulation, through the shared library and in batch runs |
-| OpenSTA (`sta`) | reading every written Liberty with no warning |
+| OpenSTA (`sta`) | reading every written Liberty with no warning, and the three-state slew test |
 | Yosys | reading every written Liberty |
 | `signoff` | the project's sign-off; a result is signed off only when its last line reads SIGNOFF PASS |
 | Python 3.11 | the `knage` package, with NumPy, SciPy and liberty-parser |
@@ -112,6 +112,32 @@ pad at Z has no slew of its own, because the board sets what it does next, so th
 repeat the delay, as the kit's tables do. A three-state run whose pad never crosses its level fails with the arc,
 cell, corner and point in the message. c2p_en carries the mean of its charge over swing on the enable runs'
 rising edge and the disable runs' falling edge.
+
+OpenSTA takes the worst slew of all arcs into a pin. With the library as written, the disable arc's 0 to Z and
+1 to Z transitions therefore reach every path through the pad, the c2p path included. If your pad's enable is
+static, time it with its enable arcs disabled, `set_disable_timing -from c2p_en -to pad [get_cells <instance>]`,
+which the proc `disable_pad_enable_arcs` in `tcl/pads.tcl` does for you. `set_case_analysis` on c2p_en does not
+remove them. The disable arcs keep the kit's form, because OpenSTA warns when their transition tables are left
+out and zero tables would miss the kit median.
+
+`pytest -s tests/test_sta_three_state.py` runs `tcl/three_state_slew.tcl` on the committed typ samples with
+0.5 ns on c2p and c2p_en and 1 pF on the pad port, and reports the worst slew at the pad both ways. The test
+checks each figure against the Liberty tables, the worst of all arcs into the pad while the enable arcs are timed
+and the c2p arc's own slew once they are disabled. It gave these slews in ns.
+
+| cell | edge | enable arcs timed | worst arc | enable arcs disabled |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut30mA | rise | 1.364 | `three_state_disable` (0 to Z) | 0.453 |
+| sg13g2_IOPadInOut30mA | fall | 2.188 | `three_state_disable` (1 to Z) | 0.898 |
+| sg13g2_IOPadInOut4mA | rise | 1.052 | `three_state_enable` (Z to 1) | 1.051 |
+| sg13g2_IOPadInOut4mA | fall | 0.952 | c2p | 0.952 |
+| sg13g2_IOPadTriOut16mA | rise | 1.114 | `three_state_disable` (0 to Z) | 0.469 |
+| sg13g2_IOPadTriOut16mA | fall | 1.407 | `three_state_disable` (1 to Z) | 0.559 |
+
+To run the script on your own library, set `KNAGE_LIBERTY` and `KNAGE_NETLIST` and call
+`sta -no_init -exit tcl/three_state_slew.tcl`. The netlist's top module is `top` and the pad instance `ua`,
+unless you set `KNAGE_TOP` and `KNAGE_INSTANCE`, and its ports c2p, c2p_en and pad carry the pad's pin names, as
+in `tests/cases/sta/`.
 
 #### Pad to p2c
 
