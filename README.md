@@ -22,21 +22,36 @@ You need the tools below on your PATH and the kit under `PDK_ROOT` (default `/op
 | `signoff` | the project's sign-off; a result is signed off only when its last line reads SIGNOFF PASS |
 | Python 3.11 | the `knage` package, with NumPy, SciPy and liberty-parser |
 
-Two commands set you up and run the work. The first one also makes the virtual environment `.venv` and installs
+Three commands set you up and run the work. The first one also makes the virtual environment `.venv` and installs
 the package into it.
 
 ```
-make            # characterise all six pads at typ and typ_aged and write their Liberty
-make test       # tests, accuracy gates and sign-off, which CI runs
-make quick      # the same on one pad of each kind, with signoff/knage-ci.toml
+make            # characterise all six pads at every corner and state, check them and write the samples
+make signoff    # judge all of it with signoff/knage.toml
+make test       # tests, and the CI sample built, gated and signed off afresh, which CI runs
 ```
 
-`make` writes `build/out/lib/<corner>/<cell>.lib` for the corners typ and typ_aged. `make quick` builds
-sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn in about a third of the time, and signs them off
-with their own configuration, because `signoff/knage.toml` judges all six. You can give other cells with
-`make test CELLS="..."`, but sign-off then needs a configuration that names the same cells. The build sets
-`PDK=ihp-sg13g2` for every run, because the machine's default kit is another one. `.ci/run` runs `make test` in
-a fresh clone, then prints `signoff/pending`.
+`make` writes `build/out/lib/<corner>/<cell>.lib` for the six corners below and copies each Liberty, ageing
+summary and faster-arc summary over its committed sample in `samples/`. `git diff` then shows you what a change
+moved. `make signoff` compares the committed samples with the build, so run it after `make`. You can narrow
+either with `CELLS="..."` and `CORNERS="..."`, keeping each aged corner after its fresh one, but sign-off then
+needs a configuration that names the same cells and corners. The build sets `PDK=ihp-sg13g2` for every run,
+because the machine's default kit is another one.
+
+`make test` builds a fixed sample afresh, because the whole library does not fit CI's hour on two cores. Each
+group of the sample has its own sign-off configuration, since sign-off judges every cell of a configuration at
+every corner of it.
+
+| group | cells | corners | configuration |
+| --- | --- | --- | --- |
+| one pad of each kind | sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadIn | typ, typ_aged | `signoff/knage-ci-typ.toml` |
+| heavy driver | sg13g2_IOPadOut30mA | slow, slow_aged, fast, fast_aged | `signoff/knage-ci-out30.toml` |
+| receiver | sg13g2_IOPadIn | slow, fast | `signoff/knage-ci-in.toml` |
+
+CI therefore holds only these committed samples equal to their build. The samples of sg13g2_IOPadOut4mA and
+sg13g2_IOPadInOut30mA at every corner, of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut4mA at slow and fast and
+their aged twins, and of sg13g2_IOPadIn at slow_aged and fast_aged are held equal only by `make signoff`.
+`.ci/run` runs `make test` in a fresh clone, then prints `signoff/pending`.
 
 ## Design
 
@@ -309,12 +324,21 @@ samples in `samples/lib/` must equal the built files, which sign-off's `rebuilt`
 
 ## Corners
 
-| corner | MOS | vdd (V) | iovdd (V) | temp (C) | netlist | kit Liberty compared |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ | mos_tt | 1.2 | 3.3 | 25 | fresh | sg13g2_io_typ_1p2V_3p3V_25C |
-| typ_aged | mos_tt | 1.2 | 3.3 | 25 | aged, default profile | none, the kit ships no aged tables |
+| corner | MOS | resistor | diode | vdd (V) | iovdd (V) | temp (C) | netlist | kit Liberty compared |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | mos_tt | res_typ | dio_tt | 1.2 | 3.3 | 25 | fresh | sg13g2_io_typ_1p2V_3p3V_25C |
+| slow | mos_ss | res_wcs | dio_ss | 1.08 | 3.0 | 125 | fresh | sg13g2_io_slow_1p08V_3p0V_125C |
+| fast | mos_ff | res_bcs | dio_ff | 1.32 | 3.6 | -40 | fresh | sg13g2_io_fast_1p32V_3p6V_m40C |
+| typ_aged, slow_aged, fast_aged | as the fresh corner | | | | | | aged, default profile | none, the kit ships no aged tables |
 
-The slow and fast corners and their aged twins are not built yet and stand on `signoff/pending`.
+The resistor and diode sections follow the MOS corner. Sign-off's own decks take the diode section from the
+process and the resistor section from the corner's `res` key, so the sign-off configurations set `res = "wcs"` at
+slow and `res = "bcs"` at fast, and both sides simulate the same models. Thresholds, units and operating
+conditions come from the header of the kit's Liberty of the same corner.
+
+Every aged corner carries the one set of shifts that the stress runs give on typical models at the mission's own
+supplies and temperature. The aged twin of a corner differs from it only by the gate sources of the aged netlist,
+and is judged against its own fresh corner by the never-faster rule.
 
 ## Accuracy gates and checks
 
