@@ -72,10 +72,11 @@ First review
        a pad-shaped edge or one class-wide bound with this measurement as its reason. The index is the kit's
        0.12 to 3.5 ns, doubled beyond until it reaches the slowest slew of any driving pad in the committed
        libraries (9.06 ns at typ, so 7 and 14 ns are added). The arc misses the kit median on cell_rise (67.7 %),
-       because a slow rising pad trips the receiver near 0.78 V, so it is left out of the library and stands in
-       ``signoff/pending`` with that figure.
+       because the receiver trips at 0.589 V in a DC sweep and p2c switches with the pad at 1.055 V on a 3.5 ns
+       ramp into 24 fF, while the kit's cell_rise is flat across input transition. It is left out of the library and
+       stands in ``signoff/pending`` with that figure.
      - ``tests/test_p2c.py`` (index from the written libraries, the slowest slew in the first or the last file),
-       ``part:sta-paths`` for the timed path
+       ``tests/test_receiver_trip.py``, ``tests/test_kit_p2c_tables.py``, ``part:sta-paths`` for the timed path
    * - 8
      - Signed min < typ < max fails on correct pullup data, because IBIS pullup currents are negative.
      - medium

@@ -93,12 +93,21 @@ def kit_header(kit: Kit, corner):
     return read_header(kit.io_liberty(corner.kit_liberty))
 
 
-def kit_grid(kit: Kit, corner, cell: str, arc=("c2p", "pad", "combinational")) -> tuple[list[float], list[float]]:
-    """Index of the kit's own table of one arc of a cell."""
+def kit_table(kit: Kit, corner, cell: str, arc=("c2p", "pad", "combinational"), name: str = "cell_rise"):
+    """One table of the kit's own timing arc of a cell at a corner."""
     from .liberty.header import read_timing
     path = kit.io_liberty(corner.kit_liberty)
+    if not path.is_file():
+        raise KitError(f"{path}: no Liberty of the kit at corner {corner.name} to read {cell} from")
     found = read_timing(path, cell).get(arc)
     if found is None:
         raise KitError(f"{path}: {cell} has no {arc[2]} arc from {arc[0]} to {arc[1]}")
-    table = found.tables["cell_rise"]
+    if name not in found.tables:
+        raise KitError(f"{path}: {cell} has no {name} in its {arc[2]} arc from {arc[0]} to {arc[1]}")
+    return found.tables[name]
+
+
+def kit_grid(kit: Kit, corner, cell: str, arc=("c2p", "pad", "combinational")) -> tuple[list[float], list[float]]:
+    """Index of the kit's own table of one arc of a cell."""
+    table = kit_table(kit, corner, cell, arc)
     return list(table.index_1), list(table.index_2)

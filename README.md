@@ -122,13 +122,26 @@ input-transition index starts from the kit's 0.12 to 3.5 ns, and points are adde
 before, until one reaches the slowest slew of any driving pad pin in the committed libraries of the corner. At typ
 that is 9.06 ns (sg13g2_IOPadOut4mA rising into 10 pF), so the index ends at 7 and 14 ns.
 
-Note that a slow rising pad trips the receiver near 0.78 V, well before its 50 % point, so cell_rise turns
-negative from about 0.6 ns of input transition (-0.79 ns at 3.5 ns, and the same in a plain `ngspice -b` run).
-The kit's cell_rise is flat at 0.083 ns over its whole index, so the arc misses the kit median on cell_rise by
-67.7 % against 25 %, while cell_fall, both transitions and every unseen point pass. The arc is therefore left out
-of the written library of all three cells, and stands in `signoff/pending` with that figure as
-`arc:CELL/CORNER/pad_p2c`. `knage liberty` leaves out every arc that such a row names, and `knage check` still
-judges it on its measured tables and fails if it passes every gate while its row stands.
+In a DC sweep the receiver trips at 0.589 V of the pad at typ, the same sweeping up or down and the same on all
+three receiving pads, as `pytest -s tests/test_receiver_trip.py` prints. Under a ramp p2c switches later than that,
+and the same run prints the pad voltage at the instant p2c crosses vdd/2, again alike on the three pads.
+
+| input transition | pad at 24 fF | pad at 240 fF |
+| --- | --- | --- |
+| 0.12 ns, the kit's fastest | 3.276 V | 3.300 V |
+| 3.5 ns, the kit's slowest | 1.055 V | 1.180 V |
+| 14 ns, the end of the index at typ | 0.852 V | 0.895 V |
+
+A slow rising pad therefore trips the receiver well before its 50 % point, and cell_rise turns negative from about
+0.6 ns of input transition (-0.79 ns at 3.5 ns into 24 fF, in that run and in a plain `ngspice -b` run). The kit's
+cell_rise at typ does not follow the input transition. Each row is the one above plus 1e-6 ns, from 0.083 ns at 24
+fF to 0.234 ns at 240 fF, on all three receiving pads, as `pytest -s tests/test_kit_p2c_tables.py` prints. The fast
+file is flat in the same way (0.052 to 0.151 ns), and the slow file is flat from 0.24 ns (0.130 to 0.372 ns), with
+its 0.12 ns row 1.2 to 6.4 ps lower. So the arc misses the kit median on cell_rise by 67.7 % against 25 %, while
+cell_fall, both transitions and every unseen point pass. The arc is therefore left out of the written library of
+all three cells, and stands in `signoff/pending` with that figure as `arc:CELL/CORNER/pad_p2c`. `knage liberty`
+leaves out every arc that such a row names, and `knage check` still judges it on its measured tables and fails if
+it passes every gate while its row stands.
 
 ### Netlist
 
