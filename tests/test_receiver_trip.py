@@ -54,7 +54,7 @@ def engine(setup):
     with pytest.MonkeyPatch.context() as patch:
         paths = [str(TESTS)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
         patch.setenv("PYTHONPATH", os.pathsep.join(paths))
-        with Engine(kit, build, workers=1) as running:
+        with Engine(kit, build, workers=2) as running:
             yield running
 
 
