@@ -344,8 +344,8 @@ ageing engine. The numbering follows the design review's own list.
      - Each corner aged at its own supplies showed 58 % of the ageing at the slow corner.
      - high
      - The profile states the mission's supplies, and one set of shifts ages every corner's twin.
-     - ``knage.ageing.stage.age_pad`` writes every aged corner from one mapping; slow and fast twins stand as
-       ``part:aged-states``
+     - ``knage.ageing.stage.age_pad`` writes every aged corner from one mapping, and ``samples/ageing_slow_aged/``
+       and ``samples/ageing_fast_aged/`` from ``make`` hold the same shifts as ``samples/ageing_typ_aged/``
    * - 18
      - Counting gate sources against CDL instances fails five pads, because the CDL draws a driver as one device
        with many fingers.
@@ -396,3 +396,28 @@ follows the design review's own list.
        disabled, which ``disable_pad_enable_arcs`` in ``tcl/pads.tcl`` does, and the README says so.
      - ``tests/test_sta_three_state.py`` (pad slew both ways against the tables of three pads, a garbled line,
        a warning in the log, ``sta`` missing, a missing input and a wrong instance)
+
+CI and budgets
+--------------
+
+This row covers a finding of the design review on the time that CI takes. The numbering follows the design
+review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Six pads at typ and typ_aged took 44 minutes of CI's hour on two cores, and one pad of each kind at slow,
+       fast and their aged twins adds 40 to 48 minutes. A mixed sample can't be one sign-off configuration, and
+       committed samples that CI never rebuilds go stale while CI passes.
+     - high
+     - ``make test`` builds a fixed sample in three sign-off configurations, one a group of cells and corners,
+       sized from the measured cost of each corner-state. ``make`` builds the whole library and ``make signoff``
+       judges it with ``signoff/knage.toml``. The README lists the samples that only ``make signoff`` holds.
+     - the README's CI time table, from a clean-clone ``.ci/run`` on two cores
