@@ -1,10 +1,10 @@
 """Run engine benchmark"""
 
 import argparse
-import dataclasses
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import tempfile
 import threading
@@ -13,65 +13,48 @@ from pathlib import Path
 
 import numpy as np
 
+from knage import flow
 from knage.corners import corner
+from knage.decks import step_seconds
 from knage.extract import c2p
-from knage.extract.measure import edges
-from knage.kit import find_kit
-from knage.liberty.header import read_header, read_timing
-from knage.netlist.flat import pad_devices, write_flat
+from knage.kit import find_kit, kit_grid, kit_header
+from knage.netlist.flat import pad_devices
 from knage.spice import engine as spice_engine
 from knage.spice.engine import Engine, peak_memory_kib
 
 CELL = "sg13g2_IOPadOut4mA"
-STEP = 50e-12
+CORNER = "typ"
 GRID = 10
-MEMORY_POINTS = 10
+ROUNDS = 2
+PER_CORE_GOAL = 1.8
+ANALYSIS_GOAL = 0.9
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
 
 
-def resident_kib() -> int:
-    for line in Path("/proc/self/status").read_text().splitlines():
-        if line.startswith("VmRSS:"):
-            return int(line.split()[1])
-    raise RuntimeError("/proc/self/status has no VmRSS line")
+def analysis_seconds(text: str) -> float:
+    match = ANALYSIS_TIME.search(text)
+    if not match:
+        raise RuntimeError("ngspice printed no Total analysis time")
+    return float(match.group(1))
 
 
-def analysis_seconds(lines: list[str]) -> float:
-    for line in lines:
-        match = ANALYSIS_TIME.search(line)
-        if match:
-            return float(match.group(1))
-    raise RuntimeError("ngspice printed no Total analysis time")
+def worker_statistics() -> tuple[float, int]:
+    """ngspice's summed analysis time and the peak memory in KiB of the engine worker that runs this.
+
+    It reads the engine's private worker state, so it works only when submitted to an engine's pool after a
+    sweep. ngspice sums the analysis time of a circuit until a circuit is loaded again, and every point of a
+    c2p sweep alters the one circuit that the worker loaded.
+    """
+    lines = spice_engine._worker["spice"].command("rusage all")
+    return analysis_seconds("\n".join(lines)), peak_memory_kib()
 
 
-_last_total = {"seconds": 0.0}
-
-
-def edges_with_memory(vectors: dict, **arguments) -> dict:
-    result = edges(vectors, **arguments)
-    result["worker_pid"] = os.getpid()
-    result["peak_kib"] = peak_memory_kib()
-    result["resident_kib"] = resident_kib()
-
-    # Ask ngspice for the statistics of the run just measured. This reaches into the engine's
-    # private worker state, so the function works only inside an engine worker. ngspice sums the
-    # analysis time of a circuit until it is loaded again, so the point's own time is the step.
-    total = analysis_seconds(spice_engine._worker["spice"].command("rusage all"))
-    result["analysis_seconds"] = total - _last_total["seconds"] if total >= _last_total["seconds"] else total
-    _last_total["seconds"] = total
-    return result
-
-
-def kit_grid(kit, typ) -> tuple[np.ndarray, np.ndarray]:
+def grid_points(kit, typ, size: int) -> list[c2p.Point]:
     """Geometric grid over the index ranges of the kit's own c2p to pad table."""
-    arcs = read_timing(kit.io_liberty(typ.kit_liberty), CELL)
-    arc = arcs.get(("c2p", "pad", "combinational"))
-    if arc is None or "cell_rise" not in arc.tables:
-        raise SystemExit(f"{kit.io_liberty(typ.kit_liberty)}: {CELL} has no c2p to pad cell_rise table")
-    table = arc.tables["cell_rise"]
-    slews = np.geomspace(min(table.index_1), max(table.index_1), GRID)
-    loads = np.geomspace(min(table.index_2), max(table.index_2), GRID)
-    return slews, loads
+    index_1, index_2 = kit_grid(kit, typ, CELL)
+    slews = np.geomspace(min(index_1), max(index_1), size)
+    loads = np.geomspace(min(index_2), max(index_2), size)
+    return [c2p.Point(float(slew), float(load)) for slew in slews for load in loads]
 
 
 def watch(folder: Path, total: int, stop: threading.Event):
@@ -80,37 +63,38 @@ def watch(folder: Path, total: int, stop: threading.Event):
         print(f"    {done}/{total} points done", flush=True)
 
 
-def sweep(kit, build: Path, jobs: list, workers: int) -> tuple[float, list[dict], float]:
-    """Wall time, results and summed tran time of one engine run on a fresh cache."""
+def engine_phase(kit, typ, header, deck: str, points: list, step: float, build: Path, workers: int) -> dict:
+    """One sweep through c2p.measure_points on a fresh cache: wall time, rows, and on one worker its statistics."""
     stop = threading.Event()
-    with Engine(kit, build, workers=workers) as runner:
-        watcher = threading.Thread(target=watch, args=(runner.cache_dir, len(jobs), stop), daemon=True)
+    with Engine(kit, build, workers=workers) as engine:
+        watcher = threading.Thread(target=watch, args=(engine.cache_dir, len(points), stop), daemon=True)
         watcher.start()
         started = time.perf_counter()
         try:
-            results = runner.run(jobs)
+            rows = c2p.measure_points(engine, deck, CELL, typ, header, points, step)
         finally:
             stop.set()
             watcher.join()
         wall = time.perf_counter() - started
-        if runner.stats.simulated != len(jobs):
-            raise SystemExit(f"engine simulated {runner.stats.simulated} of {len(jobs)} points; the cache was not fresh")
-        return wall, results, runner.stats.seconds
+        if engine.stats.simulated != len(points):
+            raise SystemExit(f"engine simulated {engine.stats.simulated} of {len(points)} points; the cache was not "
+                             f"fresh")
+
+        # Ask the only worker for its totals, after the clock stopped
+        phase = {"wall": wall, "rows": rows, "analysis": None, "peak_kib": None}
+        if workers == 1:
+            phase["analysis"], phase["peak_kib"] = engine.executor.submit(worker_statistics).result()
+    return phase
 
 
-def analysis_mean(results: list[dict]) -> float:
-    return sum(result["analysis_seconds"] for result in results) / len(results)
-
-
-def batch_run(kit, deck: str, folder: Path, threads: int | None) -> tuple[float, float, dict]:
-    """Wall time, ngspice's own analysis time and measured figures of one ngspice -b run."""
+def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
+    """Wall time, ngspice's analysis time and the measured figures in seconds of one ngspice -b run."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
 
     # Set the thread count in .spiceinit, because ngspice -b starts its own threads whatever OMP_NUM_THREADS says
-    if threads is not None:
-        with open(folder / ".spiceinit", "a") as spiceinit:
-            spiceinit.write(f"\nset num_threads={threads}\n")
+    with open(folder / ".spiceinit", "a") as spiceinit:
+        spiceinit.write("\nset num_threads=1\n")
 
     # Run the deck
     (folder / "deck.sp").write_text(deck)
@@ -120,125 +104,138 @@ def batch_run(kit, deck: str, folder: Path, threads: int | None) -> tuple[float,
                           text=True, timeout=600)
     wall = time.perf_counter() - started
     output = done.stdout + done.stderr
-    analysis = ANALYSIS_TIME.search(output)
-    if done.returncode != 0 or not analysis:
+    if done.returncode != 0 or not ANALYSIS_TIME.search(output):
         raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b failed (status {done.returncode})\n{output[-2000:]}")
 
-    # Read the measured figures
+    # Read the deck's own .meas figures
     figures = {}
     for name in c2p.TABLES:
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
         if not match:
             raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b printed no {name}")
         figures[name] = float(match.group(1))
-    return wall, float(analysis.group(1)), figures
+    return wall, analysis_seconds(output), figures
+
+
+def batch_phase(kit, typ, header, netlist: Path, points: list, step: float, build: Path) -> dict:
+    """One ngspice -b per point, each on the c2p deck rendered at that point, figures in library units."""
+    ports, _ = pad_devices(kit, CELL)
+    time_unit, derate = header.time_unit_seconds, header.slew_derate_from_library
+    wall = analysis = 0.0
+    rows = []
+    for index, point in enumerate(points):
+        deck = c2p.render(c2p.DECK, CELL, ports, netlist, typ, header.thresholds(), point, step, time_unit,
+                          header.capacitance_unit_farads, derate=derate)
+        seconds, analysed, figures = batch_run(kit, deck, build / f"point{index}")
+        wall += seconds
+        analysis += analysed
+        row = {name: figures[name] / time_unit for name in c2p.DELAYS}
+        row.update({name: figures[name] / derate / time_unit for name in c2p.TRANSITIONS})
+        rows.append(row)
+        if (index + 1) % 20 == 0:
+            print(f"    {index + 1}/{len(points)} points, {wall:.1f} s so far", flush=True)
+    return {"wall": wall, "rows": rows, "analysis": analysis}
+
+
+def largest_difference(engine_rows: list[dict], batch_rows: list[dict]) -> float:
+    """Largest relative difference of any figure between the engine and ngspice -b on the same points."""
+    return max(abs(mine[name] - other[name]) / abs(other[name])
+               for mine, other in zip(engine_rows, batch_rows) for name in c2p.TABLES)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", type=Path, help="folder for caches and runs (default: a new temporary folder)")
-    parser.add_argument("--workers", type=int, default=2, choices=(1, 2), help="largest worker count to time")
+    parser.add_argument("--grid", type=int, default=GRID, help="points on each axis of the grid")
+    parser.add_argument("--rounds", type=int, default=ROUNDS, help="engine and ngspice -b phases, alternating")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2),
+                        help="2 adds a two-worker sweep after the rounds")
     arguments = parser.parse_args()
+    if arguments.rounds < 1 or arguments.grid < 2:
+        parser.error("--rounds must be at least 1 and --grid at least 2")
 
-    # Let spawned workers import this module for its measure function
-    here = Path(__file__).resolve().parent
-    paths = [str(here)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
-    os.environ["PYTHONPATH"] = os.pathsep.join(paths)
-    measure = f"{Path(__file__).stem}:edges_with_memory"
-
-    # Read the kit
+    # Read the kit, the step and the points
     kit = find_kit()
-    typ = corner("typ")
-    header = read_header(kit.io_liberty(typ.kit_liberty))
-    thresholds = header.thresholds()
-    time_unit, cap_unit = header.time_unit_seconds, header.capacitance_unit_farads
-    slews, loads = kit_grid(kit, typ)
-    print(f"kit {kit.name} under {kit.root}, {CELL} at {typ.name}, step {STEP * 1e12:g} ps")
-    print(f"grid {GRID} slews {slews[0]:g} to {slews[-1]:g} x {GRID} loads {loads[0]:g} to {loads[-1]:g} "
-          f"(time unit {header.time_unit}, load unit {header.capacitive_load_unit[0]:g}{header.capacitive_load_unit[1]})")
+    typ = corner(CORNER)
+    header = kit_header(kit, typ)
+    step = step_seconds("c2p_pad", typ)
+    points = grid_points(kit, typ, arguments.grid)
+    print(f"kit {kit.name} under {kit.root}, {CELL} at {typ.name}, step {step * 1e12:g} ps from the step study")
+    print(f"{len(points)} points, a {arguments.grid} by {arguments.grid} geometric grid over the kit's index ranges (slew "
+          f"{points[0].slew:g} to {points[-1].slew:g}, load {points[0].load:g} to {points[-1].load:g} in library "
+          f"units)")
 
     build = arguments.build or Path(tempfile.mkdtemp(prefix="knage-bench-"))
     if build.exists() and any(build.iterdir()):
         raise SystemExit(f"{build}: folder is not empty; the benchmark needs a fresh cache")
     print(f"build folder {build}")
 
-    # Render one deck and a job per point
-    ports, _ = pad_devices(kit, CELL)
-    netlist = write_flat(kit, CELL, build / "netlist")
-    points = [c2p.Point(float(slew), float(load)) for slew in slews for load in loads]
+    # Write the netlist and the deck as the build does
+    netlist = flow.netlists(kit, typ, [CELL], build)[CELL]
+    deck = c2p.deck(kit, typ, CELL, netlist, header, step)
 
-    def deck_at(point):
-        return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, STEP, time_unit, cap_unit,
-                          derate=header.slew_derate_from_library)
+    # Alternate the engine on one worker and one ngspice -b per point
+    phases = []
+    for round_number in range(1, arguments.rounds + 1):
+        print(f"round {round_number}, engine on 1 worker: {len(points)} points", flush=True)
+        phase = engine_phase(kit, typ, header, deck, points, step, build / f"engine{round_number}", 1)
+        phases.append(("engine", phase))
+        print(f"  {phase['wall']:.1f} s, {len(points) / phase['wall']:.2f} points/s, ngspice analysis "
+              f"{phase['analysis']:.1f} s", flush=True)
 
-    deck = deck_at(points[0])
-    jobs = [dataclasses.replace(c2p.point_job(deck, CELL, typ, thresholds, point, STEP, time_unit, cap_unit,
-                                              derate=header.slew_derate_from_library),
-                                measure=measure) for point in points]
-    rows = []
+        print(f"round {round_number}, one ngspice -b per point, num_threads=1: {len(points)} points", flush=True)
+        phase = batch_phase(kit, typ, header, netlist, points, step, build / f"batch{round_number}")
+        phases.append(("batch", phase))
+        print(f"  {phase['wall']:.1f} s, {len(points) / phase['wall']:.2f} points/s, ngspice analysis "
+              f"{phase['analysis']:.1f} s", flush=True)
 
-    # Time the engine sweeps
-    sweeps, walls = {}, {}
-    for workers in range(1, arguments.workers + 1):
-        label = f"engine, {workers} worker" + ("s" if workers > 1 else "")
-        print(f"{label}: sweep of {len(jobs)} points", flush=True)
-        wall, results, tran = sweep(kit, build / f"workers{workers}", jobs, workers)
-        sweeps[workers], walls[workers] = results, wall
-        print(f"  {wall:.1f} s, {len(jobs) / wall:.2f} points/s", flush=True)
-        rows.append((label, len(jobs), wall, tran / len(jobs), analysis_mean(results)))
+    # Run two workers last, next to the last ngspice -b phase
+    pair = None
+    if arguments.workers == 2:
+        print(f"engine on 2 workers: {len(points)} points", flush=True)
+        pair = engine_phase(kit, typ, header, deck, points, step, build / "engine_pair", 2)
+        print(f"  {pair['wall']:.1f} s, {len(points) / pair['wall']:.2f} points/s", flush=True)
 
-    # Time one ngspice -b per point on the same points
-    worst = 0.0
-    batch = {}
-    for threads, name in ((1, "ngspice -b, num_threads=1"), (None, "ngspice -b, default threads")):
-        print(f"{name}: {len(points)} points, one run each", flush=True)
-        batch_wall = batch_analysis = 0.0
-        for index, point in enumerate(points):
-            folder = build / f"batch_threads{threads or 'default'}" / f"point{index}"
-            wall, analysis, figures = batch_run(kit, deck_at(point), folder, threads)
-            batch_wall += wall
-            batch_analysis += analysis
-            for table in c2p.TABLES:
-                worst = max(worst, abs(sweeps[1][index][table] - figures[table]) / abs(figures[table]))
-            if (index + 1) % 10 == 0:
-                print(f"  {index + 1}/{len(points)} points, {batch_wall:.1f} s so far", flush=True)
-        batch[threads] = batch_wall
-        rows.append((name, len(points), batch_wall, None, batch_analysis / len(points)))
-
-    # Report speed
+    # Report every phase
     print()
-    print(f"{'run':<32} {'points':>6} {'wall s':>7} {'points/s':>9} {'wall s/point':>13} "
-          f"{'tran s/point':>13} {'analysis s/point':>17}")
-    for name, count, wall, tran, analysis in rows:
-        tran_text = "" if tran is None else f"{tran:.3f}"
-        print(f"{name:<32} {count:>6} {wall:>7.1f} {count / wall:>9.2f} {wall / count:>13.3f} "
-              f"{tran_text:>13} {analysis:>17.3f}")
-    print("tran is the tran command timed in the worker, analysis is the Total analysis time ngspice reports.")
+    print(f"{'phase':<8} {'run':<36} {'wall s':>7} {'points/s':>9} {'analysis s':>11} {'analysis over wall':>19}")
+    for number, (kind, phase) in enumerate(phases, start=1):
+        name = "engine, 1 worker" if kind == "engine" else "ngspice -b per point, num_threads=1"
+        print(f"{number:<8} {name:<36} {phase['wall']:>7.1f} {len(points) / phase['wall']:>9.2f} "
+              f"{phase['analysis']:>11.1f} {phase['analysis'] / phase['wall']:>19.3f}")
+    if pair:
+        print(f"{'last':<8} {'engine, 2 workers':<36} {pair['wall']:>7.1f} {len(points) / pair['wall']:>9.2f}")
+    print("analysis is the Total analysis time that ngspice reports, summed over the points of the phase.")
+
+    # Report the points per second ratio of every adjacent pair of phases
+    print()
+    per_core = []
+    for (first_kind, first), (_, second) in zip(phases, phases[1:]):
+        engine, batch = (first, second) if first_kind == "engine" else (second, first)
+        per_core.append(batch["wall"] / engine["wall"])
+    met = sum(ratio >= PER_CORE_GOAL for ratio in per_core)
+    print(f"(a) engine points/s over ngspice -b points/s, one core each, adjacent phases: "
+          f"{', '.join(f'{ratio:.3f}' for ratio in per_core)}; median {statistics.median(per_core):.3f}, goal "
+          f"{PER_CORE_GOAL:g} met in {met} of {len(per_core)}")
+
+    # Report ngspice's analysis time over the engine's wall time, each from one phase
+    shares = [phase["analysis"] / phase["wall"] for kind, phase in phases if kind == "engine"]
+    met = sum(share >= ANALYSIS_GOAL for share in shares)
+    print(f"(b) ngspice analysis time over engine wall time, 1 worker, per engine phase: "
+          f"{', '.join(f'{share:.3f}' for share in shares)}; median {statistics.median(shares):.3f}, goal "
+          f"{ANALYSIS_GOAL:g} met in {met} of {len(shares)}")
+    if pair:
+        last = phases[-1][1]
+        print(f"engine on 2 workers over the last ngspice -b phase: {last['wall'] / pair['wall']:.2f} times the "
+              f"points/s, {last['wall'] / pair['wall'] / 2:.2f} per core")
+
+    # Report agreement and worker memory
+    worst = max(largest_difference(engine["rows"], batch["rows"])
+                for (_, engine), (_, batch) in zip(phases[0::2], phases[1::2]))
+    peaks = [phase["peak_kib"] / 1024 for kind, phase in phases if kind == "engine"]
     print(f"largest engine and ngspice -b difference on the same points: {worst * 100:.3g} %")
-
-    # Report the ratios, with the pure analysis time of the one-worker run free of contention
-    pure = sum(result["analysis_seconds"] for result in sweeps[1])
-    print()
-    print(f"pure analysis time of the {len(points)} points, one worker: {pure:.1f} s")
-    for workers, wall in walls.items():
-        print(f"engine, {workers} worker{'s' if workers > 1 else ''}: wall over pure analysis "
-              f"{wall * workers / pure:.3f} (worker-seconds), {wall / pure:.3f} (wall seconds)")
-    ratio = batch[1] / walls[1]
-    print(f"engine, 1 worker, against one ngspice -b per point (num_threads=1) on the same points: "
-          f"{ratio:.2f} times the points per second")
-
-    # Report worker memory over the 1-worker sweep
-    results = sweeps[1]
-    pids = {int(result["worker_pid"]) for result in results}
-    peak = np.array([result["peak_kib"] for result in results]) / 1024
-    resident = np.array([result["resident_kib"] for result in results]) / 1024
-    print()
-    first, last = f"first {MEMORY_POINTS}", f"last {MEMORY_POINTS}"
-    print(f"{'worker memory, 1-worker sweep':<32} {first:>9} {last:>9}")
-    print(f"{'peak ru_maxrss MiB':<32} {peak[:MEMORY_POINTS].max():>9.1f} {peak[-MEMORY_POINTS:].max():>9.1f}")
-    print(f"{'mean VmRSS MiB':<32} {resident[:MEMORY_POINTS].mean():>9.1f} {resident[-MEMORY_POINTS:].mean():>9.1f}")
-    print(f"worker processes {len(pids)}, peak over the sweep {peak.max():.1f} MiB, "
-          f"growth from first to last {MEMORY_POINTS} points {peak[-MEMORY_POINTS:].max() - peak[:MEMORY_POINTS].max():.1f} MiB")
+    print(f"worker peak memory after each one-worker sweep: {', '.join(f'{peak:.1f}' for peak in peaks)} MiB, "
+          f"median {statistics.median(peaks):.1f} MiB")
     print(f"results and runs kept in {build}")
 
 

@@ -9,13 +9,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from knage.ageing.attribution import (SHIFT_TOLERANCE_V, AttributionError, Group, alone, attribute,
+from knage.ageing.attribution import (SHIFT_TOLERANCE_V, AttributionError, Group, Speedup, alone, attribute,
                                       attribute_on_engine, check_runs, device_groups, name_group, pad_groups,
                                       report, run_bound, worst_points)
 from knage.ageing.devices import pmos_devices
 from knage.ageing.profile import read_profile
 from knage.ageing.stage import SPECIFIED_PADS, age_pad
-from knage.checks.aged import Speedup, faster_points
+from knage.checks.aged import faster_points
 from knage.extract.arcs import ARCS
 from knage.corners import corner
 from knage.decks import SAMPLES, step_seconds

@@ -1,5 +1,6 @@
 """Run engine tests"""
 
+import collections
 import os
 import re
 import shutil
@@ -19,7 +20,7 @@ from knage.extract import c2p
 from knage.kit import KIT_NAME, find_kit
 from knage.liberty.header import read_header
 from knage.netlist.flat import pad_devices, write_flat
-from knage.spice.engine import Engine, RunError, make_job
+from knage.spice.engine import MAX_MEASURE_MODULES, Engine, RunError, make_job
 from knage.spice.shared import NgSpice, SpiceError, failures
 
 TESTS = Path(__file__).parent
@@ -462,11 +463,11 @@ def test_changed_measure_code_changes_the_key(kit, tmp_path, monkeypatch):
     module.write_text("def figure(vectors):\n    return {'x': 1.0}\n")
     monkeypatch.syspath_prepend(str(tmp_path))
     job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), "probe_measures:figure")
-    engine = Engine(kit, tmp_path / "build", workers=1)
-    before = engine.key(job)
+    before = Engine(kit, tmp_path / "build", workers=1).key(job)
     module.write_text("def figure(vectors):\n    return {'x': 2.0}\n")
-    print("key before and after the edit:", before[:12], engine.key(job)[:12])
-    assert engine.key(job) != before
+    after = Engine(kit, tmp_path / "build", workers=1).key(job)
+    print("key before and after the edit:", before[:12], after[:12])
+    assert after != before
 
 
 def test_exited_ngspice_keeps_the_first_error(kit, tmp_path):
@@ -513,11 +514,11 @@ def test_failure_rules_and_imported_measure_code_change_the_key(kit, tmp_path, m
                                             "def figure(vectors):\n    return {'x': SCALE}\n")
     monkeypatch.syspath_prepend(str(tmp_path))
     job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), "probe_user:figure")
-    runner = Engine(kit, tmp_path / "build", workers=1)
-    first = runner.key(job)
+    first = Engine(kit, tmp_path / "build", workers=1).key(job)
 
     print("case: the imported module changes")
     helper.write_text("SCALE = 2.0\n")
+    runner = Engine(kit, tmp_path / "build", workers=1)
     second = runner.key(job)
     assert second != first
 
@@ -525,6 +526,82 @@ def test_failure_rules_and_imported_measure_code_change_the_key(kit, tmp_path, m
     monkeypatch.setattr(spice_engine, "FAILURE_PATTERNS",
                         spice_engine.FAILURE_PATTERNS + [patterns.compile("warning: probe")])
     assert runner.key(job) != second
+
+
+def probe_modules(folder: Path):
+    """A helper module and two measure modules that import it."""
+    (folder / "once_helper.py").write_text("SCALE = 1.0\n")
+    for name in ("once_user", "once_other"):
+        (folder / f"{name}.py").write_text("from once_helper import SCALE\n\n\n"
+                                           "def figure(vectors):\n    return {'x': SCALE}\n\n\n"
+                                           "def double(vectors):\n    return {'x': 2 * SCALE}\n")
+
+
+def test_measure_source_is_read_once_per_module(kit, tmp_path, monkeypatch):
+    """The keys of many jobs read each measure module and each module that it imports once."""
+    probe_modules(tmp_path)
+    monkeypatch.syspath_prepend(str(tmp_path))
+    measures = ("once_user:figure", "once_user:double", "once_other:figure")
+    jobs = [make_job("* deck\n", "probe", {"rload": float(index)}, "op", ("v(a)",), measures[index % 3])
+            for index in range(60)]
+
+    # Count reads of the measure modules
+    reads = collections.Counter()
+    read_bytes = Path.read_bytes
+
+    def counted(path):
+        reads[Path(path).name] += 1
+        return read_bytes(path)
+
+    monkeypatch.setattr(Path, "read_bytes", counted)
+    runner = Engine(kit, tmp_path / "build", workers=1)
+    keys = [runner.key(job) for job in jobs]
+    probes = {name: count for name, count in reads.items() if name.startswith("once_")}
+    print(f"{len(jobs)} keys, reads of the measure modules: {probes}")
+    assert len(set(keys)) == len(jobs)
+    assert probes == {"once_user.py": 1, "once_other.py": 1, "once_helper.py": 1}
+
+    print("case: a second engine reads them again and gives the same keys")
+    second = Engine(kit, tmp_path / "build", workers=1)
+    assert [second.key(job) for job in jobs] == keys
+    assert reads["once_helper.py"] == 2
+
+
+def test_garbled_or_missing_measure_module_fails(kit, tmp_path, monkeypatch):
+    """A measure module that can't be parsed or found fails its key, naming the measure."""
+    (tmp_path / "probe_garbled.py").write_text("def figure(vectors):\n    return {'x': (\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    runner = Engine(kit, tmp_path / "build", workers=1)
+    for measure in ("probe_garbled:figure", "probe_absent:figure"):
+        job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), measure)
+        with pytest.raises(RunError, match=f"can't import measure {measure}") as caught:
+            runner.key(job)
+        print(f"  {measure}: {caught.value}")
+
+
+def chain_modules(folder: Path, prefix: str, count: int, back: bool = False):
+    """Modules prefix0 to prefix{count - 1}, each importing the next; the last may import the first."""
+    for index in range(count):
+        following = index + 1 if index + 1 < count else (0 if back else None)
+        line = f"import {prefix}{following}\n" if following is not None else ""
+        (folder / f"{prefix}{index}.py").write_text(f"{line}\n\ndef figure(vectors):\n    return {{'x': 1.0}}\n")
+
+
+@pytest.mark.parametrize("count, back, fails", [(MAX_MEASURE_MODULES, True, False),
+                                                (MAX_MEASURE_MODULES + 1, False, True)])
+def test_measure_module_limit(kit, tmp_path, monkeypatch, count, back, fails):
+    """A measure may import up to the limit of own modules, a circle included; one more fails."""
+    prefix = f"chain{count}_"
+    chain_modules(tmp_path, prefix, count, back)
+    monkeypatch.syspath_prepend(str(tmp_path))
+    job = make_job("* deck\n", "probe", {}, "op", ("v(a)",), f"{prefix}0:figure")
+    runner = Engine(kit, tmp_path / "build", workers=1)
+    print(f"case: {count} own modules{', the last importing the first' if back else ''}")
+    if fails:
+        with pytest.raises(RunError, match=f"more than {MAX_MEASURE_MODULES} own modules"):
+            runner.key(job)
+    else:
+        assert len(runner.key(job)) == 64
 
 
 def test_alters_change_the_loaded_circuit_without_reset(kit, tmp_path, thresholds):

@@ -6,7 +6,6 @@ import math
 from collections.abc import Callable, Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
-from typing import TYPE_CHECKING
 
 from ..corners import PadCorner
 from ..decks import step_seconds
@@ -20,10 +19,6 @@ from ..spice.engine import Engine
 from . import AgeingError
 from .devices import Pmos, pmos_devices
 
-# Import Speedup for type hints only, so that knage.checks.aged can import this module
-if TYPE_CHECKING:
-    from ..checks.aged import Speedup
-
 # Two pMOS on one gate net fall in one group when their shifts differ by 0.1 mV or
 # less, a fifth of the 0.5 mV bound of the shift-in-mV check. The fingers of a driver
 # then stay one group when their stress differs slightly.
@@ -32,6 +27,22 @@ SHIFT_TOLERANCE_V = 1e-4
 
 class AttributionError(AgeingError):
     """A faster aged arc whose transistor group can't be named."""
+
+
+@dataclass(frozen=True)
+class Speedup:
+    """An aged table point below the fresh one; arc is the name of the arc in the arc registry."""
+    cell: str
+    arc: str
+    table: str
+    slew: float
+    load: float
+    fresh: float
+    aged: float
+
+    @property
+    def speedup(self) -> float:
+        return self.fresh - self.aged
 
 
 @dataclass(frozen=True)

@@ -1,13 +1,12 @@
 """Checks of aged corners"""
 
 import csv
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from ..ageing import AgeingError
-from ..ageing.attribution import attribute_on_engine, report
+from ..ageing.attribution import Speedup, attribute_on_engine, report
 from ..corners import PadCorner
 from ..decks import noise_seconds
 from ..extract.arcs import cell_arcs
@@ -18,26 +17,12 @@ from ..liberty.header import read_header, read_pin_capacitance
 from ..liberty.model import Table
 from ..liberty.pads import liberty_path
 from ..spice.engine import Engine
-from .pending import left_out_arcs
+from .pending import PENDING, left_out_arcs
+from .tables import arc_tables
+
 
 class AgedCheckError(Exception):
     """An aged corner whose inputs can't be checked."""
-
-
-@dataclass(frozen=True)
-class Speedup:
-    """An aged table point below the fresh one; arc is the name of the arc in the arc registry."""
-    cell: str
-    arc: str
-    table: str
-    slew: float
-    load: float
-    fresh: float
-    aged: float
-
-    @property
-    def speedup(self) -> float:
-        return self.fresh - self.aged
 
 
 def read_shifts(path: Path) -> dict[str, float]:
@@ -87,9 +72,6 @@ def run_aged_checks(engine: Engine, kit: Kit, corner: PadCorner, cells, build: P
 
     Return what failed.
     """
-    # Import here, because gates imports this module
-    from .gates import PENDING, arc_tables
-
     left, fresh_left = left_out_arcs(PENDING, corner.name), left_out_arcs(PENDING, corner.fresh)
 
     failed, speedups, shifts, pins, noises, reports = [], [], {}, {}, {}, build / "out" / "reports"

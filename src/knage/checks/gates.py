@@ -13,21 +13,18 @@ from ..extract.arcs import cell_arcs
 from ..extract.capacitance import ac_capacitance
 from ..extract.pad_capacitance import has_pad_capacitance
 from ..kit import Kit
-from ..liberty.header import read_header, read_pin_capacitance, read_timing
+from ..liberty.header import read_header, read_pin_capacitance
 from ..liberty.model import LibertyError, Table
 from ..liberty.pads import liberty_path
 from ..liberty.table import interpolate
 from ..netlist.flat import pad_devices
 from ..spice.engine import Engine
-from ..decks import PROJECT
 from ..extract.tables import load_tables, measured_tables
 from .aged import run_aged_checks
-from .pending import left_out_arcs
+from .pending import PENDING, left_out_arcs
 from .limits import (CAPACITANCE_METHODS_PCT, KIT_MEDIAN_PLAIN_PCT, UNSEEN_PCT, UNSEEN_POINTS, UNSEEN_PS,
                      UNSEEN_SEED)
-
-C2P_ARC = ("c2p", "pad", "combinational")
-PENDING = PROJECT / "signoff" / "pending"
+from .tables import arc_tables
 
 
 @dataclass
@@ -68,19 +65,6 @@ def worst(errors: list[PointError]) -> PointError:
     if not errors:
         raise ValueError("no points to judge")
     return max(errors, key=lambda item: abs(item.error) / item.allowed)
-
-
-def arc_tables(path: Path, cell: str, arc=C2P_ARC) -> dict[str, Table]:
-    """Every table that the gates judge on an arc; a missing arc or table is an error."""
-    arcs = read_timing(path, cell)
-    related, pin, kind = arc
-    if arc not in arcs:
-        raise LibertyError(f"{path}: cell {cell} has no {kind} arc from {related} to {pin}")
-    tables = arcs[arc].tables
-    missing = [name for name in c2p.TABLES if name not in tables]
-    if missing:
-        raise LibertyError(f"{path}: cell {cell} {kind} arc from {related} to {pin} lacks {', '.join(missing)}")
-    return {name: tables[name] for name in c2p.TABLES}
 
 
 def unseen_points(index_1: list[float], index_2: list[float], count: int, seed: int) -> list[tuple[float, float]]:

@@ -5,6 +5,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..decks import PROJECT
+
+PENDING = PROJECT / "signoff" / "pending"
+
 # Sign-off checks whose items are accuracy gates: delay and slew against ngspice, and the kit median
 GATE_CHECKS = ("arcs", "reference")
 OWN_KINDS = ("part", "case")

@@ -78,11 +78,11 @@ def resolve(name: str):
     return getattr(importlib.import_module(module), function)
 
 
-def _own_imports(module) -> list:
+def _own_imports(module, source: bytes) -> list:
     """Modules that a module imports, leaving out the standard library and installed packages."""
     try:
-        tree = ast.parse(Path(module.__file__).read_bytes())
-    except (OSError, TypeError, SyntaxError):
+        tree = ast.parse(source)
+    except SyntaxError:
         raise RunError(f"can't read the source of module {module.__name__}") from None
     names = []
     package = module.__name__ if hasattr(module, "__path__") else module.__name__.rpartition(".")[0]
@@ -115,12 +115,16 @@ def _installed_folders() -> tuple[Path, ...]:
     return tuple(Path(sysconfig.get_paths()[name]).resolve() for name in names)
 
 
-def measure_source(name: str) -> bytes:
-    """Source of the measure function's module and of every own module it imports, so that a changed
-    measurement is run again."""
+def measure_source(name: str, modules: dict | None = None) -> bytes:
+    """Digest of the source of the measure function's module and of every own module it imports, so that a
+    changed measurement is run again.
+
+    modules maps a module name to its source and own imports; a module found there is not read again.
+    """
+    modules = {} if modules is None else modules
     try:
         first = importlib.import_module(name.split(":")[0])
-    except ImportError as error:
+    except (ImportError, SyntaxError) as error:
         raise RunError(f"can't import measure {name} ({error})") from None
     seen, todo, digest = set(), [first], hashlib.sha256()
     while todo and len(seen) < MAX_MEASURE_MODULES:
@@ -128,12 +132,18 @@ def measure_source(name: str) -> bytes:
         if module.__name__ in seen:
             continue
         seen.add(module.__name__)
-        try:
-            digest.update(module.__name__.encode() + b"\0" + Path(module.__file__).read_bytes())
-        except (OSError, TypeError):
-            raise RunError(f"can't read the source of {module.__name__}, used by measure {name}") from None
-        todo += _own_imports(module)
-    if todo:
+
+        # Read and parse a module the first time only
+        if module.__name__ not in modules:
+            try:
+                source = Path(module.__file__).read_bytes()
+            except (OSError, TypeError):
+                raise RunError(f"can't read the source of {module.__name__}, used by measure {name}") from None
+            modules[module.__name__] = (source, _own_imports(module, source))
+        source, imports = modules[module.__name__]
+        digest.update(module.__name__.encode() + b"\0" + source)
+        todo += imports
+    if any(module.__name__ not in seen for module in todo):
         raise RunError(f"measure {name} imports more than {MAX_MEASURE_MODULES} own modules")
     return digest.digest()
 
@@ -312,6 +322,10 @@ class Engine:
                              "KNAGE_SPICEINIT": str(self.kit.spiceinit)}
         self._kit_hash = None
 
+        # Measure sources, read once per engine
+        self._module_sources: dict = {}
+        self._measure_digests: dict[str, bytes] = {}
+
     def __enter__(self):
         return self
 
@@ -343,6 +357,17 @@ class Engine:
             self._kit_hash = digest.hexdigest()
         return self._kit_hash
 
+    def measure_digest(self, measure: str) -> bytes:
+        """Digest of a measure module's source and its own imports, read on first use.
+
+        An edit to a measure module while the engine is open takes effect with the next engine, as it does in
+        the workers, which import the module once.
+        """
+        module = measure.split(":")[0]
+        if module not in self._measure_digests:
+            self._measure_digests[module] = measure_source(measure, self._module_sources)
+        return self._measure_digests[module]
+
     def key(self, job: Job) -> str:
         digest = hashlib.sha256()
         digest.update(f"format{CACHE_FORMAT}".encode())
@@ -350,7 +375,7 @@ class Engine:
         digest.update(job.deck.encode())
         for text in included_files(job.deck, job.label):
             digest.update(text)
-        digest.update(measure_source(job.measure))
+        digest.update(self.measure_digest(job.measure))
         digest.update("\n".join(pattern.pattern for pattern in FAILURE_PATTERNS).encode())
         digest.update(json.dumps([job.params, job.alters, job.analysis, job.save, job.measure,
                                   [list(item) for item in job.measure_args]], default=str).encode())

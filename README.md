@@ -55,7 +55,8 @@ takes `--corner`, `--cells`, `--build`, `--workers`, `--profile` (default `profi
 `knage shift` prints the shift law for one stress, so that you can check it by hand.
 
 The package keeps one subpackage a stage. Each stage imports only the stages before it and the helpers below
-them, so data never climbs back up.
+them, so data never climbs back up. `tests/test_import_layers.py` checks that no module of `knage.ageing` imports
+or loads a check, and that the aged checks don't import the gates that run them.
 
 | package or module | holds |
 | --- | --- |
@@ -228,22 +229,42 @@ replaced.
 Results are cached in `build/cache` by a hash of the deck text, the included netlist, the point, the measurement,
 the source of its module and of every project module that it imports, the failure patterns, every kit model and
 OSDI file, the `.spiceinit` and the ngspice version. A second `make` with nothing changed
-runs no simulation.
+runs no simulation. An engine reads each measurement module once, when the first job that needs it is keyed, so
+an edit to a measurement takes effect with the next engine, as it does in the workers.
 
-`scripts/bench_engine.py` runs the engine and one `ngspice -b` per point on the same 100 points of
-sg13g2_IOPadOut4mA (a 10 by 10 grid over the kit's index ranges, 50 ps step), each on a fresh cache. The pure
-analysis time is ngspice's own, from the one-worker run. Its last run, on two cores (`taskset -c 6,7`):
+`scripts/bench_engine.py` times the build's own c2p to pad characterisation. The engine runs `c2p.measure_points`
+on the deck of `c2p.deck`, measured by `knage.extract.measure:edges`, at 100 points of sg13g2_IOPadOut4mA. The
+points form a 10 by 10 geometric grid over the kit's index ranges, and the step is the step study's 50 ps at typ.
+The same points then run as one `ngspice -b` each with `num_threads=1`, on the deck rendered at that point and
+measured by its own `.meas` lines. The machine's speed drifts by up to 40 % between phases, so the engine on one
+worker and `ngspice -b` alternate twice, and each points-per-second ratio comes from two adjacent phases. Every
+engine phase starts on a fresh cache with a fresh worker, and its wall time includes starting that worker. The
+analysis time is the Total analysis time that ngspice reports, summed over the points of a phase. An engine
+phase takes it from its worker after the sweep.
 
-| run | points per second | wall time over pure analysis time |
-| --- | --- | --- |
-| engine, 1 worker | 4.19 | 1.28 |
-| engine, 2 workers | 6.63 | 0.81 (1.62 worker-seconds) |
-| one `ngspice -b` per point, `num_threads=1` | 2.73 | |
-| one `ngspice -b` per point, default threads | 3.20 | |
+The figures below come from one run of
+`PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python scripts/bench_engine.py`, on a machine whose
+other cores were busy with other builds.
 
-The engine with one worker runs 1.53 times the points per second of one `ngspice -b` per point, and the two
-differ by at most 0.003 % on any figure. A worker's peak memory stays at 85.9 MiB from the first ten points to the
-last ten.
+| phase | run | wall time (s) | points per second | ngspice analysis time (s) |
+| --- | --- | --- | --- | --- |
+| 1 | engine, 1 worker | 35.5 | 2.82 | 34.2 |
+| 2 | one `ngspice -b` per point, `num_threads=1` | 63.7 | 1.57 | 36.3 |
+| 3 | engine, 1 worker | 33.9 | 2.95 | 32.5 |
+| 4 | one `ngspice -b` per point, `num_threads=1` | 59.7 | 1.67 | 33.9 |
+| 5 | engine, 2 workers | 21.7 | 4.61 | |
+
+| figure | goal | this run | goal met |
+| --- | --- | --- | --- |
+| engine points per second over `ngspice -b` points per second, one core each, phases 1 and 2, 2 and 3, 3 and 4 | at least 1.8 | 1.797, 1.880, 1.761 | in one pair of three |
+| ngspice analysis time over the engine's wall time, one worker, phases 1 and 3 | at least 0.9 | 0.965, 0.959 | in both |
+
+The first goal is not met reliably, and the engine can't close the gap alone. An engine with no cost beyond
+ngspice's analysis would reach the wall time of `ngspice -b` over the engine's analysis time of the adjacent
+phase, which is 1.84 to 1.96 in this run. The engine on two workers runs 2.75 times the points per second of the
+last `ngspice -b` phase, 1.38 per core. The engine and `ngspice -b` differ by at most 0.00257 % on any figure. A
+worker's peak memory after a one-worker sweep is 86.7 and 86.9 MiB, and
+`tests/test_engine.py::test_worker_memory_stays_flat` checks that it stays flat over a sweep.
 
 ### Measurement
 
