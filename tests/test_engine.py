@@ -629,3 +629,21 @@ def test_alters_change_the_loaded_circuit_without_reset(kit, tmp_path, threshold
         for name in c2p.TABLES:
             print(f"  {point}: {name} altered {result[name] * 1e12:.3f} ps, own deck {plain[name] * 1e12:.3f} ps")
             assert result[name] == pytest.approx(plain[name], rel=1e-4, abs=0.05e-12)
+
+
+def test_stall_on_the_stop_time_runs_half_a_step_longer():
+    from knage.spice.engine import stop_stall_retry
+    stall = "stderr doAnalyses: TRAN:  Timestep too small; time = 2.5e-08, timestep = 3.125e-23: trouble with node"
+    aborted = "stderr tran simulation(s) aborted"
+    analysis = "tran 2.5e-11 2.5e-08 0 2.5e-11"
+    longer = stop_stall_retry([stall, aborted], analysis)
+    print(f"{analysis} stalled at its stop: {longer}")
+    assert longer == "tran 2.5e-11 2.50125e-08 0 2.5e-11"
+
+    # A stall before the stop, another failure, another analysis or a garbled line is a failure as before
+    early = stall.replace("time = 2.5e-08", "time = 2.4e-08")
+    assert stop_stall_retry([early, aborted], analysis) is None
+    assert stop_stall_retry([stall, "stderr singular matrix"], analysis) is None
+    assert stop_stall_retry([stall], "dc vpad 0 3.3 0.01") is None
+    assert stop_stall_retry([stall.replace("2.5e-08", "late")], analysis) is None
+    assert stop_stall_retry([aborted], analysis) is None

@@ -1,14 +1,18 @@
 """Kit Liberty reader"""
 
+from __future__ import annotations
+
 import functools
 import math
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString, Group, WithUnit
+from typing import TYPE_CHECKING
 
 from .model import Header, LibertyError, PadCell, Pin, Table, TimingArc, unit_scale
+
+if TYPE_CHECKING:
+    from liberty.types import Group
 
 __all__ = ["LibertyError", "read_header", "read_timing", "read_pin_capacitance", "read_cell"]
 
@@ -59,6 +63,9 @@ def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: can't read the file ({error})") from error
 
+    # Import the parser here, because it loads sympy, which every spawned run worker would import again
+    from liberty.parser import parse_liberty
+
     # Wrap every parser failure, because liberty-parser raises several unrelated types on bad input
     try:
         library = parse_liberty(text)
@@ -72,6 +79,7 @@ def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
 # Attribute values
 
 def _text(value) -> str:
+    from liberty.types import EscapedString, WithUnit
     if isinstance(value, EscapedString):
         return str(value.value)
     if isinstance(value, WithUnit):

@@ -227,6 +227,26 @@ def _discard(spice: NgSpice):
             pass
 
 
+STOP_STALL = re.compile(r"timestep too small; time = ([^,\s]+)", re.IGNORECASE)
+ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+
+
+def stop_stall_retry(bad: list[str], analysis: str) -> str | None:
+    """The transient half a step longer, where its only failure is a stall on its own stop time."""
+    words = analysis.split()
+    if len(words) < 3 or words[0].lower() != "tran":
+        return None
+    try:
+        step, stop = float(words[1]), float(words[2])
+        stalls = [float(match.group(1)) for line in bad if (match := STOP_STALL.search(line))]
+    except ValueError:
+        return None
+    others = [line for line in bad if not STOP_STALL.search(line) and not ABORTED.search(line)]
+    if not stalls or others or any(abs(when - stop) > 1e-9 * stop for when in stalls):
+        return None
+    return " ".join(["tran", words[1], f"{stop + step / 2:.6g}", *words[3:]])
+
+
 def _simulate(job: Job) -> dict:
     spice = _spice()
     _load(spice, job)
@@ -243,7 +263,14 @@ def _simulate(job: Job) -> dict:
         output += spice.command(alter_command(name, value))
     started = time.perf_counter()
     if not failures(output) and not spice.exited:
-        output += spice.command(job.analysis)
+        run = spice.command(job.analysis)
+
+        # ngspice can stall on the very last step of a whole-nanosecond stop time, so such a run goes once more
+        # half a step longer; the measurement still ends at the job's own stop time
+        longer = stop_stall_retry(failures(run), job.analysis)
+        if longer and not spice.exited:
+            run = spice.command(longer)
+        output += run
     elapsed = time.perf_counter() - started
     bad = failures(output)
     if spice.exited:
