@@ -322,23 +322,29 @@ worker's peak memory after a one-worker sweep is 86.7 and 86.9 MiB, and
 
 ### Measurement
 
-Thresholds and units are read from the kit's typ sg13g2_io Liberty header at run time. Delay runs from c2p
+Thresholds and units are read at run time from the header of the kit's sg13g2_io Liberty of the corner. Delay runs from c2p
 crossing its threshold of vdd to pad crossing its threshold of iovdd, and slew between the slew thresholds of the
 pad edge. A written transition is that slew over `slew_derate_from_library`, which is 1 in the kit. The input is
 a linear ramp whose slew-threshold crossings lie the table's input transition times the derate apart. The c2p
 capacitance is the charge drawn from the c2p source over an edge divided by vdd, and `knage check` compares it
 with small-signal runs integrated along a path that keeps the level shifters out of their latch.
 
-The maximum transient step of each step class comes from a study (`knage steps --study CLASS`). The largest step
-whose halving moves no figure by a tenth of its bound is used, and the largest movement at that step is the
-numerical noise of a delay or slew of that class. A test re-runs each chosen step against its half.
+The maximum transient step of each step class comes from a study at each fresh corner
+(`knage steps --corner CORNER --study CLASS`), because the edges at fast (-40 C, 3.6 V) are the sharpest. The
+largest step whose halving moves no figure by a tenth of its bound (5 % or 2 ps) is used, and the largest movement
+at that step is the numerical noise of a delay or slew of that class. An aged corner takes the step of its fresh
+corner. A test re-runs the typ step against its half.
 
-| step class | step (ps) | noise (ps) | bound of the study | report |
-| --- | --- | --- | --- | --- |
-| c2p_pad | 50 | 2.29 | a tenth of 5 % or 2 ps | `samples/step_study.md` |
-| three_state | 12.5 | 1.06 | a tenth of 5 % or 2 ps | `samples/step_study_three_state.md` |
-| pad_p2c | 5 | 0.24 | a tenth of 5 % or 2 ps | `samples/step_study_pad_p2c.md` |
-| edge_stress | 12.5 | | a tenth of 0.5 mV on every shift, at 5e7 toggles per second | `samples/step_study_edge_stress.md` |
+| step class | typ step (ps) | typ noise (ps) | slow step (ps) | slow noise (ps) | fast step (ps) | fast noise (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| c2p_pad | 50 | 2.29 | 50 | 2.35 | 25 | 1.24 |
+| three_state | 12.5 | 1.06 | 25 | 1.64 | 12.5 | 0.80 |
+| pad_p2c | 5 | 0.24 | 5 | 0.17 | 2.5 | 0.06 |
+
+The reports are `samples/step_study.md`, `samples/step_study_three_state.md` and `samples/step_study_pad_p2c.md`
+at typ, and the same names ending in `_slow` and `_fast` at the other corners. The edge stress runs of the ageing
+stage take a 12.5 ps step from a study at 5e7 toggles per second, which bounds the movement of every shift to a
+tenth of 0.5 mV (`samples/step_study_edge_stress.md`). It runs at the mission, not at a corner.
 
 ### Liberty
 
