@@ -298,27 +298,29 @@ phase takes it from its worker after the sweep.
 
 The figures below come from one run of
 `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python scripts/bench_engine.py`, on a machine whose
-other cores were busy with other builds.
+other cores were busy with other builds. It ran after liberty-parser became a lazy import, which took the
+worker's start from about 1.2 s to 0.6 s of imports.
 
 | phase | run | wall time (s) | points per second | ngspice analysis time (s) |
 | --- | --- | --- | --- | --- |
-| 1 | engine, 1 worker | 35.5 | 2.82 | 34.2 |
-| 2 | one `ngspice -b` per point, `num_threads=1` | 63.7 | 1.57 | 36.3 |
-| 3 | engine, 1 worker | 33.9 | 2.95 | 32.5 |
-| 4 | one `ngspice -b` per point, `num_threads=1` | 59.7 | 1.67 | 33.9 |
-| 5 | engine, 2 workers | 21.7 | 4.61 | |
+| 1 | engine, 1 worker | 39.1 | 2.56 | 38.2 |
+| 2 | one `ngspice -b` per point, `num_threads=1` | 68.4 | 1.46 | 38.4 |
+| 3 | engine, 1 worker | 35.3 | 2.84 | 34.3 |
+| 4 | one `ngspice -b` per point, `num_threads=1` | 80.1 | 1.25 | 43.3 |
+| 5 | engine, 2 workers | 24.0 | 4.16 | |
 
 | figure | goal | this run | goal met |
 | --- | --- | --- | --- |
-| engine points per second over `ngspice -b` points per second, one core each, phases 1 and 2, 2 and 3, 3 and 4 | at least 1.8 | 1.797, 1.880, 1.761 | in one pair of three |
-| ngspice analysis time over the engine's wall time, one worker, phases 1 and 3 | at least 0.9 | 0.965, 0.959 | in both |
+| engine points per second over `ngspice -b` points per second, one core each, phases 1 and 2, 2 and 3, 3 and 4 | at least 1.8 | 1.747, 1.939, 2.273 (median 1.939) | in two pairs of three |
+| ngspice analysis time over the engine's wall time, one worker, phases 1 and 3 | at least 0.9 | 0.976, 0.972 | in both |
 
-The first goal is not met reliably, and the engine can't close the gap alone. An engine with no cost beyond
-ngspice's analysis would reach the wall time of `ngspice -b` over the engine's analysis time of the adjacent
-phase, which is 1.84 to 1.96 in this run. The engine on two workers runs 2.75 times the points per second of the
-last `ngspice -b` phase, 1.38 per core. The engine and `ngspice -b` differ by at most 0.00257 % on any figure. A
-worker's peak memory after a one-worker sweep is 86.7 and 86.9 MiB, and
-`tests/test_engine.py::test_worker_memory_stays_flat` checks that it stays flat over a sweep.
+The first ratio moves with the machine's speed between phases more than with the engine. An engine with no cost
+beyond ngspice's analysis would reach the wall time of `ngspice -b` over the engine's analysis time of the
+adjacent phase, which is 1.79 to 2.33 in this run, so the engine stands within 3 % of that limit in every pair.
+The engine on two workers runs 3.33 times the points per second of the last `ngspice -b` phase, 1.67 per core.
+The engine and `ngspice -b` differ by at most 0.00257 % on any figure. A worker's peak memory after a one-worker
+sweep is 76.6 and 77.3 MiB, and `tests/test_engine.py::test_worker_memory_stays_flat` checks that it stays flat
+over a sweep.
 
 ### Measurement
 
