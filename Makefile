@@ -11,7 +11,7 @@ CORNERS ?= $(ALL_CORNERS)
 SIGNOFF ?= signoff/knage.toml
 
 # CI sample: one sign-off configuration a group of cells and corners
-CI_TYP_CELLS = sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA sg13g2_IOPadIn
+CI_TYP_CELLS = sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA sg13g2_IOPadIn
 CI_OUT30_CORNERS = slow slow_aged fast fast_aged
 CI_IN_CORNERS = slow fast
 CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-out30.toml signoff/knage-ci-in.toml

@@ -44,13 +44,21 @@ every corner of it.
 
 | group | cells | corners | configuration |
 | --- | --- | --- | --- |
-| one pad of each kind | sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadIn | typ, typ_aged | `signoff/knage-ci-typ.toml` |
+| every pad kind | sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadIn | typ, typ_aged | `signoff/knage-ci-typ.toml` |
 | heavy driver | sg13g2_IOPadOut30mA | slow, slow_aged, fast, fast_aged | `signoff/knage-ci-out30.toml` |
 | receiver | sg13g2_IOPadIn | slow, fast | `signoff/knage-ci-in.toml` |
 
-CI therefore holds only these committed samples equal to their build. The samples of sg13g2_IOPadOut4mA and
-sg13g2_IOPadInOut30mA at every corner, of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut4mA at slow and fast and
-their aged twins, and of sg13g2_IOPadIn at slow_aged and fast_aged are held equal only by `make signoff`.
+CI therefore holds only these committed samples equal to their build. The samples that only `make signoff` holds
+equal to the build are:
+
+| cell | corners held only by `make signoff` |
+| --- | --- |
+| sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut4mA | slow, slow_aged, fast, fast_aged |
+| sg13g2_IOPadInOut30mA | every corner |
+| sg13g2_IOPadIn | slow_aged, fast_aged |
+
+The ageing and faster-arc summaries follow the Liberty of the same cell and aged corner. sg13g2_IOPadInOut30mA is
+left out of CI's typ group because it costs as much as the rest of that group together.
 `.ci/run` runs `make test` in a fresh clone, then prints `signoff/pending`.
 
 ## Design
@@ -179,9 +187,17 @@ A slow rising pad therefore trips the receiver well before its 50 % point, and c
 cell_rise at typ does not follow the input transition. Each row is the one above plus 1e-6 ns, from 0.083 ns at 24
 fF to 0.234 ns at 240 fF, on all three receiving pads, as `pytest -s tests/test_kit_p2c_tables.py` prints. The fast
 file is flat in the same way (0.052 to 0.151 ns), and the slow file is flat from 0.24 ns (0.130 to 0.372 ns), with
-its 0.12 ns row 1.2 to 6.4 ps lower. So the arc misses the kit median on cell_rise by 67.7 % against 25 %, while
-cell_fall, both transitions and every unseen point pass. The arc is therefore left out of the written library of
-all three cells, and stands in `signoff/pending` with that figure as `arc:CELL/CORNER/pad_p2c`. `knage liberty`
+its 0.12 ns row 1.2 to 6.4 ps lower. So the arc misses the kit median on cell_rise at typ and fast, while
+cell_fall, both transitions and every unseen point pass. At slow, where the kit's cell_rise is largest, it passes.
+
+| corner | kit median of cell_rise, three receiving pads | bound | arc in the written library |
+| --- | --- | --- | --- |
+| typ | 67.7 % | 25 % | no |
+| slow | 23.3 to 23.4 % | 25 % | yes |
+| fast | 149.2 to 149.4 % | 25 % | no |
+
+The figures come from `knage check --corner CORNER` on each pad. Where the arc is left out of the written library
+of a corner and its aged twin, it stands in `signoff/pending` with that figure as `arc:CELL/CORNER/pad_p2c`. `knage liberty`
 leaves out every arc that such a row names, and `knage check` still judges it on its measured tables and fails if
 it passes every gate while its row stands.
 
