@@ -408,9 +408,9 @@ holds a row of an accuracy gate.
 | unseen points | Liberty interpolation against direct ngspice runs at 6 points per arc drawn with a fixed seed, off the grid in both axes, one in the last interval of both | worst error 5 % or 2 ps, whichever is larger |
 | unseen points, capacitance | c2p and c2p_en capacitance of the Liberty against the charge measured at the same points | 5 % |
 | capacitance, second method | c2p, c2p_en and pad capacitance of the Liberty against small-signal runs, at fresh corners | 2 % |
-| kit median | every delay and slew table against the kit's typ table of the same arc; not on aged corners | median error 25 % (plain netlist) |
+| kit median | every delay and slew table against the kit's table of the same arc and corner; not on aged corners | median error 25 % (plain netlist) |
 | shift in mV | each aged pMOS's threshold by the constant-current method (thesis section 3.3.2.2, 70 nA per W/L at 50 mV) on the fresh and aged netlists, against the engine's shift | 0.5 mV |
-| never faster | every aged table point against the fresh one, with the group named behind a faster arc | its step class's noise |
+| never faster | every aged table point against its own fresh corner's, with the group named behind a faster arc | its step class's noise at that corner |
 
 Results of `knage check --corner typ` and `--corner typ_aged` on all six pads (the worst of the arc's four
 tables in each column):
