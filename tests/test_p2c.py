@@ -279,13 +279,24 @@ def test_index_extension_just_past_each_point(slowest, added):
     assert extended == KIT_INDEX + added
 
 
+def test_index_refined_in_quarters():
+    refined = p2c.refined_index([0.12, 0.24, 0.6])
+    print(f"refined {refined}")
+    assert refined == pytest.approx([0.12, 0.15, 0.18, 0.21, 0.24, 0.33, 0.42, 0.51, 0.6])
+    assert p2c.refined_index([1.0, 2.0], parts=1) == [1.0, 2.0]
+    for index, parts in (([1.0, 1.0], 4), ([2.0, 1.0], 4), ([1.0, 2.0], 0)):
+        with pytest.raises(ValueError):
+            p2c.refined_index(index, parts)
+
+
 def test_grid_reaches_the_written_libraries(kit, tmp_path, headers):
     typ = corner("typ")
     write_driver(tmp_path, driving_cell("drive", 20.0, 3.0, 1e-12), headers["ps"])
     index_1, index_2 = p2c.grid(kit, typ, "sg13g2_IOPadIn", PAD_P2C.key, libraries=tmp_path)
     kit_1, kit_2 = kit_grid(kit, typ, "sg13g2_IOPadIn", PAD_P2C.key)
     print(f"kit {kit_1}, extended {index_1}")
-    assert index_1 == kit_1 + [7.0, 14.0, 28.0]
+    assert index_1 == p2c.refined_index(kit_1) + [7.0, 14.0, 28.0]
+    assert set(kit_1) <= set(index_1)
     assert index_2 == kit_2
 
 

@@ -156,10 +156,30 @@ def extended_index(index: list[float], slowest: float) -> list[float]:
     return extended
 
 
+# cell_rise bends where the receiver starts to trip before the pad's 50 % point, and
+# at slow the kit's index missed by 6.3 ps at 1.6 ns and 72 fF (2.9 times the bound)
+# where quarters of each interval miss by 0.56 ps
+INTERVAL_PARTS = 4
+
+
+def refined_index(index: list[float], parts: int = INTERVAL_PARTS) -> list[float]:
+    """The index with each interval split into equal parts."""
+    if parts < 1:
+        raise ValueError(f"an interval splits into at least one part, not {parts}")
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise ValueError(f"index {index} does not rise")
+    refined = [index[0]]
+    for earlier, later in zip(index, index[1:]):
+        refined += [round(earlier + (later - earlier) * part / parts, 9) for part in range(1, parts)] + [later]
+    return refined
+
+
 def grid(kit: Kit, corner: PadCorner, cell: str, arc: tuple[str, str, str],
          libraries: Path | None = None) -> tuple[list[float], list[float]]:
-    """The kit's index of the arc, with the input transitions extended to the slowest driving pad's slew."""
+    """The kit's index of the arc, its input transitions refined between the kit's and extended to the slowest
+    driving pad's slew."""
     index_1, index_2 = kit_grid(kit, corner, cell, arc)
+    index_1 = refined_index(index_1)
     folder = libraries or SAMPLES / "lib" / corner.name
     slowest, where = slowest_pad_slew(folder)
     time_unit = read_header(kit.io_liberty(corner.kit_liberty)).time_unit_seconds
