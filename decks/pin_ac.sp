@@ -17,8 +17,8 @@ v$pin $pin 0 dc {level} ac $pin_ac
 xpad $ports $cell
 
 * A pad whose driver is off, or half on at the latch-free iovdd, has no DC level of
-* its own and stalls the operating point, so 1 Gohm holds it near iovss.
-rhold pad 0 1g
+* its own and stalls the operating point, so a resistor holds it near iovss.
+rhold pad 0 $hold
 
 .ac lin 1 $frequency $frequency
 .end

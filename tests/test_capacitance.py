@@ -6,11 +6,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from knage import flow
+from knage.checks.gates import methods_agree
 from knage.corners import corner
-from knage.extract.capacitance import LATCH_FREE_IOVDD, Leg, path, pin_paths, render, swing_capacitance
+from knage.decks import step_seconds
+from knage.extract import c2p, c2p_enabled
+from knage.extract.capacitance import (LATCH_FREE_IOVDD, PAD_HOLD, Leg, ac_capacitance, leg_jobs, path, pin_paths,
+                                       render, swing_capacitance)
 from knage.extract.measure import small_signal_capacitance
-from knage.kit import find_kit
-from knage.spice.engine import Engine, make_job
+from knage.kit import find_kit, kit_header
+from knage.netlist.flat import pad_devices
+from knage.spice.engine import Engine, RunError, make_job
 from knage.spice.shared import NgSpice
 
 DECK = Path(__file__).parent / "cases" / "decks" / "small_signal.sp"
@@ -119,3 +125,64 @@ def test_tied_pins_go_to_supply_nodes():
     assert "viovdd iovdd 0 dc {io} ac 0" in text
     with pytest.raises(ValueError, match="always drives its pad"):
         render("toy", OUT_PORTS, Path("toy.sp"), typ, "pad", "pad")
+
+
+def test_pad_is_held_through_the_hold_resistor():
+    typ = corner("typ")
+    text = render("toy", TRI_PORTS, Path("toy.sp"), typ, "c2p", "c2p", {"c2p_en": "vdd"})
+    print([line for line in text.splitlines() if line.startswith("rhold")])
+    assert f"rhold pad 0 {PAD_HOLD:g}" in text
+    assert "rhold" not in render("toy", OUT_PORTS, Path("toy.sp"), typ, "c2p")
+
+    # A hold of no resistance, a negative one or none at all can't be rendered
+    for hold in (0.0, -1e7, float("nan")):
+        print(f"case: hold {hold}")
+        with pytest.raises(ValueError, match="hold resistor"):
+            render("toy", TRI_PORTS, Path("toy.sp"), typ, "c2p", "c2p", hold=hold)
+
+
+INOUT = "sg13g2_IOPadInOut4mA"
+TRI = "sg13g2_IOPadTriOut16mA"
+
+
+@pytest.fixture(scope="module")
+def slow_netlists(tmp_path_factory):
+    return flow.netlists(find_kit(), corner("slow"), [INOUT, TRI], tmp_path_factory.mktemp("slow_netlists"))
+
+
+@pytest.mark.parametrize("hold, converges", [(PAD_HOLD, True), (1e8, True), (3e8, False)])
+def test_hold_just_past_its_limit(slow_netlists, tmp_path, hold, converges):
+    # The leakiest point seen at slow: the 4 mA pad driven off at the corner's full iovdd
+    slow, kit = corner("slow"), find_kit()
+    ports, _ = pad_devices(kit, INOUT)
+    [route, _] = pin_paths(ports, "c2p_en", slow)
+    deck = render(INOUT, ports, slow_netlists[INOUT], slow, "iovdd", "c2p_en", route.tied, hold)
+    jobs = leg_jobs(deck, INOUT, slow, Leg("iovdd", [slow.iovdd], level=0.0), "c2p_en")
+    print(f"case: hold {hold / 1e6:g} Mohm on the off pad at iovdd {slow.iovdd:g} V, slow")
+    with Engine(kit, tmp_path, workers=1) as engine:
+        if converges:
+            [result] = engine.run(jobs)
+            print(f"  converged, c2p_en charge per volt of iovdd {result['capacitance']:.3g} F")
+        else:
+            with pytest.raises(RunError, match="gmin stepping failed") as caught:
+                engine.run(jobs)
+            print(f"  raised: {caught.value}")
+
+
+def test_slow_c2p_path_against_charge(slow_netlists, tmp_path):
+    slow, kit = corner("slow"), find_kit()
+    header = kit_header(kit, slow)
+    unit = header.capacitance_unit_farads
+    step = step_seconds("three_state", slow)
+    with Engine(kit, tmp_path, workers=2) as engine:
+        print(f"running the c2p path of {TRI} at slow")
+        small_signal = ac_capacitance(engine, kit, slow, TRI, slow_netlists[TRI]) / unit
+        print("running the c2p arc at 0.17 input transition into 3 pF")
+        deck = c2p_enabled.deck(kit, slow, TRI, slow_netlists[TRI], header, step)
+        [row] = c2p.measure_points(engine, deck, TRI, slow, header, [c2p.Point(0.17, 3.0)], step)
+    charge = (row["rise_capacitance"] + row["fall_capacitance"]) / 2
+    percent, agreed = methods_agree(charge, small_signal)
+    print(f"{TRI} c2p at slow: charge {charge * unit * 1e15:.3f} fF (rising {row['rise_capacitance'] * unit * 1e15:.3f},"
+          f" falling {row['fall_capacitance'] * unit * 1e15:.3f}), small-signal {small_signal * unit * 1e15:.3f} fF, "
+          f"{percent:.2f} %")
+    assert agreed

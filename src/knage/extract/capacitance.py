@@ -34,6 +34,12 @@ SWING_LEVELS = 193
 # sampled every 10 mV.
 PAD_LEVELS = 331
 
+# At slow (ss, 125 C) the clamps leak up to 0.9 nA into an undriven pad, and from
+# about 300 Mohm up the operating point there fails, so the pad is held through
+# 10 Mohm: within 9 mV of iovss, while the 4 mA driver at 0.5 V and -40 C still
+# lifts it to 0.36 V. The resistor draws only real current.
+PAD_HOLD = 10e6
+
 
 @dataclass
 class Leg:
@@ -108,13 +114,16 @@ def swing_capacitance(legs: list[Leg], capacitances: list[list[float]], swing: f
 
 
 def render(cell: str, ports: list[str], netlist: Path, corner: PadCorner, signal: str, pin: str = "c2p",
-           tied: dict[str, str] | None = None) -> str:
+           tied: dict[str, str] | None = None, hold: float = PAD_HOLD) -> str:
     """Deck with the small signal on the pin or on iovdd; tied pins go straight to a supply node.
 
-    A pad that always drives has a deck of its own, which holds nothing on the pad.
+    A pad that always drives has a deck of its own, which holds nothing on the pad;
+    any other pad is held to iovss through hold ohms.
     """
     if signal not in (pin, "iovdd"):
         raise ValueError(f"small signal on {signal}; it goes on {pin} or iovdd")
+    if not hold > 0:
+        raise ValueError(f"pad hold resistor of {hold} ohm; it must be above zero")
     template = DECK if has_pad_capacitance(ports) else DRIVEN_DECK
     if template is DRIVEN_DECK and (pin != "c2p" or tied):
         raise ValueError(f"{cell} always drives its pad, so only c2p swings, with nothing tied")
@@ -124,7 +133,8 @@ def render(cell: str, ports: list[str], netlist: Path, corner: PadCorner, signal
         cell=cell, corner=corner.name, mos=corner.mos, res=corner.res, dio=corner.dio,
         netlist=netlist.resolve(), temperature=f"{corner.temperature:g}", vdd=f"{corner.vdd:g}",
         iovdd=f"{corner.iovdd:g}", ports=" ".join(nodes), frequency=f"{FREQUENCY:g}", pin=pin,
-        pin_ac=1 if signal == pin else 0, c2p_ac=1 if signal == pin else 0, iovdd_ac=1 if signal == "iovdd" else 0)
+        hold=f"{hold:g}", pin_ac=1 if signal == pin else 0, c2p_ac=1 if signal == pin else 0,
+        iovdd_ac=1 if signal == "iovdd" else 0)
 
 
 def leg_jobs(deck: str, cell: str, corner: PadCorner, leg: Leg, pin: str = "c2p") -> list[Job]:
