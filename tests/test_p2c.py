@@ -279,14 +279,18 @@ def test_index_extension_just_past_each_point(slowest, added):
     assert extended == KIT_INDEX + added
 
 
-def test_index_refined_in_quarters():
-    refined = p2c.refined_index([0.12, 0.24, 0.6])
+def test_index_refined_in_thirds_from_its_start():
+    refined = p2c.refined_index([0.12, 0.48, 0.6, 1.2, 2.4])
     print(f"refined {refined}")
-    assert refined == pytest.approx([0.12, 0.15, 0.18, 0.21, 0.24, 0.33, 0.42, 0.51, 0.6])
+    assert refined == pytest.approx([0.12, 0.48, 0.6, 0.8, 1.0, 1.2, 1.6, 2.0, 2.4])
+
+    # An interval just below the start stays whole, one at it splits
+    assert p2c.refined_index([0.3, 0.5999], start=0.6) == [0.3, 0.5999]
+    assert p2c.refined_index([0.6, 0.9], start=0.6) == pytest.approx([0.6, 0.7, 0.8, 0.9])
     assert p2c.refined_index([1.0, 2.0], parts=1) == [1.0, 2.0]
-    for index, parts in (([1.0, 1.0], 4), ([2.0, 1.0], 4), ([1.0, 2.0], 0)):
+    for index, parts in (([1.0, 1.0], 3), ([2.0, 1.0], 3), ([1.0, 2.0], 0)):
         with pytest.raises(ValueError):
-            p2c.refined_index(index, parts)
+            p2c.refined_index(index, parts=parts)
 
 
 def test_grid_reaches_the_written_libraries(kit, tmp_path, headers):

@@ -156,21 +156,24 @@ def extended_index(index: list[float], slowest: float) -> list[float]:
     return extended
 
 
-# cell_rise bends where the receiver starts to trip before the pad's 50 % point, and
-# at slow the kit's index missed by 6.3 ps at 1.6 ns and 72 fF (2.9 times the bound)
-# where quarters of each interval miss by 0.56 ps
-INTERVAL_PARTS = 4
+# cell_rise crosses zero where the receiver trips before the pad's 50 % point, from about
+# 0.6 ns of input transition, so the bound there is 2 ps. At slow the kit's index missed
+# by 6.3 ps at 1.6 ns and 72 fF, and thirds of each interval from 0.6 ns miss by 0.95 ps
+REFINE_FROM = 0.6
+INTERVAL_PARTS = 3
 
 
-def refined_index(index: list[float], parts: int = INTERVAL_PARTS) -> list[float]:
-    """The index with each interval split into equal parts."""
+def refined_index(index: list[float], start: float = REFINE_FROM, parts: int = INTERVAL_PARTS) -> list[float]:
+    """The index with each interval that begins at or above start split into equal parts."""
     if parts < 1:
         raise ValueError(f"an interval splits into at least one part, not {parts}")
     if any(later <= earlier for earlier, later in zip(index, index[1:])):
         raise ValueError(f"index {index} does not rise")
     refined = [index[0]]
     for earlier, later in zip(index, index[1:]):
-        refined += [round(earlier + (later - earlier) * part / parts, 9) for part in range(1, parts)] + [later]
+        if earlier >= start:
+            refined += [round(earlier + (later - earlier) * part / parts, 9) for part in range(1, parts)]
+        refined.append(later)
     return refined
 
 
