@@ -9,6 +9,7 @@ import numpy as np
 
 from ..extract.tables import load_tables, measured_tables
 from ..kit import KitError
+from .limits import UNSEEN_PCT, UNSEEN_PS
 
 FRESH = ("typ", "slow", "fast")
 SHORT = "sg13g2_IOPad"
@@ -18,6 +19,8 @@ SHORT = "sg13g2_IOPad"
 class Figure:
     value: float
     table: str
+    error_ps: float = math.nan
+    error_pct: float = math.nan
 
 
 def read_rows(path: Path, needed: tuple[str, ...]) -> list[dict]:
@@ -57,7 +60,21 @@ def largest(path: Path, column: str) -> dict[tuple[str, str], Figure]:
 
 
 def unseen_worst(reports: Path, corner: str) -> dict[tuple[str, str], Figure]:
-    return largest(reports / f"unseen_{corner}.csv", "percent")
+    """Unseen point of each cell and arc with the largest share of its bound, 5 % or 2 ps, whichever is larger.
+
+    A delay near zero has a large percentage within 2 ps, so the share picks the worst.
+    """
+    path = reports / f"unseen_{corner}.csv"
+    found: dict[tuple[str, str], Figure] = {}
+    for line, row in enumerate(read_rows(path, ("cell", "arc", "table", "ngspice_ns", "error_pct", "error_ps")),
+                               start=2):
+        reference_ps = abs(number(row, "ngspice_ns", path, line)) * 1000.0
+        error_ps, error_pct = number(row, "error_ps", path, line), number(row, "error_pct", path, line)
+        share = error_ps / max(UNSEEN_PCT / 100.0 * reference_ps, UNSEEN_PS)
+        key = (row["cell"], row["arc"])
+        if key not in found or share > found[key].value:
+            found[key] = Figure(share, row["table"], error_ps, error_pct)
+    return found
 
 
 def median_largest(reports: Path, corner: str) -> dict[tuple[str, str], Figure]:
@@ -82,6 +99,10 @@ def aged_range(build: Path, corner: str, cell: str, time_unit_ps: float) -> dict
     return ranges
 
 
+def shown_worst(worst: Figure) -> str:
+    return f"{worst.error_pct:.2f} % ({worst.error_ps:.1f} ps), {worst.value:.2f} of bound"
+
+
 def signed(value: float) -> str:
     return f"{value:+.1f}"
 
@@ -99,7 +120,7 @@ def render(reports: Path, build: Path, cells, arcs_of, time_unit_ps: float, fres
             raise KitError(f"{reports}: no figure of {key[0]} {key[1]} at {corner}")
         return table[key]
 
-    lines = ["| cell | arc | " + " | ".join(f"{corner} unseen worst (%) | {corner} kit median, largest (%)"
+    lines = ["| cell | arc | " + " | ".join(f"{corner} unseen worst | {corner} kit median, largest (%)"
                                            for corner in fresh) + " |",
              "| --- | --- |" + " --- | --- |" * len(fresh)]
     for cell in cells:
@@ -107,9 +128,9 @@ def render(reports: Path, build: Path, cells, arcs_of, time_unit_ps: float, fres
             cells_text = []
             for corner in fresh:
                 worst, median = look(unseen[corner], (cell, arc), corner), look(medians[corner], (cell, arc), corner)
-                cells_text += [f"{worst.value:.2f}", f"{median.value:.1f} ({median.table})"]
+                cells_text += [shown_worst(worst), f"{median.value:.1f} ({median.table})"]
             lines.append(f"| {cell.removeprefix(SHORT)} | {arc} | " + " | ".join(cells_text) + " |")
-    lines += ["", "| cell | arc | " + " | ".join(f"{corner}_aged unseen worst (%) | {corner}_aged minus {corner} (ps)"
+    lines += ["", "| cell | arc | " + " | ".join(f"{corner}_aged unseen worst | {corner}_aged minus {corner} (ps)"
                                                  for corner in fresh) + " |",
               "| --- | --- |" + " --- | --- |" * len(fresh)]
     for cell in cells:
@@ -118,6 +139,6 @@ def render(reports: Path, build: Path, cells, arcs_of, time_unit_ps: float, fres
             for corner in fresh:
                 worst = look(unseen_aged[corner], (cell, arc), f"{corner}_aged")
                 least, greatest = ranges[(corner, cell)][arc]
-                cells_text += [f"{worst.value:.2f}", f"{signed(least)} to {signed(greatest)}"]
+                cells_text += [shown_worst(worst), f"{signed(least)} to {signed(greatest)}"]
             lines.append(f"| {cell.removeprefix(SHORT)} | {arc} | " + " | ".join(cells_text) + " |")
     return "\n".join(lines) + "\n"

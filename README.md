@@ -412,50 +412,83 @@ holds a row of an accuracy gate.
 | shift in mV | each aged pMOS's threshold by the constant-current method (thesis section 3.3.2.2, 70 nA per W/L at 50 mV) on the fresh and aged netlists, against the engine's shift | 0.5 mV |
 | never faster | every aged table point against its own fresh corner's, with the group named behind a faster arc | its step class's noise at that corner |
 
-Results of `knage check --corner typ` and `--corner typ_aged` on all six pads (the worst of the arc's four
-tables in each column):
+The tables below come from `knage check --corner CORNER` on all six pads at every corner (`make`), gathered by
+`python scripts/accuracy_table.py`. The unseen worst of an arc is its point with the largest share of the bound,
+over the arc's four tables, given with its error in percent and in ps. A delay near zero can show a large
+percentage within the 2 ps floor, as the pad to p2c arc does at typ_aged. The kit median is the largest of the
+arc's four tables. The aged columns give the least and greatest change of any table point from the fresh corner.
 
-| cell | arc | typ unseen worst (%) | typ kit median, largest (%) | typ_aged unseen worst (%) | aged minus fresh (ps) |
-| --- | --- | --- | --- | --- | --- |
-| Out4mA | c2p_pad | 0.44 | 8.3 (cell_fall) | 0.45 | -1.2 to +267.0 |
-| Out30mA | c2p_pad | 1.40 | 8.3 (cell_fall) | 1.33 | -10.5 to +116.7 |
-| TriOut16mA | c2p_pad_enabled | 0.48 | 11.7 (cell_fall) | 0.42 | -9.7 to +135.3 |
-| TriOut16mA | c2p_en_pad_enable | 0.43 | 14.9 (cell_fall) | 0.43 | +1.3 to +68.2 |
-| TriOut16mA | c2p_en_pad_disable | 0.29 | 8.3 (rise_transition) | 0.29 | -1.9 to +13.7 |
-| InOut4mA | c2p_pad_enabled | 0.12 | 9.5 (cell_fall) | 0.14 | -5.2 to +264.1 |
-| InOut4mA | c2p_en_pad_enable | 0.13 | 14.7 (cell_fall) | 0.12 | +0.1 to +264.1 |
-| InOut4mA | c2p_en_pad_disable | 0.30 | 12.6 (rise_transition) | 0.30 | +0.1 to +10.8 |
-| InOut4mA | pad_p2c | 2.35 | 67.7 (cell_rise) | 1.90 | -17.4 to +51.9 |
-| InOut30mA | c2p_pad_enabled | 1.29 | 10.0 (cell_fall) | 1.26 | -18.8 to +137.0 |
-| InOut30mA | c2p_en_pad_enable | 0.94 | 12.9 (cell_fall) | 0.93 | +0.8 to +55.6 |
-| InOut30mA | c2p_en_pad_disable | 0.21 | 15.5 (fall_transition) | 0.21 | -3.2 to +14.7 |
-| InOut30mA | pad_p2c | 2.35 | 67.7 (cell_rise) | 1.90 | -17.4 to +51.7 |
-| In | pad_p2c | 2.34 | 67.7 (cell_rise) | 1.90 | -17.3 to +51.6 |
+| cell | arc | typ unseen worst | typ kit median, largest (%) | slow unseen worst | slow kit median, largest (%) | fast unseen worst | fast kit median, largest (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Out4mA | c2p_pad | 0.44 % (7.1 ps), 0.09 of bound | 8.3 (cell_fall) | 0.12 % (2.8 ps), 0.02 of bound | 8.7 (cell_fall) | 0.15 % (3.7 ps), 0.03 of bound | 7.9 (cell_fall) |
+| Out30mA | c2p_pad | 1.40 % (12.9 ps), 0.28 of bound | 8.2 (cell_fall) | 1.11 % (15.3 ps), 0.22 of bound | 8.1 (cell_fall) | 1.80 % (12.3 ps), 0.36 of bound | 8.4 (cell_fall) |
+| TriOut16mA | c2p_pad_enabled | 0.48 % (2.7 ps), 0.10 of bound | 11.7 (cell_fall) | 0.42 % (10.6 ps), 0.08 of bound | 11.2 (cell_fall) | 0.68 % (2.8 ps), 0.14 of bound | 12.4 (cell_fall) |
+| TriOut16mA | c2p_en_pad_enable | 0.43 % (6.3 ps), 0.09 of bound | 14.9 (cell_fall) | 0.33 % (7.5 ps), 0.07 of bound | 12.6 (cell_fall) | 0.59 % (6.1 ps), 0.12 of bound | 16.8 (cell_fall) |
+| TriOut16mA | c2p_en_pad_disable | 0.29 % (4.9 ps), 0.06 of bound | 8.3 (cell_rise) | 0.29 % (8.0 ps), 0.06 of bound | 8.8 (cell_rise) | 0.21 % (2.7 ps), 0.04 of bound | 19.6 (cell_fall) |
+| InOut4mA | c2p_pad_enabled | 0.12 % (3.1 ps), 0.02 of bound | 9.5 (cell_fall) | 0.13 % (3.5 ps), 0.03 of bound | 9.7 (cell_fall) | 0.18 % (2.0 ps), 0.04 of bound | 9.6 (cell_fall) |
+| InOut4mA | c2p_en_pad_enable | 0.13 % (1.9 ps), 0.03 of bound | 14.7 (cell_fall) | 0.14 % (3.1 ps), 0.03 of bound | 11.4 (cell_fall) | 0.17 % (1.8 ps), 0.03 of bound | 15.8 (cell_fall) |
+| InOut4mA | c2p_en_pad_disable | 0.30 % (2.5 ps), 0.06 of bound | 12.6 (cell_rise) | 0.39 % (6.5 ps), 0.08 of bound | 11.0 (cell_rise) | 0.29 % (2.5 ps), 0.06 of bound | 21.4 (cell_fall) |
+| InOut4mA | pad_p2c | 8.78 % (0.8 ps), 0.41 of bound | 67.7 (cell_rise) | 1.87 % (7.2 ps), 0.37 of bound | 23.4 (cell_rise) | 0.85 % (0.7 ps), 0.17 of bound | 149.2 (cell_rise) |
+| InOut30mA | c2p_pad_enabled | 1.29 % (6.8 ps), 0.26 of bound | 10.0 (cell_fall) | 1.21 % (9.4 ps), 0.24 of bound | 9.4 (cell_fall) | 1.46 % (5.6 ps), 0.29 of bound | 10.7 (cell_fall) |
+| InOut30mA | c2p_en_pad_enable | 0.94 % (5.2 ps), 0.19 of bound | 12.9 (cell_fall) | 0.84 % (6.8 ps), 0.17 of bound | 12.9 (fall_transition) | 1.01 % (4.2 ps), 0.20 of bound | 14.5 (cell_fall) |
+| InOut30mA | c2p_en_pad_disable | 0.21 % (5.1 ps), 0.04 of bound | 15.5 (cell_fall) | 0.19 % (8.0 ps), 0.04 of bound | 5.8 (cell_rise) | 0.15 % (2.8 ps), 0.03 of bound | 28.5 (cell_fall) |
+| InOut30mA | pad_p2c | 8.78 % (0.8 ps), 0.41 of bound | 67.7 (cell_rise) | 1.87 % (7.2 ps), 0.37 of bound | 23.4 (cell_rise) | 0.85 % (0.7 ps), 0.17 of bound | 149.2 (cell_rise) |
+| In | pad_p2c | 8.78 % (0.8 ps), 0.41 of bound | 67.7 (cell_rise) | 1.87 % (7.2 ps), 0.37 of bound | 23.3 (cell_rise) | 0.85 % (0.7 ps), 0.17 of bound | 149.4 (cell_rise) |
 
-The pad to p2c arc is left out of the written library for its kit median, as described under Pad to p2c.
+| cell | arc | typ_aged unseen worst | typ_aged minus typ (ps) | slow_aged unseen worst | slow_aged minus slow (ps) | fast_aged unseen worst | fast_aged minus fast (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Out4mA | c2p_pad | 0.45 % (7.5 ps), 0.09 of bound | -1.2 to +267.0 | 0.12 % (2.7 ps), 0.02 of bound | -1.5 to +437.9 | 0.14 % (3.6 ps), 0.03 of bound | -0.3 to +165.4 |
+| Out30mA | c2p_pad | 1.33 % (26.5 ps), 0.27 of bound | -10.5 to +116.7 | 1.04 % (25.8 ps), 0.21 of bound | -18.5 to +176.3 | 1.70 % (11.7 ps), 0.34 of bound | -6.7 to +90.7 |
+| TriOut16mA | c2p_pad_enabled | 0.42 % (2.4 ps), 0.08 of bound | -9.7 to +135.3 | 0.41 % (10.6 ps), 0.08 of bound | -18.0 to +204.0 | 0.62 % (2.6 ps), 0.12 of bound | -30.1 to +95.8 |
+| TriOut16mA | c2p_en_pad_enable | 0.43 % (6.4 ps), 0.09 of bound | +1.3 to +68.2 | 0.33 % (8.3 ps), 0.07 of bound | +1.7 to +104.0 | 0.60 % (6.3 ps), 0.12 of bound | +0.9 to +42.8 |
+| TriOut16mA | c2p_en_pad_disable | 0.29 % (4.9 ps), 0.06 of bound | -1.9 to +13.7 | 0.28 % (7.9 ps), 0.06 of bound | +11.3 to +16.4 | 0.21 % (2.7 ps), 0.04 of bound | -2.2 to +8.8 |
+| InOut4mA | c2p_pad_enabled | 0.14 % (3.7 ps), 0.03 of bound | -5.2 to +264.1 | 0.14 % (6.8 ps), 0.03 of bound | -2.0 to +433.0 | 0.20 % (2.3 ps), 0.04 of bound | -27.9 to +163.7 |
+| InOut4mA | c2p_en_pad_enable | 0.12 % (3.3 ps), 0.02 of bound | +0.1 to +264.1 | 0.13 % (2.9 ps), 0.03 of bound | -0.1 to +432.9 | 0.19 % (2.1 ps), 0.04 of bound | +0.0 to +163.7 |
+| InOut4mA | c2p_en_pad_disable | 0.29 % (2.5 ps), 0.06 of bound | +0.1 to +10.8 | 0.39 % (6.6 ps), 0.08 of bound | +6.8 to +36.3 | 0.29 % (2.5 ps), 0.06 of bound | -1.4 to +6.8 |
+| InOut4mA | pad_p2c | 851.34 % (0.8 ps), 0.40 of bound | -17.4 to +51.9 | 1.95 % (11.9 ps), 0.39 of bound | -38.8 to +103.8 | 0.89 % (0.7 ps), 0.18 of bound | -9.6 to +26.4 |
+| InOut30mA | c2p_pad_enabled | 1.26 % (6.7 ps), 0.25 of bound | -18.8 to +137.0 | 1.18 % (9.3 ps), 0.24 of bound | -33.5 to +204.3 | 1.41 % (5.5 ps), 0.28 of bound | -26.8 to +97.5 |
+| InOut30mA | c2p_en_pad_enable | 0.93 % (5.2 ps), 0.19 of bound | +0.8 to +55.6 | 0.82 % (6.8 ps), 0.16 of bound | +1.3 to +85.4 | 1.00 % (4.2 ps), 0.20 of bound | +0.2 to +35.8 |
+| InOut30mA | c2p_en_pad_disable | 0.21 % (5.1 ps), 0.04 of bound | -3.2 to +14.7 | 0.19 % (8.1 ps), 0.04 of bound | +7.3 to +14.2 | 0.15 % (1.8 ps), 0.03 of bound | -3.9 to +9.4 |
+| InOut30mA | pad_p2c | 1444.99 % (0.8 ps), 0.40 of bound | -17.4 to +51.7 | 1.95 % (11.9 ps), 0.39 of bound | -38.6 to +103.3 | 0.89 % (0.7 ps), 0.18 of bound | -9.5 to +26.3 |
+| In | pad_p2c | 2513.74 % (0.8 ps), 0.40 of bound | -17.3 to +51.6 | 1.95 % (11.9 ps), 0.39 of bound | -38.5 to +103.1 | 0.89 % (0.7 ps), 0.18 of bound | -9.5 to +26.3 |
 
-| pin | charge (fF) | small-signal (fF) |
-| --- | --- | --- |
-| c2p of the Output pads | 40.36 | 40.37 |
-| pad of sg13g2_IOPadTriOut16mA | 159.76 | 159.77 |
-| pad of sg13g2_IOPadInOut4mA | 128.09 | 128.02 |
-| pad of sg13g2_IOPadInOut30mA | 236.04 | 235.97 |
-| pad of sg13g2_IOPadIn | 111.48 | 111.41 |
-| c2p_en of sg13g2_IOPadInOut30mA | 30.61 | 30.26 |
+The pad to p2c arc is left out of the written library at typ and fast for its kit median, as described under Pad
+to p2c. The disable arc of sg13g2_IOPadInOut30mA is left out at fast, where its cell_fall and fall_transition miss
+the kit median by 28.5 % against 25 %. Both stand in `signoff/pending` with these figures, at the fresh corner and
+its aged twin.
 
-Every aged pMOS's measured shift lies within 0.0007 mV of the engine's. The aged fall transition of
+The pin capacitance of the Liberty (charge) against small-signal runs, from the same checks:
+
+| cell | pin | typ charge / small-signal (fF) | slow charge / small-signal (fF) | fast charge / small-signal (fF) |
+| --- | --- | --- | --- | --- |
+| Out4mA | c2p | 40.36 / 40.37 (0.00 %) | 38.34 / 38.33 (0.01 %) | 42.67 / 42.69 (0.06 %) |
+| Out30mA | c2p | 40.36 / 40.37 (0.02 %) | 38.34 / 38.33 (0.00 %) | 42.67 / 42.69 (0.06 %) |
+| TriOut16mA | c2p | 33.25 / 33.62 (1.08 %) | 31.54 / 31.82 (0.89 %) | 35.16 / 35.48 (0.92 %) |
+| TriOut16mA | c2p_en | 30.61 / 30.26 (1.16 %) | 29.10 / 28.77 (1.14 %) | 32.22 / 31.87 (1.12 %) |
+| TriOut16mA | pad | 159.76 / 159.77 (0.01 %) | 168.39 / 168.41 (0.01 %) | 152.04 / 152.05 (0.01 %) |
+| InOut4mA | c2p | 33.29 / 33.62 (0.96 %) | 31.59 / 31.82 (0.72 %) | 35.19 / 35.48 (0.82 %) |
+| InOut4mA | c2p_en | 30.60 / 30.26 (1.14 %) | 29.09 / 28.77 (1.11 %) | 32.22 / 31.87 (1.11 %) |
+| InOut4mA | pad | 128.09 / 128.02 (0.05 %) | 133.15 / 133.18 (0.02 %) | 123.39 / 123.42 (0.03 %) |
+| InOut30mA | c2p | 33.24 / 33.62 (1.11 %) | 31.53 / 31.82 (0.91 %) | 35.15 / 35.48 (0.93 %) |
+| InOut30mA | c2p_en | 30.61 / 30.26 (1.17 %) | 29.10 / 28.77 (1.15 %) | 32.22 / 31.87 (1.12 %) |
+| InOut30mA | pad | 236.04 / 235.97 (0.03 %) | 247.73 / 247.77 (0.02 %) | 226.26 / 226.29 (0.01 %) |
+| In | pad | 111.47 / 111.41 (0.06 %) | 115.52 / 115.55 (0.03 %) | 107.56 / 107.59 (0.03 %) |
+
+Every aged pMOS's measured shift lies within 0.0007 mV of the engine's at every aged corner. The aged fall transition of
 sg13g2_IOPadOut30mA comes out faster than fresh at all 42 points, by up to 10.5 ps at 0.64 ns and 2 pF; the named
 group is the 30 driver fingers on pgate, whose shift alone makes that point 38.5 ps faster, because the pull-up
-turns off earlier and fights the pull-down less. The other faster arcs and their groups are in
-`samples/faster_arcs_typ_aged/`.
+turns off earlier and fights the pull-down less. The same group is named at slow_aged and fast_aged (62.9 ps and
+26.4 ps alone). The other faster arcs and their groups at every aged corner are in `samples/faster_arcs_typ_aged/`,
+`samples/faster_arcs_slow_aged/` and `samples/faster_arcs_fast_aged/`.
 
 ## Sign-off
 
-`signoff run signoff/knage.toml` (all six pads) and `signoff/knage-ci.toml` (the sample of `make quick`) read every
-Liberty with OpenSTA and Yosys, runs the cells' logic, simulates each
-table again at a grid point and between points on the netlist `build/{corner}/{cell}.sp` (the aged one on
-typ_aged), and compares the committed samples with the built ones. Sign-off reports its kit reference check as not applicable to these cells
-("the kit ships none of its cells at tt, 1.2 V, 25 C"), so the project's kit-median gate stands in for it. Sign-off
+`signoff run signoff/knage.toml` (all six pads at all six corners) and the three configurations of the CI sample
+read every Liberty with OpenSTA and Yosys, run the cells' logic, simulate each table again at a grid point and
+between points on the netlist `build/{corner}/{cell}.sp` (the aged one on an aged corner), and compare the
+committed samples with the built ones. Sign-off reports its kit reference check as not applicable to these cells at
+every corner ("the kit ships none of its cells at tt, 1.2 V, 25 C", and the same at ss and ff), so the project's
+kit-median gate stands in for it. Sign-off
 compares pin capacitance only roughly, so the capacitance gate above gives the bound.
 
 Sign-off also plants the project's faults in a copy and runs the ageing tests there, which must fail.
@@ -474,11 +507,13 @@ A trial run of sign-off on the first three-state Liberty read the decks that its
 | disable arcs | not simulated | 1 kohm to the opposite rail, 5 % of iovdd from the driven level |
 | c2p arc of a three-state pad | c2p_en held high | the same |
 
-Sign-off's slews of the I/O pads at 1 to 2 pF therefore read 5 to 11 % above the tables, which its runs with the
-capacitor at the index reproduce within 2 ps. Its logic check pulls a disabled pad through 18 to 51 kohm for only
-4 to 13 ns, too short for the pad pin's own capacitance, and its side-state run of the aged
-sg13g2_IOPadTriOut16mA floats the pad on 1 fF with no pull and stalls. These items stand as `tool:` rows, with the
-project's own check that stands in for each.
+Sign-off's slews of the I/O pads at 1 to 2.5 pF therefore read 5 to 11 % above the tables at every corner, and
+those of sg13g2_IOPadTriOut16mA at slow up to 9 %. The project's decks with the capacitor at the index reproduce
+them within 2 ps. Its logic check pulls a disabled pad through 18 to 51 kohm for only 4 to 26 ns, too short for
+the pad pin's own capacitance. Its side-state run of sg13g2_IOPadTriOut16mA floats the pad with no pull, where
+Newton, gmin and source stepping fail on the fresh and the aged netlist alike, and ngspice's transient operating
+point then stalls on some runs of the aged one. With source stepping skipped (`optran 1 1 0`) every run of both
+finishes. These items stand as `tool:` rows, with the project's own check that stands in for each.
 
 Open items stand in `signoff/pending`, a row each. Rows named `part:` are parts of the statement of work not built
 yet, rows named `case:` are review cases or checks not built yet, with the rule they set, rows named `arc:` are

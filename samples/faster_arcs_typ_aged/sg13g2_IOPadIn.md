@@ -22,9 +22,9 @@ At 14 ns and 0.024 pF, the point of largest speed-up, the aged pad is 2.59 ps fa
 
 ### sg13g2_IOPadIn pad_p2c fall_transition
 
-At 0.6 ns and 0.096 pF, the point of largest speed-up, the aged pad is 1.27 ps faster than fresh, against a noise of 0.24 ps. Group xleveldown.padres_n alone makes it 1.33 ps faster. Its 1 pMOS are xleveldown.xp_lvinv.
+At 0.8 ns and 0.096 pF, the point of largest speed-up, the aged pad is 1.27 ps faster than fresh, against a noise of 0.24 ps. Group xleveldown.padres_n alone makes it 1.33 ps faster. Its 1 pMOS are xleveldown.xp_lvinv.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| xleveldown.padres | 1 | 0.26 | -0.07 |  |
+| xleveldown.padres | 1 | 0.26 | -0.06 |  |
 | xleveldown.padres_n | 1 | 72.16 | 1.33 | yes |

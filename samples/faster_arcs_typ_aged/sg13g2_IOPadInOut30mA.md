@@ -118,19 +118,19 @@ At 14 ns and 0.024 pF, the point of largest speed-up, the aged pad is 2.59 ps fa
 
 ### sg13g2_IOPadInOut30mA pad_p2c fall_transition
 
-At 0.6 ns and 0.096 pF, the point of largest speed-up, the aged pad is 1.27 ps faster than fresh, against a noise of 0.24 ps. Group xleveldown.padres_n alone makes it 1.34 ps faster. Its 1 pMOS are xleveldown.xp_lvinv.
+At 0.8 ns and 0.096 pF, the point of largest speed-up, the aged pad is 1.27 ps faster than fresh, against a noise of 0.24 ps. Group xleveldown.padres_n alone makes it 1.33 ps faster. Its 1 pMOS are xleveldown.xp_lvinv.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| pgate | 30 | 65.16 | -0.00 |  |
-| c2p | 2 | 72.13 | -0.00 |  |
-| xgatedec.en_n | 1 | 72.13 | -0.00 |  |
-| xgatedec.ngate_core | 1 | 72.15 | -0.00 |  |
-| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -0.00 |  |
-| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | -0.00 |  |
-| c2p_en | 1 | 0.00 | -0.00 |  |
-| xgatedec.pgate_core | 1 | 72.14 | -0.00 |  |
-| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | -0.00 |  |
-| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -0.00 |  |
-| xleveldown.padres | 1 | 0.26 | -0.07 |  |
-| xleveldown.padres_n | 1 | 72.32 | 1.34 | yes |
+| pgate | 30 | 65.16 | 0.00 |  |
+| c2p | 2 | 72.13 | 0.00 |  |
+| xgatedec.en_n | 1 | 72.13 | 0.00 |  |
+| xgatedec.ngate_core | 1 | 72.15 | 0.00 |  |
+| xgatedec.xngate_levelup.lvld | 1 | 67.03 | 0.00 |  |
+| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | 0.00 |  |
+| c2p_en | 1 | 0.00 | 0.00 |  |
+| xgatedec.pgate_core | 1 | 72.14 | 0.00 |  |
+| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 0.00 |  |
+| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | 0.00 |  |
+| xleveldown.padres | 1 | 0.26 | -0.06 |  |
+| xleveldown.padres_n | 1 | 72.32 | 1.33 | yes |
