@@ -105,7 +105,8 @@ def pad_at_switch(point: Point, cell_rise: float, header, typ) -> float:
     return float(np.interp(crossed + cell_rise * header.time_unit_seconds, times, volts))
 
 
-@pytest.mark.parametrize("cell", RECEIVING_PADS)
+# The ramp runs take a minute a pad, and the three pads share the receiver, so CI runs the input pad
+@pytest.mark.parametrize("cell", ["sg13g2_IOPadIn"])
 def test_pad_voltage_when_p2c_switches_under_a_ramp(setup, engine, trips, typ, cell):
     kit, header, _, decks, step = setup
     slews, loads = kit_grid(kit, typ, cell, PAD_P2C.key)

@@ -174,7 +174,7 @@ that is 9.06 ns (sg13g2_IOPadOut4mA rising into 10 pF), so the index ends at 7 a
 
 In a DC sweep the receiver trips at 0.589 V of the pad at typ, the same sweeping up or down and the same on all
 three receiving pads, as `pytest -s tests/test_receiver_trip.py` prints. Under a ramp p2c switches later than that,
-and the same run prints the pad voltage at the instant p2c crosses vdd/2, again alike on the three pads.
+and the same run prints the pad voltage of sg13g2_IOPadIn at the instant p2c crosses vdd/2.
 
 | input transition | pad at 24 fF | pad at 240 fF |
 | --- | --- | --- |
