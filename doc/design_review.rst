@@ -371,6 +371,45 @@ ageing engine. The numbering follows the design review's own list.
      - 10 to 3000 meV and a temperature above absolute zero, each an error naming the file and field.
      - ``tests/test_ageing_profile.py`` (a case just past each limit)
 
+Slow and fast corners
+---------------------
+
+These faults were met while the slow and fast corners were built. Each was repaired at its cause, with a test or
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The enable arc of sg13g2_IOPadInOut4mA at slow (0.17 ns, 7 pF) stopped with "timestep too small" at its own
+       25 ns stop time, in the engine and in plain ``ngspice -b``; 24, 26 and 27 ns stalled too, and 25.0125 ns
+       ran through.
+     - high
+     - A transient whose only failure is a stall on its own stop time runs once more half a step longer. The
+       measurement still ends at the job's stop time.
+     - ``tests/test_engine.py::test_stall_on_the_stop_time_runs_half_a_step_longer``, the slow build of every pad
+   * - 2
+     - At slow the small-signal path of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut4mA failed its operating point
+       where neither driver holds the pad, because 0.9 nA of clamp leakage at 125 C lifts a pad held through
+       1 Gohm.
+     - high
+     - The small-signal decks hold an undriven pad through 10 Mohm, which carries only real current. The typ
+       figures are unchanged to 1e-10 %.
+     - ``tests/test_capacitance.py`` (the slow c2p path against its charge, the hold just past its limit)
+   * - 3
+     - Sign-off's point between grid points of the pad to p2c arc of sg13g2_IOPadIn at slow (1.8 ns, 72 fF)
+       read -84.8 ps in the table against -77.7 ps, where cell_rise crosses zero and the bound is 2 ps.
+     - high
+     - The arc's input-transition index holds thirds of every kit interval from 0.6 ns, which a probe at 72 fF
+       put at 0.95 ps worst against 6.3 ps on the kit's own points.
+     - ``tests/test_p2c.py::test_index_refined_in_thirds_from_its_start``, ``signoff run signoff/knage.toml``
+
 Static timing
 -------------
 
