@@ -168,9 +168,19 @@ in `tests/cases/sta/`.
 The testbench `decks/pad_p2c.sp` drives the pad from an ideal source with a linear ramp between 0 and iovdd, and
 the capacitor on p2c is the load index. Delay runs from the pad crossing its input threshold of iovdd to p2c
 crossing its output threshold of vdd, and transitions are p2c's. On the I/O pads c2p and c2p_en are held low. The
-input-transition index starts from the kit's 0.12 to 3.5 ns, and points are added beyond it, each twice the one
-before, until one reaches the slowest slew of any driving pad pin in the committed libraries of the corner. At typ
-that is 9.06 ns (sg13g2_IOPadOut4mA rising into 10 pF), so the index ends at 7 and 14 ns.
+input-transition index starts from the kit's 0.12 to 3.5 ns. Two points are added in thirds of every kit interval
+from 0.6 ns, where cell_rise crosses zero and the bound shrinks to 2 ps (Design review, Slow and fast corners).
+Points are added beyond 3.5 ns, each twice the one before, until one reaches the slowest slew of any driving pad
+pin in the committed libraries of the corner.
+
+| corner | slowest driving slew | pin | index ends at |
+| --- | --- | --- | --- |
+| typ | 9.06 ns | sg13g2_IOPadOut4mA rising into 10 pF | 7 and 14 ns |
+| slow | 14.01 ns | the same | 7, 14 and 28 ns |
+| fast | 6.32 ns | the same | 7 ns |
+
+The aged corners read their own aged libraries (14.45 ns at slow_aged and 6.49 ns at fast_aged), which end on the
+same points.
 
 In a DC sweep the receiver trips at 0.589 V of the pad at typ, the same sweeping up or down and the same on all
 three receiving pads, as `pytest -s tests/test_receiver_trip.py` prints. Under a ramp p2c switches later than that,
@@ -275,14 +285,14 @@ stage refuses a faster profile.
 A missing field, a value out of range, an unknown key or garbled TOML stops the run with an error that names the
 file and the field. Each cell's report (`build/out/reports/ageing_<cell>.csv`) gives every pMOS's stress and shift
 in the chosen mode and in the other two, and `samples/ageing_typ_aged/<cell>.md` sums them up for the default
-profile. Worst case gives the largest shift at every transistor, which a test holds.
+profile. The summaries of slow_aged and fast_aged hold the same shifts, because every aged corner takes one set. Worst case gives the largest shift at every transistor, which a test holds.
 
 The aged result must never be faster than the fresh one unless the report names the transistor responsible.
 `knage check` on an aged corner compares every table point of every arc with the fresh twin. For each table that
 comes out faster than the numerical noise of its arc's step study, it takes the point of largest speed-up, applies the
 shift of each group of pMOS that share a gate net and a shift alone there, and names the group whose shift alone
 gives the largest speed-up. An arc that is faster with no group named fails the check. The reports are in
-`samples/faster_arcs_typ_aged/<cell>.md`.
+`samples/faster_arcs_<corner>/<cell>.md` for each aged corner.
 
 ### Run engine
 
