@@ -19,7 +19,7 @@ CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-out30.toml signoff/knage
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all library build check pytest signoff samples sample test summaries clean
+.PHONY: all library build check pytest signoff sample test summaries clean
 
 all: library
 
