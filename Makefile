@@ -11,10 +11,11 @@ CORNERS ?= $(ALL_CORNERS)
 SIGNOFF ?= signoff/knage.toml
 
 # CI sample: one sign-off configuration a group of cells and corners
-CI_TYP_CELLS = sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA sg13g2_IOPadIn
+CI_TYP_CELLS = sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA
+CI_INOUT_CORNERS = typ
 CI_OUT30_CORNERS = slow slow_aged fast fast_aged
 CI_IN_CORNERS = slow fast
-CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-out30.toml signoff/knage-ci-in.toml
+CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-inout.toml signoff/knage-ci-out30.toml signoff/knage-ci-in.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -69,6 +70,7 @@ summaries:
 # CI sample, built and judged afresh on every run
 sample: $(KNAGE)
 	$(MAKE) check summaries CORNERS="typ typ_aged" CELLS="$(CI_TYP_CELLS)"
+	$(MAKE) check CORNERS="$(CI_INOUT_CORNERS)" CELLS="sg13g2_IOPadInOut4mA"
 	$(MAKE) check summaries CORNERS="$(CI_OUT30_CORNERS)" CELLS="sg13g2_IOPadOut30mA"
 	$(MAKE) check CORNERS="$(CI_IN_CORNERS)" CELLS="sg13g2_IOPadIn"
 
