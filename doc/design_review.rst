@@ -456,7 +456,7 @@ review's own list.
        fast and their aged twins adds 40 to 48 minutes. A mixed sample can't be one sign-off configuration, and
        committed samples that CI never rebuilds go stale while CI passes.
      - high
-     - ``make test`` builds a fixed sample in three sign-off configurations, one a group of cells and corners,
+     - ``make test`` builds a fixed sample in four sign-off configurations, one a group of cells and corners,
        sized from the measured cost of each corner-state. ``make`` builds the whole library and ``make signoff``
        judges it with ``signoff/knage.toml``. The README lists the samples that only ``make signoff`` holds.
      - the README's CI time table, from a clean-clone ``.ci/run`` on two cores

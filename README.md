@@ -497,7 +497,7 @@ turns off earlier and fights the pull-down less. The same group is named at slow
 
 ## Sign-off
 
-`signoff run signoff/knage.toml` (all six pads at all six corners) and the three configurations of the CI sample
+`signoff run signoff/knage.toml` (all six pads at all six corners) and the four configurations of the CI sample
 read every Liberty with OpenSTA and Yosys, run the cells' logic, simulate each table again at a grid point and
 between points on the netlist `build/{corner}/{cell}.sp` (the aged one on an aged corner), and compare the
 committed samples with the built ones. Sign-off reports its kit reference check as not applicable to these cells at
