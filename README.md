@@ -536,20 +536,36 @@ sign-off items that the command can't serve. Nothing else may be skipped.
 
 ## CI time
 
-Measured on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores), which builds the CI
-sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadIn). Each figure is the time that the step
-itself printed, and sign-off is the remainder of `make test`.
+Measured on a clean clone of main with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores, nothing else
+running), which builds the CI sample of the four configurations above. Each figure is the time that the step
+itself printed, and sign-off is the remainder of `make test`. The run ended with every configuration at SIGNOFF
+PASS or SIGNOFF OPEN, open only under `tool:` rows, after 2,211 s, 13 minutes inside the 50 that leave 10 of the
+hour spare.
 
 | step | time (s) |
 | --- | --- |
-| python environment (pip, no cache) | 28 |
-| pytest, 840 tests | 288 |
-| `knage build`, typ | 106 |
-| `knage build`, typ_aged, with the ageing stage | 120 |
-| `knage check`, typ | 94 |
-| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 81 |
-| `signoff run signoff/knage-ci.toml` with its two faults, and the pending rules | 77 |
-| total | 794 |
+| python environment (venv and pip, no cache) | 52 |
+| pytest, 914 tests | 549 |
+| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 166 |
+| `knage build`, typ_aged, with the ageing stage | 206 |
+| `knage check`, typ | 160 |
+| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 139 |
+| `knage build`, typ: sg13g2_IOPadInOut4mA | 302 |
+| `knage check`, typ: sg13g2_IOPadInOut4mA | 135 |
+| `knage build`, slow: sg13g2_IOPadOut30mA | 25 |
+| `knage build`, slow_aged: sg13g2_IOPadOut30mA | 23 |
+| `knage build`, fast: sg13g2_IOPadOut30mA | 35 |
+| `knage build`, fast_aged: sg13g2_IOPadOut30mA | 36 |
+| `knage check`, slow: sg13g2_IOPadOut30mA | 30 |
+| `knage check`, slow_aged: sg13g2_IOPadOut30mA | 27 |
+| `knage check`, fast: sg13g2_IOPadOut30mA | 37 |
+| `knage check`, fast_aged: sg13g2_IOPadOut30mA | 27 |
+| `knage build`, slow: sg13g2_IOPadIn | 40 |
+| `knage build`, fast: sg13g2_IOPadIn | 43 |
+| `knage check`, slow: sg13g2_IOPadIn | 8 |
+| `knage check`, fast: sg13g2_IOPadIn | 10 |
+| four `signoff run` configurations with the two faults, and the pending rules | 161 |
+| total | 2211 |
 
 ## Review
 
