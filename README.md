@@ -426,7 +426,7 @@ holds a row of an accuracy gate.
 | shift in mV | each aged pMOS's threshold by the constant-current method (thesis section 3.3.2.2, 70 nA per W/L at 50 mV) on the fresh and aged netlists, against the engine's shift | 0.5 mV |
 | never faster | every aged table point against its own fresh corner's, with the group named behind a faster arc | its step class's noise at that corner |
 
-The tables below come from `knage check --corner CORNER` on all six pads at every corner (`make`), gathered by
+The tables below come from `knage check --corner CORNER` on all six pads at every corner, the checks that `make` runs, gathered by
 `python scripts/accuracy_table.py`. The unseen worst of an arc is its point with the largest share of the bound,
 over the arc's four tables, given with its error in percent and in ps. A delay near zero can show a large
 percentage within the 2 ps floor, as the pad to p2c arc does at typ_aged. The kit median is the largest of the
