@@ -81,7 +81,7 @@ First review
      - Signed min < typ < max fails on correct pullup data, because IBIS pullup currents are negative.
      - medium
      - Compare magnitudes, for driver tables only, tested in both orders.
-     - ``part:corner-slow``, ``part:corner-fast``, ``part:ibis``
+     - ``part:ibis`` (the slow and fast corners that give the min and max columns are built)
    * - 9
      - OpenSTA adds the pad pin's own capacitance to the load, 5.3 % of the delay of sg13g2_IOPadInOut4mA at
        1 pF.
