@@ -20,7 +20,7 @@ CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-inout.toml signoff/knage
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all library build check ibis pytest signoff sample test summaries clean
+.PHONY: all library build check ibis fixtures pytest signoff sample test summaries clean
 
 all: library
 
@@ -38,6 +38,10 @@ check: build
 # IBIS of each pad, fresh and aged, from the typ, slow and fast corners of each state
 ibis: $(KNAGE)
 	$(KNAGE) ibis --cells $(CELLS)
+
+# Fixture study of the driving pads, after a first knage ibis; writes decks/fixtures.json
+fixtures: $(KNAGE)
+	$(KNAGE) fixtures --cells $(filter-out sg13g2_IOPadIn,$(CELLS))
 
 # Whole library: every pad at every corner, checked, and written over the committed samples
 library: check ibis

@@ -155,8 +155,9 @@ Second review
      - high
      - power_clamp referenced to Vcc, and the pad forced to -1 V and Vcc + 1 V in the transistor netlist and in
        a playback of the written file.
-     - POWER Clamp is written referenced to Vcc and each clamp column is compared with its own corner's runs
-       (``knage ibis``); the forced-pad comparison stands as ``case:clamp-check``
+     - the clamps check of ``knage ibis`` (every pad, column, state and driver state, tables read extended and
+       held), ``tests/test_ibis_clamps.py`` (a doubled GND Clamp and a ground-referenced POWER Clamp fail on a
+       copy of the written sg13g2_IOPadIn file)
    * - 4
      - At 50 million toggles per second and 50 % duty, the static states already weight the whole mission, so
        adding the edge integral gives S = 1.5 against a worst case of 1.0.
@@ -480,6 +481,16 @@ list.
      - Severity
      - Fix
      - Covered by
+   * - 24
+     - The aged-shift gate sat below its own noise, and the IBIS model's own error at a load must stay the same
+       fresh and aged to within 2 ps.
+     - high
+     - Fresh and aged waveforms use the same fixtures and step, and the fixture study scores the difference
+       between the aged and the fresh model's delay error on each tuning load and column, preferring a pair
+       within 2 ps among the pairs within the bound. The direct pair of the aged-shift gate belongs to the
+       calculator.
+     - ``samples/fixture_study.md`` (aged shift of every pair), ``knage fixtures``; the gate itself stands as
+       ``part:delay-calculator``
    * - 25
      - The swap of pullup and pulldown on sg13g2_IOPadOut30mA was caught only by its playback, which the
        planning probe expects to miss at 2 pF, and the ordering test does not see a swap.
@@ -488,7 +499,8 @@ list.
        corner's DC runs, so a swap fails both tables. A second run meters each driver finger and holds the
        pullup and pulldown at one row to their own transistors.
      - ``tests/test_ibis_checks.py::test_swapped_driver_tables_fail_both``, the columns and fingers checks of
-       ``knage ibis``; the planted fault stands as ``part:fault-swapped-tables``
+       ``knage ibis``, and sign-off's faults ``ibis_swapped_tables_columns`` and ``ibis_swapped_tables_playback``
+       on sg13g2_IOPadOut30mA
 
 One more reviewer, who had no part in the IBIS writer, read its modules, decks and written files as they stood at
 commit 31c5650, before the fixes below. The reviewer ran ngspice probes on sg13g2_IOPadOut4mA and
@@ -524,9 +536,10 @@ code after the fixes was not put to a reviewer again. The findings are numbered 
        on sg13g2_IOPadInOut30mA, and in the probe playback that choice moved the rising slew error at 2 pF from
        7.5 % to 19.3 %.
      - medium
-     - Left to the fixture study, which is to choose one C_comp for each driver; the rule of the plan stands
-       until then.
-     - ``part:ibis``
+     - The rule of the plan stands: driven states on an Output pad, the driver off on the others, because the
+       same model is the pad's receiver or bus load. The fixture study also scores each three-state and I/O pad
+       with C_comp over its driven states, for the record.
+     - ``samples/fixture_study.md`` (both C_comp figures per pad, edge and pair)
    * - R4
      - The shared voltage column ran from -3.3 to 6.6 V, 0.6 V short of the fast corner's own -Vcc and 2 Vcc,
        and a simulator's extension read 2.4 % low at -3.6 V.
@@ -554,4 +567,79 @@ code after the fixes was not put to a reviewer again. The findings are numbered 
 
 A swap of pullup and pulldown inside the table stage made the end-point solution raise and stop the run without a
 report. The end-point and ramp checks now record such a case as a failed check.
+
+IBIS playback
+-------------
+
+The playback, the fixture study, the clamp check and the split of the clamp tables change the plan's IBIS writer.
+One more reviewer, who had no part in them, read the requirements, the plan's IBIS sections, the changed modules,
+decks, load lists and fault patches as they stood before the fixes below, and ran probes on copies of the written
+files and of ``src``. The reviewer did not run ``knage ibis`` or a playback on the unseen loads. The findings are
+numbered P1 to P7, and the row P8 comes from a test written with the clamp split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An Output pad's clamps carry about 0.08 mA against about 35 mA of driver at -1 V and Vcc + 1 V, so a
+       doubled GND Clamp or a ground-referenced POWER Clamp on sg13g2_IOPadOut30mA failed 0 of 12 points of the
+       clamp check.
+     - high
+     - An Output pad's clamps are also judged alone, Ku and Kd at 0, against sg13g2_IOPadIn's DC netlist at the
+       same corner, from which they come.
+     - the clamps check of ``knage ibis``, ``tests/test_ibis_clamps.py``
+   * - P2
+     - A playback miss listed in ``signoff/pending`` hid every other miss smaller than the listed figure: a
+       second load at +6.6 % passed beside a listed +6.70 %.
+     - high
+     - A listed edge passes only when its row holds the whole verdict, figure and count of misses, and a listed
+       edge that passes fails so that the row is removed.
+     - ``tests/test_playback_gate.py::test_listed_miss_passes_only_with_its_own_figure``
+   * - P3
+     - A build played back on the tuning loads wrote reports that called them unseen, under a command line
+       without ``--loads``.
+     - high
+     - The command line names any other load list, and the report calls only ``tests/cases/unseen_loads.toml``
+       unseen.
+     - ``knage ibis`` reports, ``samples/ibis/*.md``
+   * - P4
+     - The committed study came from an earlier code that scored typ only, and its chosen pairs missed the
+       tuning loads in the min and max columns.
+     - medium
+     - The study scores every column, fresh and aged, and ``decks/fixtures.json`` and
+       ``samples/fixture_study.md`` are written by one run.
+     - ``knage fixtures``
+   * - P5
+     - A C_comp chosen over the driven states would put 3.9 times the pad's input capacitance on an I/O model's
+       receiver (0.924 against 0.236 pF on sg13g2_IOPadInOut30mA), and the charge check would not see it.
+     - medium
+     - The plan's rule stands for the file, and the driven figure is scored for the record only (R3).
+     - ``samples/fixture_study.md``
+   * - P6
+     - A played-back edge that never crosses its threshold aborted the whole batch, so the fault with its time
+       axis in ps was caught only as one "can't play back" for the pad, and its falling edge was never judged.
+     - medium
+     - A failed pair runs again alone and fails only its own edge. Each detector of each fault is its own
+       ``[[fault]]`` entry, whose ``says`` names the failed check and edge.
+     - sign-off's faults ``ibis_swapped_tables_columns``, ``ibis_swapped_tables_playback`` and
+       ``ibis_ns_as_ps_playback``
+   * - P7
+     - The committed pad reports still showed 50 ohm fixtures and no playback or clamp check.
+     - low
+     - Rebuilt from the run on the unseen loads.
+     - ``[[rebuilt]]`` of ``samples/ibis/sg13g2_IOPadOut30mA.md`` in CI, ``make signoff`` for the others
+   * - P8
+     - Split by pin voltage, the clamp sum is exact inside each column's own -Vcc to 2 Vcc, but on the rows
+       past the other table's end (min below -3.6 V and above 6.6 V) it depends on how a tool reads past a
+       table's end.
+     - low
+     - Not built; both tables would need rows from -4.2 V.
+     - ``tests/test_ibis_tables.py::test_clamp_sum_on_every_row`` (expected failures),
+       ``case:clamp-sum-past-column-range``
 

@@ -264,6 +264,24 @@ def test_unchanged_jobs_come_from_cache(kit, tmp_path, thresholds, level):
     assert changed[1] == first[1]
 
 
+def test_copy_in_another_folder_finds_its_runs_in_the_cache(kit, tmp_path, thresholds):
+    print("case: the same netlist in a second folder, then changed there")
+    first_folder, second_folder = tmp_path / "project", tmp_path / "copy"
+    first_folder.mkdir()
+    second_folder.mkdir()
+    build = tmp_path / "build"
+    with engine(kit, build) as runner:
+        runner.run([inverter_job(inverter_deck(copy_netlist(first_folder)), thresholds)])
+    copied = copy_netlist(second_folder)
+    with engine(kit, build) as runner:
+        runner.run([inverter_job(inverter_deck(copied), thresholds)])
+        assert runner.stats.simulated == 0 and runner.stats.cached == 1
+    widen_nmos(copied)
+    with engine(kit, build) as runner:
+        runner.run([inverter_job(inverter_deck(copied), thresholds)])
+        assert runner.stats.simulated == 1
+
+
 def test_worker_reloads_changed_netlist(kit, tmp_path, thresholds):
     netlist = copy_netlist(tmp_path)
     job = inverter_job(inverter_deck(netlist), thresholds)

@@ -13,7 +13,7 @@ from knage.ibis.model import COLUMNS, Waveform
 from knage.ibis.solve import waveform_ends
 from knage.ibis.tables import iv_tables
 
-from test_ibis_tables import VCC, corner_runs, resistor_model
+from test_ibis_tables import VCC, corner_runs, diode_current, diode_runs, resistor_model
 
 SCALE = {"typ": 1.0, "min": 0.7, "max": 1.4}
 
@@ -74,8 +74,45 @@ def test_missing_run_point_fails():
     model, runs = built_model()
     runs["typ"]["sweeps"]["off"]["voltage"] = runs["typ"]["sweeps"]["off"]["voltage"][:-10]
     runs["typ"]["sweeps"]["off"]["current"] = runs["typ"]["sweeps"]["off"]["current"][:-10]
-    with pytest.raises(ValueError, match="not a point"):
+    with pytest.raises(ValueError, match="pad at typ clamp sweep: pin voltage .* is not a point"):
         columns_against_runs(model, runs)
+
+
+def clamp_model():
+    """A pad without driver: both clamps of made-up diodes, and its runs."""
+    runs = diode_runs()
+    model = resistor_model({"typ": 25.0, "min": 40.0, "max": 20.0})
+    model.tables = iv_tables(runs, 3.6)
+    return model, runs
+
+
+def failed_subjects(model, runs) -> set[str]:
+    findings = columns_against_runs(model, runs)
+    for item in findings:
+        if not item.passed:
+            print(f"  {item.subject}: {item.text}")
+    return {item.subject for item in findings if not item.passed}
+
+
+def test_clamp_columns_pass_clean_and_fail_doubled_or_ground_referenced():
+    print("clamp columns against their runs")
+    model, runs = clamp_model()
+    assert failed_subjects(model, runs) == set()
+
+    print("case: GND Clamp doubled")
+    doubled, _ = clamp_model()
+    gnd = doubled.tables["gnd_clamp"]
+    for column in COLUMNS:
+        gnd.current[column] = [2 * value for value in gnd.current[column]]
+    assert failed_subjects(doubled, runs) == {f"pad gnd_clamp {column}" for column in COLUMNS}
+
+    print("case: POWER Clamp with the pin voltage as its table voltage")
+    grounded, _ = clamp_model()
+    voltage = np.asarray(grounded.tables["power_clamp"].voltage)
+    for column, vcc in VCC.items():
+        grounded.tables["power_clamp"].current[column] = list(diode_current(voltage, column)
+                                                              - diode_current(np.minimum(voltage, vcc), column))
+    assert failed_subjects(grounded, runs) == {f"pad power_clamp {column}" for column in COLUMNS}
 
 
 def waveform_model(offset: float):

@@ -40,12 +40,16 @@ def diode(voltages, column):
     return -DIODE * STRENGTH[column] * np.exp(-voltages / 0.9) * (voltages < 0) - 3.1e-9 * STRENGTH[column]
 
 
+def power_diode(voltages, column):
+    """The diode to Vcc as POWER Clamp holds it: zero up to Vcc, where GND Clamp carries the current."""
+    return 1.3 * diode(voltages, column) * (voltages < 0)
+
+
 def driver() -> Model:
     grid = np.linspace(-3.3, 6.6, 34)
     tables = {"pulldown": table(grid, lambda v, c: 0.0471 * STRENGTH[c] * np.tanh(v / 1.13)),
               "pullup": table(grid, lambda v, c: -0.0389 * STRENGTH[c] * np.tanh(v / 1.29)),
-              "gnd_clamp": table(grid[grid <= 3.31], diode),
-              "power_clamp": table(grid[grid <= 0.01], lambda v, c: 1.3 * diode(v, c))}
+              "gnd_clamp": table(grid, diode), "power_clamp": table(grid, power_diode)}
     waves = [waveform("rising", 50.0, {column: 0.0 for column in COLUMNS}, 1.7e-12),
              waveform("falling", 50.0, dict(VCC))]
     figures = {edge: {column: (0.6 * VCC[column] * 0.93, 1.386 * TAU[column] * (1.01 if edge == "rising" else 0.97))
@@ -58,10 +62,10 @@ def driver() -> Model:
 
 
 def receiver() -> Model:
-    grid = np.linspace(-3.3, 3.3, 23)
+    grid = np.linspace(-3.3, 6.6, 34)
     return Model(name="pad_in", model_type="Input", c_comp={"typ": 1.31e-12, "min": 1.17e-12, "max": 1.52e-12},
                  voltage_range=dict(VCC), temperature_range={"typ": 25.0, "min": 125.0, "max": -40.0},
-                 tables={"gnd_clamp": table(grid, diode), "power_clamp": table(grid[grid <= 0.01], diode)},
+                 tables={"gnd_clamp": table(grid, diode), "power_clamp": table(grid, power_diode)},
                  vinl={"typ": 1.1362, "min": 1.0417, "max": 1.2209},
                  vinh={"typ": 1.7431, "min": 1.6123, "max": 1.8817}, description="receiver only")
 

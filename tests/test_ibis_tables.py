@@ -71,21 +71,125 @@ def test_driver_tables_take_the_off_current_out_per_column():
     for column in COLUMNS:
         assert np.allclose(tables["pulldown"].current[column], 0.02 * scale[column] * grid)
         assert np.allclose(tables["pullup"].current[column], -0.03 * scale[column] * grid)
-    assert tables["gnd_clamp"].voltage[-1] == pytest.approx(3.6)
-    assert tables["power_clamp"].voltage[-1] == pytest.approx(0.0)
+    for keyword in ("gnd_clamp", "power_clamp"):
+        assert tables[keyword].voltage == tables["pulldown"].voltage and len(grid) == 91
 
 
-def test_clamps_add_up_to_the_off_current():
-    print("clamp split")
-    runs = corner_runs({"typ": 1.0, "min": 0.8, "max": 1.2})
-    for column, run in runs.items():
-        run["sweeps"]["off"]["current"] = list(np.exp(np.asarray(run["sweeps"]["off"]["voltage"])) * 1e-9)
-    tables = iv_tables(runs, 3.6)
+# Clamp split
+
+DIODE_SCALE = {"typ": 1.0, "min": 0.7, "max": 1.4}
+DIODE_SLOPE = {"typ": 0.3, "min": 0.35, "max": 0.25}
+
+
+def diode_current(pins, column: str) -> np.ndarray:
+    """Driver-off current of made-up pad diodes: to ground below 0 V and to Vcc above Vcc, unequal per column."""
+    pins, vcc, slope = np.asarray(pins, float), VCC[column], DIODE_SLOPE[column]
+    return DIODE_SCALE[column] * 1e-9 * (np.expm1((pins - vcc) / slope) - np.expm1(-pins / slope))
+
+
+def diode_runs() -> dict[str, dict]:
+    """Clamp sweeps of each column over its own corner's sweep range."""
+    runs = {}
     for column, vcc in VCC.items():
-        power = tables["power_clamp"]
-        pins = vcc - np.asarray(power.voltage)
-        gnd = ibis_interpolate(tables["gnd_clamp"].voltage, tables["gnd_clamp"].current[column], pins)
-        assert np.allclose(np.asarray(power.current[column]) + gnd, np.exp(pins) * 1e-9, rtol=1e-12)
+        pins = lattice(*sweep_range(type("Corner", (), {"iovdd": vcc})(), 3.6))
+        runs[column] = {"cell": "pad", "corner": column, "vcc": vcc,
+                        "sweeps": {"off": {"voltage": list(pins), "current": list(diode_current(pins, column))}}}
+    return runs
+
+
+def hold_interpolate(voltages, currents, at) -> np.ndarray:
+    """A table read as ngspice's TABLE reads it: linear between rows, the end row's current past either end."""
+    return np.interp(at, voltages, currents)
+
+
+READINGS = {"extend": ibis_interpolate, "hold": hold_interpolate}
+
+
+def clamp_sum(tables, column: str, read, pins) -> np.ndarray:
+    """GND Clamp and POWER Clamp of a column at pin voltages, each table read by read."""
+    gnd, power = tables["gnd_clamp"], tables["power_clamp"]
+    return (read(gnd.voltage, gnd.current[column], pins)
+            + read(power.voltage, power.current[column], VCC[column] - np.asarray(pins)))
+
+
+def row_pins(tables, column: str) -> np.ndarray:
+    """Pin voltages of every row of both clamp tables of a column."""
+    return np.concatenate((tables["gnd_clamp"].voltage, VCC[column] - np.asarray(tables["power_clamp"].voltage)))
+
+
+def test_clamps_are_driver_off_only_tables():
+    print("a pad without driver: both clamps, on the full rows")
+    tables = iv_tables(diode_runs(), 3.6)
+    assert list(tables) == ["gnd_clamp", "power_clamp"]
+    assert np.allclose(tables["gnd_clamp"].voltage, table_voltages(3.6))
+    assert tables["power_clamp"].voltage == tables["gnd_clamp"].voltage
+
+
+@pytest.mark.parametrize("reading", READINGS)
+def test_clamp_sum_where_both_tables_reach(reading):
+    print(f"GND + POWER Clamp against the driver-off current, tables read by {reading}")
+    tables = iv_tables(diode_runs(), 3.6)
+    grid = table_voltages(3.6)
+    for column, vcc in VCC.items():
+        pins = row_pins(tables, column)
+        pins = pins[(pins >= max(grid[0], vcc - grid[-1]) - 1e-9) & (pins <= min(grid[-1], vcc - grid[0]) + 1e-9)]
+        assert np.min(pins) <= -vcc + 1e-9 and np.max(pins) >= 2 * vcc - 1e-9
+        found = clamp_sum(tables, column, READINGS[reading], pins)
+        print(f"  {column}: {len(pins)} rows from {np.min(pins):g} to {np.max(pins):g} V")
+        assert np.allclose(found, diode_current(pins, column), rtol=1e-9, atol=1e-18)
+    # The min column at 4.0 V came out a quarter low when POWER Clamp relied on extending GND Clamp
+    assert clamp_sum(tables, "min", READINGS[reading], [4.0])[0] == pytest.approx(diode_current(4.0, "min"),
+                                                                                  rel=1e-9)
+
+
+# The Vcc-relative POWER Clamp of a column below the highest Vcc reaches pins down to Vcc - 7.2 V, past the
+# first GND Clamp row at -3.6 V, and its first row's pin lies above Vcc + 3.6 V for the GND Clamp rows past
+# that. There the sum depends on how a tool reads past a table's end.
+PAST_AN_END = pytest.mark.xfail(strict=True, reason="rows whose pin lies past the other clamp table's end: "
+                                                    "min below -3.6 V and above 6.6 V, typ below -3.6 V and "
+                                                    "above 6.9 V")
+
+
+@pytest.mark.parametrize("column", [pytest.param("typ", marks=PAST_AN_END), pytest.param("min", marks=PAST_AN_END),
+                                    "max"])
+@pytest.mark.parametrize("reading", READINGS)
+def test_clamp_sum_on_every_row(reading, column):
+    print(f"GND + POWER Clamp on every row of both tables, {column}, read by {reading}")
+    tables = iv_tables(diode_runs(), 3.6)
+    pins = row_pins(tables, column)
+    found, expected = clamp_sum(tables, column, READINGS[reading], pins), diode_current(pins, column)
+    off = ~np.isclose(found, expected, rtol=1e-9, atol=1e-18)
+    print(f"  {np.count_nonzero(off)} of {len(pins)} rows off, at "
+          f"{', '.join(f'{pin:g}' for pin in sorted(set(np.round(pins[off], 6))))} V")
+    assert not np.any(off)
+
+
+def test_gnd_clamp_holds_above_vcc_and_power_clamp_is_zero_below():
+    print("GND Clamp flat above Vcc, POWER Clamp zero up to Vcc")
+    tables = iv_tables(diode_runs(), 3.6)
+    grid = table_voltages(3.6)
+    for column, vcc in VCC.items():
+        gnd = np.asarray(tables["gnd_clamp"].current[column])
+        at_vcc = gnd[np.argmin(np.abs(grid - vcc))]
+        assert at_vcc == pytest.approx(diode_current(vcc, column), rel=1e-12)
+        assert np.all(gnd[grid > vcc + 1e-9] == at_vcc)
+        below = grid <= vcc + 1e-9
+        assert np.allclose(gnd[below], diode_current(grid[below], column), rtol=1e-12, atol=0)
+        power = np.asarray(tables["power_clamp"].current[column])
+        assert np.all(power[vcc - grid <= vcc + 1e-9] == 0.0)
+        assert np.all(power[vcc - grid > vcc + 1e-9] > 0.0)
+
+
+def test_missing_pin_in_the_off_sweep_names_the_sweep():
+    print("a pin the clamp tables need is not in the off sweep")
+    runs = diode_runs()
+    sweep = runs["min"]["sweeps"]["off"]
+    keep = np.abs(np.asarray(sweep["voltage"]) - 4.0) > 1e-6
+    sweep["voltage"] = list(np.asarray(sweep["voltage"])[keep])
+    sweep["current"] = list(np.asarray(sweep["current"])[keep])
+    with pytest.raises(IbisError, match="pad at min clamp sweep: .* lacks the pin voltage 4 V") as caught:
+        iv_tables(runs, 3.6)
+    print(f"  raised: {caught.value}")
 
 
 def test_ramp_of_a_linear_edge_by_hand():
@@ -132,16 +236,19 @@ def test_unity_gain_points_of_a_known_transfer():
         unity_gain(pad, 2 * pad)
 
 
-def test_c_comp_is_the_swing_average_of_its_states():
-    print("C_comp average")
+def test_c_comp_is_the_swing_average_of_its_chosen_states():
+    print("C_comp of the driven states and of the driver off")
     levels = list(np.linspace(0, 3.3, 34))
     data = {"cell": "pad", "corner": "typ", "vcc": 3.3, "ccomp_levels": levels,
-            "ccomp": {"high": [1e-12] * 34, "low": list(np.linspace(0.5e-12, 1.5e-12, 34))}}
-    mean, states = c_comp(data)
+            "ccomp": {"high": [1e-12] * 34, "low": list(np.linspace(0.5e-12, 2.5e-12, 34)), "off": [0.25e-12] * 34}}
+    mean, states = c_comp(data, "driven")
     assert states["high"] == pytest.approx(1e-12)
-    assert states["low"] == pytest.approx(1e-12)
-    data["ccomp"] = {"off": [2e-12] * 34}
-    assert c_comp(data)[0] == pytest.approx(2e-12)
+    assert states["low"] == pytest.approx(1.5e-12)
+    assert mean == pytest.approx(1.25e-12)
+    assert c_comp(data, "off")[0] == pytest.approx(0.25e-12)
+    del data["ccomp"]["low"]
+    with pytest.raises(IbisError, match="no C_comp runs of the driven state"):
+        c_comp(data, "driven")
 
 
 def resistor_model(ohms: dict[str, float]) -> Model:

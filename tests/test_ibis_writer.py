@@ -77,10 +77,12 @@ def test_mission_outside_the_model_range_is_flagged(tmp_path):
     from knage.flow import DEFAULT_PROFILE
     from knage.ibis.stage import notes
 
-    runs = {"fresh": {"typ": {"input_transition": 2e-11}}}
+    fixtures = [{"edge": edge, "r_fixture": 50.0, "rail": rail} for edge in ("rising", "falling")
+                for rail in ("gnd", "vcc")]
+    runs = {"fresh": {"typ": {"input_transition": 2e-11, "fixtures": fixtures}}}
     hot = tmp_path / "hot.toml"
     hot.write_text(DEFAULT_PROFILE.read_text().replace("temperature_c = 85", "temperature_c = 150"))
     for path, flagged in ((DEFAULT_PROFILE, False), (hot, True)):
         profile = read_profile(path, cells=SPECIFIED_PADS)
-        text = " ".join(notes("sg13g2_IOPadOut30mA", "Output", runs, profile, path))
+        text = " ".join(notes("sg13g2_IOPadOut30mA", "Output", "driven", runs, profile, path))
         assert ("Flag: the mission temperature is a model extrapolation: 150 C" in text) == flagged

@@ -62,8 +62,13 @@ def do_check(args, kit):
         raise SystemExit(1)
 
 
+def ibis_options(parser: argparse.ArgumentParser):
+    common(parser)
+    parser.add_argument("--loads", type=Path, default=flow.UNSEEN_LOADS, help="board loads of the playback")
+
+
 def do_ibis(args, kit):
-    failed = flow.ibis(kit, args.cells, args.build, workers(args.workers), args.profile)
+    failed = flow.ibis(kit, args.cells, args.build, workers(args.workers), args.profile, args.loads)
     if failed:
         print(f"knage ibis: {len(failed)} checks failed: {', '.join(failed)}", file=sys.stderr)
         raise SystemExit(1)
@@ -87,6 +92,11 @@ def do_steps(args, kit):
 def do_antenna(args, kit):
     from .studies import antenna
     antenna.run(kit, find_corner(args.corner), args.cells, args.build, workers(args.workers))
+
+
+def do_fixtures(args, kit):
+    from .studies import fixtures
+    fixtures.run(kit, args.cells, args.build, workers(args.workers))
 
 
 def shift_options(parser: argparse.ArgumentParser):
@@ -136,8 +146,9 @@ def do_shift(args, kit):
 
 
 COMMANDS = {"netlist": do_netlist, "age": do_age, "extract": do_extract, "liberty": do_liberty, "build": do_build,
-            "check": do_check, "ibis": do_ibis, "steps": do_steps, "antenna": do_antenna, "shift": do_shift}
-OPTIONS = {"shift": shift_options, "steps": steps_options}
+            "check": do_check, "ibis": do_ibis, "steps": do_steps, "antenna": do_antenna, "shift": do_shift,
+            "fixtures": do_fixtures}
+OPTIONS = {"shift": shift_options, "steps": steps_options, "ibis": ibis_options}
 
 
 def main(argv=None):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from .ageing.profile import read_profile
 from .ageing.stage import SPECIFIED_PADS, age_pad, shown, summary, write_report
-from .checks.pending import left_out_arcs
-from .corners import PadCorner
+from .checks.pending import left_out_arcs, missed_ibis_edges
+from .corners import CORNERS, PadCorner
 from .decks import PROJECT
 from .extract.tables import characterise, load_tables, save_tables
 from .kit import Kit, KitError, kit_header
@@ -15,6 +15,7 @@ from .spice.engine import Engine
 
 OUTPUT_PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
 DEFAULT_PROFILE = PROJECT / "profiles" / "default.toml"
+UNSEEN_LOADS = PROJECT / "tests" / "cases" / "unseen_loads.toml"
 
 
 def netlists(kit: Kit, corner: PadCorner, cells, build: Path) -> dict[str, Path]:
@@ -75,8 +76,59 @@ def liberty(kit: Kit, corner: PadCorner, cells, build: Path):
         write_pad_liberty(corner, header, pad_cell(kit, load_tables(build, corner.name, cell), out), build)
 
 
-def ibis(kit: Kit, cells, build: Path, workers: int, profile_path: Path) -> list[str]:
-    """Run, write and check the IBIS model of each pad; return the failed checks."""
+def loads_text(path: Path) -> str:
+    """How the report names the playback's loads: only the committed unseen list is unseen."""
+    if Path(path).resolve() == UNSEEN_LOADS.resolve():
+        return f"the unseen loads of {shown(path)}"
+    return f"the loads of {shown(path)}, which are not the unseen list"
+
+
+def prove_pad(engine: Engine, kit: Kit, cell: str, build: Path, path: Path, loads_path: Path) -> tuple:
+    """Playback on the unseen loads and the clamp check of a written file, as findings."""
+    from .checks.clamps import check_clamps
+    from .checks.ibis import Finding
+    from .checks.playback import by_edge, verdict
+    from .ibis import IbisError
+    from .ibis.playback import play, settings
+    from .ibis.reader import read
+    from .ibis.stage import STATES, corner_netlists
+    from .loads import loads_of
+    from .netlist.flat import pad_devices
+    from .spice.engine import RunError
+
+    written = read(path)
+    models = dict(zip(STATES, written.models))
+    findings, played, loads = [], [], []
+    if "pullup" in models["fresh"].tables:
+        loads = loads_of(loads_path, cell)
+        try:
+            played, unplayed = play(engine, kit, models, settings(kit, cell, build, STATES), loads)
+        except (IbisError, RunError) as error:
+            findings.append(Finding("playback", cell, f"can't play back: {error}", False))
+            unplayed = []
+        for item in unplayed:
+            findings.append(Finding("playback", f"{cell} {item.edge}", f"{item.state} {item.column} can't be "
+                                    f"played back: {item.reason}", False))
+        listed = missed_ibis_edges(PROJECT / "signoff" / "pending")
+        for (_, edge), worst in by_edge(played).items():
+            passed, text, on_list = verdict(worst, listed.get((cell, edge)))
+            findings.append(Finding("playback", f"{cell} {edge}", text, passed, on_list))
+    corners = {(state, column): name for state, names in STATES.items() for column, name in names.items()}
+    found = {key: corner_netlists(kit, CORNERS[name], cell, build) for key, name in corners.items()}
+    netlists = {key: item.dc for key, item in found.items()}
+    clamp_netlists = {key: item.clamp_dc for key, item in found.items() if item.clamp_dc is not None}
+    try:
+        points = check_clamps(engine, kit, cell, pad_devices(kit, cell)[0], models, corners, netlists,
+                              clamp_netlists)
+    except (RunError, ValueError) as error:
+        findings.append(Finding("clamps", cell, f"can't run: {error}", False))
+        points = []
+    findings += [Finding("clamps", point.model, point.text(), point.passed) for point in points]
+    return findings, played, points, loads
+
+
+def ibis(kit: Kit, cells, build: Path, workers: int, profile_path: Path, loads_path: Path = UNSEEN_LOADS) -> list[str]:
+    """Run, write, check and play back the IBIS model of each pad; return the failed checks."""
     from .checks.ibis import check_pad
     from .ibis.report import render as render_report
     from .ibis.stage import ibis_file, measure_pads
@@ -97,16 +149,21 @@ def ibis(kit: Kit, cells, build: Path, workers: int, profile_path: Path) -> list
             path = write(written, build / "out" / "ibis")
             print(f"ibis     {cell}: {path} ({', '.join(model.name for model in written.models)})", flush=True)
             findings = check_pad(engine, kit, cell, build, written, path, runs[cell])
+            proved, played, clamps, loads = prove_pad(engine, kit, cell, build, path, loads_path)
+            findings += proved
             for item in findings:
                 if not item.passed:
                     failed.append(f"{cell}/{item.check}/{item.subject}")
-                if not item.passed or item.check not in ("columns", "end_points"):
+                if not item.passed or item.check not in ("columns", "end_points", "clamps"):
                     print(f"ibis     {item.check} {item.subject}: {item.text}: "
-                          f"{'pass' if item.passed else 'FAIL'}", flush=True)
+                          f"{'listed miss' if item.listed else 'pass' if item.passed else 'FAIL'}", flush=True)
             passed = sum(item.passed for item in findings)
             print(f"ibis     {cell}: {passed} of {len(findings)} checks pass", flush=True)
             command = f"knage ibis --cells {cell} --profile {shown(profile_path)}"
+            if Path(loads_path).resolve() != UNSEEN_LOADS.resolve():
+                command += f" --loads {shown(loads_path)}"
             report = reports / f"{cell}.md"
-            report.write_text(render_report(cell, command, written, runs[cell], findings))
+            report.write_text(render_report(cell, command, written, runs[cell], findings, played, clamps, loads,
+                                            loads_text(loads_path)))
             print(f"ibis     report {report}", flush=True)
     return failed

@@ -7,7 +7,6 @@ import numpy as np
 from ..ibis import IbisError
 from ..ibis.model import COLUMNS, VCC_RELATIVE, IbisFile, Model
 from ..ibis.solve import half_supply_current, waveform_ends
-from ..ibis.tables import ibis_interpolate
 
 # The file holds six significant digits; the floor serves currents near zero
 TABLE_RELATIVE = 1e-5
@@ -32,6 +31,7 @@ class Finding:
     subject: str
     text: str
     passed: bool
+    listed: bool = False
 
 
 def close(found: float, expected: float, scale: float, carried: float = 0.0) -> bool:
@@ -39,43 +39,43 @@ def close(found: float, expected: float, scale: float, carried: float = 0.0) -> 
     return abs(found - expected) <= TABLE_RELATIVE * (abs(expected) + abs(carried)) + TABLE_FLOOR * scale
 
 
-def sweep_current(sweep: dict, pins) -> np.ndarray:
+def sweep_current(sweep: dict, pins, what: str) -> np.ndarray:
     """A sweep's current at pin voltages on its points; a voltage off its points is an error."""
     voltage, current = np.asarray(sweep["voltage"]), np.asarray(sweep["current"])
     found = []
     for pin in np.atleast_1d(pins):
         index = np.nonzero(np.abs(voltage - pin) <= 1e-6)[0]
         if len(index) == 0:
-            raise ValueError(f"pin voltage {pin:g} V is not a point of the sweep")
+            raise ValueError(f"{what}: pin voltage {pin:g} V is not a point of the sweep from {voltage[0]:g} to "
+                             f"{voltage[-1]:g} V")
         found.append(current[index[0]])
     return np.asarray(found)
 
 
-def expected_column(keyword: str, voltage: np.ndarray, run: dict, gnd_table=None) -> np.ndarray:
-    """A column as its own corner's sweeps give it: each driver table is its state less the driver-off current."""
+def expected_column(keyword: str, voltage: np.ndarray, run: dict) -> np.ndarray:
+    """A column as its own corner's sweeps give it: each driver table is its state less the driver-off current,
+    GND Clamp the driver-off current held at its Vcc value above Vcc, and POWER Clamp the rest."""
     sweeps, vcc = run["sweeps"], run["vcc"]
     pins = vcc - voltage if keyword in VCC_RELATIVE else voltage
-    off = sweep_current(sweeps["off"], pins)
+    where = f"{run['cell']} at {run['corner']}"
     if keyword == "pulldown":
-        return sweep_current(sweeps["low"], pins) - off
+        return sweep_current(sweeps["low"], pins, f"{where} pulldown sweep") - off_current(run, pins)
     if keyword == "pullup":
-        return sweep_current(sweeps["high"], pins) - off
+        return sweep_current(sweeps["high"], pins, f"{where} pullup sweep") - off_current(run, pins)
     if keyword == "gnd_clamp":
-        return off
-    return off - gnd_part(keyword, voltage, run, gnd_table)
+        return off_current(run, np.minimum(pins, vcc))
+    return off_current(run, pins) - gnd_part(keyword, voltage, run)
 
 
-def gnd_part(keyword: str, voltage: np.ndarray, run: dict, gnd_table) -> np.ndarray:
-    """What the written GND Clamp gives at a POWER Clamp row's pin voltage; nothing for other tables."""
+def off_current(run: dict, pins) -> np.ndarray:
+    return sweep_current(run["sweeps"]["off"], pins, f"{run['cell']} at {run['corner']} clamp sweep")
+
+
+def gnd_part(keyword: str, voltage: np.ndarray, run: dict) -> np.ndarray:
+    """What GND Clamp carries at a POWER Clamp row's pin voltage, from the runs; nothing for other tables."""
     if keyword != "power_clamp":
         return np.zeros(len(voltage))
-    return ibis_interpolate(gnd_table.voltage, gnd_table.current, run["vcc"] - voltage)
-
-
-@dataclass
-class Column:
-    voltage: list
-    current: list
+    return off_current(run, np.minimum(run["vcc"] - voltage, run["vcc"]))
 
 
 def columns_against_runs(model: Model, runs: dict[str, dict]) -> list[Finding]:
@@ -85,10 +85,8 @@ def columns_against_runs(model: Model, runs: dict[str, dict]) -> list[Finding]:
         voltage = np.asarray(table.voltage)
         for column in COLUMNS:
             run = runs[column]
-            gnd = model.tables.get("gnd_clamp")
-            gnd_column = Column(gnd.voltage, gnd.current[column]) if gnd is not None else None
-            expected = expected_column(keyword, voltage, run, gnd_column)
-            carried = gnd_part(keyword, voltage, run, gnd_column)
+            expected = expected_column(keyword, voltage, run)
+            carried = gnd_part(keyword, voltage, run)
             found = np.asarray(table.current[column])
             scale = float(np.max(np.abs(expected)))
             bad = [row for row in range(len(voltage)) if not close(found[row], expected[row], scale, carried[row])]
@@ -187,12 +185,12 @@ def ramp_against_waveforms(model: Model) -> list[Finding]:
 def timing_second_run(engine, kit, cell: str, netlist, header, model: Model, run: dict) -> list[Finding]:
     """Delay and 20 to 80 % time of the first fixture of each edge at typ against a second run of that fixture."""
     from ..corners import CORNERS
-    from ..ibis.runs import FIXTURES, waveform_job
+    from ..ibis.runs import fixtures_of, waveform_job
     from ..netlist.flat import pad_devices
 
     typ, ports = CORNERS["typ"], pad_devices(kit, cell)[0]
     findings = []
-    for edge, fixtures in FIXTURES.items():
+    for edge, fixtures in fixtures_of(cell).items():
         job = waveform_job(cell, ports, netlist, typ, header, run["input_transition"], run["step"], edge,
                            fixtures[0], "knage.ibis.measure:edge_times")
         [second] = engine.run([job])
@@ -239,16 +237,17 @@ def model_checks(written: IbisFile, runs: dict) -> list[Finding]:
     return findings
 
 
-def ccomp_charge(engine, kit, corner, cell: str, netlist, model: Model) -> list[Finding]:
-    """C_comp with the driver off against the charge a ramp on the pad draws."""
+def ccomp_charge(engine, kit, corner, cell: str, netlist, model: Model, run: dict) -> list[Finding]:
+    """The small-signal figure with the driver off against the charge a ramp on the pad draws."""
     from ..extract.pad_capacitance import pad_pins
+    from ..ibis.tables import c_comp
     from .limits import CAPACITANCE_METHODS_PCT
 
     charge = pad_pins(engine, kit, corner, cell, netlist, 1.0)["pad"]
-    small_signal = model.c_comp["typ"]
+    small_signal = c_comp(run, "off")[0]
     percent = 100 * abs(small_signal - charge) / charge
-    return [Finding("c_comp", f"{model.name} typ", f"{small_signal * 1e12:.4f} pF small-signal, "
-                    f"{charge * 1e12:.4f} pF by the charge of a ramp on the pad, {percent:.2f} %, bound "
+    return [Finding("c_comp", f"{model.name} typ", f"{small_signal * 1e12:.4f} pF small-signal with the driver "
+                    f"off, {charge * 1e12:.4f} pF by the charge of a ramp on the pad, {percent:.2f} %, bound "
                     f"{CAPACITANCE_METHODS_PCT:g} %", percent <= CAPACITANCE_METHODS_PCT)]
 
 
@@ -295,5 +294,6 @@ def check_pad(engine, kit, cell: str, build, written: IbisFile, path, runs: dict
         findings += timing_second_run(engine, kit, cell, build / typ.name / f"{cell}.sp", kit_header(kit, typ),
                                       fresh, runs["fresh"]["typ"])
     if has_pad_capacitance(pad_devices(kit, cell)[0]):
-        findings += ccomp_charge(engine, kit, typ, cell, build / typ.name / f"{cell}.sp", fresh)
+        findings += ccomp_charge(engine, kit, typ, cell, build / typ.name / f"{cell}.sp", fresh,
+                                 runs["fresh"]["typ"])
     return findings

@@ -14,6 +14,7 @@ GATE_CHECKS = ("arcs", "reference")
 OWN_KINDS = ("part", "case")
 LEFT_OUT = re.compile(r"knage:liberty:[A-Za-z0-9_]+/[a-z_]+/present")
 ARC_LEFT_OUT = re.compile(r"arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>[a-z_]+)/(?P<arc>[a-z0-9_]+)")
+IBIS_MISS = re.compile(r"ibis:(?P<cell>[A-Za-z0-9_]+)/(?P<edge>rising|falling)")
 MEASURED_ERROR = re.compile(r"\d+(\.\d+)?\s*(%|ps\b)")
 
 # A row that names the subject of an accuracy gate and a measured miss is that gate,
@@ -75,13 +76,21 @@ def check_row(row: Row, path: Path) -> None:
         if not MEASURED_ERROR.search(row.reason):
             raise PendingError(f"{where}: an arc left out of the library names its measured error")
         return
+    # An IBIS edge that misses its playback bound names its measured error
+    if name == "ibis":
+        if not IBIS_MISS.fullmatch(row.key):
+            raise PendingError(f"{where}: an IBIS edge that misses playback is ibis:CELL/EDGE")
+        if not MEASURED_ERROR.search(row.reason):
+            raise PendingError(f"{where}: an IBIS edge that misses playback names its measured error")
+        return
     if name == "gate" or check == "gate":
         raise PendingError(f"{where}: an accuracy gate never stands on the pending list")
     if name in OWN_KINDS:
         if len(fields) != 2 or not fields[1]:
             raise PendingError(f"{where}: a {name} row is {name}:NAME")
     elif name.split("-")[0] != "knage":
-        raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc: or a knage: sign-off item")
+        raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc:, ibis: or a knage: sign-off "
+                              "item")
     elif check in GATE_CHECKS and not row.reason.startswith("tool:"):
         raise PendingError(f"{where}: {check} is an accuracy gate and never stands on the pending list; "
                            f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present, "
@@ -131,6 +140,16 @@ def left_out_arcs(path: Path, corner: str) -> dict[tuple[str, str], str]:
         match = ARC_LEFT_OUT.fullmatch(row.key)
         if match and match["corner"] == corner:
             found[(match["cell"], match["arc"])] = row.reason
+    return found
+
+
+def missed_ibis_edges(path: Path) -> dict[tuple[str, str], str]:
+    """IBIS edges that the pending list holds as playback misses, by (cell, edge), with the reason."""
+    found = {}
+    for row in check_file(path):
+        match = IBIS_MISS.fullmatch(row.key)
+        if match:
+            found[(match["cell"], match["edge"])] = row.reason
     return found
 
 

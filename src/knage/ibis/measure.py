@@ -65,3 +65,19 @@ def edge_times(vectors: dict, input_node: str, output_node: str, threshold: floa
         return crossing(time, vout, first + share * (last - first), up, start, time[-1])
 
     return {"delay": at(0.5) - start, "ramp": at(0.8) - at(0.2)}
+
+
+def edge_figures(vectors: dict, output_node: str, levels: tuple, rising: bool, start: float | None = None,
+                 input_node: str | None = None, input_level: float | None = None) -> dict:
+    """Delay from the input's threshold crossing (or from start) to the output threshold, and the slew."""
+    time, output = np.real(vectors["time"]), np.real(vectors[output_node])
+    if input_node is not None:
+        start = crossing(time, np.real(vectors[input_node]), input_level, rising, time[0], time[-1])
+    if start is None:
+        raise ValueError("no input node and no start time")
+    middle, lower, upper = levels
+    crossed = crossing(time, output, middle, rising, start, time[-1])
+    first, second = (lower, upper) if rising else (upper, lower)
+    early = crossing(time, output, first, rising, start, time[-1])
+    late = crossing(time, output, second, rising, early, time[-1])
+    return {"delay": crossed - start, "slew": late - early}

@@ -1,5 +1,6 @@
 """ngspice runs of one pad at one corner for its IBIS model"""
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -47,10 +48,45 @@ class Fixture:
         return f"{self.resistance:g} ohm to {'Vcc' if self.rail == 'vcc' else 'GND'}"
 
 
-# The first fixture of each edge is the one the ramp is read from: the load to GND
-# for the rising edge and to Vcc for the falling edge
-FIXTURES = {"rising": (Fixture(50.0, "gnd"), Fixture(50.0, "vcc")),
-            "falling": (Fixture(50.0, "vcc"), Fixture(50.0, "gnd"))}
+FIXTURE_STUDY = DECKS / "fixtures.json"
+RAILS = ("gnd", "vcc")
+
+
+def read_study() -> dict:
+    try:
+        return json.loads(FIXTURE_STUDY.read_text())
+    except (OSError, ValueError) as error:
+        raise IbisError(f"{FIXTURE_STUDY}: can't read the fixture study result ({error})") from None
+
+
+def fixtures_of(cell: str) -> dict[str, tuple[Fixture, Fixture]]:
+    """The fixture pair of each edge that the fixture study chose for a pad.
+
+    The first fixture of each edge is the one the ramp is read from: the load to GND
+    for the rising edge and to Vcc for the falling edge.
+    """
+    entry = read_study().get(cell)
+    if not isinstance(entry, dict):
+        raise IbisError(f"{FIXTURE_STUDY}: no fixtures for {cell}; run knage fixtures --cells {cell}")
+    found = {}
+    for edge, first_rail in (("rising", "gnd"), ("falling", "vcc")):
+        pair = entry.get(edge)
+        where = f"{FIXTURE_STUDY}: {cell} {edge}"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise IbisError(f"{where}: not a pair of fixtures")
+        fixtures = []
+        for item in pair:
+            resistance, rail = item.get("resistance") if isinstance(item, dict) else None, \
+                item.get("rail") if isinstance(item, dict) else None
+            if isinstance(resistance, bool) or not isinstance(resistance, (int, float)) or not resistance > 0:
+                raise IbisError(f"{where}: resistance is {resistance!r}, not a positive number of ohms")
+            if rail not in RAILS:
+                raise IbisError(f"{where}: rail is {rail!r}, not gnd or vcc")
+            fixtures.append(Fixture(float(resistance), rail))
+        if [fixture.rail for fixture in fixtures] != [first_rail, RAILS[first_rail == "gnd"]]:
+            raise IbisError(f"{where}: the first fixture must go to {first_rail} and the second to the other rail")
+        found[edge] = tuple(fixtures)
+    return found
 
 
 def model_type(ports: list[str]) -> str:
@@ -194,14 +230,18 @@ def ccomp_deck(cell: str, ports: list[str], netlist: Path, corner: PadCorner, st
 
 
 def ccomp_states(ports: list[str], vdd: float) -> dict[str, dict[str, float]]:
-    """States whose capacitance C_comp averages: both driven states of an Output pad, the driver off on a pad
-    that can turn it off, and the bare pad of an input."""
-    states = driver_states(ports, vdd)
-    if "off" in states:
-        return {"off": states["off"]}
-    if states:
-        return {"high": states["high"], "low": states["low"]}
-    return {"off": {}}
+    """States whose capacitance C_comp can take: each state of the driver, and the bare pad of an input."""
+    return driver_states(ports, vdd) or {"off": {}}
+
+
+# C_comp averages the driven states, or takes the driver off
+CCOMP_CHOICES = {"driven": ("high", "low"), "off": ("off",)}
+
+
+def ccomp_choice(kind: str) -> str:
+    """The C_comp states of a pad: driven for an Output pad, whose driver can't be turned off, and the driver off
+    on every other pad, which a board also sees as a receiver or a bus load."""
+    return "driven" if kind == "Output" else "off"
 
 
 @dataclass
@@ -266,7 +306,7 @@ def plan_corner(kit: Kit, corner: PadCorner, cell: str, netlists: Netlists, head
         step = step_seconds("c2p_pad", corner)
         transition = c2p_transition(kit, cell, header)
         data.update(input_transition=transition, step=step, fixtures=[])
-        for edge, fixtures in FIXTURES.items():
+        for edge, fixtures in fixtures_of(cell).items():
             for fixture in fixtures:
                 job = waveform_job(cell, ports, netlists.transient, corner, header, transition, step, edge, fixture,
                                    "knage.ibis.measure:waveform")

@@ -11,9 +11,9 @@ from ..kit import Kit, KitError, kit_header
 from ..netlist.cdl import checked_netlists
 from ..netlist.flat import pad_devices, write_flat
 from ..spice.engine import Engine
-from .model import IbisFile, Pin
-from .runs import (CCOMP_FREQUENCY, CLAMP_CELL, FIXTURES, Netlists, finish_corner, model_type, plan_corner,
-                   run_planned)
+from .model import EDGES, IbisFile, Pin
+from .runs import (CCOMP_FREQUENCY, CLAMP_CELL, Fixture, Netlists, ccomp_choice, finish_corner, model_type,
+                   plan_corner, run_planned)
 from .tables import build_model
 from .writer import MAX_LINE, file_name
 
@@ -56,7 +56,7 @@ def wrapped(lines: list[str]) -> list[str]:
     return out[:-1]
 
 
-def notes(cell: str, kind: str, runs: dict, profile: Profile, profile_path: Path) -> list[str]:
+def notes(cell: str, kind: str, choice: str, runs: dict, profile: Profile, profile_path: Path) -> list[str]:
     fresh = {column: CORNERS[name] for column, name in STATES["fresh"].items()}
     lines = [f"Written by knage ibis from ngspice runs of the sg13g2_io SPICE netlist of {cell} in the ihp-sg13g2 "
              f"PDK. Do not edit; run knage ibis --cells {cell} again.",
@@ -65,13 +65,14 @@ def notes(cell: str, kind: str, runs: dict, profile: Profile, profile_path: Path
                                      f"{corner.temperature:g} C)" for column, corner in fresh.items()) + ".",
              "The PDK ships no package data, so [Package] is zero. Put the board's package there.",
              f"C_comp is the small-signal capacitance at the pad at {CCOMP_FREQUENCY / 1e6:g} MHz, averaged over "
-             f"pad levels from 0 to Vcc " + ("in both driven states." if kind == "Output" else
-                                             "with the driver off." if kind != "Input" else ".") +
+             f"pad levels from 0 to Vcc " + {"driven": "and over both driven states.",
+                                                  "off": "with the driver off." if kind != "Input" else "."}[choice] +
              " Its min and max columns come from the slow and fast corners like every other column, so min is "
              "not the lowest figure.",
-             "GND Clamp holds the current into the pad with the driver off from -Vcc to Vcc. POWER Clamp, from "
-             "-Vcc to 0 below Vcc, holds that current less what GND Clamp gives there, so no current counts "
-             "twice."]
+             "Both clamp tables span -Vcc to 2 Vcc of the highest column. GND Clamp is the current into the pad "
+             "with the driver off up to the column's Vcc and holds its Vcc value above; POWER Clamp is the rest, "
+             "zero below Vcc. So the two add up to the driver-off current on every row from -Vcc to 2 Vcc of each "
+             "column, whatever a tool does past the ends of a table."]
     if kind == "Output":
         lines.append(f"The driver of {cell} can't be turned off, so the driver-off current is measured on "
                      f"{CLAMP_CELL}, which carries the same pad diodes.")
@@ -81,9 +82,10 @@ def notes(cell: str, kind: str, runs: dict, profile: Profile, profile_path: Path
                   (", c2p_en high," if kind != "Output" else ",") + " each less the driver-off current.",
                   f"Waveforms start at the c2p threshold crossing, so they hold the pad's delay. c2p ramps with an "
                   f"input transition of {typ['input_transition'] * 1e9:g} ns, the smallest of the PDK's c2p index. "
-                  f"Fixtures: " + "; ".join(f"{edge} " + " and ".join(fixture.label for fixture in fixtures)
-                                            for edge, fixtures in FIXTURES.items()) +
-                  ". Ramp is read from the first fixture of each edge."]
+                  "Fixtures, chosen for this pad by a fixture study: " + "; ".join(
+                      f"{edge} " + " and ".join(Fixture(item["r_fixture"], item["rail"]).label
+                                                for item in typ["fixtures"] if item["edge"] == edge)
+                      for edge in EDGES) + ". Ramp is read from the first fixture of each edge."]
     if kind in ("I/O", "Input"):
         lines.append("Vinl and Vinh are the pad voltages where the DC transfer from pad to p2c, driver off, has a "
                      "slope of 1, below and above the switching point.")
@@ -97,12 +99,13 @@ def notes(cell: str, kind: str, runs: dict, profile: Profile, profile_path: Path
 def ibis_file(cell: str, runs: dict, profile: Profile, profile_path: Path, kit: Kit) -> IbisFile:
     kind = runs["fresh"]["typ"]["model_type"]
     mission = f"{profile.years:g} years at {profile.temperature_c:g} C"
-    models = [build_model(cell, runs["fresh"], "fresh, as the PDK's netlist"),
-              build_model(f"{cell}_aged", runs["aged"], f"aged by NBTI for {mission}")]
+    choice = ccomp_choice(kind)
+    models = [build_model(cell, runs["fresh"], "fresh, as the PDK's netlist", choice),
+              build_model(f"{cell}_aged", runs["aged"], f"aged by NBTI for {mission}", choice)]
     selector = f"{cell}_state"
     pins = [Pin("pad", "pad", selector)] + [Pin(name, name, model) for name, model in SUPPLY_PINS]
     return IbisFile(file_name=file_name(cell), component=cell, manufacturer=MANUFACTURER, selector=selector,
-                    pins=pins, models=models, notes=notes(cell, kind, runs, profile, profile_path),
+                    pins=pins, models=models, notes=notes(cell, kind, choice, runs, profile, profile_path),
                     source="knage ibis, ngspice runs of the ihp-sg13g2 sg13g2_io netlist")
 
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from ..extract.measure import crossing
 from . import IbisError
-from .model import COLUMNS, IVTable, Model, Ramp, Waveform
+from .model import COLUMNS, IV_KEYWORDS, IVTable, Model, Ramp, Waveform
 from .runs import SWEEP_STEP, lattice
 from .writer import MAX_IV_ROWS, MAX_WAVEFORM_ROWS
 
@@ -29,10 +29,12 @@ def table_voltages(vcc: float) -> np.ndarray:
 def current_at(sweep: dict, pins: np.ndarray, what: str) -> np.ndarray:
     """Currents of a sweep at pin voltages that lie on its points."""
     voltage, current = np.asarray(sweep["voltage"]), np.asarray(sweep["current"])
-    index = np.searchsorted(voltage, pins - 1e-6)
-    if np.any(index >= len(voltage)) or np.any(np.abs(voltage[np.minimum(index, len(voltage) - 1)] - pins) > 1e-6):
-        raise IbisError(f"{what}: the sweep from {voltage[0]:g} to {voltage[-1]:g} V lacks some of the pin "
-                        f"voltages {pins[0]:g} to {pins[-1]:g} V")
+    pins = np.asarray(pins, float)
+    index = np.minimum(np.searchsorted(voltage, pins - 1e-6), len(voltage) - 1)
+    missing = np.abs(voltage[index] - pins) > 1e-6
+    if np.any(missing):
+        raise IbisError(f"{what}: the sweep from {voltage[0]:g} to {voltage[-1]:g} V lacks the pin voltage "
+                        f"{pins[missing][0]:g} V of the {np.min(pins):g} to {np.max(pins):g} V it must cover")
     return current[index]
 
 
@@ -47,20 +49,17 @@ def ibis_interpolate(voltages, currents, at) -> np.ndarray:
 
 
 def iv_tables(corners: dict[str, dict], reference_vcc: float) -> dict[str, IVTable]:
-    """Pullup and pulldown with the clamp currents taken out, and both clamps.
+    """Pullup and pulldown less the driver-off current, and both clamps, all on the rows of table_voltages.
 
-    GND Clamp runs from -Vcc to Vcc, and POWER Clamp from -Vcc to 0 in its own
-    Vcc-relative voltage. POWER Clamp holds the driver-off current less what the
-    GND Clamp table gives there, so that the two never count a current twice.
+    GND Clamp is the driver-off current up to the column's Vcc and holds its value at Vcc above. POWER Clamp,
+    read at the pin Vcc less its table voltage, is the rest: zero up to Vcc. Each table is flat or zero where
+    the other carries the current, so the two add up to the driver-off current at every pin that both tables
+    cover, whether a simulator extends or holds a table past its end.
     """
     grid = table_voltages(reference_vcc)
-    gnd_rows = grid[grid <= reference_vcc + 1e-9]
-    power_rows = grid[grid <= 1e-9]
     driven = all("high" in data["sweeps"] for data in corners.values())
-    tables = {name: IVTable(list(rows), {}) for name, rows in
-              (("gnd_clamp", gnd_rows), ("power_clamp", power_rows))}
-    if driven:
-        tables = {"pulldown": IVTable(list(grid), {}), "pullup": IVTable(list(grid), {}), **tables}
+    keywords = IV_KEYWORDS if driven else ("gnd_clamp", "power_clamp")
+    tables = {keyword: IVTable(list(grid), {}) for keyword in keywords}
     for column in COLUMNS:
         data = corners[column]
         vcc, sweeps, name = data["vcc"], data["sweeps"], f"{data['cell']} at {data['corner']}"
@@ -68,16 +67,17 @@ def iv_tables(corners: dict[str, dict], reference_vcc: float) -> dict[str, IVTab
         def off(pins):
             return current_at(sweeps["off"], pins, f"{name} clamp sweep")
 
+        def gnd(pins):
+            return off(np.minimum(pins, vcc))
+
+        pins = vcc - grid
         if driven:
             tables["pulldown"].current[column] = list(current_at(sweeps["low"], grid, f"{name} pulldown sweep")
                                                       - off(grid))
-            pins = vcc - grid
             tables["pullup"].current[column] = list(current_at(sweeps["high"], pins, f"{name} pullup sweep")
                                                     - off(pins))
-        gnd = off(gnd_rows)
-        tables["gnd_clamp"].current[column] = list(gnd)
-        pins = vcc - power_rows
-        tables["power_clamp"].current[column] = list(off(pins) - ibis_interpolate(gnd_rows, gnd, pins))
+        tables["gnd_clamp"].current[column] = list(gnd(grid))
+        tables["power_clamp"].current[column] = list(off(pins) - gnd(pins))
     return tables
 
 
@@ -179,13 +179,16 @@ def state_capacitance(levels, values, vcc: float) -> float:
     return float(np.trapezoid(values, levels)) / vcc
 
 
-def c_comp(data: dict) -> tuple[float, dict[str, float]]:
-    """C_comp of one corner, the mean of its states, and each state's own figure."""
+def c_comp(data: dict, choice: str) -> tuple[float, dict[str, float]]:
+    """C_comp of one corner, the mean of the chosen states, and each state's own figure."""
+    from .runs import CCOMP_CHOICES
+
     states = {state: state_capacitance(data["ccomp_levels"], values, data["vcc"])
               for state, values in data["ccomp"].items()}
-    if not states:
-        raise IbisError(f"{data['cell']} at {data['corner']}: no C_comp runs")
-    return float(np.mean(list(states.values()))), states
+    chosen = [states[state] for state in CCOMP_CHOICES[choice] if state in states]
+    if len(chosen) != len(CCOMP_CHOICES[choice]):
+        raise IbisError(f"{data['cell']} at {data['corner']}: no C_comp runs of the {choice} state")
+    return float(np.mean(chosen)), states
 
 
 def span_vcc(corners: dict[str, dict]) -> float:
@@ -193,15 +196,15 @@ def span_vcc(corners: dict[str, dict]) -> float:
     return max(data["vcc"] for data in corners.values())
 
 
-def build_model(name: str, corners: dict[str, dict], description: str) -> Model:
-    """One model from its typ, min and max corners."""
+def build_model(name: str, corners: dict[str, dict], description: str, ccomp_choice: str) -> Model:
+    """One model from its typ, min and max corners, with C_comp of the chosen states."""
     missing = [column for column in COLUMNS if column not in corners]
     if missing:
         raise IbisError(f"{name}: no runs for the {', '.join(missing)} column")
     typ = corners["typ"]
     kind = typ["model_type"]
     model = Model(name=name, model_type=kind,
-                  c_comp={column: c_comp(corners[column])[0] for column in COLUMNS},
+                  c_comp={column: c_comp(corners[column], ccomp_choice)[0] for column in COLUMNS},
                   voltage_range={column: corners[column]["vcc"] for column in COLUMNS},
                   temperature_range={column: corners[column]["temperature"] for column in COLUMNS},
                   tables=iv_tables(corners, span_vcc(corners)), description=description)

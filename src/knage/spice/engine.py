@@ -195,6 +195,16 @@ def included_files(deck: str, label: str) -> list[bytes]:
     return texts
 
 
+def keyed_deck(deck: str) -> str:
+    """The deck with each included file's folder dropped; the file's text is hashed apart, so a copy of the
+    project in another folder finds its runs in the cache."""
+    def named(match):
+        path = match.group(1)
+        return match.group(0).replace(path, os.path.basename(path)) if os.path.isabs(path) else match.group(0)
+
+    return INCLUDE_PATTERN.sub(named, deck)
+
+
 def _load(spice: NgSpice, job: Job):
     # A point that leaves out a parameter an earlier point altered gets a fresh
     # load, so the parameter returns to the deck's own value.
@@ -406,7 +416,7 @@ class Engine:
         digest = hashlib.sha256()
         digest.update(f"format{CACHE_FORMAT}".encode())
         digest.update(self.kit_hash().encode())
-        digest.update(job.deck.encode())
+        digest.update(keyed_deck(job.deck).encode())
         for text in included_files(job.deck, job.label):
             digest.update(text)
         digest.update(self.measure_digest(job.measure))

@@ -416,10 +416,10 @@ the model's own state.
 | [Model] | Model_type Output, 3-state, I/O or Input as the cell is; C_comp; Vinl and Vinh (typ) on I/O and Input models |
 | [Model Spec] | Vinl and Vinh, typ, min and max, on I/O and Input models |
 | [Pulldown], [Pullup] | the driver's own state (c2p low or high, c2p_en high) less the driver-off current, 91 rows from -3.6 to 7.2 V; Pullup is referenced to Vcc |
-| [GND Clamp] | the driver-off current from -3.6 to 3.6 V |
-| [POWER Clamp] | from -3.6 to 0 V below Vcc, the driver-off current less what GND Clamp gives at that pin voltage, so no current counts twice |
-| [Ramp] | 20 to 80 % of the first fixture of each edge, into 50 ohm to GND rising and to Vcc falling |
-| [Rising Waveform], [Falling Waveform] | into 50 ohm to GND and 50 ohm to Vcc, 1000 rows from the c2p threshold crossing to a quarter past the latest settling time of the three columns |
+| [GND Clamp] | the driver-off current up to the column's Vcc, held at its Vcc figure above, 91 rows from -3.6 to 7.2 V |
+| [POWER Clamp] | the rest of the driver-off current, zero up to the column's Vcc, 91 rows from -3.6 to 7.2 V below Vcc |
+| [Ramp] | 20 to 80 % of the first fixture of each edge, the one to GND rising and to Vcc falling |
+| [Rising Waveform], [Falling Waveform] | into the pad's own pair of fixtures (below), 1000 rows from the c2p threshold crossing to a quarter past the latest settling time of the three columns |
 
 The DC sweeps and small-signal runs use the DC netlists, which keep the PDK's diode model, and the waveforms use
 the transient netlists. Every sweep point lies on a 0.1 V lattice that holds 3.0, 3.3 and 3.6 V, so each min and
@@ -434,8 +434,15 @@ the fresh sg13g2_IOPadIn. The waveforms start at the c2p threshold crossing, so 
 ramps with the smallest input transition of the PDK's c2p index (0.02 ns). The aged model uses the same fixtures
 and step as the fresh one.
 
+Both clamp tables span the whole column, and GND Clamp is flat where POWER Clamp is not zero, so at every row of
+either table inside a column's own -Vcc to 2 Vcc their sum is the driver-off current whether a simulator extends a
+table past its last row or holds it there. A split that extends GND Clamp linearly past 3.6 V and takes it out of
+POWER Clamp is exact only for a simulator that extends too. Read with held ends, such a split of the slow
+corner's runs of sg13g2_IOPadOut30mA from `knage ibis` comes out 25.1 % low at 4.0 V in the min column.
+
 C_comp is the small-signal capacitance at the pad at 10 MHz, averaged over 34 pad levels from 0 to Vcc, in both
-driven states for an Output pad and with the driver off otherwise. Its min and max columns come from the slow and
+driven states for an Output pad, bare on sg13g2_IOPadIn, and with the driver off or over the driven states on a
+three-state or I/O pad, as the fixture study chose for that pad. Its min and max columns come from the slow and
 fast corners like every other column, although the slow corner's C_comp is the largest of the three, and the
 file's notes say so. Vinl and Vinh are the pad voltages where the DC transfer from pad to p2c, driver off, has a
 slope of 1, from a sweep in 0.5 mV steps. The receiver is an hv inverter on the 1.2 V core supply, so both lie
@@ -455,7 +462,9 @@ back, and `knage ibis` exits 1 when one fails.
 | ramp | [Ramp] dt against the 20 to 80 % time of its first fixture's waveform, and dV against the swing that the I-V tables give into that fixture | 10 %; 5 % |
 | fingers | pullup and pulldown at the row nearest Vcc/2 at typ against the summed current through a 0 V meter on each of that driver's own fingers, in a second run | 0.1 % |
 | aged drivers | aged pulldown at Vcc/2 against the fresh one, because no nMOS ages; aged pullup | 0.5 %; weaker than fresh |
-| C_comp, second method | C_comp with the driver off at typ against the charge that a ramp on the pad draws | 2 % |
+| C_comp, second method | the small-signal figure with the driver off at typ against the charge that a ramp on the pad draws | 2 % |
+| playback | every column of both models played back from the file on the unseen loads, delay and slew against the transistor pad, per pad and edge (below) | 5 % or 2 ps, whichever is larger |
+| clamps | the pad forced to -1 V and Vcc + 1 V in its DC netlist against playback of the file, tables read extended and held past their ends, each driver state; an Output pad's clamps also alone against sg13g2_IOPadIn | 1 % or 1 uA, whichever is larger |
 
 Run with `knage ibis` on all six pads (the C_comp figures are the mean over the swing, and the currents are into
 the pin at half the column's Vcc):
@@ -476,6 +485,67 @@ which the report of each pad gives. The second methods agree within 0.13 % on C_
 the fingers. Vinl and Vinh are 0.585 and 0.593 V at typ, 0.557 and 0.564 V at slow and 0.608 and 0.619 V at fast
 on every receiving pad. `tests/test_ibis_receiver.py` holds them against ngspice's own `meas` of the slope in a
 second run. The short report of each pad is `samples/ibis/<cell>.md`.
+
+#### Playback
+
+`knage ibis` plays every written file back in ngspice and compares it with the transistor pad. The deck
+`decks/ibis_playback.sp` holds the four I-V tables as B-source `pwl()` tables (which extend past a table's last
+row), Ku and Kd as PWL sources that weight Pullup and Pulldown, and C_comp. Ku and Kd are solved from the file as
+read back, from the two waveforms of each edge at every time point, with the C_comp and C_fixture currents taken
+out of the fixture current. Nothing comes from the writer's own data, so a file with a wrong unit or a swapped table
+plays back wrong. A 1 Tohm shunt at the pad keeps Newton's first step regular, where Ku and Kd still read 0.
+
+Each column of both models runs on both edges into every unseen load of its pad, against the transistor pad of the
+same corner and state (`decks/ibis_load.sp`) with the same c2p ramp. Delay runs from the c2p threshold crossing
+(playback: the start of Ku and Kd) to 50 % of Vcc at the pad, and slew from 10 to 90 %, the thresholds of the
+PDK's Liberty header. The bound is the specification's, 5 % or 2 ps, whichever is larger, per pad and edge, over
+columns, states, loads and both figures. The unseen loads in `tests/cases/unseen_loads.toml` were chosen before
+any playback ran, and nothing is tuned on them.
+
+| pads | C (pF) | R plus C | RC ladders |
+| --- | --- | --- | --- |
+| Out4mA, TriOut16mA, InOut4mA, InOut30mA (load index 1 to 10 pF) | 1.5, 8.2 | 33 ohm, 4.7 pF | 40 ohm, 6.8 pF, 5 sections; 75 ohm, 3.3 pF, 8 sections |
+| Out30mA (load index 2 to 30 pF) | 3.3, 27 | 22 ohm, 12 pF | 30 ohm, 18 pF, 5 sections; 60 ohm, 8.2 pF, 8 sections |
+
+The fixtures of each pad and edge come from a fixture study, `knage fixtures` (`make fixtures`), which plays back
+pairs of equal R to GND and to Vcc, from 25 to 1000 ohm, in every column fresh and aged on the tuning loads of
+`tests/cases/tuning_loads.toml` (the PDK's own load index points, one R plus C and one ladder). It writes
+`decks/fixtures.json`, which `knage ibis` reads, and `samples/fixture_study.md`. The chosen pair has the smallest
+worst error, first among the pairs within the bound whose aged-minus-fresh delay error stays within 2 ps. The study
+needs a written file, so you run `knage ibis` once before it and once after.
+
+Playback on the unseen loads, from `knage ibis` on all six pads (worst figure of all columns, states and loads;
+the fixture is R_fixture of both fixtures of the edge):
+
+| cell | edge | fixtures (ohm) | worst on the tuning loads | worst on the unseen loads | verdict |
+| --- | --- | --- | --- | --- | --- |
+| Out4mA | rising | 250 | delay +0.47 % at min aged, 1 pF | delay -0.31 % (-4.7 ps) at max fresh, ladder_8 | pass |
+| Out4mA | falling | 250 | delay +2.07 % at max fresh, 1 pF | delay +1.63 % (+13.9 ps) at max fresh, 1.5 pF | pass |
+| Out30mA | rising | 750 | delay -6.24 % at max fresh, 2 pF | delay -6.22 % (-81.0 ps) at max fresh, 3.3 pF; 6 of 60 figures past the bound | miss, `signoff/pending` |
+| Out30mA | falling | 250 | delay +5.06 % at max aged, ladder_6 | delay +4.93 % (+73.2 ps) at max aged, ladder_5 | pass |
+| TriOut16mA | rising | 300 | slew -2.20 % at min fresh, 3 pF | slew -2.13 % (-33.7 ps) at min aged, ladder_8 | pass |
+| TriOut16mA | falling | 500 | delay +4.19 % at max aged, ladder_6 | delay +4.20 % (+39.6 ps) at max aged, r_c | pass |
+| InOut4mA | rising | 500 | slew -1.45 % at min fresh, 1 pF | slew -1.12 % (-25.8 ps) at min fresh, 1.5 pF | pass |
+| InOut4mA | falling | 300 | delay +1.26 % at max fresh, 1 pF | delay +0.87 % (+8.0 ps) at max fresh, 1.5 pF | pass |
+| InOut30mA | rising | 50 | slew -2.98 % at typ aged, 10 pF | slew -2.93 % (-40.2 ps) at typ aged, 8.2 pF | pass |
+| InOut30mA | falling | 750 | delay +5.92 % at max aged, 10 pF | delay +5.65 % (+73.3 ps) at max aged, 8.2 pF; 8 of 60 figures past the bound | miss, `signoff/pending` |
+
+The 30 mA driver misses on one edge of each of its pads. No wider bound is claimed, so both edges stand in
+`signoff/pending` by name with their figures, and their files are still written. `knage ibis` passes such an edge
+only while its row holds the very verdict that the run gives, figure and count of misses, and fails it when the
+edge passes or the figure moves. The fixture study also scores each three-state and I/O pad with C_comp over its
+driven states, for the record. The file keeps the driver-off figure, because the same model is the pad's receiver or
+bus load, where a driven C_comp would put 3.9 times the pad's capacitance on sg13g2_IOPadInOut30mA.
+
+The clamp check forces the pad to -1 V and to Vcc + 1 V, where the diodes conduct, in the pad's DC netlist and in
+playback of the file, with the driver off on the three-state, I/O and input pads and in each driven state on the
+Output pads. Playback reads the tables once extended past their ends and once held at their end rows. An Output
+pad's clamps also run alone, Ku and Kd at 0, against the DC netlist of sg13g2_IOPadIn, from which they come. The
+currents must agree within 1 % or 1 uA, whichever is larger. In the run above all 240 points pass. The diodes
+of sg13g2_IOPadIn carry -0.077 mA at -1 V and 0.090 mA at 4.3 V at typ, through the pad's series resistor, and
+sg13g2_IOPadOut30mA carries -34.7 mA at -1 V driving high and 40.8 mA at 4.3 V driving low. The largest difference
+is 0.81 % of the current, on the aged sg13g2_IOPadOut30mA driving low at 4.3 V, where Pulldown is read between its
+0.2 V rows.
 
 ## Corners
 
@@ -588,12 +658,18 @@ every corner ("the kit ships none of its cells at tt, 1.2 V, 25 C", and the same
 kit-median gate stands in for it. Sign-off
 compares pin capacitance only roughly, so the capacitance gate above gives the bound.
 
-Sign-off also plants the project's faults in a copy and runs the ageing tests there, which must fail.
+Sign-off also plants the project's faults in a copy and runs the ageing tests or `knage ibis` there, which must
+fail. An entry for each detector names the failed check and edge that `knage ibis` prints.
 
 | fault | patch | caught by |
 | --- | --- | --- |
 | NBTI shift applied to the nMOS | `tests/faults/nbti_on_nmos.patch` (ageing engine) | the hand reference, the named nMOS at 0 mV, the direct runs |
 | activation energy read in meV as eV | `tests/faults/ea_mev_as_ev.patch` (profile reader) | the 85 C hand reference, the aged rising edge against its direct run |
+| pullup and pulldown tables swapped on sg13g2_IOPadOut30mA | `tests/faults/ibis_swapped_tables.patch` (IBIS writer) | the columns check on every pullup and pulldown column (`ibis_swapped_tables_columns`), playback on the rising and falling edge (`ibis_swapped_tables_playback`) |
+| waveform time axis in ns written as ps | `tests/faults/ibis_ns_as_ps.patch` (IBIS writer) | playback on the rising and falling waveforms (`ibis_ns_as_ps_playback`) |
+
+Each IBIS fault runs `knage ibis --cells sg13g2_IOPadOut30mA` in the copy, whose runs come from the copied cache,
+because the cache keys an included file by its name and text, not by its folder.
 
 A trial run of sign-off on the first three-state Liberty read the decks that its arcs check writes:
 

@@ -6,7 +6,7 @@ The file sg13g2_iopadin.ibs holds the models sg13g2_IOPadIn, sg13g2_IOPadIn_aged
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
@@ -24,12 +24,45 @@ Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The
 | sg13g2_IOPadIn_aged | Vinl | 0.5855 | 0.5576 | 0.6092 |
 | sg13g2_IOPadIn_aged | Vinh | 0.5929 | 0.5645 | 0.6193 |
 
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadIn | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadIn | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadIn | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadIn | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadIn | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadIn | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadIn | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadIn | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadIn | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadIn | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadIn | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadIn | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadIn_aged | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadIn_aged | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadIn_aged | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadIn_aged | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadIn_aged | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadIn_aged | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadIn_aged | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadIn_aged | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadIn_aged | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadIn_aged | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadIn_aged | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadIn_aged | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
+
 ## Checks
 
 | check | subject | result | status |
 | --- | --- | --- | --- |
 | readers | sg13g2_iopadin.ibs project reader | every table read back equal | pass |
 | readers | sg13g2_iopadin.ibs pyibis-ami | read with no warning, every table equal | pass |
-| c_comp | sg13g2_IOPadIn typ | 0.1115 pF small-signal, 0.1115 pF by the charge of a ramp on the pad, 0.02 %, bound 2 % | pass |
+| c_comp | sg13g2_IOPadIn typ | 0.1115 pF small-signal with the driver off, 0.1115 pF by the charge of a ramp on the pad, 0.02 %, bound 2 % | pass |
+| clamps | sg13g2_IOPadIn | 12 of 12 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadIn_aged | 12 of 12 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadIn | 6 of 6 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadIn_aged | 6 of 6 columns equal their own corner's runs | pass |

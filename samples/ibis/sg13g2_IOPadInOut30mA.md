@@ -6,12 +6,16 @@ The file sg13g2_iopadinout30ma.ibs holds the models sg13g2_IOPadInOut30mA, sg13g
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
+| fresh | driving high | 1.0872 | 1.0173 | 1.1545 | 0.505 to 1.449; 0.524 to 1.332; 0.497 to 1.548 |
+| fresh | driving low | 0.7612 | 0.8682 | 0.6691 | 0.310 to 0.899; 0.322 to 1.020; 0.302 to 0.790 |
 | fresh | driver off | 0.2361 | 0.2486 | 0.2257 | 0.227 to 0.266; 0.237 to 0.289; 0.217 to 0.251 |
 | fresh | C_comp | 0.2361 | 0.2486 | 0.2257 | |
+| aged | driving high | 1.0716 | 1.0055 | 1.1396 | 0.505 to 1.436; 0.523 to 1.324; 0.497 to 1.536 |
+| aged | driving low | 0.7682 | 0.8748 | 0.6748 | 0.310 to 0.908; 0.322 to 1.028; 0.302 to 0.798 |
 | aged | driver off | 0.2361 | 0.2486 | 0.2257 | 0.227 to 0.266; 0.237 to 0.289; 0.217 to 0.251 |
 | aged | C_comp | 0.2361 | 0.2486 | 0.2257 | |
 
@@ -38,24 +42,24 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | sg13g2_IOPadInOut30mA | rising | 50 ohm to 3.3 V | typ | 1.891 | 1.890 | 3.300 | 3.300 |
 | sg13g2_IOPadInOut30mA | rising | 50 ohm to 3 V | min | 2.144 | 2.144 | 2.999 | 3.000 |
 | sg13g2_IOPadInOut30mA | rising | 50 ohm to 3.6 V | max | 1.566 | 1.567 | 3.600 | 3.600 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 1.891 | 1.890 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.145 | 2.144 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 1.566 | 1.567 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 0 V | typ | 1.382 | 1.383 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 0 V | min | 0.851 | 0.851 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut30mA | falling | 50 ohm to 0 V | max | 1.993 | 1.993 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.123 | 0.124 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 3 V | min | 3.000 | 3.000 | 0.181 | 0.181 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 3.6 V | max | 3.600 | 3.600 | 0.093 | 0.093 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 0 V | typ | 3.148 | 3.147 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 0 V | min | 2.785 | 2.784 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA | falling | 750 ohm to 0 V | max | 3.483 | 3.483 | 0.000 | 0.000 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 1.341 | 1.342 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.819 | 0.819 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 1.954 | 1.954 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 3.3 V | typ | 1.891 | 1.890 | 3.300 | 3.300 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 3 V | min | 2.144 | 2.144 | 2.999 | 3.000 |
 | sg13g2_IOPadInOut30mA_aged | rising | 50 ohm to 3.6 V | max | 1.566 | 1.567 | 3.600 | 3.600 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 1.891 | 1.890 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.145 | 2.144 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 1.566 | 1.567 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 0 V | typ | 1.341 | 1.342 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 0 V | min | 0.819 | 0.819 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut30mA_aged | falling | 50 ohm to 0 V | max | 1.954 | 1.954 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.123 | 0.124 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 3 V | min | 3.000 | 3.000 | 0.181 | 0.181 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 3.6 V | max | 3.600 | 3.600 | 0.093 | 0.093 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 0 V | typ | 3.145 | 3.145 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 0 V | min | 2.781 | 2.781 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 ohm to 0 V | max | 3.482 | 3.481 | 0.000 | 0.000 |
 
 ## Receiver thresholds
 
@@ -65,6 +69,71 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | sg13g2_IOPadInOut30mA | Vinh | 0.5929 | 0.5644 | 0.6194 |
 | sg13g2_IOPadInOut30mA_aged | Vinl | 0.5855 | 0.5576 | 0.6092 |
 | sg13g2_IOPadInOut30mA_aged | Vinh | 0.5929 | 0.5645 | 0.6193 |
+
+## Fixtures
+
+Each edge's waveforms go into the pair of fixtures that the fixture study chose for this pad (samples/fixture_study.md). V_fixture is given typ; min; max.
+
+| model | edge | R_fixture (ohm) | V_fixture | C_fixture (pF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut30mA | rising | 50 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut30mA | rising | 50 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut30mA | falling | 750 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut30mA | falling | 750 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut30mA_aged | rising | 50 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut30mA_aged | rising | 50 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut30mA_aged | falling | 750 | 0 V; 0 V; 0 V | 0 |
+
+## Playback
+
+Each column of each model played back in ngspice from the written file, against the transistor pad of the same corner and state, on the unseen loads of tests/cases/unseen_loads.toml: c_small (1.5 pF), c_large (8.2 pF), r_c (33 ohm, 4.7 pF), ladder_5 (40 ohm, 6.8 pF, 5 sections), ladder_8 (75 ohm, 3.3 pF, 8 sections). Delay runs from the c2p threshold crossing to the pad's output threshold and slew between the slew thresholds of the Liberty header. Each cell gives the error that uses most of the bound of 5 % or 2 ps over the loads, and the load it was on.
+
+| edge | column | state | worst delay error | worst slew error | status |
+| --- | --- | --- | --- | --- | --- |
+| rising | typ | fresh | +0.14 % (+2.4 ps, c_small) | -2.80 % (-37.8 ps, c_large) | pass |
+| falling | typ | fresh | +5.07 % (+99.3 ps, c_large) | +4.55 % (+64.4 ps, c_large) | FAIL |
+| rising | min | fresh | -0.11 % (-3.7 ps, ladder_5) | -2.71 % (-55.3 ps, c_large) | pass |
+| falling | min | fresh | +4.14 % (+146.0 ps, c_large) | +2.95 % (+63.6 ps, c_large) | pass |
+| rising | max | fresh | +0.34 % (+5.6 ps, c_large) | -2.42 % (-23.8 ps, c_large) | pass |
+| falling | max | fresh | +5.54 % (+71.2 ps, c_large) | +5.40 % (+55.6 ps, c_large) | FAIL |
+| rising | typ | aged | +0.12 % (+2.1 ps, c_small) | -2.93 % (-40.2 ps, c_large) | pass |
+| falling | typ | aged | +5.17 % (+102.4 ps, c_large) | +4.71 % (+66.1 ps, c_large) | FAIL |
+| rising | min | aged | -0.15 % (-5.1 ps, ladder_5) | -2.88 % (-59.8 ps, c_large) | pass |
+| falling | min | aged | +4.19 % (+150.3 ps, c_large) | +3.03 % (+64.9 ps, c_large) | pass |
+| rising | max | aged | +0.32 % (+5.4 ps, c_large) | -2.52 % (-25.1 ps, c_large) | pass |
+| falling | max | aged | +5.65 % (+73.3 ps, c_large) | +5.60 % (+57.3 ps, c_large) | FAIL |
+
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut30mA | typ | off | -1 | extended | -4.2557 | -4.2542 | pass |
+| sg13g2_IOPadInOut30mA | typ | off | -1 | held | -4.2557 | -4.2542 | pass |
+| sg13g2_IOPadInOut30mA | typ | off | 4.3 | extended | 9.9925 | 9.9885 | pass |
+| sg13g2_IOPadInOut30mA | typ | off | 4.3 | held | 9.9925 | 9.9885 | pass |
+| sg13g2_IOPadInOut30mA | min | off | -1 | extended | -4.9879 | -4.9876 | pass |
+| sg13g2_IOPadInOut30mA | min | off | -1 | held | -4.9879 | -4.9876 | pass |
+| sg13g2_IOPadInOut30mA | min | off | 4 | extended | 16.2326 | 16.2282 | pass |
+| sg13g2_IOPadInOut30mA | min | off | 4 | held | 16.2326 | 16.2282 | pass |
+| sg13g2_IOPadInOut30mA | max | off | -1 | extended | -4.7945 | -4.7945 | pass |
+| sg13g2_IOPadInOut30mA | max | off | -1 | held | -4.7945 | -4.7945 | pass |
+| sg13g2_IOPadInOut30mA | max | off | 4.6 | extended | 8.8264 | 8.8264 | pass |
+| sg13g2_IOPadInOut30mA | max | off | 4.6 | held | 8.8264 | 8.8264 | pass |
+| sg13g2_IOPadInOut30mA_aged | typ | off | -1 | extended | -4.2557 | -4.2542 | pass |
+| sg13g2_IOPadInOut30mA_aged | typ | off | -1 | held | -4.2557 | -4.2542 | pass |
+| sg13g2_IOPadInOut30mA_aged | typ | off | 4.3 | extended | 9.4716 | 9.4675 | pass |
+| sg13g2_IOPadInOut30mA_aged | typ | off | 4.3 | held | 9.4716 | 9.4675 | pass |
+| sg13g2_IOPadInOut30mA_aged | min | off | -1 | extended | -4.9879 | -4.9876 | pass |
+| sg13g2_IOPadInOut30mA_aged | min | off | -1 | held | -4.9879 | -4.9876 | pass |
+| sg13g2_IOPadInOut30mA_aged | min | off | 4 | extended | 15.8779 | 15.8735 | pass |
+| sg13g2_IOPadInOut30mA_aged | min | off | 4 | held | 15.8779 | 15.8735 | pass |
+| sg13g2_IOPadInOut30mA_aged | max | off | -1 | extended | -4.7945 | -4.7945 | pass |
+| sg13g2_IOPadInOut30mA_aged | max | off | -1 | held | -4.7945 | -4.7945 | pass |
+| sg13g2_IOPadInOut30mA_aged | max | off | 4.6 | extended | 8.1086 | 8.1085 | pass |
+| sg13g2_IOPadInOut30mA_aged | max | off | 4.6 | held | 8.1086 | 8.1085 | pass |
 
 ## Checks
 
@@ -85,8 +154,12 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | fingers | sg13g2_IOPadInOut30mA pullup typ | -26.2440 mA in the table at 1.7 V on the pad, -26.2440 mA through its 30 fingers, 0.00 %, bound 0.1 % | pass |
 | fingers | sg13g2_IOPadInOut30mA pulldown typ | 27.2389 mA in the table at 1.6 V on the pad, 27.2389 mA through its 15 fingers, 0.00 %, bound 0.1 % | pass |
 | timing | sg13g2_IOPadInOut30mA rising typ | delay 1762.8 ps and 20 to 80 % 805.9 ps in the file, 1762.8 and 805.9 ps in a second run, worst 0.00 %, bound 3 % | pass |
-| timing | sg13g2_IOPadInOut30mA falling typ | delay 1499.9 ps and 20 to 80 % 949.9 ps in the file, 1499.9 and 949.9 ps in a second run, worst 0.00 %, bound 3 % | pass |
-| c_comp | sg13g2_IOPadInOut30mA typ | 0.2361 pF small-signal, 0.2360 pF by the charge of a ramp on the pad, 0.01 %, bound 2 % | pass |
+| timing | sg13g2_IOPadInOut30mA falling typ | delay 1394.0 ps and 20 to 80 % 522.5 ps in the file, 1394.0 and 522.5 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| c_comp | sg13g2_IOPadInOut30mA typ | 0.2361 pF small-signal with the driver off, 0.2360 pF by the charge of a ramp on the pad, 0.01 %, bound 2 % | pass |
+| playback | sg13g2_IOPadInOut30mA rising | worst slew -2.93 % (-40.2 ps) at typ aged into c_large; 0 of 60 figures past 5 % or 2 ps | pass |
+| playback | sg13g2_IOPadInOut30mA falling | worst delay +5.65 % (+73.3 ps) at max aged into c_large; 8 of 60 figures past 5 % or 2 ps; stands in signoff/pending with this figure | listed miss |
+| clamps | sg13g2_IOPadInOut30mA | 12 of 12 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadInOut30mA_aged | 12 of 12 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadInOut30mA | 12 of 12 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadInOut30mA_aged | 12 of 12 columns equal their own corner's runs | pass |
 | end_points | sg13g2_IOPadInOut30mA | 12 of 12 waveform ends within the bound | pass |

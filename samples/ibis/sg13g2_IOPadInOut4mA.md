@@ -6,12 +6,16 @@ The file sg13g2_iopadinout4ma.ibs holds the models sg13g2_IOPadInOut4mA, sg13g2_
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
+| fresh | driving high | 0.1543 | 0.1580 | 0.1514 | 0.138 to 0.176; 0.142 to 0.186; 0.136 to 0.170 |
+| fresh | driving low | 0.1406 | 0.1481 | 0.1340 | 0.135 to 0.153; 0.142 to 0.166; 0.129 to 0.145 |
 | fresh | driver off | 0.1281 | 0.1340 | 0.1228 | 0.122 to 0.144; 0.127 to 0.155; 0.117 to 0.137 |
 | fresh | C_comp | 0.1281 | 0.1340 | 0.1228 | |
+| aged | driving high | 0.1538 | 0.1575 | 0.1509 | 0.138 to 0.176; 0.142 to 0.186; 0.135 to 0.170 |
+| aged | driving low | 0.1407 | 0.1482 | 0.1341 | 0.135 to 0.154; 0.143 to 0.166; 0.129 to 0.145 |
 | aged | driver off | 0.1281 | 0.1340 | 0.1228 | 0.122 to 0.144; 0.127 to 0.155; 0.117 to 0.137 |
 | aged | C_comp | 0.1281 | 0.1340 | 0.1228 | |
 
@@ -32,30 +36,30 @@ First and last point of each waveform against the DC solution of the I-V tables 
 
 | model | edge | fixture | column | start (V) | I-V start (V) | end (V) | I-V end (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.199 | 0.199 |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.117 | 0.118 |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 0.311 | 0.311 |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 3.3 V | typ | 3.101 | 3.101 | 3.300 | 3.300 |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 3 V | min | 2.882 | 2.882 | 3.000 | 3.000 |
-| sg13g2_IOPadInOut4mA | rising | 50 ohm to 3.6 V | max | 3.299 | 3.299 | 3.600 | 3.600 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 3.100 | 3.101 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.882 | 2.882 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 3.299 | 3.299 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 0 V | typ | 0.199 | 0.199 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 0 V | min | 0.118 | 0.118 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut4mA | falling | 50 ohm to 0 V | max | 0.311 | 0.311 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.191 | 0.191 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.112 | 0.113 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 0.300 | 0.300 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 3.3 V | typ | 3.101 | 3.101 | 3.300 | 3.300 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 3 V | min | 2.882 | 2.882 | 3.000 | 3.000 |
-| sg13g2_IOPadInOut4mA_aged | rising | 50 ohm to 3.6 V | max | 3.299 | 3.299 | 3.600 | 3.600 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 3.101 | 3.101 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.882 | 2.882 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 3.299 | 3.299 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 0 V | typ | 0.191 | 0.191 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 0 V | min | 0.113 | 0.113 | 0.000 | 0.000 |
-| sg13g2_IOPadInOut4mA_aged | falling | 50 ohm to 0 V | max | 0.300 | 0.300 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 0 V | typ | 0.000 | 0.000 | 1.736 | 1.736 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 0 V | min | 0.000 | 0.000 | 1.108 | 1.108 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 0 V | max | 0.000 | 0.000 | 2.358 | 2.358 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 3.3 V | typ | 1.510 | 1.510 | 3.300 | 3.300 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 3 V | min | 1.882 | 1.882 | 3.000 | 3.000 |
+| sg13g2_IOPadInOut4mA | rising | 500 ohm to 3.6 V | max | 1.149 | 1.150 | 3.600 | 3.600 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.150 | 2.149 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 3 V | min | 3.000 | 3.000 | 2.309 | 2.309 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 3.6 V | max | 3.600 | 3.600 | 1.903 | 1.902 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 0 V | typ | 1.135 | 1.135 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 0 V | min | 0.688 | 0.688 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA | falling | 300 ohm to 0 V | max | 1.690 | 1.691 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 0 V | typ | 0.000 | 0.000 | 1.695 | 1.695 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 0 V | min | 0.000 | 0.000 | 1.069 | 1.069 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 0 V | max | 0.000 | 0.000 | 2.329 | 2.328 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 3.3 V | typ | 1.510 | 1.510 | 3.300 | 3.300 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 3 V | min | 1.882 | 1.882 | 3.000 | 3.000 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 ohm to 3.6 V | max | 1.149 | 1.150 | 3.600 | 3.600 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.150 | 2.149 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 3 V | min | 3.000 | 3.000 | 2.309 | 2.309 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 3.6 V | max | 3.600 | 3.600 | 1.903 | 1.902 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 0 V | typ | 1.098 | 1.098 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 0 V | min | 0.661 | 0.661 | 0.000 | 0.000 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 ohm to 0 V | max | 1.649 | 1.650 | 0.000 | 0.000 |
 
 ## Receiver thresholds
 
@@ -65,6 +69,71 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | sg13g2_IOPadInOut4mA | Vinh | 0.5929 | 0.5644 | 0.6194 |
 | sg13g2_IOPadInOut4mA_aged | Vinl | 0.5855 | 0.5576 | 0.6092 |
 | sg13g2_IOPadInOut4mA_aged | Vinh | 0.5929 | 0.5645 | 0.6193 |
+
+## Fixtures
+
+Each edge's waveforms go into the pair of fixtures that the fixture study chose for this pad (samples/fixture_study.md). V_fixture is given typ; min; max.
+
+| model | edge | R_fixture (ohm) | V_fixture | C_fixture (pF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut4mA | rising | 500 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut4mA | rising | 500 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut4mA | falling | 300 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut4mA | falling | 300 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadInOut4mA_aged | rising | 500 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadInOut4mA_aged | falling | 300 | 0 V; 0 V; 0 V | 0 |
+
+## Playback
+
+Each column of each model played back in ngspice from the written file, against the transistor pad of the same corner and state, on the unseen loads of tests/cases/unseen_loads.toml: c_small (1.5 pF), c_large (8.2 pF), r_c (33 ohm, 4.7 pF), ladder_5 (40 ohm, 6.8 pF, 5 sections), ladder_8 (75 ohm, 3.3 pF, 8 sections). Delay runs from the c2p threshold crossing to the pad's output threshold and slew between the slew thresholds of the Liberty header. Each cell gives the error that uses most of the bound of 5 % or 2 ps over the loads, and the load it was on.
+
+| edge | column | state | worst delay error | worst slew error | status |
+| --- | --- | --- | --- | --- | --- |
+| rising | typ | fresh | -0.55 % (-12.7 ps, ladder_8) | -0.86 % (-12.9 ps, c_small) | pass |
+| falling | typ | fresh | +0.69 % (+10.0 ps, c_small) | -0.25 % (-10.3 ps, r_c) | pass |
+| rising | min | fresh | -0.32 % (-12.2 ps, ladder_8) | -1.12 % (-25.8 ps, c_small) | pass |
+| falling | min | fresh | +0.47 % (+13.0 ps, c_small) | -0.49 % (-10.6 ps, c_small) | pass |
+| rising | max | fresh | -0.69 % (-10.7 ps, ladder_8) | -0.56 % (-17.9 ps, r_c) | pass |
+| falling | max | fresh | +0.87 % (+8.0 ps, c_small) | +0.34 % (+3.2 ps, c_small) | pass |
+| rising | typ | aged | -0.55 % (-12.9 ps, ladder_8) | -0.84 % (-12.9 ps, c_small) | pass |
+| falling | typ | aged | +0.60 % (+8.8 ps, c_small) | -0.22 % (-6.5 ps, ladder_8) | pass |
+| rising | min | aged | -0.31 % (-12.4 ps, ladder_8) | -1.11 % (-26.5 ps, c_small) | pass |
+| falling | min | aged | +0.42 % (+11.7 ps, c_small) | -0.44 % (-9.6 ps, c_small) | pass |
+| rising | max | aged | -0.71 % (-11.3 ps, ladder_8) | -0.58 % (-19.1 ps, r_c) | pass |
+| falling | max | aged | +0.79 % (+7.3 ps, c_small) | +0.35 % (+3.3 ps, c_small) | pass |
+
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut4mA | typ | off | -1 | extended | -0.6343 | -0.6341 | pass |
+| sg13g2_IOPadInOut4mA | typ | off | -1 | held | -0.6343 | -0.6341 | pass |
+| sg13g2_IOPadInOut4mA | typ | off | 4.3 | extended | 1.4105 | 1.4099 | pass |
+| sg13g2_IOPadInOut4mA | typ | off | 4.3 | held | 1.4105 | 1.4099 | pass |
+| sg13g2_IOPadInOut4mA | min | off | -1 | extended | -0.7740 | -0.7739 | pass |
+| sg13g2_IOPadInOut4mA | min | off | -1 | held | -0.7740 | -0.7739 | pass |
+| sg13g2_IOPadInOut4mA | min | off | 4 | extended | 2.2922 | 2.2916 | pass |
+| sg13g2_IOPadInOut4mA | min | off | 4 | held | 2.2922 | 2.2916 | pass |
+| sg13g2_IOPadInOut4mA | max | off | -1 | extended | -0.6804 | -0.6804 | pass |
+| sg13g2_IOPadInOut4mA | max | off | -1 | held | -0.6804 | -0.6804 | pass |
+| sg13g2_IOPadInOut4mA | max | off | 4.6 | extended | 1.2245 | 1.2245 | pass |
+| sg13g2_IOPadInOut4mA | max | off | 4.6 | held | 1.2245 | 1.2245 | pass |
+| sg13g2_IOPadInOut4mA_aged | typ | off | -1 | extended | -0.6343 | -0.6341 | pass |
+| sg13g2_IOPadInOut4mA_aged | typ | off | -1 | held | -0.6343 | -0.6341 | pass |
+| sg13g2_IOPadInOut4mA_aged | typ | off | 4.3 | extended | 1.3407 | 1.3402 | pass |
+| sg13g2_IOPadInOut4mA_aged | typ | off | 4.3 | held | 1.3407 | 1.3402 | pass |
+| sg13g2_IOPadInOut4mA_aged | min | off | -1 | extended | -0.7740 | -0.7739 | pass |
+| sg13g2_IOPadInOut4mA_aged | min | off | -1 | held | -0.7740 | -0.7739 | pass |
+| sg13g2_IOPadInOut4mA_aged | min | off | 4 | extended | 2.2447 | 2.2441 | pass |
+| sg13g2_IOPadInOut4mA_aged | min | off | 4 | held | 2.2447 | 2.2441 | pass |
+| sg13g2_IOPadInOut4mA_aged | max | off | -1 | extended | -0.6804 | -0.6804 | pass |
+| sg13g2_IOPadInOut4mA_aged | max | off | -1 | held | -0.6804 | -0.6804 | pass |
+| sg13g2_IOPadInOut4mA_aged | max | off | 4.6 | extended | 1.1284 | 1.1284 | pass |
+| sg13g2_IOPadInOut4mA_aged | max | off | 4.6 | held | 1.1284 | 1.1284 | pass |
 
 ## Checks
 
@@ -84,9 +153,13 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | aged | sg13g2_IOPadInOut4mA_aged pullup max | -5.3708 mA against -5.5324 mA fresh | pass |
 | fingers | sg13g2_IOPadInOut4mA pullup typ | -3.4992 mA in the table at 1.7 V on the pad, -3.4992 mA through its 4 fingers, 0.00 %, bound 0.1 % | pass |
 | fingers | sg13g2_IOPadInOut4mA pulldown typ | 3.6319 mA in the table at 1.6 V on the pad, 3.6319 mA through its 2 fingers, 0.00 %, bound 0.1 % | pass |
-| timing | sg13g2_IOPadInOut4mA rising typ | delay 891.0 ps and 20 to 80 % 159.7 ps in the file, 891.0 and 159.7 ps in a second run, worst 0.01 %, bound 3 % | pass |
-| timing | sg13g2_IOPadInOut4mA falling typ | delay 752.5 ps and 20 to 80 % 135.3 ps in the file, 752.4 and 134.8 ps in a second run, worst 0.37 %, bound 3 % | pass |
-| c_comp | sg13g2_IOPadInOut4mA typ | 0.1281 pF small-signal, 0.1281 pF by the charge of a ramp on the pad, 0.02 %, bound 2 % | pass |
+| timing | sg13g2_IOPadInOut4mA rising typ | delay 915.9 ps and 20 to 80 % 192.7 ps in the file, 915.9 and 192.7 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| timing | sg13g2_IOPadInOut4mA falling typ | delay 791.6 ps and 20 to 80 % 150.6 ps in the file, 791.6 and 150.5 ps in a second run, worst 0.04 %, bound 3 % | pass |
+| c_comp | sg13g2_IOPadInOut4mA typ | 0.1281 pF small-signal with the driver off, 0.1281 pF by the charge of a ramp on the pad, 0.02 %, bound 2 % | pass |
+| playback | sg13g2_IOPadInOut4mA rising | worst slew -1.12 % (-25.8 ps) at min fresh into c_small; 0 of 60 figures past 5 % or 2 ps | pass |
+| playback | sg13g2_IOPadInOut4mA falling | worst delay +0.87 % (+8.0 ps) at max fresh into c_small; 0 of 60 figures past 5 % or 2 ps | pass |
+| clamps | sg13g2_IOPadInOut4mA | 12 of 12 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadInOut4mA_aged | 12 of 12 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadInOut4mA | 12 of 12 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadInOut4mA_aged | 12 of 12 columns equal their own corner's runs | pass |
 | end_points | sg13g2_IOPadInOut4mA | 12 of 12 waveform ends within the bound | pass |

@@ -6,7 +6,7 @@ The file sg13g2_iopadout30ma.ibs holds the models sg13g2_IOPadOut30mA, sg13g2_IO
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
@@ -34,30 +34,143 @@ First and last point of each waveform against the DC solution of the I-V tables 
 
 | model | edge | fixture | column | start (V) | I-V start (V) | end (V) | I-V end (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 1.382 | 1.383 |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.851 | 0.851 |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 1.993 | 1.993 |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 3.3 V | typ | 1.891 | 1.890 | 3.300 | 3.300 |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 3 V | min | 2.144 | 2.144 | 2.999 | 3.000 |
-| sg13g2_IOPadOut30mA | rising | 50 ohm to 3.6 V | max | 1.566 | 1.567 | 3.600 | 3.600 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 1.891 | 1.890 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.145 | 2.144 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 1.566 | 1.567 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 0 V | typ | 1.382 | 1.383 | 0.000 | 0.000 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 0 V | min | 0.851 | 0.851 | 0.000 | 0.000 |
-| sg13g2_IOPadOut30mA | falling | 50 ohm to 0 V | max | 1.993 | 1.993 | 0.000 | 0.000 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 1.341 | 1.342 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.819 | 0.819 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 1.954 | 1.954 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 3.3 V | typ | 1.891 | 1.890 | 3.300 | 3.300 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 3 V | min | 2.144 | 2.144 | 2.999 | 3.000 |
-| sg13g2_IOPadOut30mA_aged | rising | 50 ohm to 3.6 V | max | 1.566 | 1.567 | 3.600 | 3.600 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 1.891 | 1.890 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.145 | 2.144 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 1.566 | 1.567 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 0 V | typ | 1.341 | 1.342 | 0.000 | 0.000 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 0 V | min | 0.819 | 0.819 | 0.000 | 0.000 |
-| sg13g2_IOPadOut30mA_aged | falling | 50 ohm to 0 V | max | 1.954 | 1.954 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 0 V | typ | 0.000 | 0.000 | 3.148 | 3.147 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 0 V | min | 0.000 | 0.000 | 2.784 | 2.784 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 0 V | max | 0.000 | 0.000 | 3.483 | 3.483 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 3.3 V | typ | 0.123 | 0.124 | 3.300 | 3.300 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 3 V | min | 0.181 | 0.181 | 2.999 | 3.000 |
+| sg13g2_IOPadOut30mA | rising | 750 ohm to 3.6 V | max | 0.093 | 0.093 | 3.600 | 3.600 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.369 | 0.370 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 3 V | min | 3.000 | 3.000 | 0.552 | 0.553 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 3.6 V | max | 3.600 | 3.600 | 0.277 | 0.277 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 0 V | typ | 2.853 | 2.853 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 0 V | min | 2.377 | 2.376 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA | falling | 250 ohm to 0 V | max | 3.256 | 3.255 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 0 V | typ | 0.000 | 0.000 | 3.145 | 3.145 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 0 V | min | 0.000 | 0.000 | 2.781 | 2.781 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 0 V | max | 0.000 | 0.000 | 3.482 | 3.481 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 3.3 V | typ | 0.123 | 0.124 | 3.300 | 3.300 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 3 V | min | 0.181 | 0.181 | 2.999 | 3.000 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 ohm to 3.6 V | max | 0.093 | 0.093 | 3.600 | 3.600 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.369 | 0.370 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 3 V | min | 3.000 | 3.000 | 0.552 | 0.553 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 3.6 V | max | 3.600 | 3.600 | 0.277 | 0.277 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 0 V | typ | 2.845 | 2.844 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 0 V | min | 2.364 | 2.363 | 0.000 | 0.000 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 ohm to 0 V | max | 3.251 | 3.250 | 0.000 | 0.000 |
+
+## Fixtures
+
+Each edge's waveforms go into the pair of fixtures that the fixture study chose for this pad (samples/fixture_study.md). V_fixture is given typ; min; max.
+
+| model | edge | R_fixture (ohm) | V_fixture | C_fixture (pF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadOut30mA | rising | 750 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut30mA | rising | 750 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut30mA | falling | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut30mA | falling | 250 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut30mA_aged | rising | 750 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut30mA_aged | falling | 250 | 0 V; 0 V; 0 V | 0 |
+
+## Playback
+
+Each column of each model played back in ngspice from the written file, against the transistor pad of the same corner and state, on the unseen loads of tests/cases/unseen_loads.toml: c_small (3.3 pF), c_large (27 pF), r_c (22 ohm, 12 pF), ladder_5 (30 ohm, 18 pF, 5 sections), ladder_8 (60 ohm, 8.2 pF, 8 sections). Delay runs from the c2p threshold crossing to the pad's output threshold and slew between the slew thresholds of the Liberty header. Each cell gives the error that uses most of the bound of 5 % or 2 ps over the loads, and the load it was on.
+
+| edge | column | state | worst delay error | worst slew error | status |
+| --- | --- | --- | --- | --- | --- |
+| rising | typ | fresh | -5.47 % (-99.0 ps, c_small) | +2.75 % (+73.2 ps, ladder_5) | FAIL |
+| falling | typ | fresh | +4.26 % (+122.8 ps, c_large) | +2.52 % (+39.3 ps, ladder_8) | pass |
+| rising | min | fresh | -4.41 % (-131.4 ps, c_small) | +1.77 % (+20.8 ps, c_small) | pass |
+| falling | min | fresh | +3.65 % (+181.0 ps, c_large) | -1.25 % (-19.7 ps, c_small) | pass |
+| rising | max | fresh | -6.22 % (-81.0 ps, c_small) | +3.07 % (+59.6 ps, ladder_5) | FAIL |
+| falling | max | fresh | +4.77 % (+70.5 ps, ladder_5) | +3.52 % (+40.3 ps, ladder_8) | pass |
+| rising | typ | aged | -5.27 % (-97.1 ps, c_small) | +2.58 % (+52.7 ps, r_c) | FAIL |
+| falling | typ | aged | +4.35 % (+126.0 ps, c_large) | +2.50 % (+38.9 ps, ladder_8) | pass |
+| rising | min | aged | -4.25 % (-128.6 ps, c_small) | +2.52 % (+30.0 ps, c_small) | pass |
+| falling | min | aged | +3.68 % (+184.1 ps, c_large) | +1.27 % (+37.5 ps, r_c) | pass |
+| rising | max | aged | -6.01 % (-79.6 ps, c_small) | +3.21 % (+63.4 ps, ladder_5) | FAIL |
+| falling | max | aged | +4.93 % (+73.2 ps, ladder_5) | +3.59 % (+40.8 ps, ladder_8) | pass |
+
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadOut30mA | typ | high | -1 | extended | -34.7356 | -34.8543 | pass |
+| sg13g2_IOPadOut30mA | typ | high | -1 | held | -34.7356 | -34.8543 | pass |
+| sg13g2_IOPadOut30mA | typ | high | 4.3 | extended | 38.4704 | 38.4670 | pass |
+| sg13g2_IOPadOut30mA | typ | high | 4.3 | held | 38.4704 | 38.4670 | pass |
+| sg13g2_IOPadOut30mA | typ | low | -1 | extended | -32.6986 | -32.6971 | pass |
+| sg13g2_IOPadOut30mA | typ | low | -1 | held | -32.6986 | -32.6971 | pass |
+| sg13g2_IOPadOut30mA | typ | low | 4.3 | extended | 40.8147 | 41.1408 | pass |
+| sg13g2_IOPadOut30mA | typ | low | 4.3 | held | 40.8147 | 41.1408 | pass |
+| sg13g2_IOPadOut30mA | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut30mA | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut30mA | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut30mA | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut30mA | min | high | -1 | extended | -23.0123 | -23.0120 | pass |
+| sg13g2_IOPadOut30mA | min | high | -1 | held | -23.0123 | -23.0120 | pass |
+| sg13g2_IOPadOut30mA | min | high | 4 | extended | 32.8434 | 32.8394 | pass |
+| sg13g2_IOPadOut30mA | min | high | 4 | held | 32.8434 | 32.8394 | pass |
+| sg13g2_IOPadOut30mA | min | low | -1 | extended | -23.7247 | -23.7244 | pass |
+| sg13g2_IOPadOut30mA | min | low | -1 | held | -23.7247 | -23.7244 | pass |
+| sg13g2_IOPadOut30mA | min | low | 4 | extended | 34.4488 | 34.4443 | pass |
+| sg13g2_IOPadOut30mA | min | low | 4 | held | 34.4488 | 34.4443 | pass |
+| sg13g2_IOPadOut30mA | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut30mA | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut30mA | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut30mA | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut30mA | max | high | -1 | extended | -52.5886 | -52.5885 | pass |
+| sg13g2_IOPadOut30mA | max | high | -1 | held | -52.5886 | -52.5885 | pass |
+| sg13g2_IOPadOut30mA | max | high | 4.6 | extended | 50.3741 | 50.3634 | pass |
+| sg13g2_IOPadOut30mA | max | high | 4.6 | held | 50.3741 | 50.3634 | pass |
+| sg13g2_IOPadOut30mA | max | low | -1 | extended | -43.7231 | -43.7230 | pass |
+| sg13g2_IOPadOut30mA | max | low | -1 | held | -43.7231 | -43.7230 | pass |
+| sg13g2_IOPadOut30mA | max | low | 4.6 | extended | 55.7537 | 55.7537 | pass |
+| sg13g2_IOPadOut30mA | max | low | 4.6 | held | 55.7537 | 55.7537 | pass |
+| sg13g2_IOPadOut30mA | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut30mA | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut30mA | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut30mA | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | high | -1 | extended | -33.5263 | -33.6452 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | high | -1 | held | -33.5263 | -33.6452 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | high | 4.3 | extended | 38.0723 | 38.0689 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | high | 4.3 | held | 38.0723 | 38.0689 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | low | -1 | extended | -32.6986 | -32.6971 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | low | -1 | held | -32.6986 | -32.6971 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | low | 4.3 | extended | 40.2938 | 40.6221 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | low | 4.3 | held | 40.2938 | 40.6221 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut30mA_aged | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut30mA_aged | min | high | -1 | extended | -22.2283 | -22.2280 | pass |
+| sg13g2_IOPadOut30mA_aged | min | high | -1 | held | -22.2283 | -22.2280 | pass |
+| sg13g2_IOPadOut30mA_aged | min | high | 4 | extended | 32.6320 | 32.6280 | pass |
+| sg13g2_IOPadOut30mA_aged | min | high | 4 | held | 32.6320 | 32.6280 | pass |
+| sg13g2_IOPadOut30mA_aged | min | low | -1 | extended | -23.7247 | -23.7244 | pass |
+| sg13g2_IOPadOut30mA_aged | min | low | -1 | held | -23.7247 | -23.7244 | pass |
+| sg13g2_IOPadOut30mA_aged | min | low | 4 | extended | 34.0941 | 34.0896 | pass |
+| sg13g2_IOPadOut30mA_aged | min | low | 4 | held | 34.0941 | 34.0896 | pass |
+| sg13g2_IOPadOut30mA_aged | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut30mA_aged | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut30mA_aged | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut30mA_aged | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut30mA_aged | max | high | -1 | extended | -50.9014 | -50.9013 | pass |
+| sg13g2_IOPadOut30mA_aged | max | high | -1 | held | -50.9014 | -50.9013 | pass |
+| sg13g2_IOPadOut30mA_aged | max | high | 4.6 | extended | 49.8686 | 49.8579 | pass |
+| sg13g2_IOPadOut30mA_aged | max | high | 4.6 | held | 49.8686 | 49.8579 | pass |
+| sg13g2_IOPadOut30mA_aged | max | low | -1 | extended | -43.7231 | -43.7230 | pass |
+| sg13g2_IOPadOut30mA_aged | max | low | -1 | held | -43.7231 | -43.7230 | pass |
+| sg13g2_IOPadOut30mA_aged | max | low | 4.6 | extended | 55.0360 | 55.0359 | pass |
+| sg13g2_IOPadOut30mA_aged | max | low | 4.6 | held | 55.0360 | 55.0359 | pass |
+| sg13g2_IOPadOut30mA_aged | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut30mA_aged | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut30mA_aged | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut30mA_aged | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
 
 ## Checks
 
@@ -77,8 +190,12 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | aged | sg13g2_IOPadOut30mA_aged pullup max | -40.2868 mA against -41.4931 mA fresh | pass |
 | fingers | sg13g2_IOPadOut30mA pullup typ | -26.2440 mA in the table at 1.7 V on the pad, -26.2440 mA through its 30 fingers, 0.00 %, bound 0.1 % | pass |
 | fingers | sg13g2_IOPadOut30mA pulldown typ | 27.2389 mA in the table at 1.6 V on the pad, 27.2389 mA through its 15 fingers, 0.00 %, bound 0.1 % | pass |
-| timing | sg13g2_IOPadOut30mA rising typ | delay 1704.0 ps and 20 to 80 % 804.3 ps in the file, 1704.0 and 804.4 ps in a second run, worst 0.01 %, bound 3 % | pass |
-| timing | sg13g2_IOPadOut30mA falling typ | delay 1421.2 ps and 20 to 80 % 993.3 ps in the file, 1421.2 and 993.3 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| timing | sg13g2_IOPadOut30mA rising typ | delay 1325.0 ps and 20 to 80 % 193.5 ps in the file, 1325.0 and 193.5 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| timing | sg13g2_IOPadOut30mA falling typ | delay 1385.3 ps and 20 to 80 % 666.5 ps in the file, 1385.3 and 666.5 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| playback | sg13g2_IOPadOut30mA rising | worst delay -6.22 % (-81.0 ps) at max fresh into c_small; 6 of 60 figures past 5 % or 2 ps; stands in signoff/pending with this figure | listed miss |
+| playback | sg13g2_IOPadOut30mA falling | worst delay +4.93 % (+73.2 ps) at max aged into ladder_5; 0 of 60 figures past 5 % or 2 ps | pass |
+| clamps | sg13g2_IOPadOut30mA | 36 of 36 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadOut30mA_aged | 36 of 36 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadOut30mA | 12 of 12 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadOut30mA_aged | 12 of 12 columns equal their own corner's runs | pass |
 | end_points | sg13g2_IOPadOut30mA | 12 of 12 waveform ends within the bound | pass |

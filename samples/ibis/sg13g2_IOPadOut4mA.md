@@ -6,7 +6,7 @@ The file sg13g2_iopadout4ma.ibs holds the models sg13g2_IOPadOut4mA, sg13g2_IOPa
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
@@ -34,30 +34,143 @@ First and last point of each waveform against the DC solution of the I-V tables 
 
 | model | edge | fixture | column | start (V) | I-V start (V) | end (V) | I-V end (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.199 | 0.199 |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.117 | 0.118 |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 0.311 | 0.311 |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 3.3 V | typ | 3.101 | 3.101 | 3.300 | 3.300 |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 3 V | min | 2.882 | 2.882 | 3.000 | 3.000 |
-| sg13g2_IOPadOut4mA | rising | 50 ohm to 3.6 V | max | 3.298 | 3.299 | 3.600 | 3.600 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 3.100 | 3.101 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.882 | 2.882 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 3.299 | 3.299 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 0 V | typ | 0.199 | 0.199 | 0.000 | 0.000 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 0 V | min | 0.118 | 0.118 | 0.000 | 0.000 |
-| sg13g2_IOPadOut4mA | falling | 50 ohm to 0 V | max | 0.311 | 0.311 | 0.000 | 0.000 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.191 | 0.191 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.113 | 0.113 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 0.300 | 0.300 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 3.3 V | typ | 3.101 | 3.101 | 3.300 | 3.300 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 3 V | min | 2.882 | 2.882 | 3.000 | 3.000 |
-| sg13g2_IOPadOut4mA_aged | rising | 50 ohm to 3.6 V | max | 3.298 | 3.299 | 3.600 | 3.600 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 3.100 | 3.101 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.882 | 2.882 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 3.299 | 3.299 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 0 V | typ | 0.191 | 0.191 | 0.000 | 0.000 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 0 V | min | 0.113 | 0.113 | 0.000 | 0.000 |
-| sg13g2_IOPadOut4mA_aged | falling | 50 ohm to 0 V | max | 0.300 | 0.300 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 0 V | typ | 0.000 | 0.000 | 0.959 | 0.960 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 0 V | min | 0.000 | 0.000 | 0.577 | 0.577 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 0 V | max | 0.000 | 0.000 | 1.453 | 1.454 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 3.3 V | typ | 2.331 | 2.331 | 3.300 | 3.300 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 3 V | min | 2.421 | 2.421 | 3.000 | 3.000 |
+| sg13g2_IOPadOut4mA | rising | 250 ohm to 3.6 V | max | 2.156 | 2.156 | 3.600 | 3.600 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.332 | 2.331 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 3 V | min | 3.000 | 3.000 | 2.421 | 2.421 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 3.6 V | max | 3.600 | 3.600 | 2.157 | 2.156 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 0 V | typ | 0.960 | 0.960 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 0 V | min | 0.577 | 0.577 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA | falling | 250 ohm to 0 V | max | 1.453 | 1.454 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 0 V | typ | 0.000 | 0.000 | 0.926 | 0.926 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 0 V | min | 0.000 | 0.000 | 0.554 | 0.554 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 0 V | max | 0.000 | 0.000 | 1.413 | 1.414 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 3.3 V | typ | 2.331 | 2.331 | 3.300 | 3.300 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 3 V | min | 2.421 | 2.421 | 3.000 | 3.000 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 ohm to 3.6 V | max | 2.156 | 2.156 | 3.600 | 3.600 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.332 | 2.331 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 3 V | min | 3.000 | 3.000 | 2.421 | 2.421 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 3.6 V | max | 3.600 | 3.600 | 2.157 | 2.156 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 0 V | typ | 0.926 | 0.926 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 0 V | min | 0.554 | 0.554 | 0.000 | 0.000 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 ohm to 0 V | max | 1.414 | 1.414 | 0.000 | 0.000 |
+
+## Fixtures
+
+Each edge's waveforms go into the pair of fixtures that the fixture study chose for this pad (samples/fixture_study.md). V_fixture is given typ; min; max.
+
+| model | edge | R_fixture (ohm) | V_fixture | C_fixture (pF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadOut4mA | rising | 250 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut4mA | rising | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut4mA | falling | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut4mA | falling | 250 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadOut4mA_aged | rising | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadOut4mA_aged | falling | 250 | 0 V; 0 V; 0 V | 0 |
+
+## Playback
+
+Each column of each model played back in ngspice from the written file, against the transistor pad of the same corner and state, on the unseen loads of tests/cases/unseen_loads.toml: c_small (1.5 pF), c_large (8.2 pF), r_c (33 ohm, 4.7 pF), ladder_5 (40 ohm, 6.8 pF, 5 sections), ladder_8 (75 ohm, 3.3 pF, 8 sections). Delay runs from the c2p threshold crossing to the pad's output threshold and slew between the slew thresholds of the Liberty header. Each cell gives the error that uses most of the bound of 5 % or 2 ps over the loads, and the load it was on.
+
+| edge | column | state | worst delay error | worst slew error | status |
+| --- | --- | --- | --- | --- | --- |
+| rising | typ | fresh | -0.15 % (-3.3 ps, ladder_8) | -0.26 % (-3.8 ps, c_small) | pass |
+| falling | typ | fresh | +1.31 % (+17.7 ps, c_small) | +0.75 % (+10.1 ps, c_small) | pass |
+| rising | min | fresh | +0.21 % (+5.6 ps, c_small) | -0.27 % (-6.2 ps, c_small) | pass |
+| falling | min | fresh | +0.90 % (+23.5 ps, c_small) | +0.47 % (+9.9 ps, c_small) | pass |
+| rising | max | fresh | -0.31 % (-4.7 ps, ladder_8) | -0.16 % (-5.1 ps, r_c) | pass |
+| falling | max | fresh | +1.63 % (+13.9 ps, c_small) | +1.16 % (+11.1 ps, c_small) | pass |
+| rising | typ | aged | -0.12 % (-2.8 ps, ladder_8) | -0.26 % (-3.9 ps, c_small) | pass |
+| falling | typ | aged | +1.27 % (+17.3 ps, c_small) | +0.73 % (+9.8 ps, c_small) | pass |
+| rising | min | aged | +0.22 % (+5.9 ps, c_small) | -0.25 % (-5.8 ps, c_small) | pass |
+| falling | min | aged | +0.87 % (+22.9 ps, c_small) | +0.48 % (+10.3 ps, c_small) | pass |
+| rising | max | aged | -0.30 % (-4.7 ps, ladder_8) | -0.15 % (-4.9 ps, r_c) | pass |
+| falling | max | aged | +1.60 % (+13.7 ps, c_small) | +1.17 % (+11.1 ps, c_small) | pass |
+
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadOut4mA | typ | high | -1 | extended | -4.6951 | -4.7109 | pass |
+| sg13g2_IOPadOut4mA | typ | high | -1 | held | -4.6951 | -4.7109 | pass |
+| sg13g2_IOPadOut4mA | typ | high | 4.3 | extended | 5.2029 | 5.2025 | pass |
+| sg13g2_IOPadOut4mA | typ | high | 4.3 | held | 5.2029 | 5.2025 | pass |
+| sg13g2_IOPadOut4mA | typ | low | -1 | extended | -4.4235 | -4.4233 | pass |
+| sg13g2_IOPadOut4mA | typ | low | -1 | held | -4.4235 | -4.4233 | pass |
+| sg13g2_IOPadOut4mA | typ | low | 4.3 | extended | 5.5155 | 5.5589 | pass |
+| sg13g2_IOPadOut4mA | typ | low | 4.3 | held | 5.5155 | 5.5589 | pass |
+| sg13g2_IOPadOut4mA | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut4mA | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut4mA | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut4mA | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut4mA | min | high | -1 | extended | -3.1720 | -3.1720 | pass |
+| sg13g2_IOPadOut4mA | min | high | -1 | held | -3.1720 | -3.1720 | pass |
+| sg13g2_IOPadOut4mA | min | high | 4 | extended | 4.4995 | 4.4989 | pass |
+| sg13g2_IOPadOut4mA | min | high | 4 | held | 4.4995 | 4.4989 | pass |
+| sg13g2_IOPadOut4mA | min | low | -1 | extended | -3.2670 | -3.2670 | pass |
+| sg13g2_IOPadOut4mA | min | low | -1 | held | -3.2670 | -3.2670 | pass |
+| sg13g2_IOPadOut4mA | min | low | 4 | extended | 4.7135 | 4.7129 | pass |
+| sg13g2_IOPadOut4mA | min | low | 4 | held | 4.7135 | 4.7129 | pass |
+| sg13g2_IOPadOut4mA | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut4mA | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut4mA | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut4mA | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut4mA | max | high | -1 | extended | -7.0510 | -7.0510 | pass |
+| sg13g2_IOPadOut4mA | max | high | -1 | held | -7.0510 | -7.0510 | pass |
+| sg13g2_IOPadOut4mA | max | high | 4.6 | extended | 6.7614 | 6.7600 | pass |
+| sg13g2_IOPadOut4mA | max | high | 4.6 | held | 6.7614 | 6.7600 | pass |
+| sg13g2_IOPadOut4mA | max | low | -1 | extended | -5.8689 | -5.8689 | pass |
+| sg13g2_IOPadOut4mA | max | low | -1 | held | -5.8689 | -5.8689 | pass |
+| sg13g2_IOPadOut4mA | max | low | 4.6 | extended | 7.4787 | 7.4787 | pass |
+| sg13g2_IOPadOut4mA | max | low | 4.6 | held | 7.4787 | 7.4787 | pass |
+| sg13g2_IOPadOut4mA | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut4mA | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut4mA | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut4mA | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | high | -1 | extended | -4.5331 | -4.5489 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | high | -1 | held | -4.5331 | -4.5489 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | high | 4.3 | extended | 5.1496 | 5.1492 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | high | 4.3 | held | 5.1496 | 5.1492 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | low | -1 | extended | -4.4235 | -4.4233 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | low | -1 | held | -4.4235 | -4.4233 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | low | 4.3 | extended | 5.4458 | 5.4894 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | low | 4.3 | held | 5.4458 | 5.4894 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | off | -1 | extended | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | off | -1 | held | -0.0772 | -0.0772 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | off | 4.3 | extended | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut4mA_aged | typ | off | 4.3 | held | 0.0902 | 0.0902 | pass |
+| sg13g2_IOPadOut4mA_aged | min | high | -1 | extended | -3.0670 | -3.0670 | pass |
+| sg13g2_IOPadOut4mA_aged | min | high | -1 | held | -3.0670 | -3.0670 | pass |
+| sg13g2_IOPadOut4mA_aged | min | high | 4 | extended | 4.4712 | 4.4706 | pass |
+| sg13g2_IOPadOut4mA_aged | min | high | 4 | held | 4.4712 | 4.4706 | pass |
+| sg13g2_IOPadOut4mA_aged | min | low | -1 | extended | -3.2670 | -3.2670 | pass |
+| sg13g2_IOPadOut4mA_aged | min | low | -1 | held | -3.2670 | -3.2670 | pass |
+| sg13g2_IOPadOut4mA_aged | min | low | 4 | extended | 4.6660 | 4.6654 | pass |
+| sg13g2_IOPadOut4mA_aged | min | low | 4 | held | 4.6660 | 4.6654 | pass |
+| sg13g2_IOPadOut4mA_aged | min | off | -1 | extended | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut4mA_aged | min | off | -1 | held | -0.1257 | -0.1257 | pass |
+| sg13g2_IOPadOut4mA_aged | min | off | 4 | extended | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut4mA_aged | min | off | 4 | held | 0.1475 | 0.1475 | pass |
+| sg13g2_IOPadOut4mA_aged | max | high | -1 | extended | -6.8250 | -6.8250 | pass |
+| sg13g2_IOPadOut4mA_aged | max | high | -1 | held | -6.8250 | -6.8250 | pass |
+| sg13g2_IOPadOut4mA_aged | max | high | 4.6 | extended | 6.6937 | 6.6923 | pass |
+| sg13g2_IOPadOut4mA_aged | max | high | 4.6 | held | 6.6937 | 6.6923 | pass |
+| sg13g2_IOPadOut4mA_aged | max | low | -1 | extended | -5.8689 | -5.8689 | pass |
+| sg13g2_IOPadOut4mA_aged | max | low | -1 | held | -5.8689 | -5.8689 | pass |
+| sg13g2_IOPadOut4mA_aged | max | low | 4.6 | extended | 7.3826 | 7.3826 | pass |
+| sg13g2_IOPadOut4mA_aged | max | low | 4.6 | held | 7.3826 | 7.3826 | pass |
+| sg13g2_IOPadOut4mA_aged | max | off | -1 | extended | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut4mA_aged | max | off | -1 | held | -0.0475 | -0.0475 | pass |
+| sg13g2_IOPadOut4mA_aged | max | off | 4.6 | extended | 0.0550 | 0.0550 | pass |
+| sg13g2_IOPadOut4mA_aged | max | off | 4.6 | held | 0.0550 | 0.0550 | pass |
 
 ## Checks
 
@@ -77,8 +190,12 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | aged | sg13g2_IOPadOut4mA_aged pullup max | -5.3708 mA against -5.5324 mA fresh | pass |
 | fingers | sg13g2_IOPadOut4mA pullup typ | -3.4992 mA in the table at 1.7 V on the pad, -3.4992 mA through its 4 fingers, 0.00 %, bound 0.1 % | pass |
 | fingers | sg13g2_IOPadOut4mA pulldown typ | 3.6319 mA in the table at 1.6 V on the pad, 3.6319 mA through its 2 fingers, 0.00 %, bound 0.1 % | pass |
-| timing | sg13g2_IOPadOut4mA rising typ | delay 833.4 ps and 20 to 80 % 155.6 ps in the file, 833.3 and 155.2 ps in a second run, worst 0.27 %, bound 3 % | pass |
-| timing | sg13g2_IOPadOut4mA falling typ | delay 653.4 ps and 20 to 80 % 154.9 ps in the file, 653.2 and 154.3 ps in a second run, worst 0.38 %, bound 3 % | pass |
+| timing | sg13g2_IOPadOut4mA rising typ | delay 846.8 ps and 20 to 80 % 173.6 ps in the file, 846.8 and 173.6 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| timing | sg13g2_IOPadOut4mA falling typ | delay 702.0 ps and 20 to 80 % 172.3 ps in the file, 702.0 and 172.3 ps in a second run, worst 0.02 %, bound 3 % | pass |
+| playback | sg13g2_IOPadOut4mA rising | worst delay -0.31 % (-4.7 ps) at max fresh into ladder_8; 0 of 60 figures past 5 % or 2 ps | pass |
+| playback | sg13g2_IOPadOut4mA falling | worst delay +1.63 % (+13.9 ps) at max fresh into c_small; 0 of 60 figures past 5 % or 2 ps | pass |
+| clamps | sg13g2_IOPadOut4mA | 36 of 36 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadOut4mA_aged | 36 of 36 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadOut4mA | 12 of 12 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadOut4mA_aged | 12 of 12 columns equal their own corner's runs | pass |
 | end_points | sg13g2_IOPadOut4mA | 12 of 12 waveform ends within the bound | pass |

@@ -6,12 +6,16 @@ The file sg13g2_iopadtriout16ma.ibs holds the models sg13g2_IOPadTriOut16mA, sg1
 
 ## C_comp
 
-Small-signal capacitance at the pad, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max.
+Small-signal capacitance at the pad in each state, averaged over pad levels from 0 to Vcc. The spread gives the lowest and highest figure over the swing, typ; min; max. C_comp is the mean of the driven states, or the driver-off figure, as the file's notes say.
 
 | model | state | typ (pF) | min (pF) | max (pF) | spread (pF) |
 | --- | --- | --- | --- | --- | --- |
+| fresh | driving high | 0.4261 | 0.4103 | 0.4424 | 0.306 to 0.537; 0.320 to 0.506; 0.298 to 0.562 |
+| fresh | driving low | 0.3162 | 0.3521 | 0.2854 | 0.204 to 0.355; 0.214 to 0.393; 0.197 to 0.320 |
 | fresh | driver off | 0.1600 | 0.1692 | 0.1521 | 0.155 to 0.178; 0.162 to 0.195; 0.147 to 0.167 |
 | fresh | C_comp | 0.1600 | 0.1692 | 0.1521 | |
+| aged | driving high | 0.4211 | 0.4064 | 0.4377 | 0.306 to 0.534; 0.320 to 0.504; 0.298 to 0.559 |
+| aged | driving low | 0.3182 | 0.3540 | 0.2870 | 0.204 to 0.357; 0.214 to 0.396; 0.197 to 0.322 |
 | aged | driver off | 0.1600 | 0.1692 | 0.1521 | 0.155 to 0.178; 0.162 to 0.195; 0.147 to 0.167 |
 | aged | C_comp | 0.1600 | 0.1692 | 0.1521 | |
 
@@ -32,30 +36,95 @@ First and last point of each waveform against the DC solution of the I-V tables 
 
 | model | edge | fixture | column | start (V) | I-V start (V) | end (V) | I-V end (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.776 | 0.777 |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.464 | 0.464 |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 1.191 | 1.192 |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 3.3 V | typ | 2.518 | 2.518 | 3.300 | 3.300 |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 3 V | min | 2.534 | 2.534 | 3.000 | 3.000 |
-| sg13g2_IOPadTriOut16mA | rising | 50 ohm to 3.6 V | max | 2.428 | 2.427 | 3.600 | 3.600 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.518 | 2.518 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.534 | 2.534 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 2.428 | 2.427 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 0 V | typ | 0.776 | 0.777 | 0.000 | 0.000 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 0 V | min | 0.464 | 0.464 | 0.000 | 0.000 |
-| sg13g2_IOPadTriOut16mA | falling | 50 ohm to 0 V | max | 1.191 | 1.192 | 0.000 | 0.000 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 0 V | typ | 0.000 | 0.000 | 0.748 | 0.749 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 0 V | min | 0.000 | 0.000 | 0.445 | 0.446 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 0 V | max | 0.000 | 0.000 | 1.156 | 1.156 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 3.3 V | typ | 2.518 | 2.518 | 3.300 | 3.300 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 3 V | min | 2.534 | 2.534 | 3.000 | 3.000 |
-| sg13g2_IOPadTriOut16mA_aged | rising | 50 ohm to 3.6 V | max | 2.428 | 2.427 | 3.600 | 3.600 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 3.3 V | typ | 3.300 | 3.300 | 2.518 | 2.518 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 3 V | min | 3.000 | 3.000 | 2.534 | 2.534 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 3.6 V | max | 3.600 | 3.600 | 2.428 | 2.427 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 0 V | typ | 0.748 | 0.749 | 0.000 | 0.000 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 0 V | min | 0.445 | 0.446 | 0.000 | 0.000 |
-| sg13g2_IOPadTriOut16mA_aged | falling | 50 ohm to 0 V | max | 1.156 | 1.156 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 0 V | typ | 0.000 | 0.000 | 2.610 | 2.610 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 0 V | min | 0.000 | 0.000 | 2.043 | 2.042 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 0 V | max | 0.000 | 0.000 | 3.068 | 3.068 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 3.3 V | typ | 0.588 | 0.589 | 3.300 | 3.300 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 3 V | min | 0.892 | 0.893 | 3.000 | 3.000 |
+| sg13g2_IOPadTriOut16mA | rising | 300 ohm to 3.6 V | max | 0.435 | 0.436 | 3.600 | 3.600 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.345 | 0.346 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 3 V | min | 3.000 | 3.000 | 0.515 | 0.516 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 3.6 V | max | 3.600 | 3.600 | 0.259 | 0.260 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 0 V | typ | 2.881 | 2.880 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 0 V | min | 2.415 | 2.414 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA | falling | 500 ohm to 0 V | max | 3.277 | 3.277 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 0 V | typ | 0.000 | 0.000 | 2.596 | 2.595 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 0 V | min | 0.000 | 0.000 | 2.016 | 2.016 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 0 V | max | 0.000 | 0.000 | 3.059 | 3.059 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 3.3 V | typ | 0.588 | 0.589 | 3.300 | 3.300 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 3 V | min | 0.892 | 0.893 | 3.000 | 3.000 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 ohm to 3.6 V | max | 0.435 | 0.436 | 3.600 | 3.600 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 3.3 V | typ | 3.300 | 3.300 | 0.345 | 0.346 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 3 V | min | 3.000 | 3.000 | 0.515 | 0.516 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 3.6 V | max | 3.600 | 3.600 | 0.259 | 0.260 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 0 V | typ | 2.873 | 2.872 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 0 V | min | 2.403 | 2.403 | 0.000 | 0.000 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 ohm to 0 V | max | 3.272 | 3.272 | 0.000 | 0.000 |
+
+## Fixtures
+
+Each edge's waveforms go into the pair of fixtures that the fixture study chose for this pad (samples/fixture_study.md). V_fixture is given typ; min; max.
+
+| model | edge | R_fixture (ohm) | V_fixture | C_fixture (pF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadTriOut16mA | rising | 300 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadTriOut16mA | rising | 300 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadTriOut16mA | falling | 500 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadTriOut16mA | falling | 500 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 | 0 V; 0 V; 0 V | 0 |
+| sg13g2_IOPadTriOut16mA_aged | rising | 300 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 | 3.3 V; 3 V; 3.6 V | 0 |
+| sg13g2_IOPadTriOut16mA_aged | falling | 500 | 0 V; 0 V; 0 V | 0 |
+
+## Playback
+
+Each column of each model played back in ngspice from the written file, against the transistor pad of the same corner and state, on the unseen loads of tests/cases/unseen_loads.toml: c_small (1.5 pF), c_large (8.2 pF), r_c (33 ohm, 4.7 pF), ladder_5 (40 ohm, 6.8 pF, 5 sections), ladder_8 (75 ohm, 3.3 pF, 8 sections). Delay runs from the c2p threshold crossing to the pad's output threshold and slew between the slew thresholds of the Liberty header. Each cell gives the error that uses most of the bound of 5 % or 2 ps over the loads, and the load it was on.
+
+| edge | column | state | worst delay error | worst slew error | status |
+| --- | --- | --- | --- | --- | --- |
+| rising | typ | fresh | -0.05 % (-1.1 ps, ladder_5) | -1.93 % (-20.1 ps, ladder_8) | pass |
+| falling | typ | fresh | +3.51 % (+68.6 ps, c_large) | +0.79 % (+4.9 ps, c_small) | pass |
+| rising | min | fresh | +0.12 % (+2.9 ps, c_small) | -2.11 % (-32.6 ps, ladder_8) | pass |
+| falling | min | fresh | +2.83 % (+100.3 ps, c_large) | -1.94 % (-18.3 ps, c_small) | pass |
+| rising | max | fresh | -0.27 % (-2.8 ps, c_small) | -1.86 % (-26.0 ps, c_large) | pass |
+| falling | max | fresh | +4.14 % (+38.7 ps, r_c) | +2.55 % (+11.7 ps, c_small) | pass |
+| rising | typ | aged | +0.03 % (+0.5 ps, c_small) | -1.88 % (-19.9 ps, ladder_8) | pass |
+| falling | typ | aged | +3.51 % (+69.4 ps, c_large) | +0.73 % (+4.5 ps, c_small) | pass |
+| rising | min | aged | +0.12 % (+3.1 ps, c_small) | -2.13 % (-33.7 ps, ladder_8) | pass |
+| falling | min | aged | +2.80 % (+100.9 ps, c_large) | -1.94 % (-18.1 ps, c_small) | pass |
+| rising | max | aged | -0.20 % (-2.1 ps, c_small) | -1.85 % (-26.5 ps, c_large) | pass |
+| falling | max | aged | +4.20 % (+39.6 ps, r_c) | +2.62 % (+11.9 ps, c_small) | pass |
+
+## Clamp check
+
+The pad forced 1 V past each rail in its DC netlist and in playback of the written file, which reads the tables once extended past their ends and once held at their end rows. The currents flow into the pin and agree within 1 % or 1 uA.
+
+| model | column | driver | pad (V) | ends | pad netlist (mA) | playback (mA) | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadTriOut16mA | typ | off | -1 | extended | -2.3020 | -2.3012 | pass |
+| sg13g2_IOPadTriOut16mA | typ | off | -1 | held | -2.3020 | -2.3012 | pass |
+| sg13g2_IOPadTriOut16mA | typ | off | 4.3 | extended | 5.3661 | 5.3640 | pass |
+| sg13g2_IOPadTriOut16mA | typ | off | 4.3 | held | 5.3661 | 5.3640 | pass |
+| sg13g2_IOPadTriOut16mA | min | off | -1 | extended | -2.7129 | -2.7127 | pass |
+| sg13g2_IOPadTriOut16mA | min | off | -1 | held | -2.7129 | -2.7127 | pass |
+| sg13g2_IOPadTriOut16mA | min | off | 4 | extended | 8.7176 | 8.7152 | pass |
+| sg13g2_IOPadTriOut16mA | min | off | 4 | held | 8.7176 | 8.7152 | pass |
+| sg13g2_IOPadTriOut16mA | max | off | -1 | extended | -2.5769 | -2.5769 | pass |
+| sg13g2_IOPadTriOut16mA | max | off | -1 | held | -2.5769 | -2.5769 | pass |
+| sg13g2_IOPadTriOut16mA | max | off | 4.6 | extended | 4.7299 | 4.7298 | pass |
+| sg13g2_IOPadTriOut16mA | max | off | 4.6 | held | 4.7299 | 4.7298 | pass |
+| sg13g2_IOPadTriOut16mA_aged | typ | off | -1 | extended | -2.3020 | -2.3012 | pass |
+| sg13g2_IOPadTriOut16mA_aged | typ | off | -1 | held | -2.3020 | -2.3012 | pass |
+| sg13g2_IOPadTriOut16mA_aged | typ | off | 4.3 | extended | 5.0878 | 5.0857 | pass |
+| sg13g2_IOPadTriOut16mA_aged | typ | off | 4.3 | held | 5.0878 | 5.0857 | pass |
+| sg13g2_IOPadTriOut16mA_aged | min | off | -1 | extended | -2.7129 | -2.7127 | pass |
+| sg13g2_IOPadTriOut16mA_aged | min | off | -1 | held | -2.7129 | -2.7127 | pass |
+| sg13g2_IOPadTriOut16mA_aged | min | off | 4 | extended | 8.5281 | 8.5257 | pass |
+| sg13g2_IOPadTriOut16mA_aged | min | off | 4 | held | 8.5281 | 8.5257 | pass |
+| sg13g2_IOPadTriOut16mA_aged | max | off | -1 | extended | -2.5769 | -2.5769 | pass |
+| sg13g2_IOPadTriOut16mA_aged | max | off | -1 | held | -2.5769 | -2.5769 | pass |
+| sg13g2_IOPadTriOut16mA_aged | max | off | 4.6 | extended | 4.3464 | 4.3464 | pass |
+| sg13g2_IOPadTriOut16mA_aged | max | off | 4.6 | held | 4.3464 | 4.3464 | pass |
 
 ## Checks
 
@@ -75,9 +144,13 @@ First and last point of each waveform against the DC solution of the I-V tables 
 | aged | sg13g2_IOPadTriOut16mA_aged pullup max | -21.4851 mA against -22.1297 mA fresh | pass |
 | fingers | sg13g2_IOPadTriOut16mA pullup typ | -13.9968 mA in the table at 1.7 V on the pad, -13.9968 mA through its 16 fingers, 0.00 %, bound 0.1 % | pass |
 | fingers | sg13g2_IOPadTriOut16mA pulldown typ | 14.5274 mA in the table at 1.6 V on the pad, 14.5274 mA through its 8 fingers, 0.00 %, bound 0.1 % | pass |
-| timing | sg13g2_IOPadTriOut16mA rising typ | delay 1315.9 ps and 20 to 80 % 449.2 ps in the file, 1315.9 and 449.1 ps in a second run, worst 0.01 %, bound 3 % | pass |
-| timing | sg13g2_IOPadTriOut16mA falling typ | delay 1043.1 ps and 20 to 80 % 488.3 ps in the file, 1043.1 and 488.3 ps in a second run, worst 0.00 %, bound 3 % | pass |
-| c_comp | sg13g2_IOPadTriOut16mA typ | 0.1600 pF small-signal, 0.1598 pF by the charge of a ramp on the pad, 0.13 %, bound 2 % | pass |
+| timing | sg13g2_IOPadTriOut16mA rising typ | delay 1224.1 ps and 20 to 80 % 317.6 ps in the file, 1224.1 and 317.6 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| timing | sg13g2_IOPadTriOut16mA falling typ | delay 1086.2 ps and 20 to 80 % 318.3 ps in the file, 1086.2 and 318.3 ps in a second run, worst 0.00 %, bound 3 % | pass |
+| c_comp | sg13g2_IOPadTriOut16mA typ | 0.1600 pF small-signal with the driver off, 0.1598 pF by the charge of a ramp on the pad, 0.13 %, bound 2 % | pass |
+| playback | sg13g2_IOPadTriOut16mA rising | worst slew -2.13 % (-33.7 ps) at min aged into ladder_8; 0 of 60 figures past 5 % or 2 ps | pass |
+| playback | sg13g2_IOPadTriOut16mA falling | worst delay +4.20 % (+39.6 ps) at max aged into r_c; 0 of 60 figures past 5 % or 2 ps | pass |
+| clamps | sg13g2_IOPadTriOut16mA | 12 of 12 clamp currents agree with the pad netlist | pass |
+| clamps | sg13g2_IOPadTriOut16mA_aged | 12 of 12 clamp currents agree with the pad netlist | pass |
 | columns | sg13g2_IOPadTriOut16mA | 12 of 12 columns equal their own corner's runs | pass |
 | columns | sg13g2_IOPadTriOut16mA_aged | 12 of 12 columns equal their own corner's runs | pass |
 | end_points | sg13g2_IOPadTriOut16mA | 12 of 12 waveform ends within the bound | pass |
