@@ -62,7 +62,10 @@ held only by `make signoff`, and so are these Liberty samples:
 | sg13g2_IOPadInOut4mA | typ_aged, slow, slow_aged, fast, fast_aged |
 | sg13g2_IOPadIn | typ, typ_aged, slow_aged, fast_aged |
 
-The ageing and faster-arc summaries follow the Liberty of the same cell and aged corner. A clean-clone `.ci/run`
+The ageing and faster-arc summaries follow the Liberty of the same cell and aged corner. The study reports
+(`samples/step_study*.md`, `samples/fixture_study.md`) and the files that they write (`decks/steps.json`,
+`decks/fixtures.json`) are written only by their own commands, `knage steps` and `knage fixtures`, and neither CI
+nor `make signoff` holds them to a build. A clean-clone `.ci/run`
 on two cores with five pads at typ and typ_aged took 3,045 s while other builds shared the machine, past the 50
 minutes that CI may take, so the typ group was cut to this size.
 
@@ -695,38 +698,38 @@ sign-off items that the command can't serve. Nothing else may be skipped.
 
 ## CI time
 
-Measured on a clean clone of main with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores, nothing else
-running), which builds the CI sample of the four configurations above and the IBIS file of sg13g2_IOPadOut30mA.
-Each figure is the time that the step itself printed, and sign-off is the remainder of `make test`. The run ended
-with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only under `tool:` rows, after 2,457 s, 9 minutes
-inside the 50 that leave 10 of the hour spare. The same sample ran in 2,239 s an hour earlier on the same machine,
-with every step but the IBIS one up to a quarter faster.
+Measured on a clean clone of main with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores), which builds
+the CI sample of the four configurations above and the IBIS file of sg13g2_IOPadOut30mA with its playback and
+clamp check. Each figure is the time that the step itself printed, and sign-off is the remainder of `make test`.
+The run at commit e5010d1 ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only under `tool:`
+rows, after 2,359 s, 11 minutes inside the 50 that leave 10 of the hour spare. While it ran, other work used the
+machine's other cores.
 
 | step | time (s) |
 | --- | --- |
-| python environment (venv and pip, no cache) | 66 |
-| pytest, 960 tests | 512 |
-| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 188 |
-| `knage build`, typ_aged, with the ageing stage | 239 |
-| `knage check`, typ | 190 |
-| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 182 |
-| `knage build`, typ: sg13g2_IOPadInOut4mA | 360 |
-| `knage check`, typ: sg13g2_IOPadInOut4mA | 115 |
+| python environment (venv and pip, no cache) | 57 |
+| pytest, 992 tests and 4 expected failures | 410 |
+| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 179 |
+| `knage build`, typ_aged, with the ageing stage | 203 |
+| `knage check`, typ | 153 |
+| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 138 |
+| `knage build`, typ: sg13g2_IOPadInOut4mA | 298 |
+| `knage check`, typ: sg13g2_IOPadInOut4mA | 117 |
 | `knage build`, slow: sg13g2_IOPadOut30mA | 21 |
-| `knage build`, slow_aged: sg13g2_IOPadOut30mA | 24 |
-| `knage build`, fast: sg13g2_IOPadOut30mA | 35 |
-| `knage build`, fast_aged: sg13g2_IOPadOut30mA | 32 |
-| `knage check`, slow: sg13g2_IOPadOut30mA | 28 |
-| `knage check`, slow_aged: sg13g2_IOPadOut30mA | 24 |
-| `knage check`, fast: sg13g2_IOPadOut30mA | 29 |
-| `knage check`, fast_aged: sg13g2_IOPadOut30mA | 23 |
-| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks | 100 |
-| `knage build`, slow: sg13g2_IOPadIn | 36 |
-| `knage build`, fast: sg13g2_IOPadIn | 43 |
-| `knage check`, slow: sg13g2_IOPadIn | 9 |
-| `knage check`, fast: sg13g2_IOPadIn | 9 |
-| four `signoff run` configurations with the two faults, and the pending rules | 192 |
-| total | 2457 |
+| `knage build`, slow_aged: sg13g2_IOPadOut30mA | 23 |
+| `knage build`, fast: sg13g2_IOPadOut30mA | 36 |
+| `knage build`, fast_aged: sg13g2_IOPadOut30mA | 41 |
+| `knage check`, slow: sg13g2_IOPadOut30mA | 23 |
+| `knage check`, slow_aged: sg13g2_IOPadOut30mA | 20 |
+| `knage check`, fast: sg13g2_IOPadOut30mA | 27 |
+| `knage check`, fast_aged: sg13g2_IOPadOut30mA | 25 |
+| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks, playback on 5 unseen loads and clamp check | 328 |
+| `knage build`, slow: sg13g2_IOPadIn | 32 |
+| `knage build`, fast: sg13g2_IOPadIn | 30 |
+| `knage check`, slow: sg13g2_IOPadIn | 7 |
+| `knage check`, fast: sg13g2_IOPadIn | 7 |
+| four `signoff run` configurations with the five faults, and the pending rules | 184 |
+| total | 2359 |
 
 ## Review
 
