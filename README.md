@@ -571,7 +571,8 @@ and is judged against its own fresh corner by the never-faster rule.
 ## Accuracy gates and checks
 
 The gates fail `make test` when missed, and never stand on the pending list. A test fails when the pending list
-holds a row of an accuracy gate.
+holds a row of an accuracy gate. A part that misses stands there by name with its measured error instead: an arc
+left out of the library, or an IBIS edge that misses playback (IBIS, Playback).
 
 | gate or check | compared | bound |
 | --- | --- | --- |
@@ -693,8 +694,9 @@ finishes. These items stand as `tool:` rows, with the project's own check that s
 
 Open items stand in `signoff/pending`, a row each. Rows named `part:` are parts of the statement of work not built
 yet, rows named `case:` are review cases or checks not built yet, with the rule they set, rows named `arc:` are
-arcs left out of the library with their measured error, and `knage:` rows whose reason starts with `tool:` are
-sign-off items that the command can't serve. Nothing else may be skipped.
+arcs left out of the library with their measured error, rows named `ibis:` are IBIS edges that miss playback,
+with the verdict that `knage ibis` gives, and `knage:` rows whose reason starts with `tool:` are sign-off items that
+the command can't serve. Nothing else may be skipped.
 
 ## CI time
 
