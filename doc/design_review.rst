@@ -575,7 +575,8 @@ The playback, the fixture study, the clamp check and the split of the clamp tabl
 One more reviewer, who had no part in them, read the requirements, the plan's IBIS sections, the changed modules,
 decks, load lists and fault patches as they stood before the fixes below, and ran probes on copies of the written
 files and of ``src``. The reviewer did not run ``knage ibis`` or a playback on the unseen loads. The findings are
-numbered P1 to P7, and the row P8 comes from a test written with the clamp split.
+numbered P1 to P7. The row P8 comes from a test written with the clamp split, and P9 from a reading of the
+change before it landed.
 
 .. list-table::
    :header-rows: 1
@@ -634,6 +635,13 @@ numbered P1 to P7, and the row P8 comes from a test written with the clamp split
      - low
      - Rebuilt from the run on the unseen loads.
      - ``[[rebuilt]]`` of ``samples/ibis/sg13g2_IOPadOut30mA.md`` in CI, ``make signoff`` for the others
+   * - P9
+     - A playback miss stood in ``signoff/pending`` while its file stayed in ``build/out/ibis``, so a board
+       designer could take a model that misses the bound, where a Liberty arc that misses is left out.
+     - medium
+     - A model whose edge misses playback and stands in the list is moved to ``build/left_out/ibis``, where only
+       playback and the fixture study read it, and its report says so. An ``ibis:`` row must say it is left out.
+     - ``knage ibis`` (sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA), ``tests/test_pending.py::test_ibis_miss_rows``
    * - P8
      - Split by pin voltage, the clamp sum is exact inside each column's own -Vcc to 2 Vcc, but on the rows
        past the other table's end (min below -3.6 V and above 6.6 V) it depends on how a tool reads past a

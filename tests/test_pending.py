@@ -117,11 +117,13 @@ def test_tool_rows_on_signoff_arcs_items(tmp_path):
 def test_ibis_miss_rows(tmp_path):
     from knage.checks.pending import missed_ibis_edges
 
-    good = "ibis:sg13g2_IOPadOut30mA/falling  misses playback: worst slew -6.12 % (-86.8 ps) at min aged into c_2p\n"
+    good = ("ibis:sg13g2_IOPadOut30mA/falling  left out: misses playback, worst slew -6.12 % (-86.8 ps) at min aged "
+            "into c_2p\n")
     path = write(tmp_path, good)
     print(missed_ibis_edges(path))
     assert list(missed_ibis_edges(path)) == [("sg13g2_IOPadOut30mA", "falling")]
-    for text, message in (("ibis:sg13g2_IOPadOut30mA/falling  misses playback\n", "measured error"),
+    for text, message in (("ibis:sg13g2_IOPadOut30mA/falling  left out: misses playback\n", "measured error"),
+                          ("ibis:sg13g2_IOPadOut30mA/falling  misses playback: 6.1 %\n", "left out"),
                           ("ibis:sg13g2_IOPadOut30mA  misses: 6 %\n", "CELL/EDGE"),
                           ("ibis:sg13g2_IOPadOut30mA/up  misses: 6 %\n", "CELL/EDGE")):
         with pytest.raises(PendingError, match=message):

@@ -98,11 +98,13 @@ def prove_pad(engine: Engine, kit: Kit, cell: str, build: Path, path: Path, load
 
     written = read(path)
     models = dict(zip(STATES, written.models))
+    corners = {(state, column): name for state, names in STATES.items() for column, name in names.items()}
+    found = {key: corner_netlists(kit, CORNERS[name], cell, build) for key, name in corners.items()}
     findings, played, loads = [], [], []
     if "pullup" in models["fresh"].tables:
         loads = loads_of(loads_path, cell)
         try:
-            played, unplayed = play(engine, kit, models, settings(kit, cell, build, STATES), loads)
+            played, unplayed = play(engine, kit, models, settings(kit, cell, build, STATES, found), loads)
         except (IbisError, RunError) as error:
             findings.append(Finding("playback", cell, f"can't play back: {error}", False))
             unplayed = []
@@ -113,8 +115,6 @@ def prove_pad(engine: Engine, kit: Kit, cell: str, build: Path, path: Path, load
         for (_, edge), worst in by_edge(played).items():
             passed, text, on_list = verdict(worst, listed.get((cell, edge)))
             findings.append(Finding("playback", f"{cell} {edge}", text, passed, on_list))
-    corners = {(state, column): name for state, names in STATES.items() for column, name in names.items()}
-    found = {key: corner_netlists(kit, CORNERS[name], cell, build) for key, name in corners.items()}
     netlists = {key: item.dc for key, item in found.items()}
     clamp_netlists = {key: item.clamp_dc for key, item in found.items() if item.clamp_dc is not None}
     try:
@@ -159,11 +159,20 @@ def ibis(kit: Kit, cells, build: Path, workers: int, profile_path: Path, loads_p
                           f"{'listed miss' if item.listed else 'pass' if item.passed else 'FAIL'}", flush=True)
             passed = sum(item.passed for item in findings)
             print(f"ibis     {cell}: {passed} of {len(findings)} checks pass", flush=True)
+
+            # A model with an edge that misses playback leaves the written library
+            missed = [item.subject.split()[-1] for item in findings if item.listed]
+            if missed:
+                left_out = build / "left_out" / "ibis" / path.name
+                left_out.parent.mkdir(parents=True, exist_ok=True)
+                path.replace(left_out)
+                print(f"ibis     {cell}: left out of {path.parent}, {' and '.join(missed)} edge misses playback; "
+                      f"kept as {left_out} for playback only", flush=True)
             command = f"knage ibis --cells {cell} --profile {shown(profile_path)}"
             if Path(loads_path).resolve() != UNSEEN_LOADS.resolve():
                 command += f" --loads {shown(loads_path)}"
             report = reports / f"{cell}.md"
             report.write_text(render_report(cell, command, written, runs[cell], findings, played, clamps, loads,
-                                            loads_text(loads_path)))
+                                            loads_text(loads_path), missed))
             print(f"ibis     report {report}", flush=True)
     return failed

@@ -80,8 +80,9 @@ def check_row(row: Row, path: Path) -> None:
     if name == "ibis":
         if not IBIS_MISS.fullmatch(row.key):
             raise PendingError(f"{where}: an IBIS edge that misses playback is ibis:CELL/EDGE")
-        if not MEASURED_ERROR.search(row.reason):
-            raise PendingError(f"{where}: an IBIS edge that misses playback names its measured error")
+        if not row.reason.startswith("left out") or not MEASURED_ERROR.search(row.reason):
+            raise PendingError(f"{where}: an IBIS model that misses playback is left out of the library and "
+                               "names its measured error")
         return
     if name == "gate" or check == "gate":
         raise PendingError(f"{where}: an accuracy gate never stands on the pending list")

@@ -75,10 +75,3 @@ def by_edge(played: list[Played]) -> dict[tuple[str, str], Worst]:
         groups.setdefault((item.cell, item.edge), []).append(item)
     return {key: worst(group) for key, group in groups.items()}
 
-
-def by_row(played: list[Played]) -> dict[tuple[str, str, str, str], Worst]:
-    """The worst figure of each pad, edge, column and state, over the loads."""
-    groups: dict[tuple[str, str, str, str], list[Played]] = {}
-    for item in played:
-        groups.setdefault((item.cell, item.edge, item.column, item.state), []).append(item)
-    return {key: worst(group) for key, group in groups.items()}

@@ -114,8 +114,8 @@ def load_deck(cell: str, ports: list[str], setting: Setting, edge: str, load: Bo
     held = {"c2p_en": corner.vdd} if "c2p_en" in ports else {}
     start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
     return Template(LOAD_DECK.read_text()).substitute(
-        cell=cell, edge=edge, what=f"{load.name} ({load.describe()})", load=load.spice(), netlist=Path(setting.netlist).resolve(), ports=" ".join(ports),
-        held=held_lines(held), c2p_start=f"{start:g}", c2p_end=f"{end:g}", tedge=number(EDGE_START),
+        cell=cell, edge=edge, what=f"{load.name} ({load.describe()})", load=load.spice(),
+        netlist=Path(setting.netlist).resolve(), ports=" ".join(ports), held=held_lines(held), c2p_start=f"{start:g}", c2p_end=f"{end:g}", tedge=number(EDGE_START),
         tend=number(EDGE_START + ramp), tstep=number(setting.step), tstop=number(stop), **corner_text(corner))
 
 
@@ -146,16 +146,17 @@ def playback_job(model: Model, setting: Setting, edge: str, coefficients: Coeffi
                     rising=edge == "rising", start=EDGE_START)
 
 
-def settings(kit: Kit, cell: str, build: Path, states: dict[str, dict[str, str]]) -> dict:
-    """The setting of every state and column of a pad."""
+def settings(kit: Kit, cell: str, build: Path, states: dict[str, dict[str, str]], netlists: dict | None = None) -> dict:
+    """The setting of every state and column of a pad; netlists maps (state, column) to the corner's netlists
+    where the caller has them already."""
     from .stage import corner_netlists
     found = {}
     for state, names in states.items():
         for column, name in names.items():
             corner = CORNERS[name]
             header = kit_header(kit, corner)
-            found[state, column] = Setting(cell, state, column, name,
-                                           corner_netlists(kit, corner, cell, build).transient, header,
+            own = (netlists or {}).get((state, column)) or corner_netlists(kit, corner, cell, build)
+            found[state, column] = Setting(cell, state, column, name, own.transient, header,
                                            step_seconds("c2p_pad", corner), c2p_transition(kit, cell, header))
     return found
 

@@ -11,6 +11,7 @@ from ..kit import Kit, KitError, kit_header
 from ..netlist.cdl import checked_netlists
 from ..netlist.flat import pad_devices, write_flat
 from ..spice.engine import Engine
+from . import IbisError
 from .model import EDGES, IbisFile, Pin
 from .runs import (CCOMP_FREQUENCY, CLAMP_CELL, Fixture, Netlists, ccomp_choice, finish_corner, model_type,
                    plan_corner, run_planned)
@@ -22,6 +23,14 @@ STATES = {"fresh": {column: corner.name for column, corner in
 STATES["aged"] = {column: f"{name}_aged" for column, name in STATES["fresh"].items()}
 SUPPLY_PINS = (("iovdd", "POWER"), ("iovss", "GND"), ("vdd", "POWER"), ("vss", "GND"))
 MANUFACTURER = "IHP, sg13g2_io library of the ihp-sg13g2 PDK"
+
+
+def written_path(build: Path, cell: str) -> Path:
+    """A pad's written file, in the library or, where playback left it out, beside it."""
+    for folder in (build / "out" / "ibis", build / "left_out" / "ibis"):
+        if (folder / file_name(cell)).is_file():
+            return folder / file_name(cell)
+    raise IbisError(f"no IBIS file of {cell} in {build / 'out' / 'ibis'}; run knage ibis --cells {cell} first")
 
 
 def runs_path(build: Path, corner: str, cell: str) -> Path:

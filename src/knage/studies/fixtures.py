@@ -5,19 +5,17 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from ..checks.playback import worst
 from ..corners import CORNERS
 from ..decks import DECKS, SAMPLES
 from ..ibis import IbisError
-from ..ibis.model import COLUMNS, EDGES, Waveform
+from ..ibis.model import COLUMNS, EDGES
 from ..ibis.playback import Played, play, settings
 from ..ibis.reader import read
 from ..ibis.runs import Fixture, ccomp_choice, waveform_job
-from ..ibis.stage import STATES, runs_path
-from ..ibis.tables import SETTLE_FRACTION, WAVEFORM_MARGIN, c_comp, settle_time
-from ..ibis.writer import MAX_WAVEFORM_ROWS, file_name
+from ..ibis.stage import STATES, runs_path, written_path
+from ..ibis.tables import c_comp, waveforms
 from ..kit import Kit
 from ..loads import loads_of
 from ..netlist.flat import pad_devices
@@ -35,23 +33,6 @@ def pair(resistance: float, edge: str) -> tuple[Fixture, Fixture]:
     """The pair of an edge, the one the ramp is read from first: to GND rising, to Vcc falling."""
     to_gnd, to_vcc = Fixture(resistance, "gnd"), Fixture(resistance, "vcc")
     return (to_gnd, to_vcc) if edge == "rising" else (to_vcc, to_gnd)
-
-
-def waveform_table(records: dict[str, dict]) -> Waveform:
-    """One fixture's runs of each column as the writer tables them, on one time axis."""
-    stops = []
-    for column, run in records.items():
-        time, wave = np.asarray(run["time"]), np.asarray(run["voltage"])
-        stops.append(WAVEFORM_MARGIN * settle_time(time, wave, SETTLE_FRACTION * run["vcc"]))
-        if stops[-1] > time[-1]:
-            raise IbisError(f"{run['edge']} waveform into {run['r_fixture']:g} ohm at {column} settles too late "
-                            "for its window")
-    grid = np.linspace(0.0, max(stops), MAX_WAVEFORM_ROWS)
-    first = next(iter(records.values()))
-    return Waveform(edge=first["edge"], r_fixture=first["r_fixture"],
-                    v_fixture={column: run["v_fixture"] for column, run in records.items()}, time=list(grid),
-                    voltage={column: list(np.interp(grid, run["time"], run["voltage"]))
-                             for column, run in records.items()}, c_fixture=first["c_fixture"])
 
 
 @dataclass
@@ -80,7 +61,7 @@ def aged_shift_error(played: list[Played]) -> float:
 
 
 def candidate_runs(engine: Engine, kit: Kit, cell: str, found: dict) -> dict:
-    """Waveforms of every candidate pair on both edges, at the study's columns."""
+    """Waveforms of every candidate pair on both edges in every column, tabled as the writer tables them."""
     ports, _ = pad_devices(kit, cell)
     plan, jobs = [], []
     for (state, column), setting in found.items():
@@ -94,13 +75,14 @@ def candidate_runs(engine: Engine, kit: Kit, cell: str, found: dict) -> dict:
                     plan.append((state, column, resistance, edge, fixture, corner.iovdd))
     records = {}
     for (state, column, resistance, edge, fixture, vcc), result in zip(plan, engine.run(jobs)):
-        records.setdefault((state, resistance, edge, fixture.rail), {})[column] = {
-            "edge": edge, "r_fixture": fixture.resistance, "v_fixture": vcc if fixture.rail == "vcc" else 0.0,
-            "c_fixture": fixture.capacitance, "time": result["time"], "voltage": result["voltage"], "vcc": vcc}
-    runs = {}
-    for (state, resistance, edge, rail), columns in records.items():
-        runs.setdefault((state, resistance, edge), []).append(waveform_table(columns))
-    return runs
+        setting = found[state, column]
+        record = records.setdefault((state, resistance), {}).setdefault(
+            column, {"cell": cell, "corner": setting.corner, "vcc": vcc, "waveforms": []})
+        record["waveforms"].append({"edge": edge, "r_fixture": fixture.resistance, "rail": fixture.rail,
+                                    "v_fixture": fixture.volts(CORNERS[setting.corner]),
+                                    "c_fixture": fixture.capacitance, "time": result["time"],
+                                    "voltage": result["voltage"]})
+    return {key: waveforms(columns) for key, columns in records.items()}
 
 
 def ccomp_candidates(kind: str) -> tuple[str, ...]:
@@ -111,7 +93,7 @@ def ccomp_candidates(kind: str) -> tuple[str, ...]:
 def study_pad(engine: Engine, kit: Kit, cell: str, build: Path) -> list[Score]:
     """Score every C_comp choice and candidate pair of each edge on the tuning loads, in every column of both
     states."""
-    written = read(build / "out" / "ibis" / file_name(cell))
+    written = read(written_path(build, cell))
     models = {"fresh": written.models[0], "aged": written.models[1]}
     found = settings(kit, cell, build, STATES)
     corner_runs = {key: json.loads(runs_path(build, setting.corner, cell).read_text())
@@ -125,7 +107,7 @@ def study_pad(engine: Engine, kit: Kit, cell: str, build: Path) -> list[Score]:
             for state, model in models.items():
                 trial[state] = copy.copy(model)
                 trial[state].c_comp = {column: c_comp(corner_runs[state, column], choice)[0] for column in COLUMNS}
-                trial[state].waveforms = [table for edge in EDGES for table in runs[state, resistance, edge]]
+                trial[state].waveforms = runs[state, resistance]
             played, unplayed = play(engine, kit, trial, found, loads)
             if unplayed:
                 raise IbisError(f"{cell} with {resistance:g} ohm fixtures: {unplayed[0].reason}")
@@ -192,7 +174,7 @@ def run(kit: Kit, cells, build: Path, workers: int):
             print(f"fixtures {cell}: {len(RESISTANCES)} pairs an edge", flush=True)
             cell_scores = study_pad(engine, kit, cell, build)
             scores[cell] = cell_scores
-            kind = read(build / "out" / "ibis" / file_name(cell)).models[0].model_type
+            kind = read(written_path(build, cell)).models[0].model_type
             chosen[cell] = choose_pad(cell_scores, ccomp_choice(kind))
             for score in cell_scores:
                 print(f"fixtures {cell} {score.edge} C_comp {score.c_comp} {score.resistance:g} ohm: "

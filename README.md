@@ -524,19 +524,20 @@ the fixture is R_fixture of both fixtures of the edge):
 | --- | --- | --- | --- | --- | --- |
 | Out4mA | rising | 250 | delay +0.47 % at min aged, 1 pF | delay -0.31 % (-4.7 ps) at max fresh, ladder_8 | pass |
 | Out4mA | falling | 250 | delay +2.07 % at max fresh, 1 pF | delay +1.63 % (+13.9 ps) at max fresh, 1.5 pF | pass |
-| Out30mA | rising | 750 | delay -6.24 % at max fresh, 2 pF | delay -6.22 % (-81.0 ps) at max fresh, 3.3 pF; 6 of 60 figures past the bound | miss, `signoff/pending` |
+| Out30mA | rising | 750 | delay -6.24 % at max fresh, 2 pF | delay -6.22 % (-81.0 ps) at max fresh, 3.3 pF; 6 of 60 figures past the bound | miss, left out |
 | Out30mA | falling | 250 | delay +5.06 % at max aged, ladder_6 | delay +4.93 % (+73.2 ps) at max aged, ladder_5 | pass |
 | TriOut16mA | rising | 300 | slew -2.20 % at min fresh, 3 pF | slew -2.13 % (-33.7 ps) at min aged, ladder_8 | pass |
 | TriOut16mA | falling | 500 | delay +4.19 % at max aged, ladder_6 | delay +4.20 % (+39.6 ps) at max aged, r_c | pass |
 | InOut4mA | rising | 500 | slew -1.45 % at min fresh, 1 pF | slew -1.12 % (-25.8 ps) at min fresh, 1.5 pF | pass |
 | InOut4mA | falling | 300 | delay +1.26 % at max fresh, 1 pF | delay +0.87 % (+8.0 ps) at max fresh, 1.5 pF | pass |
 | InOut30mA | rising | 50 | slew -2.98 % at typ aged, 10 pF | slew -2.93 % (-40.2 ps) at typ aged, 8.2 pF | pass |
-| InOut30mA | falling | 750 | delay +5.92 % at max aged, 10 pF | delay +5.65 % (+73.3 ps) at max aged, 8.2 pF; 8 of 60 figures past the bound | miss, `signoff/pending` |
+| InOut30mA | falling | 750 | delay +5.92 % at max aged, 10 pF | delay +5.65 % (+73.3 ps) at max aged, 8.2 pF; 8 of 60 figures past the bound | miss, left out |
 
 The 30 mA driver misses on one edge of each of its pads. No wider bound is claimed, so both edges stand in
-`signoff/pending` by name with their figures, and their files are still written. `knage ibis` passes such an edge
-only while its row holds the very verdict that the run gives, figure and count of misses, and fails it when the
-edge passes or the figure moves. The fixture study also scores each three-state and I/O pad with C_comp over its
+`signoff/pending` by name with their figures, and both files are left out of `build/out/ibis`, like an arc left out
+of a Liberty file. `knage ibis` keeps them in `build/left_out/ibis`, where playback and the fixture study read
+them. It passes such an edge only while its row holds the very verdict that the run gives, figure and count of
+misses, and fails it when the edge passes or the figure moves. The fixture study also scores each three-state and I/O pad with C_comp over its
 driven states, for the record. The file keeps the driver-off figure, because the same model is the pad's receiver or
 bus load, where a driven C_comp would put 3.9 times the pad's capacitance on sg13g2_IOPadInOut30mA.
 
@@ -694,8 +695,8 @@ finishes. These items stand as `tool:` rows, with the project's own check that s
 
 Open items stand in `signoff/pending`, a row each. Rows named `part:` are parts of the statement of work not built
 yet, rows named `case:` are review cases or checks not built yet, with the rule they set, rows named `arc:` are
-arcs left out of the library with their measured error, rows named `ibis:` are IBIS edges that miss playback,
-with the verdict that `knage ibis` gives, and `knage:` rows whose reason starts with `tool:` are sign-off items that
+arcs left out of the library with their measured error, rows named `ibis:` are IBIS models left out of the
+library for an edge that misses playback, with the verdict that `knage ibis` gives, and `knage:` rows whose reason starts with `tool:` are sign-off items that
 the command can't serve. Nothing else may be skipped.
 
 ## CI time
