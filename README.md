@@ -706,7 +706,9 @@ the CI sample of the four configurations above and the IBIS file of sg13g2_IOPad
 clamp check. Each figure is the time that the step itself printed, and sign-off is the remainder of `make test`.
 The run at commit e5010d1 ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only under `tool:`
 rows, after 2,359 s, 11 minutes inside the 50 that leave 10 of the hour spare. While it ran, other work used the
-machine's other cores.
+machine's other cores. The same sample at commit eb4e755 took 2,915 s on a slower
+day of the machine, every step 20 to 60 % longer, pytest 569 s against 410 s, and `knage ibis` 471 s against 328 s, so
+the sample stands close to the 50 minutes.
 
 | step | time (s) |
 | --- | --- |
