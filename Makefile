@@ -20,7 +20,7 @@ CI_CONFIGS = signoff/knage-ci-typ.toml signoff/knage-ci-inout.toml signoff/knage
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all library build check ibis fixtures pytest signoff sample test summaries clean
+.PHONY: all library build check ibis calc fixtures pytest signoff sample test summaries clean
 
 all: library
 
@@ -39,12 +39,16 @@ check: build
 ibis: $(KNAGE)
 	$(KNAGE) ibis --cells $(CELLS)
 
+# Delay calculator of each driving pad against the transistor pad, OpenSTA and the direct aged shift
+calc: $(KNAGE)
+	$(KNAGE) calc-check --cells $(filter-out sg13g2_IOPadIn,$(CELLS))
+
 # Fixture study of the driving pads, after a first knage ibis; writes decks/fixtures.json
 fixtures: $(KNAGE)
 	$(KNAGE) fixtures --cells $(filter-out sg13g2_IOPadIn,$(CELLS))
 
 # Whole library: every pad at every corner, checked, and written over the committed samples
-library: check ibis
+library: check ibis calc
 	mkdir -p samples/ibis && for cell in $(CELLS); do cp build/out/reports/ibis/$$cell.md samples/ibis/ || exit 1; done
 	for corner in $(CORNERS); do \
 	    mkdir -p samples/lib/$$corner && \
@@ -82,6 +86,7 @@ sample: $(KNAGE)
 	$(MAKE) check CORNERS="$(CI_INOUT_CORNERS)" CELLS="sg13g2_IOPadInOut4mA"
 	$(MAKE) check summaries CORNERS="$(CI_OUT30_CORNERS)" CELLS="sg13g2_IOPadOut30mA"
 	$(MAKE) ibis CELLS="sg13g2_IOPadOut30mA"
+	$(MAKE) calc CELLS="sg13g2_IOPadOut30mA"
 	$(MAKE) check CORNERS="$(CI_IN_CORNERS)" CELLS="sg13g2_IOPadIn"
 
 # Run every configuration of the sample before the verdict

@@ -651,3 +651,105 @@ change before it landed.
      - ``tests/test_ibis_tables.py::test_clamp_sum_on_every_row`` (expected failures),
        ``case:clamp-sum-past-column-range``
 
+
+Delay calculator
+----------------
+
+The calculator, its three checks and the compiled kernel change the plan's delay calculator, which named SciPy's
+stiff solvers first. One more reviewer, who had no part in them, read the requirements, the plan's calculator and
+gate sections, the new modules, tests and Tcl, and ran probes on copies of ``src`` and of the written files: about
+260 playback runs, 30 transistor runs and the benchmark on sg13g2_IOPadOut4mA. The reviewer did not run the
+aged-shift check at slow or fast, CI or sign-off. The findings are numbered C1 to C14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The aged model's mission was matched as a substring of its description, so a 5-year profile took the
+       15-year model, and the check refused fresh answers for a profile that plays no part in them.
+     - high
+     - The description must equal the profile's mission and the notes must name the profile's file and mission,
+       on aged corners only. The file does not carry the profile's other fields (mode, activation energy, rates).
+     - ``tests/test_calc_checks.py::test_aged_model_of_another_mission_is_refused``,
+       ``case:calc-mission-fields``
+   * - C2
+     - A ladder with a section R near zero (``--load=10p,10p,20``, R typed as 10 pF) gave a rising slew 15 %
+       short with no error, because the trapezoidal steps ring on a section far faster than the step.
+     - high
+     - A section below 1 mohm is refused with its field named. At 1 mohm a 20-section ladder gives the plain C
+       answer within 0.2 ps.
+     - ``tests/test_calc.py::test_ladder_at_the_resistance_floor_is_a_plain_c_load``, ``tests/test_loads.py``
+   * - C3
+     - Putting the whole board capacitance on the first node of the SPEF passed every test, and moved OpenSTA's
+       ladder delays by 65 to 168 ps.
+     - medium
+     - The SPEF test checks each node's C/n and each section's R/n.
+     - ``tests/test_calc_spef.py::test_text_of_each_load``
+   * - C4
+     - The benchmark's ratio leaves out the file read and the Ku and Kd solve (68 times with them on
+       sg13g2_IOPadOut4mA), and one ``knage calc`` call takes about 2 s, mostly reading the PDK's Liberty header.
+     - medium
+     - Not changed. The README gives both ratios and the cost of one call.
+     - ``scripts/bench_calc.py``, README section Delay calculator
+   * - C5
+     - The transistor check ran on the five playback loads only, with no 20-section ladder, and an answer far
+       outside the checked loads was not flagged.
+     - medium
+     - ``tests/cases/calc_loads.toml`` adds a 20-section ladder and a higher series R per pad group, and an answer
+       outside the checked span of C or R is flagged.
+     - ``knage calc-check``, ``flow.calc``
+   * - C6
+     - The answer did not say that delay and slew are taken at the pad pin, where R plus C reads shorter than C
+       alone (4.98 against 5.20 ns).
+     - medium
+     - The answer names the pad pin for both figures.
+     - ``tests/test_calc_checks.py::test_calc_answers_from_a_written_file``
+   * - C7
+     - The OpenSTA check passed with no C load to judge.
+     - medium
+     - A check that judges no edge fails the pad.
+     - ``flow.calc_check``
+   * - C8
+     - CI runs the calculator checks on sg13g2_IOPadOut30mA only, whose IBIS file is left out for its rising edge.
+     - medium
+     - Not changed, for CI's time. Its falling edge passes and is judged in CI; ``make`` runs all five driving
+       pads.
+     - ``make calc``
+   * - C9
+     - A written file with C_comp doubled passes the transistor check on sg13g2_IOPadTriOut16mA (+4.25 % against 5 %).
+     - low
+     - Not changed here; the bound is the specification's. A second C_comp method is ``case:ccomp-driven-second-method``.
+     - ``case:ccomp-driven-second-method``
+   * - C10
+     - A 12.5 ps offset on every delay passed every test, because the tests called the kernel and not the answer.
+     - low
+     - The answer from a written file is compared with a second simulation (RK45) of the same driver within
+       0.5 ps.
+     - ``tests/test_calc_checks.py::test_answer_against_second_simulation``
+   * - C11
+     - The ladder's R and C split per section was not tested.
+     - low
+     - Tested.
+     - ``tests/test_calc.py::test_ladder_splits_r_and_c_with_c_comp_at_the_pad``
+   * - C12
+     - A legal 200 kohm, 20 nF ladder needed 8e9 steps, which wrapped in the kernel's integer.
+     - low
+     - A run longer than 2,000,000 steps is refused with the load named.
+     - ``tests/test_calc.py::test_run_past_the_step_limit_is_refused``
+   * - C13
+     - Comments cited a test that does not exist, a kernel test claimed clamps that never conducted, the answer
+       took its input transition from the PDK rather than the file, and the report's command line dropped options.
+     - low
+     - Mended. The transition is read from the file's notes and checked against the PDK's in ``calc-check``.
+     - ``tests/test_calc.py::test_kernel_against_python_reference``
+   * - C14
+     - A swap of rise and fall thresholds could not be caught, since the PDK's are symmetric.
+     - low
+     - A test header with unequal thresholds per edge.
+     - ``tests/test_calc.py::test_thresholds_follow_the_edge``

@@ -6,15 +6,15 @@ import pytest
 
 from knage.corners import corner
 from knage.kit import find_kit, kit_grid
-from knage.loads import BoardLoad, LoadError, make_load, parse_load, read_groups
+from knage.loads import BoardLoad, LoadError, make_load, parse_load, read_groups, read_loads
 
 PROJECT_CASES = Path(__file__).parent / "cases"
 
 
 def test_command_line_loads():
     print("10p, 25,10p and 50,10p,5 from the command line")
-    assert parse_load("10p") == BoardLoad("load", 0.0, 10e-12)
-    assert parse_load("25,10p") == BoardLoad("load", 25.0, 10e-12)
+    assert parse_load("10p") == BoardLoad("board", 0.0, 10e-12)
+    assert parse_load("25,10p") == BoardLoad("board", 25.0, 10e-12)
     ladder = parse_load("50,10p,5")
     assert (ladder.resistance, ladder.capacitance, ladder.sections) == (50.0, 10e-12, 5)
     assert ladder.kind == "RC ladder of 5 sections"
@@ -37,7 +37,7 @@ def test_bad_fields_name_the_file_and_field():
     print("bad fields")
     cases = [({"name": "a"}, "no c"), ({"name": "a", "c": "1p", "rr": 1}, "unknown field rr"),
              ({"name": "a", "c": "1p", "sections": 3}, "needs r"), ({"name": "a", "c": "2n"}, "outside"),
-             ({"name": "a", "c": "1p", "r": -1}, "outside"), ({"name": "a", "c": True}, "not a value"),
+             ({"name": "a", "c": "1p", "r": -1}, "not above 0 ohm"), ({"name": "a", "c": True}, "not a value"),
              ({"name": "a", "c": "1p", "r": 10, "sections": 21}, "sections is 21"), ({"c": "1p"}, "name is None")]
     for entry, message in cases:
         with pytest.raises(LoadError, match=message) as error:
@@ -82,3 +82,29 @@ def test_unseen_loads_lie_in_each_pads_range_and_apart_from_the_tuning_loads():
             assert capacitors[0] < low + 0.25 * (high - low) < capacitors[-1], cell
             shapes = {(load.resistance, load.capacitance, load.sections) for load in tuning[cell]}
             assert not shapes & {(load.resistance, load.capacitance, load.sections) for load in loads}, cell
+
+
+def test_zero_or_negative_elements_are_refused():
+    print("0,10p, -5,10p, 25,0 and 25,-1p")
+    for text, field in (("0,10p", "r is '0'"), ("-5,10p", "r is '-5'"), ("25,0", "c is 0"), ("25,-1p", "c is -1e-12")):
+        with pytest.raises(LoadError, match=field):
+            parse_load(text)
+
+
+def test_load_file(tmp_path):
+    print("a TOML file of [[load]] entries, then broken copies")
+    path = tmp_path / "board.toml"
+    path.write_text('[[load]]\nname = "trace"\nr = 30\nc = "12p"\nsections = 6\n\n[[load]]\nname = "lumped"\nc = "8p"\n')
+    trace, lumped = read_loads(path)
+    assert (trace.sections, trace.resistance, lumped.kind) == (6, 30.0, "C")
+    for text, message in (('[[load]]\nname = "x"\nr = 30\nc = "12p"\nsections = 21\n', "sections is 21"),
+                          ('[[load]]\nname = "x"\nc = "12q"\n', "c is '12q'"),
+                          ('[[load]]\nname = "x"\nc = "1p"\n[[load]]\nname = "x"\nc = "2p"\n', "appears twice"),
+                          ('[[group]]\ncells = []\n', "unknown field group"),
+                          ('[[load]\n', "not TOML"), ('', "no \\[\\[load\\]\\]")):
+        path.write_text(text)
+        with pytest.raises(LoadError, match=message) as error:
+            read_loads(path)
+        assert str(path) in str(error.value)
+    with pytest.raises(LoadError, match="can't read"):
+        read_loads(tmp_path / "missing.toml")

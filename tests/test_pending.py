@@ -128,3 +128,22 @@ def test_ibis_miss_rows(tmp_path):
                           ("ibis:sg13g2_IOPadOut30mA/up  misses: 6 %\n", "CELL/EDGE")):
         with pytest.raises(PendingError, match=message):
             check_file(write(tmp_path, text))
+
+
+def test_calculator_miss_rows(tmp_path):
+    from knage.checks.pending import calculator_misses
+
+    good = ("calc:sg13g2_IOPadOut30mA/rising  misses: worst delay -6.21 % (-80.9 ps) at max fresh into c_small; "
+            "6 of 60 figures past 5 % or 2 ps\n"
+            "calc-aged:sg13g2_IOPadOut30mA/falling  misses: worst shift +40.00 % (+4.1 ps) at typ aged into c_large; "
+            "2 of 15 figures past 5 % or 2 ps\n")
+    path = write(tmp_path, good)
+    assert sorted(calculator_misses(path)) == [("calc", "sg13g2_IOPadOut30mA", "rising"),
+                                               ("calc-aged", "sg13g2_IOPadOut30mA", "falling")]
+    for text, message in (("calc:sg13g2_IOPadOut30mA/rising  misses the transistor pad\n", "measured error"),
+                          ("calc-sta:sg13g2_IOPadOut30mA/rising  worst delay 6.1 %\n", "'misses'"),
+                          ("calc:sg13g2_IOPadOut30mA  misses: 6 %\n", "CELL/EDGE"),
+                          ("calc-other:sg13g2_IOPadOut30mA/rising  misses: 6 %\n", "unknown row kind")):
+        print("row", text.strip())
+        with pytest.raises(PendingError, match=message):
+            check_file(write(tmp_path, text))

@@ -9,10 +9,12 @@ from pathlib import Path
 from . import flow
 from .ageing import AgeingError
 from .ageing.profile import MODES
+from .calc import CalcError
 from .corners import corner as find_corner
 from .ibis import IbisError
 from .kit import KitError, find_kit
 from .liberty.model import LibertyError
+from .loads import LoadError
 from .netlist.spice import NetlistError
 from .spice.shared import SpiceError
 
@@ -74,6 +76,38 @@ def do_ibis(args, kit):
         raise SystemExit(1)
 
 
+def calc_options(parser: argparse.ArgumentParser):
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", default="typ", help="typ, slow, fast or an aged twin (typ_aged ...)")
+    loads = parser.add_mutually_exclusive_group(required=True)
+    loads.add_argument("--load", help="board load: C (10p), R,C (25,10p) or R,C,sections (50,10p,5)")
+    loads.add_argument("--load-file", type=Path, help="TOML file of [[load]] entries with name, c, r and sections")
+    parser.add_argument("--ibis", type=Path, help="IBIS file of the pad (default: the one knage ibis wrote)")
+    parser.add_argument("--spef", type=Path, help="write the SPEF of the board net here")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--profile", type=Path, default=flow.DEFAULT_PROFILE,
+                        help="mission profile of the aged model")
+
+
+def do_calc(args, kit):
+    flow.calc(kit, args.cell, args.corner, args.load, args.load_file, args.build, args.profile, args.ibis, args.spef)
+
+
+def calc_check_options(parser: argparse.ArgumentParser):
+    common(parser)
+    parser.add_argument("--loads", type=Path, nargs="+", help="unseen board loads of the checks (default: "
+                        "tests/cases/unseen_loads.toml and tests/cases/calc_loads.toml)")
+    parser.add_argument("--liberty", type=Path, help="folder of the written Liberty by corner (default: BUILD/out/lib)")
+
+
+def do_calc_check(args, kit):
+    failed = flow.calc_check(kit, args.cells, args.build, workers(args.workers), args.profile, args.loads,
+                             args.liberty)
+    if failed:
+        print(f"knage calc-check: {len(failed)} checks failed: {', '.join(failed)}", file=sys.stderr)
+        raise SystemExit(1)
+
+
 def steps_options(parser: argparse.ArgumentParser):
     common(parser)
     parser.add_argument("--study", choices=("c2p_pad", "three_state", "pad_p2c", "edge_stress"), default="c2p_pad",
@@ -97,6 +131,12 @@ def do_antenna(args, kit):
 def do_fixtures(args, kit):
     from .studies import fixtures
     fixtures.run(kit, args.cells, args.build, workers(args.workers))
+
+
+def do_shiftstep(args, kit):
+    from .studies import shift_step
+    shift_step.run(kit, args.cells, args.build, workers(args.workers),
+                   f"knage shiftstep --cells {' '.join(args.cells)}")
 
 
 def shift_options(parser: argparse.ArgumentParser):
@@ -147,8 +187,9 @@ def do_shift(args, kit):
 
 COMMANDS = {"netlist": do_netlist, "age": do_age, "extract": do_extract, "liberty": do_liberty, "build": do_build,
             "check": do_check, "ibis": do_ibis, "steps": do_steps, "antenna": do_antenna, "shift": do_shift,
-            "fixtures": do_fixtures}
-OPTIONS = {"shift": shift_options, "steps": steps_options, "ibis": ibis_options}
+            "fixtures": do_fixtures, "calc": do_calc, "calc-check": do_calc_check, "shiftstep": do_shiftstep}
+OPTIONS = {"shift": shift_options, "steps": steps_options, "ibis": ibis_options, "calc": calc_options,
+           "calc-check": calc_check_options}
 
 
 def main(argv=None):
@@ -161,7 +202,8 @@ def main(argv=None):
     try:
         kit = find_kit()
         COMMANDS[args.command](args, kit)
-    except (AgeingError, IbisError, KitError, LibertyError, NetlistError, SpiceError, KeyError) as error:
+    except (AgeingError, CalcError, IbisError, KitError, LibertyError, LoadError, NetlistError, SpiceError,
+            KeyError) as error:
         print(f"knage {args.command}: {error}", file=sys.stderr)
         return 2
     print(f"knage {args.command}: done in {time.monotonic() - started:.0f} s", flush=True)

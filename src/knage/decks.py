@@ -12,7 +12,7 @@ SAMPLES = PROJECT / "samples"
 
 
 # Arc classes whose step is chosen at each fresh corner; edge_stress runs at the mission
-CORNER_CLASSES = ("c2p_pad", "three_state", "pad_p2c")
+CORNER_CLASSES = ("c2p_pad", "three_state", "pad_p2c", "aged_shift")
 
 
 def corner_name(corner) -> str:

@@ -8,7 +8,9 @@ from pathlib import Path
 
 # Ladder sections, and the range of a section's R and C
 MAX_SECTIONS = 20
-RESISTANCE_RANGE = (0.0, 10e3)
+# A section below 1 mohm has a time constant far under the calculator's step, where trapezoidal steps ring;
+# such a net is a plain C load
+RESISTANCE_RANGE = (1e-3, 10e3)
 CAPACITANCE_RANGE = (1e-15, 1e-9)
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 VALUE = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*$")
@@ -89,17 +91,20 @@ def make_load(source: str, entry: dict) -> BoardLoad:
         raise LoadError(f"{where}: no c")
     capacitance = value(where, "c", entry["c"], "F")
     resistance = value(where, "r", entry.get("r", 0.0), "ohm")
+    if "r" in entry and resistance <= 0:
+        raise LoadError(f"{where}: r is {entry['r']!r}, not above 0 ohm; a plain C load leaves r out")
     sections = entry.get("sections", 1)
     if isinstance(sections, bool) or not isinstance(sections, int) or not 1 <= sections <= MAX_SECTIONS:
         raise LoadError(f"{where}: sections is {sections!r}, not a whole number from 1 to {MAX_SECTIONS}")
     if sections > 1 and resistance == 0:
         raise LoadError(f"{where}: a ladder of {sections} sections needs r")
     in_range(where, "c", capacitance / sections, CAPACITANCE_RANGE, "F per section")
-    in_range(where, "r", resistance / sections, RESISTANCE_RANGE, "ohm per section")
+    if "r" in entry:
+        in_range(where, "r", resistance / sections, RESISTANCE_RANGE, "ohm per section")
     return BoardLoad(name, resistance, capacitance, sections)
 
 
-def parse_load(text: str, name: str = "load") -> BoardLoad:
+def parse_load(text: str, name: str = "board") -> BoardLoad:
     """A load from the command line: 10p for C, or 25,10p for R plus C."""
     parts = [part.strip() for part in text.split(",")]
     if len(parts) == 1:
@@ -117,12 +122,7 @@ def parse_load(text: str, name: str = "load") -> BoardLoad:
 def read_groups(path: Path) -> list[tuple[list[str], list[BoardLoad]]]:
     """Groups of pads and their loads from a TOML file of [[group]] entries with cells and [[group.load]]."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LoadError(f"{path}: can't read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LoadError(f"{path}: not TOML ({error})") from None
+    data = read_table(path)
     groups = data.get("group")
     if not isinstance(groups, list) or not groups:
         raise LoadError(f"{path}: no [[group]] of cells and loads")
@@ -148,6 +148,32 @@ def read_groups(path: Path) -> list[tuple[list[str], list[BoardLoad]]]:
             raise LoadError(f"{where}: a load name appears twice")
         found.append((list(cells), loads))
     return found
+
+
+def read_table(path: Path) -> dict:
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise LoadError(f"{path}: can't read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LoadError(f"{path}: not TOML ({error})") from None
+
+
+def read_loads(path: Path) -> list[BoardLoad]:
+    """Loads from a TOML file of [[load]] entries, each with name, c, and r and sections where it has them."""
+    data = read_table(path)
+    unknown = sorted(set(data) - {"load"})
+    if unknown:
+        raise LoadError(f"{path}: unknown field {', '.join(unknown)}; the file holds [[load]] entries")
+    entries = data.get("load")
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise LoadError(f"{path}: no [[load]]")
+    loads = [make_load(f"{path}, load {index}", entry) for index, entry in enumerate(entries, 1)]
+    names = [load.name for load in loads]
+    if len(set(names)) != len(names):
+        raise LoadError(f"{path}: a load name appears twice")
+    return loads
 
 
 def loads_of(path: Path, cell: str) -> list[BoardLoad]:

@@ -15,6 +15,9 @@ OWN_KINDS = ("part", "case")
 LEFT_OUT = re.compile(r"knage:liberty:[A-Za-z0-9_]+/[a-z_]+/present")
 ARC_LEFT_OUT = re.compile(r"arc:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>[a-z_]+)/(?P<arc>[a-z0-9_]+)")
 IBIS_MISS = re.compile(r"ibis:(?P<cell>[A-Za-z0-9_]+)/(?P<edge>rising|falling)")
+# Calculator checks against the transistor pad, OpenSTA and the direct aged shift
+CALC_KINDS = ("calc", "calc-sta", "calc-aged")
+CALC_MISS = re.compile(r"(?P<kind>calc|calc-sta|calc-aged):(?P<cell>[A-Za-z0-9_]+)/(?P<edge>rising|falling)")
 MEASURED_ERROR = re.compile(r"\d+(\.\d+)?\s*(%|ps\b)")
 
 # A row that names the subject of an accuracy gate and a measured miss is that gate,
@@ -84,14 +87,22 @@ def check_row(row: Row, path: Path) -> None:
             raise PendingError(f"{where}: an IBIS model that misses playback is left out of the library and "
                                "names its measured error")
         return
+    # A calculator edge that misses a check names its measured error, and its answers say so
+    if name in CALC_KINDS:
+        if not CALC_MISS.fullmatch(row.key):
+            raise PendingError(f"{where}: a calculator edge that misses a check is {name}:CELL/EDGE")
+        if not row.reason.startswith("misses") or not MEASURED_ERROR.search(row.reason):
+            raise PendingError(f"{where}: a calculator edge that misses a check says 'misses' and names its "
+                               "measured error")
+        return
     if name == "gate" or check == "gate":
         raise PendingError(f"{where}: an accuracy gate never stands on the pending list")
     if name in OWN_KINDS:
         if len(fields) != 2 or not fields[1]:
             raise PendingError(f"{where}: a {name} row is {name}:NAME")
     elif name.split("-")[0] != "knage":
-        raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc:, ibis: or a knage: sign-off "
-                              "item")
+        raise PendingError(f"{where}: unknown row kind {name}; use part:, case:, arc:, ibis:, calc:, calc-sta:, "
+                           "calc-aged: or a knage: sign-off item")
     elif check in GATE_CHECKS and not row.reason.startswith("tool:"):
         raise PendingError(f"{where}: {check} is an accuracy gate and never stands on the pending list; "
                            f"leave the part out of the library and list it as knage:liberty:CELL/CORNER/present, "
@@ -151,6 +162,16 @@ def missed_ibis_edges(path: Path) -> dict[tuple[str, str], str]:
         match = IBIS_MISS.fullmatch(row.key)
         if match:
             found[(match["cell"], match["edge"])] = row.reason
+    return found
+
+
+def calculator_misses(path: Path) -> dict[tuple[str, str, str], str]:
+    """Calculator edges that the pending list holds as misses, by (check, cell, edge), with the reason."""
+    found = {}
+    for row in check_file(path):
+        match = CALC_MISS.fullmatch(row.key)
+        if match:
+            found[(match["kind"], match["cell"], match["edge"])] = row.reason
     return found
 
 

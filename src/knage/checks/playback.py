@@ -41,19 +41,19 @@ class Worst:
         return f"{self.figure_text}; {self.missed} of {self.count} figures past 5 % or 2 ps"
 
 
-def worst(group: list[Played]) -> Worst:
+def worst(group: list[Played], figures=FIGURES) -> Worst:
     """The figure nearest its bound, the first of equals; an empty group is an error."""
     if not group:
         raise ValueError("no playback to judge")
     best = None
     missed = 0
     for played in group:
-        for figure in FIGURES:
+        for figure in figures:
             used = share(played, figure)
             missed += used > 1.0
             if best is None or used > best[2]:
                 best = (played, figure, used)
-    return Worst(*best, count=len(group) * len(FIGURES), missed=missed)
+    return Worst(*best, count=len(group) * len(figures), missed=missed)
 
 
 def verdict(worst_found: Worst, listed: str | None) -> tuple[bool, str, bool]:

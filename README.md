@@ -2,8 +2,8 @@
 
 knage characterises the SG13G2 I/O pads of the ihp-sg13g2 kit in ngspice, ages them for a mission, and writes the
 models that board and chip timing tools read. You give it the kit and a mission profile. It gives you a small
-Liberty file per pad and corner and an IBIS file per pad, each fresh and aged, and in later releases the delay and
-slew of the pad into your board load.
+Liberty file per pad and corner and an IBIS file per pad, each fresh and aged, and the delay and slew of the pad
+into your board load.
 
 Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device
 models. The kit's shipped Liberty is read only for its header (units, thresholds, voltage maps) and as the
@@ -21,6 +21,7 @@ You need the tools below on your PATH and the kit under `PDK_ROOT` (default `/op
 | Yosys | reading every written Liberty |
 | `signoff` | the project's sign-off; a result is signed off only when its last line reads SIGNOFF PASS |
 | Python 3.11 | the `knage` package, with NumPy, SciPy, liberty-parser and pyibis-ami (the second IBIS reader) |
+| gcc | the delay calculator's kernel, compiled on first use into `~/.cache/knage` (or `$XDG_CACHE_HOME/knage`) |
 
 Three commands set you up and run the work. The first one also makes the virtual environment `.venv` and installs
 the package into it.
@@ -32,7 +33,8 @@ make test       # tests, and the CI sample built, gated and signed off afresh, w
 ```
 
 `make` writes `build/out/lib/<corner>/<cell>.lib` for the six corners below and the IBIS file of each pad (`make
-ibis` alone, once the aged netlists exist), and copies each Liberty, ageing summary, faster-arc summary and IBIS
+ibis` alone, once the aged netlists exist), runs the delay calculator's checks on every driving pad (`make calc`),
+and copies each Liberty, ageing summary, faster-arc summary and IBIS
 report over its committed sample in `samples/`. `git diff` then shows you what a change
 moved. `make signoff` compares the committed samples with the build, so run it after `make`. You can narrow
 either with `CELLS="..."` and `CORNERS="..."`, keeping each aged corner after its fresh one, but sign-off then
@@ -51,7 +53,7 @@ every corner of it.
 | receiver | sg13g2_IOPadIn | slow, fast | `signoff/knage-ci-in.toml` |
 
 The sample also writes and checks the IBIS file of sg13g2_IOPadOut30mA, whose columns need all six corner-states,
-and sign-off holds `samples/ibis/sg13g2_IOPadOut30mA.md` equal to its build. Every pad kind is in the sample. CI
+runs the delay calculator's checks on it, and sign-off holds `samples/ibis/sg13g2_IOPadOut30mA.md` equal to its build. Every pad kind is in the sample. CI
 therefore holds only these committed samples equal to their build. The IBIS reports of the other five pads are
 held only by `make signoff`, and so are these Liberty samples:
 
@@ -63,9 +65,9 @@ held only by `make signoff`, and so are these Liberty samples:
 | sg13g2_IOPadIn | typ, typ_aged, slow_aged, fast_aged |
 
 The ageing and faster-arc summaries follow the Liberty of the same cell and aged corner. The study reports
-(`samples/step_study*.md`, `samples/fixture_study.md`) and the files that they write (`decks/steps.json`,
-`decks/fixtures.json`) are written only by their own commands, `knage steps` and `knage fixtures`, and neither CI
-nor `make signoff` holds them to a build. A clean-clone `.ci/run`
+(`samples/step_study*.md`, `samples/fixture_study.md`, `samples/shift_step_study.md`) and the files that they
+write (`decks/steps.json`, `decks/fixtures.json`) are written only by their own commands, `knage steps`, `knage
+fixtures` and `knage shiftstep`, and neither CI nor `make signoff` holds them to a build. A clean-clone `.ci/run`
 on two cores with five pads at typ and typ_aged took 3,045 s while other builds shared the machine, past the 50
 minutes that CI may take, so the typ group was cut to this size.
 
@@ -551,6 +553,133 @@ sg13g2_IOPadOut30mA carries -34.7 mA at -1 V driving high and 40.8 mA at 4.3 V d
 is 0.81 % of the current, on the aged sg13g2_IOPadOut30mA driving low at 4.3 V, where Pulldown is read between its
 0.2 V rows.
 
+### Delay calculator
+
+`knage calc` gives the delay and slew of each edge of a pad into your board load, at one corner, from the
+behavioural driver of the pad's written IBIS file. It integrates the four I-V tables, Ku and Kd and C_comp into the
+load, as playback does in ngspice, but in a compiled fixed-step trapezoidal kernel (`src/knage/calc/trapezoid.c`).
+Ku and Kd are solved from the file's own waveforms, as for playback, once per model, column and edge.
+
+| option | meaning |
+| --- | --- |
+| `--cell` | the pad; its file is `build/out/ibis/<cell>.ibs`, or `build/left_out/ibis` where playback left it out |
+| `--corner` | typ, slow or fast, which pick the typ, min and max column, or an aged twin (typ_aged and so on), which answers from the `<cell>_aged` model |
+| `--load` | a capacitance (`10p`), R plus C (`25,10p`) or an RC ladder of equal sections (`50,10p,5`, up to 20 sections) |
+| `--load-file` | a TOML file of `[[load]]` entries, each with `name`, `c`, and `r` and `sections` where it has them |
+| `--spef` | writes the board net of one load as SPEF, which OpenSTA reads with no warning |
+| `--ibis` | another IBIS file of the pad |
+| `--profile` | the mission profile of the aged model (default `profiles/default.toml`) |
+
+A ladder's first resistor sits next to the pad, and each section is R/n in series and C/n to ground. A value with a
+unit that can't be read, an element of zero or less, a section below 1 mohm or more than 20 sections is refused with
+the argument, or the file, load and field, named. A section below 1 mohm is refused because its time constant lies
+far under the kernel's step, where trapezoidal steps ring, and such a net is a plain C load.
+
+Three answers of sg13g2_IOPadOut4mA, one for each load form:
+
+```
+$ knage calc --cell sg13g2_IOPadOut4mA --corner typ --load 4.7p
+calc     sg13g2_IOPadOut4mA at typ: [Model] sg13g2_IOPadOut4mA, typ column, from build/out/ibis/sg13g2_iopadout4ma.ibs
+calc     c2p input transition 0.02 ns, at which the file's waveforms were taken
+calc     both edges: delay from c2p at 50 % of vdd to the pad pin at 50 % of 3.3 V, slew 10 to 90 % at the pad pin
+| load | edge | delay (ns) | slew (ns) |
+| --- | --- | --- | --- |
+| board (4.7 pF, C) | rising | 2.9123 | 4.3211 |
+| board (4.7 pF, C) | falling | 2.7294 | 3.9981 |
+```
+
+| command | edge | delay (ns) | slew (ns) |
+| --- | --- | --- | --- |
+| `--corner typ --load 4.7p` | rising | 2.9123 | 4.3211 |
+| | falling | 2.7294 | 3.9981 |
+| `--corner typ --load 25,4.7p` | rising | 2.8132 | 4.4605 |
+| | falling | 2.6277 | 4.1149 |
+| `--corner slow_aged --load-file board.toml`, one load of 60 ohm, 6.8 pF and 10 sections | rising | 6.2221 | 10.0805 |
+| | falling | 6.0189 | 9.2054 |
+
+The answer names the model, column and file that gave it, and the c2p input transition at which the waveforms were
+taken, which it reads from the file's notes. Delay and slew are taken at the pad pin, by the thresholds of the PDK's
+Liberty header, so R plus C reads shorter than the same C alone. The answer flags a file that playback left out,
+every calculator check that the pad's edge misses in `signoff/pending`, a load outside the C or R that the checks
+cover for the pad, and a profile temperature outside -40 to 125 C. On an aged corner the aged model's entry and the
+file's notes must name the profile's file, years and temperature. The file does not carry the profile's other
+fields, so a profile that differs only in its mode, activation energy, supplies or rates is not refused
+(`case:calc-mission-fields`).
+
+The kernel's step is 2.5 ps. The pad node is solved by Newton at every step, and the ladder's tridiagonal system is
+factored once per answer. The run stops once the pad has crossed its last slew threshold, or fails at playback's own
+stop time with the load named. A run longer than 2,000,000 steps is refused.
+
+#### Calculator checks
+
+`knage calc-check` (`make calc`) runs three checks on each driving pad, every column of both models and both edges,
+on the unseen loads of `tests/cases/unseen_loads.toml` and `tests/cases/calc_loads.toml`. The second file adds a
+20-section ladder and a higher series R per pad group (1 to 10 pF pads: 100 ohm with 2.2 pF, and 50 ohm with 5.6 pF
+in 20 sections; sg13g2_IOPadOut30mA: 68 ohm with 6.8 pF, and 45 ohm with 15 pF in 20 sections). Each bound is the
+specification's, 5 % or 2 ps, whichever is larger, on the worst figure of each pad and edge.
+
+| check | reference | figures |
+| --- | --- | --- |
+| transistor | ngspice on the transistor pad of the same corner and state, with the c2p ramp of the waveforms (`decks/ibis_load.sp`) | delay and slew, 7 loads |
+| OpenSTA | `report_dcalc` of the c2p to pad arcs on the written Liberty of the corner, at the same input transition and load (`tcl/dcalc.tcl`) | delay and slew, the C loads; RC loads through the SPEF are reported beside |
+| aged shift | the aged minus fresh delay of direct ngspice runs of the transistor pad, fresh and aged netlist, at the aged-shift step | the calculator's aged minus fresh delay, 7 loads |
+
+The aged-shift step comes from its own study, `knage shiftstep`, which halves the step on two tuning loads of every
+driving pad until the shift moves by less than 0.2 ps. It chose 12.5 ps at typ, 3.125 ps at slow and 25 ps at
+fast (`samples/shift_step_study.md`). At slow the fresh delay alone still moves by 0.32 ps at 3.125 ps, and only
+the difference settles.
+
+Two more comparisons run with the checks. The calculator's figures must agree with ngspice's playback of the same
+file within 1 % or 2 ps, a second simulation of the same model, and halving the kernel's step must move no figure by
+more than 0.2 ps. A check that judges no edge fails. An edge that misses may stand in `signoff/pending` as
+`calc:`, `calc-sta:` or `calc-aged:` with the very verdict that the run gives, as an IBIS edge does.
+
+Results of `knage calc-check --cells sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA
+sg13g2_IOPadInOut4mA sg13g2_IOPadInOut30mA --liberty samples/lib` (the committed Liberty of every corner, which
+`make signoff` holds equal to the build), worst figure of each pad and edge:
+
+| cell | edge | transistor | OpenSTA, C loads | aged shift |
+| --- | --- | --- | --- | --- |
+| Out4mA | rising | delay -0.31 % (-4.7 ps) | slew -0.40 % (-5.9 ps) | +0.5 ps |
+| Out4mA | falling | delay +1.63 % (+13.9 ps) | delay +1.65 % (+14.1 ps) | -1.5 ps |
+| Out30mA | rising | delay -8.15 % (-100.4 ps), 10 of 84 past, listed | delay -5.05 % (-65.0 ps), 1 of 24 past, listed | +5.1 ps, 17 of 21 past, listed |
+| Out30mA | falling | delay +4.93 % (+73.2 ps) | delay +4.65 % (+91.2 ps) | +3.4 ps, 14 of 21 past, listed |
+| TriOut16mA | rising | slew -2.13 % (-33.7 ps) | slew -1.97 % (-60.3 ps) | +1.2 ps |
+| TriOut16mA | falling | delay +4.20 % (+39.6 ps) | delay +3.98 % (+51.2 ps) | +1.3 ps |
+| InOut4mA | rising | slew -1.10 % (-25.3 ps) | slew -1.19 % (-27.5 ps) | -0.6 ps |
+| InOut4mA | falling | delay +0.87 % (+7.9 ps) | delay +0.92 % (+8.4 ps) | -2.7 ps (4.40 % of a 61 ps shift) |
+| InOut30mA | rising | slew +3.14 % (+16.9 ps) | slew -2.85 % (-59.1 ps) | -1.4 ps |
+| InOut30mA | falling | delay +5.65 % (+73.3 ps), 8 of 84 past, listed | delay +5.77 % (+74.7 ps), 6 of 24 past, listed | +3.0 ps, 11 of 21 past, listed |
+
+The calculator carries the IBIS model's own error. Its figures differ from ngspice's playback of the same file by
+1.1 ps at most, and halving its step moves them by 0.098 ps at most. The two edges whose IBIS model playback leaves
+out miss here too, and the 30 mA driver's model reads the aged shift up to 5.2 ps large on sg13g2_IOPadOut30mA and on
+the falling edge of sg13g2_IOPadInOut30mA, against shifts of 3 to 119 ps. These edges stand in `signoff/pending` by
+name with their figures, and `knage calc` flags them in its answers. The OpenSTA figures on RC loads differ from
+the calculator's slew by up to 41 %, because OpenSTA reduces the SPEF to an effective capacitance at the driver. On a
+pad with no pin capacitance of its own (sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA) a one-section R plus C gives
+OpenSTA's plain C delay, whatever the R.
+
+#### Speed
+
+`python scripts/bench_calc.py` runs the calculator and the transistor transient on the same ten answers per pad
+(typ, five unseen loads, both edges) in one run, the transient from an empty cache on one worker.
+
+A run on two cores of this machine (`taskset -c 2,3 .venv/bin/python scripts/bench_calc.py`) gave:
+
+| cell | transient (ms) | ngspice alone (ms) | calculator (ms) | ratio | ratio to ngspice alone | ratio with the file read | NumPy loop (ms) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadOut4mA | 1192 | 539 | 1.142 | 1044 | 472 | 50 | 4151 |
+| sg13g2_IOPadOut30mA | 1972 | 1231 | 0.566 | 3484 | 2175 | 231 | 3298 |
+
+Once the file is read and Ku and Kd are solved, an answer costs 0.6 to 1.1 ms, 1,044 and 3,484 times less than the
+transient, and 472 and 2,175 times less than ngspice's own analysis time. Reading the file and solving Ku and Kd
+costs 80 to 225 ms per pad, so over the ten answers the ratio falls to 50 and 231, short of the 300 that the
+statement of work asks for. A single `knage calc` call takes about 2 s, most of it spent reading the PDK's Liberty
+header for its thresholds, about the cost of one transient. The same integration as a plain NumPy loop takes 3.3 to
+4.2 s an answer, longer than the transient, so the kernel is compiled. The calculator's time per answer moved by a
+factor of two between runs of the benchmark on this shared machine (0.60 to 1.15 ms on sg13g2_IOPadOut4mA).
+
 ## Corners
 
 | corner | MOS | resistor | diode | vdd (V) | iovdd (V) | temp (C) | netlist | kit Liberty compared |
@@ -573,7 +702,8 @@ and is judged against its own fresh corner by the never-faster rule.
 
 The gates fail `make test` when missed, and never stand on the pending list. A test fails when the pending list
 holds a row of an accuracy gate. A part that misses stands there by name with its measured error instead: an arc
-left out of the library, or an IBIS edge that misses playback (IBIS, Playback).
+left out of the library, an IBIS edge that misses playback (IBIS, Playback), or a calculator edge that misses one
+of its checks (Delay calculator).
 
 | gate or check | compared | bound |
 | --- | --- | --- |
@@ -583,6 +713,10 @@ left out of the library, or an IBIS edge that misses playback (IBIS, Playback).
 | kit median | every delay and slew table against the kit's table of the same arc and corner; not on aged corners | median error 25 % (plain netlist) |
 | shift in mV | each aged pMOS's threshold by the constant-current method (thesis section 3.3.2.2, 70 nA per W/L at 50 mV) on the fresh and aged netlists, against the engine's shift | 0.5 mV |
 | never faster | every aged table point against its own fresh corner's, with the group named behind a faster arc | its step class's noise at that corner |
+| playback | IBIS playback in ngspice against the transistor pad on the unseen loads, per pad and edge | worst error 5 % or 2 ps |
+| calculator, transistor | `knage calc` against the transistor pad on the unseen loads, per pad and edge | worst error 5 % or 2 ps |
+| calculator, OpenSTA | `knage calc` against OpenSTA's `report_dcalc` on the written Liberty, C loads, per pad and edge | worst error 5 % or 2 ps |
+| calculator, aged shift | the calculator's aged minus fresh delay against direct runs at the aged-shift step | 5 % of the direct shift or 2 ps |
 
 The tables below come from `knage check --corner CORNER` on all six pads at every corner, the checks that `make` runs, gathered by
 `python scripts/accuracy_table.py`. The unseen worst of an arc is its point with the largest share of the bound,
@@ -696,7 +830,9 @@ finishes. These items stand as `tool:` rows, with the project's own check that s
 Open items stand in `signoff/pending`, a row each. Rows named `part:` are parts of the statement of work not built
 yet, rows named `case:` are review cases or checks not built yet, with the rule they set, rows named `arc:` are
 arcs left out of the library with their measured error, rows named `ibis:` are IBIS models left out of the
-library for an edge that misses playback, with the verdict that `knage ibis` gives, and `knage:` rows whose reason starts with `tool:` are sign-off items that
+library for an edge that misses playback, with the verdict that `knage ibis` gives, rows named `calc:`, `calc-sta:`
+and `calc-aged:` are calculator edges that miss the transistor, OpenSTA or aged-shift check, with the verdict that
+`knage calc-check` gives, and `knage:` rows whose reason starts with `tool:` are sign-off items that
 the command can't serve. Nothing else may be skipped.
 
 ## CI time
