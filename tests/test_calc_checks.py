@@ -105,7 +105,7 @@ def test_calc_answers_from_a_written_file(written, tmp_path, capsys):
 
     # The aged corner answers from the aged model
     calc(kit, CELL, "slow_aged", "10p", None, tmp_path, DEFAULT_PROFILE, written)
-    assert f"[Model] {CELL}_aged, min column" in capsys.readouterr().out
+    assert f"[Model] {CELL}_aged (aged), min column" in capsys.readouterr().out
 
 
 def test_calc_refuses_a_load_file_with_spef(written, tmp_path):
@@ -165,3 +165,14 @@ def test_answer_against_second_simulation(written, edge):
           f"RK45 {delay * 1e12:.2f} / {slew * 1e12:.2f} ps")
     assert answer.delay == pytest.approx(delay, abs=0.5e-12)
     assert answer.slew == pytest.approx(slew, abs=1e-12)
+
+
+def test_shift_runs_end_after_the_later_answer():
+    print("answers ending at 2 ns and 3 ns: 1 + 1.5 x 3 + 1 = 6.5 ns; never past playback's stop")
+    class Answer:
+        def __init__(self, delay, slew):
+            self.delay, self.slew = delay, slew
+
+    for answers in ([Answer(1e-9, 1e-9), Answer(1e-9, 2e-9)], [Answer(1e-9, 2e-9), Answer(1e-9, 1e-9)]):
+        assert checks.shift_stop(40e-9, answers) == pytest.approx(6.5e-9)
+    assert checks.shift_stop(5e-9, answers) == pytest.approx(5e-9)

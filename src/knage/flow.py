@@ -206,8 +206,8 @@ def calc(kit: Kit, cell: str, corner: str, load: str | None, load_file: Path | N
     first = answers[0]
     thresholds = calculator.header(corner).thresholds()
     vcc = calculator.driver(first.state, first.column, "rising").vcc
-    print(f"calc     {cell} at {corner}: [Model] {first.model}, {first.column} column, from {shown(source.path)}",
-          flush=True)
+    print(f"calc     {cell} at {corner}: [Model] {first.model} ({first.state}), {first.column} column, from "
+          f"{shown(source.path)}", flush=True)
     print(f"calc     c2p input transition {calculator.transition() * 1e9:g} ns, at which the file's waveforms were "
           "taken", flush=True)
     texts = {edge: f"delay from c2p at {thresholds[f'input_{key}']:g} % of vdd to the pad pin at "

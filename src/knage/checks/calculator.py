@@ -7,6 +7,7 @@ from ..calc.stage import Calculator
 from ..decks import step_seconds
 from ..ibis.model import EDGES
 from ..ibis.playback import FIGURES, Played, stop_time, transistor_job
+from ..ibis.runs import EDGE_START
 from ..ibis.stage import STATES
 from ..loads import BoardLoad
 from .limits import UNSEEN_PS
@@ -90,6 +91,18 @@ def step_allowed() -> float:
     return STEP_SHARE * UNSEEN_PS * 1e-12
 
 
+def shift_stop(playback_stop: float, answers: list) -> float:
+    """End of a direct run of the aged shift: half as long again as the calculator's latest slew threshold, and
+    1 ns more, within playback's own stop.
+
+    ngspice's step is capped by the step given, not by the stop, so a shorter run gives the same delay and slew
+    (to the last digit on 24 runs of sg13g2_IOPadOut30mA at slow and typ). A pad slower than the calculator by
+    half fails its run, since the measure finds no crossing.
+    """
+    latest = max(answer.delay + answer.slew for answer in answers)
+    return min(playback_stop, EDGE_START + 1.5 * latest + 1e-9)
+
+
 def shift_jobs(kit, calculator: Calculator, found: dict, loads: list[BoardLoad]) -> tuple[list, list]:
     """Fresh and aged transistor runs of every column, edge and load at the aged-shift step."""
     plan, jobs = [], []
@@ -102,6 +115,7 @@ def shift_jobs(kit, calculator: Calculator, found: dict, loads: list[BoardLoad])
             for load in loads:
                 stop = max(stop_time(models[name], column, load) for name in (calculator.cell,
                                                                             f"{calculator.cell}_aged"))
+                stop = shift_stop(stop, [calculator.answer(STATES[state][column], edge, load) for state in STATES])
                 jobs += [transistor_job(kit, replace(fresh, step=step), edge, load, stop),
                          transistor_job(kit, replace(aged, step=step), edge, load, stop)]
                 plan.append((column, edge, load))
