@@ -841,39 +841,34 @@ the command can't serve. Nothing else may be skipped.
 ## CI time
 
 Measured on a clean clone of main with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores), which builds
-the CI sample of the four configurations above and the IBIS file of sg13g2_IOPadOut30mA with its playback and
-clamp check. Each figure is the time that the step itself printed, and sign-off is the remainder of `make test`.
-The run at commit e5010d1 ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only under `tool:`
-rows, after 2,359 s, 11 minutes inside the 50 that leave 10 of the hour spare. While it ran, other work used the
-machine's other cores. The same sample at commit eb4e755 took 2,915 s on a slower
-day of the machine, every step 20 to 60 % longer, pytest 569 s against 410 s, and `knage ibis` 471 s against 328 s, so
-the sample stands close to the 50 minutes.
+the CI sample of the four configurations above, the IBIS file of sg13g2_IOPadOut30mA with its playback and clamp
+check, and its calculator checks. Each figure is the time that the step itself printed, and sign-off is the
+remainder of `make test`. Both runs below ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only
+under `tool:` rows. The machine's speed moves by a quarter from hour to hour. The same sample without the
+calculator took 2,359 s at commit e5010d1 and 2,915 s at commit eb4e755, and the run at ab0503e, taken in a slow
+hour, is past the 50 minutes that leave 10 of the hour spare (`case:ci-margin`).
 
-| step | time (s) |
-| --- | --- |
-| python environment (venv and pip, no cache) | 57 |
-| pytest, 992 tests and 4 expected failures | 410 |
-| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 179 |
-| `knage build`, typ_aged, with the ageing stage | 203 |
-| `knage check`, typ | 153 |
-| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 138 |
-| `knage build`, typ: sg13g2_IOPadInOut4mA | 298 |
-| `knage check`, typ: sg13g2_IOPadInOut4mA | 117 |
-| `knage build`, slow: sg13g2_IOPadOut30mA | 21 |
-| `knage build`, slow_aged: sg13g2_IOPadOut30mA | 23 |
-| `knage build`, fast: sg13g2_IOPadOut30mA | 36 |
-| `knage build`, fast_aged: sg13g2_IOPadOut30mA | 41 |
-| `knage check`, slow: sg13g2_IOPadOut30mA | 23 |
-| `knage check`, slow_aged: sg13g2_IOPadOut30mA | 20 |
-| `knage check`, fast: sg13g2_IOPadOut30mA | 27 |
-| `knage check`, fast_aged: sg13g2_IOPadOut30mA | 25 |
-| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks, playback on 5 unseen loads and clamp check | 328 |
-| `knage build`, slow: sg13g2_IOPadIn | 32 |
-| `knage build`, fast: sg13g2_IOPadIn | 30 |
-| `knage check`, slow: sg13g2_IOPadIn | 7 |
-| `knage check`, fast: sg13g2_IOPadIn | 7 |
-| four `signoff run` configurations with the five faults, and the pending rules | 184 |
-| total | 2359 |
+| step | e4e0e48 (s) | ab0503e (s) |
+| --- | --- | --- |
+| python environment (venv and pip, no cache) | 55 | 73 |
+| pytest, 1067 and 1068 tests and 4 expected failures | 570 | 564 |
+| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 154 | 186 |
+| `knage build`, typ_aged, with the ageing stage | 172 | 221 |
+| `knage check`, typ | 150 | 184 |
+| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 169 | 191 |
+| `knage build`, typ: sg13g2_IOPadInOut4mA | 323 | 404 |
+| `knage check`, typ: sg13g2_IOPadInOut4mA | 136 | 153 |
+| `knage build`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 125 | 127 |
+| `knage check`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 116 | 124 |
+| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks, playback on 5 unseen loads and clamp check | 449 | 486 |
+| `knage calc-check`: sg13g2_IOPadOut30mA, 7 loads, six corner-states | 400 | 279 |
+| `knage build`, slow and fast: sg13g2_IOPadIn | 82 | 81 |
+| `knage check`, slow and fast: sg13g2_IOPadIn | 19 | 22 |
+| four `signoff run` configurations with the five faults, and the pending rules | 257 | 271 |
+| total | 3177 | 3366 |
+
+The calculator checks cost 279 s once their direct aged-shift runs end after the calculator's latest threshold
+(400 s with playback's full run length). Sign-off and the pending rules are the remainder of the total.
 
 ## Review
 
