@@ -597,8 +597,8 @@ calc     both edges: delay from c2p at 50 % of vdd to the pad pin at 50 % of 3.3
 | `--corner slow_aged --load-file board.toml`, one load of 60 ohm, 6.8 pF and 10 sections | rising | 6.2221 | 10.0805 |
 | | falling | 6.0189 | 9.2054 |
 
-The answer names the model, its state, the column and the file that gave it, and the c2p input transition at which the waveforms were
-taken, which it reads from the file's notes. Delay and slew are taken at the pad pin, by the thresholds of the PDK's
+The answer names the model, its state, the column and the file that gave it, and the c2p input transition at
+which the waveforms were taken, which it reads from the file's notes. Delay and slew are taken at the pad pin, by the thresholds of the PDK's
 Liberty header, so R plus C reads shorter than the same C alone. The answer flags a file that playback left out,
 every calculator check that the pad's edge misses in `signoff/pending`, a load outside the C or R that the checks
 cover for the pad, and a profile temperature outside -40 to 125 C. On an aged corner the aged model's entry and the
@@ -625,12 +625,11 @@ specification's, 5 % or 2 ps, whichever is larger, on the worst figure of each p
 | aged shift | the aged minus fresh delay of direct ngspice runs of the transistor pad, fresh and aged netlist, at the aged-shift step | the calculator's aged minus fresh delay, 7 loads |
 
 The aged-shift step comes from its own study, `knage shiftstep`, which halves the step on two tuning loads of every
-driving pad until the shift moves by less than 0.2 ps. The direct runs of the check end half as long again after
-the calculator's latest slew threshold, which gives the same delay and slew to the last digit as playback's full
-run length (24 runs of sg13g2_IOPadOut30mA at slow and typ), because ngspice's step is capped by the step given and
-not by the stop. It chose 12.5 ps at typ, 3.125 ps at slow and 25 ps at
-fast (`samples/shift_step_study.md`). At slow the fresh delay alone still moves by 0.32 ps at 3.125 ps, and only
-the difference settles.
+driving pad until the shift moves by less than 0.2 ps. It chose 12.5 ps at typ, 3.125 ps at slow and 25 ps at fast
+(`samples/shift_step_study.md`). At slow the fresh delay alone still moves by 0.32 ps at 3.125 ps, and only the
+difference settles. The direct runs of the check end half as long again after the calculator's latest slew
+threshold. Against playback's full run length this gives the same delay and slew to the last digit (24 runs of
+sg13g2_IOPadOut30mA at slow and typ), because ngspice's step is capped by the step given and not by the stop.
 
 Two more comparisons run with the checks. The calculator's figures must agree with ngspice's playback of the same
 file within 1 % or 2 ps, a second simulation of the same model, and halving the kernel's step must move no figure by
