@@ -414,6 +414,12 @@ run that shows it.
      - The arc's input-transition index holds thirds of every kit interval from 0.6 ns, which a probe at 72 fF
        put at 0.95 ps worst against 6.3 ps on the kit's own points.
      - ``tests/test_p2c.py::test_index_refined_in_thirds_from_its_start``, ``signoff run signoff/knage.toml``
+   * - 4
+     - At slow, c2p fell before the 30 mA pads settled high: fall_transition of sg13g2_IOPadInOut30mA read -6.0 %
+       at 0.025 ns, 1.1 pF.
+     - high
+     - Each c2p edge runs alone from the operating point.
+     - ``tests/test_settled_fall.py``, ``tests/test_measure.py`` (still pad before the edge)
 
 Static timing
 -------------

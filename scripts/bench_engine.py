@@ -60,14 +60,16 @@ def grid_points(kit, typ, size: int) -> list[c2p.Point]:
 def watch(folder: Path, total: int, stop: threading.Event):
     while not stop.wait(5.0):
         done = sum(1 for path in folder.glob("*.npz") if ".tmp." not in path.name)
-        print(f"    {done}/{total} points done", flush=True)
+        print(f"    {done}/{total} runs done", flush=True)
 
 
 def engine_phase(kit, typ, header, deck: str, points: list, step: float, build: Path, workers: int) -> dict:
     """One sweep through c2p.measure_points on a fresh cache: wall time, rows, and on one worker its statistics."""
     stop = threading.Event()
     with Engine(kit, build, workers=workers) as engine:
-        watcher = threading.Thread(target=watch, args=(engine.cache_dir, len(points), stop), daemon=True)
+        # Each point is two runs, one for each c2p edge
+        runs = 2 * len(points)
+        watcher = threading.Thread(target=watch, args=(engine.cache_dir, runs, stop), daemon=True)
         watcher.start()
         started = time.perf_counter()
         try:
@@ -76,9 +78,8 @@ def engine_phase(kit, typ, header, deck: str, points: list, step: float, build: 
             stop.set()
             watcher.join()
         wall = time.perf_counter() - started
-        if engine.stats.simulated != len(points):
-            raise SystemExit(f"engine simulated {engine.stats.simulated} of {len(points)} points; the cache was not "
-                             f"fresh")
+        if engine.stats.simulated != runs:
+            raise SystemExit(f"engine simulated {engine.stats.simulated} of {runs} runs; the cache was not fresh")
 
         # Ask the only worker for its totals, after the clock stopped
         phase = {"wall": wall, "rows": rows, "analysis": None, "peak_kib": None}
@@ -107,9 +108,9 @@ def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
     if done.returncode != 0 or not ANALYSIS_TIME.search(output):
         raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b failed (status {done.returncode})\n{output[-2000:]}")
 
-    # Read the deck's own .meas figures
+    # Read the deck's own .meas figures, those of its one edge
     figures = {}
-    for name in c2p.TABLES:
+    for name in (name for name in c2p.TABLES if name in deck):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
         if not match:
             raise SystemExit(f"{folder / 'deck.sp'}: ngspice -b printed no {name}")
@@ -118,17 +119,20 @@ def batch_run(kit, deck: str, folder: Path) -> tuple[float, float, dict]:
 
 
 def batch_phase(kit, typ, header, netlist: Path, points: list, step: float, build: Path) -> dict:
-    """One ngspice -b per point, each on the c2p deck rendered at that point, figures in library units."""
+    """Two ngspice -b per point, on the c2p deck of each edge rendered at that point, figures in library units."""
     ports, _ = pad_devices(kit, CELL)
     time_unit, derate = header.time_unit_seconds, header.slew_derate_from_library
     wall = analysis = 0.0
     rows = []
     for index, point in enumerate(points):
-        deck = c2p.render(c2p.DECK, CELL, ports, netlist, typ, header.thresholds(), point, step, time_unit,
-                          header.capacitance_unit_farads, derate=derate)
-        seconds, analysed, figures = batch_run(kit, deck, build / f"point{index}")
-        wall += seconds
-        analysis += analysed
+        figures = {}
+        for rising in (True, False):
+            deck = c2p.render(c2p.DECK, CELL, ports, netlist, typ, header.thresholds(), point, step, time_unit,
+                              header.capacitance_unit_farads, derate=derate, rising=rising)
+            seconds, analysed, edge = batch_run(kit, deck, build / f"point{index}_{'rise' if rising else 'fall'}")
+            figures.update(edge)
+            wall += seconds
+            analysis += analysed
         row = {name: figures[name] / time_unit for name in c2p.DELAYS}
         row.update({name: figures[name] / derate / time_unit for name in c2p.TRANSITIONS})
         rows.append(row)

@@ -11,13 +11,13 @@ def rise(vectors: dict, node: str, level: float, end: float) -> dict:
     return {"crossing": crossing(time, wave, level, True, 0.0, end), "final": value_at(time, wave, end)}
 
 
-def edges_and_memory(vectors: dict, **edge_args) -> dict:
-    """Pad edges, plus the worker's peak resident memory so far."""
+def edge_and_memory(vectors: dict, **edge_args) -> dict:
+    """A pad edge, plus the worker's peak resident memory so far."""
     import resource
 
-    from knage.extract.measure import edges
+    from knage.extract.measure import edge
 
-    results = edges(vectors, **edge_args)
+    results = edge(vectors, **edge_args)
     results["peak_kib"] = float(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss)
     return results
 

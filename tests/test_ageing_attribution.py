@@ -423,7 +423,8 @@ def test_faster_fall_transition_of_the_30ma_pad_names_a_group(kit, tmp_path):
         before = engine.stats.simulated + engine.stats.cached
         found = attribute_on_engine(engine, kit, aged, header, speedups, {cell: shifts}, {cell: {}},
                                     {"c2p_pad": noise}, build)
-        runs = engine.stats.simulated + engine.stats.cached - before
+        # Each c2p point is two engine runs, one for each edge
+        runs = (engine.stats.simulated + engine.stats.cached - before) / 2
         text = report(found)
         print(text)
         assert text.startswith(f"### {cell} c2p_pad {table}\n")
@@ -434,7 +435,7 @@ def test_faster_fall_transition_of_the_30ma_pad_names_a_group(kit, tmp_path):
         assert heading, f"the committed sample has no section for {cell} {table}"
         assert sample[heading.end():].rstrip("\n") == text.split("\n", 1)[1].rstrip("\n")
         groups = pad_groups(kit, cell, shifts)
-        print(f"{runs} runs for {len(groups)} groups")
+        print(f"{runs:g} point runs for {len(groups)} groups")
         assert len(found) == 1 and (found[0].point.arc, found[0].point.table) == ("c2p_pad", table)
         assert runs == len(groups) + 1 <= run_bound(len(groups), 1, 1)
         named = found[0].named

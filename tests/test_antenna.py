@@ -32,13 +32,13 @@ def test_copy_moves_figures_by_less_than_a_tenth_of_the_bound(tmp_path):
     with Engine(kit, tmp_path, workers=2) as engine:
         for name, netlist in netlists.items():
             deck = c2p.deck(kit, typ, CELL, netlist, header, step)
-            run = lambda: c2p.measure_points(engine, deck, CELL, typ, header, [point], step)[0]
             if name == "kit":
-                print("kit model on every antenna: expecting the stall")
+                # The falling run on the kit model ran past 5 minutes in a probe; the rising run stalls in seconds
+                print("kit model on every antenna: expecting the rising run to stall")
                 with pytest.raises(RunError, match="(?i)timestep too small"):
-                    run()
+                    engine.run(c2p.header_jobs(deck, CELL, typ, header, point, step)[:1])
             else:
-                figures[name] = run()
+                figures[name] = c2p.measure_points(engine, deck, CELL, typ, header, [point], step)[0]
     seconds = header.time_unit_seconds
     for table in c2p.TABLES:
         moved = abs(figures["copy"][table] - figures["partial"][table]) * seconds
@@ -52,3 +52,13 @@ def test_report_rows():
     print(report)
     assert f"| {CELL} | 0.02 | 1 | +0.25 | +0.25 | +0.25 | +0.25 | 0.123 |" in report
     assert "The largest movement is 0.25 ps" in report
+
+
+@pytest.mark.parametrize("rising, falling", [(0.1, 0.3), (0.3, 0.1)])
+def test_forward_bias_is_the_larger_of_both_edge_runs(rising, falling):
+    key = f"forward {antenna.GATE_NODE}"
+    runs = [{"cell_rise": 1.0, "rise_transition": 2.0, key: rising},
+            {"cell_fall": 3.0, "fall_transition": 4.0, key: falling}]
+    merged = antenna.forward_of_both(runs)
+    print(f"forward bias {rising} V rising, {falling} V falling: {merged}")
+    assert merged == [{"cell_rise": 1.0, "rise_transition": 2.0, "cell_fall": 3.0, "fall_transition": 4.0, key: 0.3}]

@@ -62,22 +62,29 @@ def test_rendered_input_crosses_the_slew_thresholds_of_each_edge(header, derate)
     header = with_derate(header, derate)
     thresholds = header.thresholds()
     slew = 300.0
-    text = c2p.render(c2p.DECK, CELL, PORTS, Path("pad.sp"), typ, thresholds, c2p.Point(slew, 2000.0), 50e-12,
-                      header.time_unit_seconds, header.capacitance_unit_farads, derate=derate)
-    time, volts, params = rendered_input(text)
-    print("c2p breakpoints", [f"{t * 1e12:.1f} ps {v:g} V" for t, v in zip(time, volts)])
-    assert params["cext"] == pytest.approx(2e-12, rel=1e-9, abs=0)
-
-    # Rising edge first, then falling, each spanning 300 * derate ps between its own slew thresholds
     level = lambda key: typ.vdd * thresholds[key] / 100.0
-    low = crossing(time, volts, level("slew_lower_rise"), True, 0.0, time[-1])
-    high = crossing(time, volts, level("slew_upper_rise"), True, 0.0, time[-1])
-    upper = crossing(time, volts, level("slew_upper_fall"), False, 0.0, time[-1])
-    lower = crossing(time, volts, level("slew_lower_fall"), False, 0.0, time[-1])
-    print(f"rising {low * 1e12:.2f} to {high * 1e12:.2f} ps, falling {upper * 1e12:.2f} to {lower * 1e12:.2f} ps")
-    assert low < high < upper < lower
-    assert high - low == pytest.approx(slew * derate * 1e-12, rel=1e-5, abs=0)
-    assert lower - upper == pytest.approx(slew * derate * 1e-12, rel=1e-5, abs=0)
+    for rising in (True, False):
+        text = c2p.render(c2p.DECK, CELL, PORTS, Path("pad.sp"), typ, thresholds, c2p.Point(slew, 2000.0), 50e-12,
+                          header.time_unit_seconds, header.capacitance_unit_farads, derate=derate, rising=rising)
+        time, volts, params = rendered_input(text)
+        print(f"{'rising' if rising else 'falling'} c2p breakpoints",
+              [f"{t * 1e12:.1f} ps {v:g} V" for t, v in zip(time, volts)])
+        assert params["cext"] == pytest.approx(2e-12, rel=1e-9, abs=0)
+
+        # One edge from the first rail, spanning 300 * derate ps between its own slew thresholds
+        edge = "rise" if rising else "fall"
+        assert volts[0] == (0.0 if rising else typ.vdd) and volts[-1] == (typ.vdd if rising else 0.0)
+        first = crossing(time, volts, level(f"slew_{'lower' if rising else 'upper'}_{edge}"), rising, 0.0, time[-1])
+        last = crossing(time, volts, level(f"slew_{'upper' if rising else 'lower'}_{edge}"), rising, 0.0, time[-1])
+        print(f"  slew thresholds at {first * 1e12:.2f} and {last * 1e12:.2f} ps")
+        assert c2p.EDGE_START < first < last
+        assert last - first == pytest.approx(slew * derate * 1e-12, rel=1e-5, abs=0)
+
+        # The job alters the same breakpoints
+        job = c2p.edge_job(text, CELL, typ, thresholds, c2p.Point(slew, 2000.0), 50e-12,
+                           header.time_unit_seconds, header.capacitance_unit_farads, derate=derate, rising=rising)
+        pulse = dict(job.alters)["@vc2p[pwl]"]
+        assert pulse == pytest.approx(tuple(value for pair in zip(time, volts) for value in pair), rel=1e-5)
 
 
 class Measured:
@@ -87,7 +94,12 @@ class Measured:
                "rise_capacitance": 40e-15, "fall_capacitance": 42e-15}
 
     def run(self, jobs):
-        return [dict(self.figures) for _ in jobs]
+        # Each run gives only the figures of its own edge
+        results = []
+        for job in jobs:
+            edge = "rise" if dict(job.measure_args)["input_rising"] else "fall"
+            results.append({name: value for name, value in self.figures.items() if edge in name})
+        return results
 
 
 @pytest.mark.parametrize("derate, rise, fall", [(1.0, 600.0, 800.0), (0.5, 1200.0, 1600.0)])
@@ -98,3 +110,12 @@ def test_written_slew_is_the_measured_slew_over_the_derate(header, derate, rise,
     assert row["cell_rise"] == pytest.approx(1000.0) and row["cell_fall"] == pytest.approx(2000.0)
     assert row["rise_transition"] == pytest.approx(rise) and row["fall_transition"] == pytest.approx(fall)
     assert row["rise_capacitance"] == pytest.approx(40.0) and row["fall_capacitance"] == pytest.approx(42.0)
+
+
+def test_edge_runs_pair_up_by_point():
+    runs = [{"cell_rise": 1.0}, {"cell_fall": 2.0}, {"cell_rise": 3.0}, {"cell_fall": 4.0}]
+    merged = c2p.both_edges(runs)
+    print(f"two points: {merged}")
+    assert merged == [{"cell_rise": 1.0, "cell_fall": 2.0}, {"cell_rise": 3.0, "cell_fall": 4.0}]
+    with pytest.raises(ValueError, match="a rising and a falling run"):
+        c2p.both_edges(runs[:3])

@@ -303,9 +303,11 @@ def test_worker_reloads_changed_netlist(kit, tmp_path, thresholds):
 
 # Pad figures
 
-def plain_figures(lines: list[str]) -> dict:
+def plain_figures(lines: list[str], rising: bool) -> dict:
     figures = {}
     for name in c2p.TABLES:
+        if ("rise" in name) != rising:
+            continue
         found = [match for line in lines if (match := re.match(rf"\s*{name}\s*=\s*(\S+)", line))]
         assert len(found) == 1, f"plain run printed {len(found)} {name} lines"
         figures[name] = float(found[0].group(1))
@@ -320,25 +322,27 @@ def test_pad_figures_match_plain_run(kit, tmp_path, thresholds):
     other = c2p.Point(1e-9 / time_unit, 7e-12 / cap_unit)
     ports, _ = pad_devices(kit, CELL)
     netlist = write_flat(kit, CELL, tmp_path / "netlist")
+    derate = header.slew_derate_from_library
 
-    def deck_at(where):
+    def deck_at(where, rising=True):
         return c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, where, PAD_STEP, time_unit, cap_unit,
-                          derate=header.slew_derate_from_library)
+                          derate=derate, rising=rising)
 
-    # Reach the point once from its own deck and once by alterparam from another point's deck
-    deck = deck_at(point)
-    jobs = [c2p.point_job(text, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
-                          derate=header.slew_derate_from_library)
-            for text in (deck, deck_at(other))]
-    print(f"case: {jobs[0].describe()} through the engine")
+    # Reach the point once from its own deck and once by alter from another point's deck
+    jobs = [job for text in (deck_at(point), deck_at(other))
+            for job in c2p.point_jobs(text, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
+                                      derate=derate)]
+    print(f"case: {jobs[0].describe()} and its falling run through the engine")
     with engine(kit, tmp_path / "build") as runner:
-        results = runner.run(jobs)
+        results = c2p.both_edges(runner.run(jobs))
 
-    print("case: same deck in a plain batch run")
-    status, lines = plain_run(kit, deck, tmp_path / "plain")
-    assert status == 0, "\n".join(lines[-20:])
-    assert not failures(lines), failures(lines)
-    plain = plain_figures(lines)
+    plain = {}
+    for rising in (True, False):
+        print(f"case: the {'rising' if rising else 'falling'} deck in a plain batch run")
+        status, lines = plain_run(kit, deck_at(point, rising), tmp_path / f"plain_{rising}")
+        assert status == 0, "\n".join(lines[-20:])
+        assert not failures(lines), failures(lines)
+        plain.update(plain_figures(lines, rising))
 
     for name in c2p.TABLES:
         tolerance = max(0.01 * abs(plain[name]), 2e-12)
@@ -434,11 +438,11 @@ def test_worker_memory_stays_flat(kit, tmp_path, thresholds):
     netlist = flow.netlists(kit, typ, [cell], tmp_path)[cell]
     deck = c2p.deck(kit, typ, cell, netlist, header, step)
     points = [c2p.Point(0.02 + 0.01 * index, 1.0 + 0.05 * index) for index in range(24)]
-    jobs = [dataclasses.replace(c2p.header_job(deck, cell, typ, header, point, step),
-                                measure="engine_measures:edges_and_memory") for point in points]
+    jobs = [dataclasses.replace(job, measure="engine_measures:edge_and_memory") for point in points
+            for job in c2p.header_jobs(deck, cell, typ, header, point, step)]
     with Engine(kit, tmp_path / "build", workers=1) as engine:
-        results = engine.run(jobs, chunk=24)
-    first, last = results[7]["peak_kib"], results[-1]["peak_kib"]
+        results = engine.run(jobs, chunk=48)
+    first, last = results[15]["peak_kib"], results[-1]["peak_kib"]
     print(f"worker peak memory after 8 points {first / 1024:.1f} MiB, after 24 points {last / 1024:.1f} MiB")
     assert last - first < 5 * 1024
 
@@ -633,20 +637,22 @@ def test_alters_change_the_loaded_circuit_without_reset(kit, tmp_path, threshold
     derate = header.slew_derate_from_library
     shared = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, points[0], PAD_STEP, time_unit, cap_unit,
                         derate=derate)
-    jobs = [c2p.point_job(shared, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit, derate=derate)
-            for point in points]
+    jobs = [job for point in points
+            for job in c2p.point_jobs(shared, CELL, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
+                                      derate=derate)]
     assert all(not job.params and job.alters for job in jobs)
     with engine(kit, tmp_path / "shared") as runner:
-        altered = runner.run(jobs, chunk=len(jobs))
+        altered = c2p.both_edges(runner.run(jobs, chunk=len(jobs)))
     for point, result in zip(points, altered):
-        own = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
-                         derate=derate)
-        status, lines = plain_run(kit, own, tmp_path / f"plain_{point.slew:g}_{point.load:g}")
-        assert status == 0, "\n".join(lines[-20:])
-        plain = plain_figures(lines)
-        for name in c2p.TABLES:
-            print(f"  {point}: {name} altered {result[name] * 1e12:.3f} ps, own deck {plain[name] * 1e12:.3f} ps")
-            assert result[name] == pytest.approx(plain[name], rel=1e-4, abs=0.05e-12)
+        for rising in (True, False):
+            own = c2p.render(c2p.DECK, CELL, ports, netlist, typ, thresholds, point, PAD_STEP, time_unit, cap_unit,
+                             derate=derate, rising=rising)
+            status, lines = plain_run(kit, own, tmp_path / f"plain_{point.slew:g}_{point.load:g}_{rising}")
+            assert status == 0, "\n".join(lines[-20:])
+            plain = plain_figures(lines, rising)
+            for name in plain:
+                print(f"  {point}: {name} altered {result[name] * 1e12:.3f} ps, own deck {plain[name] * 1e12:.3f} ps")
+                assert result[name] == pytest.approx(plain[name], rel=1e-4, abs=0.05e-12)
 
 
 def test_stall_on_the_stop_time_runs_half_a_step_longer():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knage.extract.measure import charge, crossing, edges
+from knage.extract.measure import STILL_FRACTION, charge, crossing, edge, edges
 
 # Every key differs from its partner of the other edge and kind, so that a swap moves a figure
 THRESHOLDS = {"input_rise": 40, "input_fall": 60, "output_rise": 45, "output_fall": 55, "slew_lower_rise": 20,
@@ -109,3 +109,72 @@ def test_charge_window_outside_the_run_fails():
     time = np.linspace(0.0, 1.0, 11)
     with pytest.raises(ValueError, match="outside"):
         charge(time, np.ones(11), 0.5, 1.5)
+
+
+# One edge from the operating point
+
+def single(rising: bool, lead_move: float = 0.0, final: float | None = None):
+    """c2p steps at 1.0 ns over 0.1 ns; the pad swings over 1 ns from 2.0 ns, after lead_move volts of drift."""
+    first, last = (0.0, 3.3) if rising else (3.3, 0.0)
+    time = np.linspace(0, 10e-9, 10001)
+    vin = np.interp(time, [0, 1e-9, 1.1e-9, 10e-9], [1.2 - 1.2 * rising] * 2 + [1.2 * rising] * 2)
+    vout = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 10e-9],
+                     [first + lead_move, first, first, last, last if final is None else final])
+    current = np.interp(time, [0, 1e-9, 1.05e-9, 1.1e-9, 10e-9], [0, 0, -2.4e-3 if rising else 1.8e-3, 0, 0])
+    return {"time": time, "v(c2p)": vin, "v(pad)": vout, "vc2p#branch": current}
+
+
+def measure_edge(data, rising, **changes):
+    args = dict(input_node="v(c2p)", output_node="v(pad)", input_supply=1.2, output_supply=3.3,
+                thresholds=THRESHOLDS, start=1e-9, end=10e-9, input_rising=rising, input_source="vc2p#branch")
+    args.update(changes)
+    return edge(data, **args)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_single_edge_hand_calculation(rising):
+    # Rising: c2p crosses 40 % at 1.04 ns, the pad 45 % at 2.45 ns, 20 % and 80 % at 2.2 and 2.8 ns, 0.12 pC.
+    # Falling: c2p crosses 60 % at 1.04 ns, the pad 55 % at 2.45 ns, 85 % and 15 % at 2.15 and 2.85 ns, 0.045 pC.
+    figures = measure_edge(single(rising), rising)
+    print(f"{'rising' if rising else 'falling'}: {figures}")
+    if rising:
+        assert set(figures) == {"cell_rise", "rise_transition", "rise_capacitance"}
+        assert figures["cell_rise"] == pytest.approx(1.41e-9, rel=1e-6)
+        assert figures["rise_transition"] == pytest.approx(0.6e-9, rel=1e-6)
+        assert figures["rise_capacitance"] == pytest.approx(0.12e-12 / 1.2, rel=1e-6)
+    else:
+        assert set(figures) == {"cell_fall", "fall_transition", "fall_capacitance"}
+        assert figures["cell_fall"] == pytest.approx(1.41e-9, rel=1e-6)
+        assert figures["fall_transition"] == pytest.approx(0.7e-9, rel=1e-6)
+        assert figures["fall_capacitance"] == pytest.approx(0.045e-12 / 1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_single_edge_output_moving_before_the_edge_fails_just_past_the_limit(rising):
+    limit = STILL_FRACTION * 3.3
+    sign = -1.0 if rising else 1.0
+    print(f"limit {limit * 1000:.3f} mV: drifts of 0.99 and 1.01 times it before the edge")
+    measure_edge(single(rising, sign * 0.99 * limit), rising)
+    with pytest.raises(ValueError, match="before the input edge"):
+        measure_edge(single(rising, sign * 1.01 * limit), rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_single_edge_not_settled_at_the_end_fails(rising):
+    short = 3.3 * (0.985 if rising else 0.015)
+    print(f"pad ends at {short:.4g} V")
+    with pytest.raises(ValueError, match="not settled"):
+        measure_edge(single(rising, final=short), rising)
+
+
+def test_single_edge_run_without_points_before_the_edge_fails():
+    data = single(True)
+    data = {name: wave[1001:] for name, wave in data.items()}
+    print(f"run starts at {data['time'][0] * 1e9:.3f} ns")
+    with pytest.raises(ValueError, match="fewer than two time points"):
+        measure_edge(data, True)
+
+
+def test_single_edge_of_the_wrong_sense_fails():
+    with pytest.raises(ValueError):
+        measure_edge(single(False), True)

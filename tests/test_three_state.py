@@ -296,19 +296,22 @@ def test_c2p_with_the_enable_held_against_a_plain_run(kit, netlist, header, pad_
         deck = c2p_enabled.deck(kit, typ, CELL, netlist, header, step, pad_pins)
         [row] = c2p_enabled.measure_points(engine, deck, CELL, typ, header, [POINT], step, pad_pins)
 
-    print("case: the deck rendered at the point, in a plain batch run")
     ports, _ = pad_devices(kit, CELL)
     external = c2p.Point(POINT.slew, external_load(CELL, POINT.load, pad_pins))
-    text = c2p.render(c2p_enabled.DECK, CELL, ports, netlist, typ, header.thresholds(), external, step,
-                      header.time_unit_seconds, header.capacitance_unit_farads,
-                      derate=header.slew_derate_from_library)
-    assert "vc2p_en c2p_en 0 1.2" in text
-    lines = plain_run(kit, text, tmp_path / "plain")
     time_unit = header.time_unit_seconds
-    for name in c2p.TABLES:
-        plain = printed(lines, name) / time_unit
-        print(f"  {name}: engine {row[name]:.5f}, plain {plain:.5f}")
-        assert row[name] == pytest.approx(plain, rel=0.01, abs=2e-12 / time_unit)
+    for rising in (True, False):
+        print(f"case: the {'rising' if rising else 'falling'} deck rendered at the point, in a plain batch run")
+        text = c2p.render(c2p_enabled.DECK, CELL, ports, netlist, typ, header.thresholds(), external, step,
+                          header.time_unit_seconds, header.capacitance_unit_farads,
+                          derate=header.slew_derate_from_library, rising=rising)
+        assert "vc2p_en c2p_en 0 1.2" in text
+        lines = plain_run(kit, text, tmp_path / f"plain_{rising}")
+        for name in c2p.TABLES:
+            if ("rise" in name) != rising:
+                continue
+            plain = printed(lines, name) / time_unit
+            print(f"  {name}: engine {row[name]:.5f}, plain {plain:.5f}")
+            assert row[name] == pytest.approx(plain, rel=0.01, abs=2e-12 / time_unit)
     assert abs(row["cell_rise"] - row["cell_fall"]) > 0.05 * row["cell_fall"]
 
 

@@ -174,7 +174,10 @@ def worst_points(speedups: Sequence[Speedup], noises: Mapping[str, float]) -> li
 
 
 def run_bound(groups: int, arcs: int, points: int) -> int:
-    """Most runs of one cell: each group once per faster arc, plus one fresh run per point."""
+    """Most point runs of one cell: each group once per faster arc, plus one fresh run per point.
+
+    A point run of a c2p arc is two ngspice runs, one for each edge.
+    """
     return groups * arcs + points
 
 

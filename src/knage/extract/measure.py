@@ -3,6 +3,8 @@
 import numpy as np
 
 SETTLED_FRACTION = 0.01
+# Movement of a run's output before its only input edge, against its supply
+STILL_FRACTION = 1e-4
 
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float, before: float) -> float:
@@ -26,6 +28,29 @@ def value_at(time: np.ndarray, wave: np.ndarray, when: float) -> float:
     return float(np.interp(when, time, wave))
 
 
+def edge_figures(time: np.ndarray, vin: np.ndarray, vout: np.ndarray, input_supply: float, output_supply: float,
+                 thresholds: dict, start: float, stop: float, input_rising: bool, negative: bool) -> dict:
+    """Delay and slew of the output edge that one input edge in (start, stop) makes, in seconds."""
+    def level(supply, key):
+        return supply * thresholds[key] / 100.0
+
+    output_rising = input_rising != negative
+    in_key = "input_rise" if input_rising else "input_fall"
+    t_in = crossing(time, vin, level(input_supply, in_key), input_rising, start - 1e-15, stop)
+    edge = "rise" if output_rising else "fall"
+    t_out = crossing(time, vout, level(output_supply, f"output_{edge}"), output_rising, start, stop)
+    low = crossing(time, vout, level(output_supply, f"slew_lower_{edge}"), output_rising, start, stop)
+    high = crossing(time, vout, level(output_supply, f"slew_upper_{edge}"), output_rising, start, stop)
+    return {f"cell_{edge}": t_out - t_in, f"{edge}_transition": abs(high - low)}
+
+
+def check_settled(time: np.ndarray, wave: np.ndarray, node: str, supply: float, when: float, high: bool):
+    final = value_at(time, wave, when)
+    target = supply if high else 0.0
+    if abs(final - target) > SETTLED_FRACTION * supply:
+        raise ValueError(f"{node} at {final:.4g} V, not settled to {target:.4g} V by {when:.4g} s")
+
+
 def edges(vectors: dict, input_node: str, output_node: str, input_supply: float, output_supply: float,
           thresholds: dict, first_edge: float, second_edge: float, end: float, negative: bool = False,
           input_source: str | None = None) -> dict:
@@ -40,29 +65,15 @@ def edges(vectors: dict, input_node: str, output_node: str, input_supply: float,
     vin = vectors[input_node]
     vout = vectors[output_node]
 
-    def level(supply, key):
-        return supply * thresholds[key] / 100.0
-
     # output settled before each input edge
     out_first = not negative
-    settle = SETTLED_FRACTION * output_supply
     for when, high in ((second_edge, out_first), (end, not out_first)):
-        final = value_at(time, vout, when)
-        target = output_supply if high else 0.0
-        if abs(final - target) > settle:
-            raise ValueError(f"{output_node} at {final:.4g} V, not settled to {target:.4g} V by {when:.4g} s")
+        check_settled(time, vout, output_node, output_supply, when, high)
 
     results = {}
     for start, stop, input_rising in ((first_edge, second_edge, True), (second_edge, end, False)):
-        output_rising = input_rising != negative
-        in_key = "input_rise" if input_rising else "input_fall"
-        t_in = crossing(time, vin, level(input_supply, in_key), input_rising, start - 1e-15, stop)
-        edge = "rise" if output_rising else "fall"
-        t_out = crossing(time, vout, level(output_supply, f"output_{edge}"), output_rising, start, stop)
-        low = crossing(time, vout, level(output_supply, f"slew_lower_{edge}"), output_rising, start, stop)
-        high = crossing(time, vout, level(output_supply, f"slew_upper_{edge}"), output_rising, start, stop)
-        results[f"cell_{edge}"] = t_out - t_in
-        results[f"{edge}_transition"] = abs(high - low)
+        results.update(edge_figures(time, vin, vout, input_supply, output_supply, thresholds, start, stop,
+                                    input_rising, negative))
 
     # input charge over swing
     if input_source:
@@ -70,6 +81,45 @@ def edges(vectors: dict, input_node: str, output_node: str, input_supply: float,
         for start, stop, name in ((first_edge, second_edge, "rise_capacitance"),
                                   (second_edge, end, "fall_capacitance")):
             results[name] = abs(charge(time, current, start, stop)) / input_supply
+    return results
+
+
+def edge(vectors: dict, input_node: str, output_node: str, input_supply: float, output_supply: float,
+         thresholds: dict, start: float, end: float, input_rising: bool, negative: bool = False,
+         input_source: str | None = None) -> dict:
+    """One input edge at start in a run from the operating point: delay and slew of the output, in seconds.
+
+    The output must stand still until start, within STILL_FRACTION of output_supply,
+    so that the edge leaves a settled pad, and must have settled at its new rail by
+    end. The input charge over swing is rise_capacitance or fall_capacitance after
+    the input edge.
+    """
+    thresholds = dict(thresholds)
+    time = vectors["time"]
+    vin = vectors[input_node]
+    vout = vectors[output_node]
+
+    # output still before the edge
+    lead = time <= start
+    if np.count_nonzero(lead) < 2:
+        raise ValueError(f"fewer than two time points before the input edge at {start:.4g} s")
+    moved = float(np.ptp(vout[lead]))
+    if moved > STILL_FRACTION * output_supply:
+        raise ValueError(f"{output_node} moves {moved * 1000:.4g} mV before the input edge at {start:.4g} s, "
+                         f"more than {STILL_FRACTION * output_supply * 1000:.4g} mV; the run does not start settled")
+
+    # output settled at both rails
+    output_rising = input_rising != negative
+    for when, high in ((start, not output_rising), (end, output_rising)):
+        check_settled(time, vout, output_node, output_supply, when, high)
+
+    results = edge_figures(time, vin, vout, input_supply, output_supply, thresholds, start, end, input_rising,
+                           negative)
+
+    # input charge over swing
+    if input_source:
+        name = "rise_capacitance" if input_rising else "fall_capacitance"
+        results[name] = abs(charge(time, vectors[input_source], start, end)) / input_supply
     return results
 
 
@@ -115,9 +165,9 @@ def sweep_end(vectors: dict, names: tuple) -> dict:
     return values
 
 
-def edges_with_forward_bias(vectors: dict, cathodes: tuple = (), **edge_args) -> dict:
-    """Both edges, plus the largest forward bias of diodes whose anode is at ground."""
-    results = edges(vectors, **edge_args)
+def edge_with_forward_bias(vectors: dict, cathodes: tuple = (), **edge_args) -> dict:
+    """One edge, plus the largest forward bias of diodes whose anode is at ground."""
+    results = edge(vectors, **edge_args)
     for node in cathodes:
         results[f"forward {node}"] = float(np.max(-vectors[node]))
     return results

@@ -81,8 +81,7 @@ def stop_time(kind: Kind, cell: str, ramp: float, load: float) -> float:
     need only leave its level, well within half the pull's time constant.
     """
     if kind.enable_rises:
-        half, _ = c2p.window(cell, ramp, load)
-        end = EDGE_START + ramp + half
+        end = EDGE_START + ramp + c2p.settle_time(cell, ramp, load)
     else:
         end = EDGE_START + 3 * ramp + DISABLE_TAIL + 0.5 * PULL_OHMS * load
     return (math.ceil(end / 1e-9) + 1) * 1e-9

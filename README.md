@@ -164,11 +164,11 @@ and the c2p arc's own slew once they are disabled. It gave these slews in ns.
 | cell | edge | enable arcs timed | worst arc | enable arcs disabled |
 | --- | --- | --- | --- | --- |
 | sg13g2_IOPadInOut30mA | rise | 1.364 | `three_state_disable` (0 to Z) | 0.453 |
-| sg13g2_IOPadInOut30mA | fall | 2.188 | `three_state_disable` (1 to Z) | 0.898 |
+| sg13g2_IOPadInOut30mA | fall | 2.188 | `three_state_disable` (1 to Z) | 0.897 |
 | sg13g2_IOPadInOut4mA | rise | 1.052 | `three_state_enable` (Z to 1) | 1.051 |
 | sg13g2_IOPadInOut4mA | fall | 0.952 | c2p | 0.952 |
 | sg13g2_IOPadTriOut16mA | rise | 1.114 | `three_state_disable` (0 to Z) | 0.469 |
-| sg13g2_IOPadTriOut16mA | fall | 1.407 | `three_state_disable` (1 to Z) | 0.559 |
+| sg13g2_IOPadTriOut16mA | fall | 1.407 | `three_state_disable` (1 to Z) | 0.558 |
 
 To run the script on your own library, set `KNAGE_LIBERTY` and `KNAGE_NETLIST` and call
 `sta -no_init -exit tcl/three_state_slew.tcl`. The netlist's top module is `top` and the pad instance `ua`,
@@ -232,7 +232,7 @@ that sign-off simulates alike:
 | transform | reason | measured effect |
 | --- | --- | --- |
 | `sub!` tied to iovss | the node is local in ngspice and floats inside sg13g2_SecondaryProtection, so DC sweeps go singular | `tests/test_substrate.py`: the untied pull-up sweep of sg13g2_IOPadInOut4mA fails with "singular matrix", the tied one gives 1.45 nA at 3.3 V |
-| `dantenna` replaced by `dantenna_notransit` in transients | the kit's model stalls every transient of these pads at the n clamp's gate antenna ("timestep too small") | at most 0.18 ps on any delay or slew, `samples/antenna_transform.md` from `knage antenna` |
+| `dantenna` replaced by `dantenna_notransit` in transients | the kit's model stalls the rising c2p run of these pads at the n clamp's gate antenna ("timestep too small"), and a falling run on it ran past 5 minutes | at most 0.18 ps on any delay or slew, `samples/antenna_transform.md` from `knage antenna` |
 
 An aged netlist (`build/<corner>_aged/<cell>.sp` and `.dc.sp`) is the same flat subcircuit with one DC source,
 `vnbti.<device>`, in series with the gate of every pMOS. It holds the gate its threshold shift above the net that
@@ -325,9 +325,9 @@ runs no simulation. An engine reads each measurement module once, when the first
 an edit to a measurement takes effect with the next engine, as it does in the workers.
 
 `scripts/bench_engine.py` times the build's own c2p to pad characterisation. The engine runs `c2p.measure_points`
-on the deck of `c2p.deck`, measured by `knage.extract.measure:edges`, at 100 points of sg13g2_IOPadOut4mA. The
+on the deck of `c2p.deck`, measured by `knage.extract.measure:edge`, at 100 points of sg13g2_IOPadOut4mA. The
 points form a 10 by 10 geometric grid over the kit's index ranges, and the step is the step study's 50 ps at typ.
-The same points then run as one `ngspice -b` each with `num_threads=1`, on the deck rendered at that point and
+The same points then run as `ngspice -b` with `num_threads=1`, on the deck of each edge rendered at that point and
 measured by its own `.meas` lines. The machine's speed drifts by up to 40 % between phases, so the engine on one
 worker and `ngspice -b` alternate twice, and each points-per-second ratio comes from two adjacent phases. Every
 engine phase starts on a fresh cache with a fresh worker, and its wall time includes starting that worker. The
@@ -335,30 +335,27 @@ analysis time is the Total analysis time that ngspice reports, summed over the p
 phase takes it from its worker after the sweep.
 
 The figures below come from one run of
-`PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python scripts/bench_engine.py`, on a machine whose
-other cores were busy with other builds. It ran after liberty-parser became a lazy import, which took the
-worker's start from about 1.2 s to 0.6 s of imports.
+`PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python scripts/bench_engine.py`, with each point
+measured as two edge runs, on a machine whose other six cores were busy with a library build.
 
 | phase | run | wall time (s) | points per second | ngspice analysis time (s) |
 | --- | --- | --- | --- | --- |
-| 1 | engine, 1 worker | 39.1 | 2.56 | 38.2 |
-| 2 | one `ngspice -b` per point, `num_threads=1` | 68.4 | 1.46 | 38.4 |
-| 3 | engine, 1 worker | 35.3 | 2.84 | 34.3 |
-| 4 | one `ngspice -b` per point, `num_threads=1` | 80.1 | 1.25 | 43.3 |
-| 5 | engine, 2 workers | 24.0 | 4.16 | |
+| 1 | engine, 1 worker | 57.3 | 1.74 | 55.8 |
+| 2 | two `ngspice -b` per point, `num_threads=1` | 136.7 | 0.73 | 54.1 |
+| 3 | engine, 1 worker | 60.5 | 1.65 | 58.6 |
+| 4 | two `ngspice -b` per point, `num_threads=1` | 144.7 | 0.69 | 57.1 |
+| 5 | engine, 2 workers | 30.8 | 3.25 | |
 
 | figure | goal | this run | goal met |
 | --- | --- | --- | --- |
-| engine points per second over `ngspice -b` points per second, one core each, phases 1 and 2, 2 and 3, 3 and 4 | at least 1.8 | 1.747, 1.939, 2.273 (median 1.939) | in two pairs of three |
-| ngspice analysis time over the engine's wall time, one worker, phases 1 and 3 | at least 0.9 | 0.976, 0.972 | in both |
+| engine points per second over `ngspice -b` points per second, one core each, phases 1 and 2, 2 and 3, 3 and 4 | at least 1.8 | 2.384, 2.260, 2.393 (median 2.384) | in all three pairs |
+| ngspice analysis time over the engine's wall time, one worker, phases 1 and 3 | at least 0.9 | 0.973, 0.970 | in both |
 
-The first ratio moves with the machine's speed between phases more than with the engine. An engine with no cost
-beyond ngspice's analysis would reach the wall time of `ngspice -b` over the engine's analysis time of the
-adjacent phase, which is 1.79 to 2.33 in this run, so the engine stands within 3 % of that limit in every pair.
-The engine on two workers runs 3.33 times the points per second of the last `ngspice -b` phase, 1.67 per core.
-The engine and `ngspice -b` differ by at most 0.00257 % on any figure. A worker's peak memory after a one-worker
-sweep is 76.6 and 77.3 MiB, and `tests/test_engine.py::test_worker_memory_stays_flat` checks that it stays flat
-over a sweep.
+The engine on two workers runs 4.70 times the points per second of the last `ngspice -b` phase, 2.35 per core.
+The engine and `ngspice -b` differ by at most 0.000223 % on any figure. A worker's peak memory after a one-worker
+sweep is 76.3 and 77.7 MiB, and `tests/test_engine.py::test_worker_memory_stays_flat` checks that it stays flat
+over a sweep. The engine phases' analysis times are 1.46 and 1.71 times those of the same phases in the earlier run
+of the command, which measured each point as one c2p pulse (38.2 and 34.3 s over 100 points).
 
 ### Measurement
 
@@ -369,6 +366,22 @@ a linear ramp whose slew-threshold crossings lie the table's input transition ti
 capacitance is the charge drawn from the c2p source over an edge divided by vdd, and `knage check` compares it
 with small-signal runs integrated along a path that keeps the level shifters out of their latch.
 
+Each point of a c2p to pad arc takes two runs, one for each c2p edge (`decks/c2p_pad.sp`,
+`decks/c2p_pad_enabled.sp`). Each run starts from ngspice's operating point with c2p on its first rail, so the
+pad and every node inside it have settled before the edge at every corner, state and load.
+
+| run check | bound |
+| --- | --- |
+| pad still before the c2p ramp starts at 1 ns | moves by 0.01 % of iovdd at most |
+| pad at its new rail when the run ends | within 1 % of iovdd |
+| run length after the ramp | 4 ns, plus three input ramps, plus 10 ns per pF of external load over the drive in mA, on a whole nanosecond |
+
+`pytest -s tests/test_settled_fall.py` runs a c2p pulse at slow whose fall comes 150 ns after its rise, at the step
+of the pad's c2p arc. Against it, the two runs give the same four figures within 0.17 ps at sg13g2_IOPadInOut30mA,
+0.02 ns and 1 pF, and to the last digit at sg13g2_IOPadOut4mA, 0.02 ns and 10 pF. The test holds them to the step
+noise of the arc's class at slow (1.64 and 1.96 ps), and the written slow Liberty of sg13g2_IOPadInOut30mA to the
+bound at 0.025 ns and 1.1 pF.
+
 The maximum transient step of each step class comes from a study at each fresh corner
 (`knage steps --corner CORNER --study CLASS`), because the edges at fast (-40 C, 3.6 V) are the sharpest. The
 largest step whose halving moves no figure by a tenth of its bound (5 % or 2 ps) is used, and the largest movement
@@ -377,7 +390,7 @@ corner. A test re-runs the typ step against its half.
 
 | step class | typ step (ps) | typ noise (ps) | slow step (ps) | slow noise (ps) | fast step (ps) | fast noise (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| c2p_pad | 50 | 2.29 | 50 | 2.35 | 25 | 1.24 |
+| c2p_pad | 50 | 2.29 | 50 | 1.96 | 25 | 1.24 |
 | three_state | 12.5 | 1.06 | 25 | 1.64 | 12.5 | 0.80 |
 | pad_p2c | 5 | 0.24 | 5 | 0.17 | 2.5 | 0.06 |
 
@@ -728,12 +741,12 @@ arc's four tables. The aged columns give the least and greatest change of any ta
 
 | cell | arc | typ unseen worst | typ kit median, largest (%) | slow unseen worst | slow kit median, largest (%) | fast unseen worst | fast kit median, largest (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Out4mA | c2p_pad | 0.44 % (7.1 ps), 0.09 of bound | 8.3 (cell_fall) | 0.12 % (2.8 ps), 0.02 of bound | 8.7 (cell_fall) | 0.15 % (3.7 ps), 0.03 of bound | 7.9 (cell_fall) |
+| Out4mA | c2p_pad | 0.44 % (7.1 ps), 0.09 of bound | 8.3 (cell_fall) | 0.12 % (2.8 ps), 0.02 of bound | 8.6 (cell_fall) | 0.15 % (3.7 ps), 0.03 of bound | 7.9 (cell_fall) |
 | Out30mA | c2p_pad | 1.40 % (12.9 ps), 0.28 of bound | 8.2 (cell_fall) | 1.11 % (15.3 ps), 0.22 of bound | 8.1 (cell_fall) | 1.80 % (12.3 ps), 0.36 of bound | 8.4 (cell_fall) |
-| TriOut16mA | c2p_pad_enabled | 0.48 % (2.7 ps), 0.10 of bound | 11.7 (cell_fall) | 0.42 % (10.6 ps), 0.08 of bound | 11.2 (cell_fall) | 0.68 % (2.8 ps), 0.14 of bound | 12.4 (cell_fall) |
+| TriOut16mA | c2p_pad_enabled | 0.48 % (2.7 ps), 0.10 of bound | 11.7 (cell_fall) | 0.42 % (10.6 ps), 0.08 of bound | 11.2 (cell_fall) | 0.68 % (2.8 ps), 0.14 of bound | 12.3 (cell_fall) |
 | TriOut16mA | c2p_en_pad_enable | 0.43 % (6.3 ps), 0.09 of bound | 14.9 (cell_fall) | 0.33 % (7.5 ps), 0.07 of bound | 12.6 (cell_fall) | 0.59 % (6.1 ps), 0.12 of bound | 16.8 (cell_fall) |
 | TriOut16mA | c2p_en_pad_disable | 0.29 % (4.9 ps), 0.06 of bound | 8.3 (cell_rise) | 0.29 % (8.0 ps), 0.06 of bound | 8.8 (cell_rise) | 0.21 % (2.7 ps), 0.04 of bound | 19.6 (cell_fall) |
-| InOut4mA | c2p_pad_enabled | 0.12 % (3.1 ps), 0.02 of bound | 9.5 (cell_fall) | 0.13 % (3.5 ps), 0.03 of bound | 9.7 (cell_fall) | 0.18 % (2.0 ps), 0.04 of bound | 9.6 (cell_fall) |
+| InOut4mA | c2p_pad_enabled | 0.12 % (3.1 ps), 0.02 of bound | 9.5 (cell_fall) | 0.13 % (3.5 ps), 0.03 of bound | 9.6 (cell_fall) | 0.18 % (2.0 ps), 0.04 of bound | 9.6 (cell_fall) |
 | InOut4mA | c2p_en_pad_enable | 0.13 % (1.9 ps), 0.03 of bound | 14.7 (cell_fall) | 0.14 % (3.1 ps), 0.03 of bound | 11.4 (cell_fall) | 0.17 % (1.8 ps), 0.03 of bound | 15.8 (cell_fall) |
 | InOut4mA | c2p_en_pad_disable | 0.30 % (2.5 ps), 0.06 of bound | 12.6 (cell_rise) | 0.39 % (6.5 ps), 0.08 of bound | 11.0 (cell_rise) | 0.29 % (2.5 ps), 0.06 of bound | 21.4 (cell_fall) |
 | InOut4mA | pad_p2c | 8.78 % (0.8 ps), 0.41 of bound | 67.7 (cell_rise) | 1.87 % (7.2 ps), 0.37 of bound | 23.4 (cell_rise) | 0.85 % (0.7 ps), 0.17 of bound | 149.2 (cell_rise) |
@@ -746,15 +759,15 @@ arc's four tables. The aged columns give the least and greatest change of any ta
 | cell | arc | typ_aged unseen worst | typ_aged minus typ (ps) | slow_aged unseen worst | slow_aged minus slow (ps) | fast_aged unseen worst | fast_aged minus fast (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Out4mA | c2p_pad | 0.45 % (7.5 ps), 0.09 of bound | -1.2 to +267.0 | 0.12 % (2.7 ps), 0.02 of bound | -1.5 to +437.9 | 0.14 % (3.6 ps), 0.03 of bound | -0.3 to +165.4 |
-| Out30mA | c2p_pad | 1.33 % (26.5 ps), 0.27 of bound | -10.5 to +116.7 | 1.04 % (25.8 ps), 0.21 of bound | -18.5 to +176.3 | 1.70 % (11.7 ps), 0.34 of bound | -6.7 to +90.7 |
-| TriOut16mA | c2p_pad_enabled | 0.42 % (2.4 ps), 0.08 of bound | -9.7 to +135.3 | 0.41 % (10.6 ps), 0.08 of bound | -18.0 to +204.0 | 0.62 % (2.6 ps), 0.12 of bound | -30.1 to +95.8 |
+| Out30mA | c2p_pad | 1.33 % (26.5 ps), 0.27 of bound | -10.5 to +116.7 | 1.06 % (26.2 ps), 0.21 of bound | -18.5 to +176.3 | 1.70 % (11.7 ps), 0.34 of bound | -6.7 to +90.7 |
+| TriOut16mA | c2p_pad_enabled | 0.42 % (2.4 ps), 0.08 of bound | -10.1 to +135.3 | 0.41 % (10.6 ps), 0.08 of bound | -18.7 to +205.2 | 0.62 % (2.6 ps), 0.12 of bound | -30.1 to +95.8 |
 | TriOut16mA | c2p_en_pad_enable | 0.43 % (6.4 ps), 0.09 of bound | +1.3 to +68.2 | 0.33 % (8.3 ps), 0.07 of bound | +1.7 to +104.0 | 0.60 % (6.3 ps), 0.12 of bound | +0.9 to +42.8 |
 | TriOut16mA | c2p_en_pad_disable | 0.29 % (4.9 ps), 0.06 of bound | -1.9 to +13.7 | 0.28 % (7.9 ps), 0.06 of bound | +11.3 to +16.4 | 0.21 % (2.7 ps), 0.04 of bound | -2.2 to +8.8 |
-| InOut4mA | c2p_pad_enabled | 0.14 % (3.7 ps), 0.03 of bound | -5.2 to +264.1 | 0.14 % (6.8 ps), 0.03 of bound | -2.0 to +433.0 | 0.20 % (2.3 ps), 0.04 of bound | -27.9 to +163.7 |
+| InOut4mA | c2p_pad_enabled | 0.14 % (3.7 ps), 0.03 of bound | -5.2 to +264.1 | 0.14 % (6.8 ps), 0.03 of bound | -2.1 to +433.0 | 0.20 % (2.3 ps), 0.04 of bound | -27.9 to +163.7 |
 | InOut4mA | c2p_en_pad_enable | 0.12 % (3.3 ps), 0.02 of bound | +0.1 to +264.1 | 0.13 % (2.9 ps), 0.03 of bound | -0.1 to +432.9 | 0.19 % (2.1 ps), 0.04 of bound | +0.0 to +163.7 |
 | InOut4mA | c2p_en_pad_disable | 0.29 % (2.5 ps), 0.06 of bound | +0.1 to +10.8 | 0.39 % (6.6 ps), 0.08 of bound | +6.8 to +36.3 | 0.29 % (2.5 ps), 0.06 of bound | -1.4 to +6.8 |
 | InOut4mA | pad_p2c | 851.34 % (0.8 ps), 0.40 of bound | -17.4 to +51.9 | 1.95 % (11.9 ps), 0.39 of bound | -38.8 to +103.8 | 0.89 % (0.7 ps), 0.18 of bound | -9.6 to +26.4 |
-| InOut30mA | c2p_pad_enabled | 1.26 % (6.7 ps), 0.25 of bound | -18.8 to +137.0 | 1.18 % (9.3 ps), 0.24 of bound | -33.5 to +204.3 | 1.41 % (5.5 ps), 0.28 of bound | -26.8 to +97.5 |
+| InOut30mA | c2p_pad_enabled | 1.26 % (6.7 ps), 0.25 of bound | -19.5 to +137.1 | 1.18 % (9.3 ps), 0.24 of bound | -35.1 to +205.4 | 1.41 % (5.5 ps), 0.28 of bound | -26.8 to +97.5 |
 | InOut30mA | c2p_en_pad_enable | 0.93 % (5.2 ps), 0.19 of bound | +0.8 to +55.6 | 0.82 % (6.8 ps), 0.16 of bound | +1.3 to +85.4 | 1.00 % (4.2 ps), 0.20 of bound | +0.2 to +35.8 |
 | InOut30mA | c2p_en_pad_disable | 0.21 % (5.1 ps), 0.04 of bound | -3.2 to +14.7 | 0.19 % (8.1 ps), 0.04 of bound | +7.3 to +14.2 | 0.15 % (1.8 ps), 0.03 of bound | -3.9 to +9.4 |
 | InOut30mA | pad_p2c | 1444.99 % (0.8 ps), 0.40 of bound | -17.4 to +51.7 | 1.95 % (11.9 ps), 0.39 of bound | -38.6 to +103.3 | 0.89 % (0.7 ps), 0.18 of bound | -9.5 to +26.3 |
@@ -769,15 +782,15 @@ The pin capacitance of the Liberty (charge) against small-signal runs, from the 
 
 | cell | pin | typ charge / small-signal (fF) | slow charge / small-signal (fF) | fast charge / small-signal (fF) |
 | --- | --- | --- | --- | --- |
-| Out4mA | c2p | 40.36 / 40.37 (0.00 %) | 38.34 / 38.33 (0.01 %) | 42.67 / 42.69 (0.06 %) |
-| Out30mA | c2p | 40.36 / 40.37 (0.02 %) | 38.34 / 38.33 (0.00 %) | 42.67 / 42.69 (0.06 %) |
-| TriOut16mA | c2p | 33.25 / 33.62 (1.08 %) | 31.54 / 31.82 (0.89 %) | 35.16 / 35.48 (0.92 %) |
+| Out4mA | c2p | 40.36 / 40.37 (0.02 %) | 38.34 / 38.33 (0.00 %) | 42.67 / 42.70 (0.06 %) |
+| Out30mA | c2p | 40.36 / 40.37 (0.02 %) | 38.34 / 38.33 (0.00 %) | 42.67 / 42.70 (0.06 %) |
+| TriOut16mA | c2p | 33.38 / 33.62 (0.71 %) | 31.64 / 31.82 (0.58 %) | 35.27 / 35.48 (0.61 %) |
 | TriOut16mA | c2p_en | 30.61 / 30.26 (1.16 %) | 29.10 / 28.77 (1.14 %) | 32.22 / 31.87 (1.12 %) |
-| TriOut16mA | pad | 159.76 / 159.77 (0.01 %) | 168.39 / 168.41 (0.01 %) | 152.04 / 152.05 (0.01 %) |
-| InOut4mA | c2p | 33.29 / 33.62 (0.96 %) | 31.59 / 31.82 (0.72 %) | 35.19 / 35.48 (0.82 %) |
-| InOut4mA | c2p_en | 30.60 / 30.26 (1.14 %) | 29.09 / 28.77 (1.11 %) | 32.22 / 31.87 (1.11 %) |
+| TriOut16mA | pad | 159.76 / 159.77 (0.01 %) | 168.39 / 168.41 (0.01 %) | 152.04 / 152.05 (0.00 %) |
+| InOut4mA | c2p | 33.40 / 33.62 (0.64 %) | 31.67 / 31.82 (0.48 %) | 35.29 / 35.48 (0.54 %) |
+| InOut4mA | c2p_en | 30.61 / 30.26 (1.14 %) | 29.09 / 28.77 (1.11 %) | 32.22 / 31.87 (1.11 %) |
 | InOut4mA | pad | 128.09 / 128.02 (0.05 %) | 133.15 / 133.18 (0.02 %) | 123.39 / 123.42 (0.03 %) |
-| InOut30mA | c2p | 33.24 / 33.62 (1.11 %) | 31.53 / 31.82 (0.91 %) | 35.15 / 35.48 (0.93 %) |
+| InOut30mA | c2p | 33.37 / 33.62 (0.73 %) | 31.63 / 31.82 (0.60 %) | 35.26 / 35.48 (0.62 %) |
 | InOut30mA | c2p_en | 30.61 / 30.26 (1.17 %) | 29.10 / 28.77 (1.15 %) | 32.22 / 31.87 (1.12 %) |
 | InOut30mA | pad | 236.04 / 235.97 (0.03 %) | 247.73 / 247.77 (0.02 %) | 226.26 / 226.29 (0.01 %) |
 | In | pad | 111.47 / 111.41 (0.06 %) | 115.52 / 115.55 (0.03 %) | 107.56 / 107.59 (0.03 %) |

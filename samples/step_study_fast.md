@@ -6,9 +6,9 @@ Each figure of sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA was simulated at every ma
 
 | step (ps) | worst movement (ps) | at | share of allowed movement | within |
 | --- | --- | --- | --- | --- |
-| 400 | run failed | sg13g2_IOPadOut30mA run, c2p_pad stderr doAnalyses: TRAN:  Timestep too small | none | no |
-| 200 | run failed | sg13g2_IOPadOut30mA run, c2p_pad stderr doAnalyses: TRAN:  Timestep too small | none | no |
+| 400 | 36.68 | sg13g2_IOPadOut4mA rise_transition, 0.02 ns, 1 pF | 9.99 | no |
+| 200 | 34.90 | sg13g2_IOPadOut30mA rise_transition, 0.02 ns, 2 pF | 14.81 | no |
 | 100 | 9.94 | sg13g2_IOPadOut30mA rise_transition, 0.02 ns, 2 pF | 4.31 | no |
 | 50 | 3.99 | sg13g2_IOPadOut30mA rise_transition, 0.02 ns, 2 pF | 1.74 | no |
 | 25 | 0.67 | sg13g2_IOPadOut30mA rise_transition, 0.02 ns, 2 pF | 0.29 | yes |
-| 12.5 | 0.54 | sg13g2_IOPadOut4mA cell_fall, 0.02 ns, 1 pF | 0.15 | yes |
+| 12.5 | 0.58 | sg13g2_IOPadOut4mA cell_fall, 0.02 ns, 1 pF | 0.17 | yes |

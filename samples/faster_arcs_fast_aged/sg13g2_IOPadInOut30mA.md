@@ -23,22 +23,22 @@ At 2.5 ns and 1 pF, the point of largest speed-up, the aged pad is 26.83 ps fast
 
 ### sg13g2_IOPadInOut30mA c2p_pad_enabled fall_transition
 
-At 0.1 ns and 1 pF, the point of largest speed-up, the aged pad is 11.31 ps faster than fresh, against a noise of 0.80 ps. Group pgate alone makes it 28.77 ps faster. Its 30 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1, xpclamp.xclamp_g8_r0, xpclamp.xclamp_g8_r1, xpclamp.xclamp_g9_r0, xpclamp.xclamp_g9_r1, xpclamp.xclamp_g10_r0, xpclamp.xclamp_g10_r1, xpclamp.xclamp_g11_r0, xpclamp.xclamp_g11_r1, xpclamp.xclamp_g12_r0, xpclamp.xclamp_g12_r1, xpclamp.xclamp_g13_r0, xpclamp.xclamp_g13_r1, xpclamp.xclamp_g14_r0, xpclamp.xclamp_g14_r1.
+At 0.1 ns and 1 pF, the point of largest speed-up, the aged pad is 11.65 ps faster than fresh, against a noise of 0.80 ps. Group pgate alone makes it 28.79 ps faster. Its 30 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1, xpclamp.xclamp_g8_r0, xpclamp.xclamp_g8_r1, xpclamp.xclamp_g9_r0, xpclamp.xclamp_g9_r1, xpclamp.xclamp_g10_r0, xpclamp.xclamp_g10_r1, xpclamp.xclamp_g11_r0, xpclamp.xclamp_g11_r1, xpclamp.xclamp_g12_r0, xpclamp.xclamp_g12_r1, xpclamp.xclamp_g13_r0, xpclamp.xclamp_g13_r1, xpclamp.xclamp_g14_r0, xpclamp.xclamp_g14_r1.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| pgate | 30 | 65.16 | 28.77 | yes |
-| c2p | 2 | 72.13 | 1.00 |  |
-| xgatedec.en_n | 1 | 72.13 | 3.46 |  |
-| xgatedec.ngate_core | 1 | 72.15 | -0.30 |  |
-| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -2.60 |  |
-| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | 8.21 |  |
-| c2p_en | 1 | 0.00 | -0.01 |  |
-| xgatedec.pgate_core | 1 | 72.14 | 0.14 |  |
+| pgate | 30 | 65.16 | 28.79 | yes |
+| c2p | 2 | 72.13 | 1.28 |  |
+| xgatedec.en_n | 1 | 72.13 | 3.57 |  |
+| xgatedec.ngate_core | 1 | 72.15 | -0.29 |  |
+| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -2.57 |  |
+| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | 8.23 |  |
+| c2p_en | 1 | 0.00 | -0.00 |  |
+| xgatedec.pgate_core | 1 | 72.14 | 0.15 |  |
 | xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 2.37 |  |
-| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -31.01 |  |
-| xleveldown.padres | 1 | 0.26 | -0.01 |  |
-| xleveldown.padres_n | 1 | 72.32 | -0.01 |  |
+| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -30.99 |  |
+| xleveldown.padres | 1 | 0.26 | -0.00 |  |
+| xleveldown.padres_n | 1 | 72.32 | -0.00 |  |
 
 ### sg13g2_IOPadInOut30mA c2p_en_pad_disable cell_fall
 

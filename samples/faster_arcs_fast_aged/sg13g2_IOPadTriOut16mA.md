@@ -21,20 +21,20 @@ At 2.5 ns and 1 pF, the point of largest speed-up, the aged pad is 30.07 ps fast
 
 ### sg13g2_IOPadTriOut16mA c2p_pad_enabled fall_transition
 
-At 0.1 ns and 1 pF, the point of largest speed-up, the aged pad is 5.82 ps faster than fresh, against a noise of 0.80 ps. Group pgate alone makes it 12.31 ps faster. Its 16 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1.
+At 0.1 ns and 1 pF, the point of largest speed-up, the aged pad is 6.02 ps faster than fresh, against a noise of 0.80 ps. Group pgate alone makes it 12.28 ps faster. Its 16 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| pgate | 16 | 65.27 | 12.31 | yes |
-| c2p | 2 | 72.13 | 0.89 |  |
-| xgatedec.en_n | 1 | 72.13 | 2.76 |  |
-| xgatedec.ngate_core | 1 | 72.15 | -0.24 |  |
+| pgate | 16 | 65.27 | 12.28 | yes |
+| c2p | 2 | 72.13 | 1.13 |  |
+| xgatedec.en_n | 1 | 72.13 | 2.82 |  |
+| xgatedec.ngate_core | 1 | 72.15 | -0.23 |  |
 | xgatedec.xngate_levelup.lvld | 1 | 67.03 | -2.06 |  |
-| xgatedec.xngate_levelup.lvld_n | 2 | 65.54 to 65.56 | 4.03 |  |
-| c2p_en | 1 | 0.00 | -0.01 |  |
+| xgatedec.xngate_levelup.lvld_n | 2 | 65.54 to 65.56 | 4.02 |  |
+| c2p_en | 1 | 0.00 | -0.00 |  |
 | xgatedec.pgate_core | 1 | 72.14 | 0.12 |  |
-| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 1.99 |  |
-| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -14.62 |  |
+| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 1.98 |  |
+| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -14.58 |  |
 
 ### sg13g2_IOPadTriOut16mA c2p_en_pad_disable cell_fall
 

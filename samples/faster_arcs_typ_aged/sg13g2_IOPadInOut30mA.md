@@ -23,20 +23,20 @@ At 2.5 ns and 1 pF, the point of largest speed-up, the aged pad is 5.11 ps faste
 
 ### sg13g2_IOPadInOut30mA c2p_pad_enabled fall_transition
 
-At 0.17 ns and 1 pF, the point of largest speed-up, the aged pad is 18.84 ps faster than fresh, against a noise of 1.06 ps. Group pgate alone makes it 42.53 ps faster. Its 30 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1, xpclamp.xclamp_g8_r0, xpclamp.xclamp_g8_r1, xpclamp.xclamp_g9_r0, xpclamp.xclamp_g9_r1, xpclamp.xclamp_g10_r0, xpclamp.xclamp_g10_r1, xpclamp.xclamp_g11_r0, xpclamp.xclamp_g11_r1, xpclamp.xclamp_g12_r0, xpclamp.xclamp_g12_r1, xpclamp.xclamp_g13_r0, xpclamp.xclamp_g13_r1, xpclamp.xclamp_g14_r0, xpclamp.xclamp_g14_r1.
+At 0.17 ns and 1 pF, the point of largest speed-up, the aged pad is 19.46 ps faster than fresh, against a noise of 1.06 ps. Group pgate alone makes it 42.51 ps faster. Its 30 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1, xpclamp.xclamp_g8_r0, xpclamp.xclamp_g8_r1, xpclamp.xclamp_g9_r0, xpclamp.xclamp_g9_r1, xpclamp.xclamp_g10_r0, xpclamp.xclamp_g10_r1, xpclamp.xclamp_g11_r0, xpclamp.xclamp_g11_r1, xpclamp.xclamp_g12_r0, xpclamp.xclamp_g12_r1, xpclamp.xclamp_g13_r0, xpclamp.xclamp_g13_r1, xpclamp.xclamp_g14_r0, xpclamp.xclamp_g14_r1.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| pgate | 30 | 65.16 | 42.53 | yes |
-| c2p | 2 | 72.13 | 1.72 |  |
-| xgatedec.en_n | 1 | 72.13 | 6.83 |  |
-| xgatedec.ngate_core | 1 | 72.15 | -0.48 |  |
-| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -7.72 |  |
-| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | 18.41 |  |
+| pgate | 30 | 65.16 | 42.51 | yes |
+| c2p | 2 | 72.13 | 2.24 |  |
+| xgatedec.en_n | 1 | 72.13 | 6.99 |  |
+| xgatedec.ngate_core | 1 | 72.15 | -0.49 |  |
+| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -7.71 |  |
+| xgatedec.xngate_levelup.lvld_n | 2 | 65.53 to 65.55 | 18.37 |  |
 | c2p_en | 1 | 0.00 | -0.00 |  |
-| xgatedec.pgate_core | 1 | 72.14 | 0.24 |  |
-| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 7.18 |  |
-| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -52.12 |  |
+| xgatedec.pgate_core | 1 | 72.14 | 0.23 |  |
+| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 7.11 |  |
+| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -52.11 |  |
 | xleveldown.padres | 1 | 0.26 | -0.00 |  |
 | xleveldown.padres_n | 1 | 72.32 | -0.00 |  |
 

@@ -21,20 +21,20 @@ At 2.5 ns and 1 pF, the point of largest speed-up, the aged pad is 9.69 ps faste
 
 ### sg13g2_IOPadTriOut16mA c2p_pad_enabled fall_transition
 
-At 0.17 ns and 1 pF, the point of largest speed-up, the aged pad is 9.65 ps faster than fresh, against a noise of 1.06 ps. Group pgate alone makes it 17.55 ps faster. Its 16 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1.
+At 0.17 ns and 1 pF, the point of largest speed-up, the aged pad is 10.12 ps faster than fresh, against a noise of 1.06 ps. Group pgate alone makes it 17.53 ps faster. Its 16 pMOS are xpclamp.xclamp_g0_r0, xpclamp.xclamp_g0_r1, xpclamp.xclamp_g1_r0, xpclamp.xclamp_g1_r1, xpclamp.xclamp_g2_r0, xpclamp.xclamp_g2_r1, xpclamp.xclamp_g3_r0, xpclamp.xclamp_g3_r1, xpclamp.xclamp_g4_r0, xpclamp.xclamp_g4_r1, xpclamp.xclamp_g5_r0, xpclamp.xclamp_g5_r1, xpclamp.xclamp_g6_r0, xpclamp.xclamp_g6_r1, xpclamp.xclamp_g7_r0, xpclamp.xclamp_g7_r1.
 
 | group | pMOS | shift (mV) | speed-up alone (ps) | named |
 | --- | --- | --- | --- | --- |
-| pgate | 16 | 65.27 | 17.55 | yes |
-| c2p | 2 | 72.13 | 1.28 |  |
-| xgatedec.en_n | 1 | 72.13 | 5.07 |  |
+| pgate | 16 | 65.27 | 17.53 | yes |
+| c2p | 2 | 72.13 | 1.60 |  |
+| xgatedec.en_n | 1 | 72.13 | 5.15 |  |
 | xgatedec.ngate_core | 1 | 72.15 | -0.37 |  |
-| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -5.94 |  |
-| xgatedec.xngate_levelup.lvld_n | 2 | 65.54 to 65.56 | 10.55 |  |
+| xgatedec.xngate_levelup.lvld | 1 | 67.03 | -5.92 |  |
+| xgatedec.xngate_levelup.lvld_n | 2 | 65.54 to 65.56 | 10.52 |  |
 | c2p_en | 1 | 0.00 | -0.00 |  |
 | xgatedec.pgate_core | 1 | 72.14 | 0.18 |  |
-| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 5.45 |  |
-| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -25.95 |  |
+| xgatedec.xpgate_levelup.lvld | 1 | 67.06 | 5.47 |  |
+| xgatedec.xpgate_levelup.lvld_n | 2 | 65.54 to 65.56 | -25.89 |  |
 
 ### sg13g2_IOPadTriOut16mA c2p_en_pad_disable cell_fall
 
