@@ -650,21 +650,21 @@ more than 0.2 ps. A check that judges no edge fails. An edge that misses may sta
 `calc:`, `calc-sta:` or `calc-aged:` with the very verdict that the run gives, as an IBIS edge does.
 
 Results of `knage calc-check --cells sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA
-sg13g2_IOPadInOut4mA sg13g2_IOPadInOut30mA --liberty samples/lib` (the committed Liberty of every corner, which
-`make signoff` holds equal to the build), worst figure of each pad and edge:
+sg13g2_IOPadInOut4mA sg13g2_IOPadInOut30mA`, as `make` ran it on the build's Liberty of every corner, which
+`make signoff` holds equal to the committed samples, worst figure of each pad and edge:
 
 | cell | edge | transistor | OpenSTA, C loads | aged shift |
 | --- | --- | --- | --- | --- |
 | Out4mA | rising | delay -0.31 % (-4.7 ps) | slew -0.40 % (-5.9 ps) | +0.5 ps |
-| Out4mA | falling | delay +1.63 % (+13.9 ps) | delay +1.65 % (+14.1 ps) | -1.5 ps |
+| Out4mA | falling | delay +1.63 % (+13.9 ps) | delay +1.63 % (+13.9 ps) | -1.5 ps |
 | Out30mA | rising | delay -8.15 % (-100.4 ps), 10 of 84 past, listed | delay -5.05 % (-65.0 ps), 1 of 24 past, listed | +5.1 ps, 17 of 21 past, listed |
-| Out30mA | falling | delay +4.93 % (+73.2 ps) | delay +4.65 % (+91.2 ps) | +3.4 ps, 14 of 21 past, listed |
+| Out30mA | falling | delay +4.93 % (+73.2 ps) | delay +4.62 % (+90.7 ps) | +3.4 ps, 14 of 21 past, listed |
 | TriOut16mA | rising | slew -2.13 % (-33.7 ps) | slew -1.97 % (-60.3 ps) | +1.2 ps |
-| TriOut16mA | falling | delay +4.20 % (+39.6 ps) | delay +3.98 % (+51.2 ps) | +1.3 ps |
+| TriOut16mA | falling | delay +4.20 % (+39.6 ps) | delay +3.92 % (+50.5 ps) | +1.3 ps |
 | InOut4mA | rising | slew -1.10 % (-25.3 ps) | slew -1.19 % (-27.5 ps) | -0.6 ps |
-| InOut4mA | falling | delay +0.87 % (+7.9 ps) | delay +0.92 % (+8.4 ps) | -2.7 ps (4.40 % of a 61 ps shift) |
+| InOut4mA | falling | delay +0.87 % (+7.9 ps) | delay +0.87 % (+7.9 ps) | -2.7 ps (4.40 % of a 61 ps shift) |
 | InOut30mA | rising | slew +3.14 % (+16.9 ps) | slew -2.85 % (-59.1 ps) | -1.4 ps |
-| InOut30mA | falling | delay +5.65 % (+73.3 ps), 8 of 84 past, listed | delay +5.77 % (+74.7 ps), 6 of 24 past, listed | +3.0 ps, 11 of 21 past, listed |
+| InOut30mA | falling | delay +5.65 % (+73.3 ps), 8 of 84 past, listed | delay +5.71 % (+74.1 ps), 6 of 24 past, listed | +3.0 ps, 11 of 21 past, listed |
 
 The calculator carries the IBIS model's own error. Its figures differ from ngspice's playback of the same file by
 1.1 ps at most, and halving its step moves them by 0.098 ps at most. The two edges whose IBIS model playback leaves
