@@ -855,29 +855,30 @@ the command can't serve. Nothing else may be skipped.
 Measured on a clean clone of main with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores), which builds
 the CI sample of the four configurations above, the IBIS file of sg13g2_IOPadOut30mA with its playback and clamp
 check, and its calculator checks. Each figure is the time that the step itself printed, and sign-off is the
-remainder of `make test`. Both runs below ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only
+remainder of `make test`. Every run below ended with every configuration at SIGNOFF PASS or SIGNOFF OPEN, open only
 under `tool:` rows. The machine's speed moves by a quarter from hour to hour. The same sample without the
-calculator took 2,359 s at commit e5010d1 and 2,915 s at commit eb4e755, and the run at ab0503e, taken in a slow
-hour, is past the 50 minutes that leave 10 of the hour spare (`case:ci-margin`).
+calculator took 2,359 s at commit e5010d1 and 2,915 s at commit eb4e755. The run at f616cac, the first with each c2p
+edge run alone, shared the machine with a library build and a sign-off on the other six cores. All three runs are
+past the 50 minutes that leave 10 of the hour spare (`case:ci-margin`).
 
-| step | e4e0e48 (s) | ab0503e (s) |
-| --- | --- | --- |
-| python environment (venv and pip, no cache) | 55 | 73 |
-| pytest, 1067 and 1068 tests and 4 expected failures | 570 | 564 |
-| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 154 | 186 |
-| `knage build`, typ_aged, with the ageing stage | 172 | 221 |
-| `knage check`, typ | 150 | 184 |
-| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 169 | 191 |
-| `knage build`, typ: sg13g2_IOPadInOut4mA | 323 | 404 |
-| `knage check`, typ: sg13g2_IOPadInOut4mA | 136 | 153 |
-| `knage build`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 125 | 127 |
-| `knage check`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 116 | 124 |
-| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks, playback on 5 unseen loads and clamp check | 449 | 486 |
-| `knage calc-check`: sg13g2_IOPadOut30mA, 7 loads, six corner-states | 400 | 279 |
-| `knage build`, slow and fast: sg13g2_IOPadIn | 82 | 81 |
-| `knage check`, slow and fast: sg13g2_IOPadIn | 19 | 22 |
-| four `signoff run` configurations with the five faults, and the pending rules | 257 | 271 |
-| total | 3177 | 3366 |
+| step | e4e0e48 (s) | ab0503e (s) | f616cac (s) |
+| --- | --- | --- | --- |
+| python environment (venv and pip, no cache) | 55 | 73 | 61 |
+| pytest, 1067, 1068 and 1082 tests and 4 expected failures | 570 | 564 | 593 |
+| `knage build`, typ: sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA | 154 | 186 | 207 |
+| `knage build`, typ_aged, with the ageing stage | 172 | 221 | 211 |
+| `knage check`, typ | 150 | 184 | 157 |
+| `knage check`, typ_aged, with the shift in mV and the never-faster rule | 169 | 191 | 183 |
+| `knage build`, typ: sg13g2_IOPadInOut4mA | 323 | 404 | 337 |
+| `knage check`, typ: sg13g2_IOPadInOut4mA | 136 | 153 | 133 |
+| `knage build`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 125 | 127 | 146 |
+| `knage check`, slow, slow_aged, fast, fast_aged: sg13g2_IOPadOut30mA | 116 | 124 | 105 |
+| `knage ibis`: sg13g2_IOPadOut30mA, six corner-states, with its checks, playback on 5 unseen loads and clamp check | 449 | 486 | 452 |
+| `knage calc-check`: sg13g2_IOPadOut30mA, 7 loads, six corner-states | 400 | 279 | 233 |
+| `knage build`, slow and fast: sg13g2_IOPadIn | 82 | 81 | 76 |
+| `knage check`, slow and fast: sg13g2_IOPadIn | 19 | 22 | 18 |
+| four `signoff run` configurations with the five faults, and the pending rules | 257 | 271 | 239 |
+| total | 3177 | 3366 | 3152 |
 
 The calculator checks cost 279 s once their direct aged-shift runs end after the calculator's latest threshold
 (400 s with playback's full run length). Sign-off and the pending rules are the remainder of the total.
