@@ -59,6 +59,7 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
                 deck = c2p.deck(kit, corner, cell, netlist, header, step)
                 jobs = [study_job(job, [GATE_NODE]) for point in points
                         for job in c2p.header_jobs(deck, cell, corner, header, point, step)]
+                failed_before = engine.stats.failed
                 try:
                     if name == "kit":
                         # The falling runs on the kit model ran past 5 minutes in a probe; the rising ones stall
@@ -68,8 +69,7 @@ def run(kit, corner, cells, build: Path, workers: int) -> Path:
                         figures[name] = forward_of_both(engine.run(jobs))
                 except RunError as error:
                     found = re.search(r"timestep too small[^|]*", str(error), re.IGNORECASE)
-                    more = re.search(r"\(and (\d+) more\)$", str(error))
-                    failed = 1 + (int(more.group(1)) if more else 0)
+                    failed = engine.stats.failed - failed_before
                     text = (found.group(0) if found else str(error)).strip()
                     stalls.append((cell, name, f"{failed} of {len(jobs)} runs fail, the first with: {text}"))
                     print(f"antenna  {cell} {name}: fails ({str(error)[:120]})", flush=True)
